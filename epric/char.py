@@ -1,0 +1,261 @@
+"""NLDM characterisation of one cell: delay/transition tables per arc state, and pin capacitance.
+
+Method (all numbers from our own ngspice runs):
+- per sensitising state of each arc, one transient per (input transition, load) point: the input
+  ramps up then down, so both output edges come from one run (templates/arc.sp);
+- the default group of a state-dependent arc is the point-wise worst (max) over its states;
+- pin rise/fall capacitance by charge integration over each input edge (templates/pincap.sp),
+  averaged over the pin's sensitising states, with the min/max as *_capacitance_range.
+"""
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import EpricError
+from . import kit, logic
+from .spice.run import Job, fmt, fill, run_jobs, template
+from .units import cap_unit, time_unit
+
+MEAS_VERSION = "1"   # bump when the measurement method changes: invalidates the cache
+CHUNK = 10           # points per ngspice process
+SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
+CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
+T0 = 50e-12
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+    @classmethod
+    def get(cls, name, vdd=None, temp=None):
+        section, _lib, v, t = kit.corner_info(name)
+        return cls(name, section, float(vdd if vdd is not None else v), float(temp if temp is not None else t))
+
+
+@dataclass
+class StateTables:
+    state: logic.ArcState
+    tables: dict  # name -> 7x7 array in SI (s)
+
+
+@dataclass
+class ArcModel:
+    arc: logic.Arc
+    states: list                      # list[StateTables]
+    default: dict = field(default_factory=dict)
+
+
+@dataclass
+class CellModel:
+    cell: str
+    out: str
+    function: str
+    inputs: list
+    index_1: list  # library units (as in the shipped file)
+    index_2: list
+    max_capacitance: float
+    arcs: list     # list[ArcModel]
+    pincap: dict   # pin -> dict(rise, fall, rise_range, fall_range) in F
+    key: str
+    stats: dict = field(default_factory=dict)
+
+
+def _thresholds(header):
+    pct = lambda k: float(header[k]) / 100.0
+    return {"in_r": pct("input_threshold_pct_rise"), "in_f": pct("input_threshold_pct_fall"),
+            "out_r": pct("output_threshold_pct_rise"), "out_f": pct("output_threshold_pct_fall"),
+            "lo_r": pct("slew_lower_threshold_pct_rise"), "hi_r": pct("slew_upper_threshold_pct_rise"),
+            "lo_f": pct("slew_lower_threshold_pct_fall"), "hi_f": pct("slew_upper_threshold_pct_fall"),
+            "derate": float(header["slew_derate_from_library"])}
+
+
+def _check_thresholds(th):
+    if th["in_r"] != th["in_f"] or th["out_r"] != th["out_f"] or th["in_r"] != th["out_r"]:
+        raise EpricError("asymmetric delay thresholds are not supported")
+    if (th["lo_r"], th["hi_r"]) != (th["lo_f"], th["hi_f"]):
+        raise EpricError("asymmetric slew thresholds are not supported")
+
+
+def settle_time(cl, maxcap):
+    """Half-window after the input ramp: generous, and checked (SETTLE_TOL) after the run."""
+    return 3e-9 + 15e-9 * cl / maxcap
+
+
+def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir=None):
+    info = kit.shipped_info(corner.name, cache_dir)
+    sub = kit.get_cell(cell_name, netlist)
+    out, func, arcs = logic.arcs(sub)
+    i1, i2, maxcap = kit.cell_grid(info, cell_name, out)
+    return info, sub, out, func, arcs, i1, i2, maxcap
+
+
+def cell_key(sub, corner, i1, i2) -> str:
+    parts = [sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
+             repr(i1), repr(i2), MEAS_VERSION,
+             template("arc.sp"), template("arc_point.sp"), template("pincap.sp")]
+    return kit.sha("\x00".join(parts))
+
+
+def _side_sources(state: logic.ArcState):
+    return "\n".join(f"Vside_{p} {p} 0 {'{vdd}' if v else '0'}" for p, v in state.side) or "* (no side inputs)"
+
+
+def _ports(sub):
+    return " ".join(sub.ports)
+
+
+def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, prefix: str = ""):
+    """Jobs measuring one arc state over every (index_1, index_2) point."""
+    th = _thresholds(header)
+    _check_thresholds(th)
+    tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
+    v = corner.vdd
+    neg = state.sense == "negative_unate"
+    e1, e2 = ("fall", "rise") if neg else ("rise", "fall")
+    # transition windows: (first crossing, second crossing) for an output edge
+    tr_r = (fmt(th["lo_r"] * v), fmt(th["hi_r"] * v))
+    tr_f = (fmt(th["hi_f"] * v), fmt(th["lo_f"] * v))
+    s1, s2 = (tr_f, tr_r) if neg else (tr_r, tr_f)
+    span = (th["hi_r"] - th["lo_r"]) / th["derate"]
+    pts = [(a, b) for a in range(len(i1)) for b in range(len(i2))]
+    jobs = []
+    ptext = template("arc_point.sp")
+    for c0 in range(0, len(pts), CHUNK):
+        chunk = pts[c0:c0 + CHUNK]
+        blocks, ids = [], []
+        for a, b in chunk:
+            slew, cl = i1[a] * tu, i2[b] * cu
+            tr = slew / span
+            hold = tr + settle_time(cl, maxcap * cu)
+            tstop = T0 + 2 * hold
+            pid = f"{a}_{b}"
+            ids.append(pid)
+            blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TR=fmt(tr), TH=fmt(hold), CL=fmt(cl),
+                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tstop - 2e-12), TMAX=fmt(min(tr / 10, 20e-12)),
+                               PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
+                               E1=e1, E2=e2, T2=fmt(T0 + hold),
+                               VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1]))
+        deck = fill(template("arc.sp"), ARC=f"{state.pin}->{state.out} when '{state.when()}'",
+                    CELL=sub.name, CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp),
+                    SECTION=corner.section, PIN=state.pin, SIDE=_side_sources(state),
+                    PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
+        name = f"{prefix}{state.tag()}_{c0 // CHUNK}.sp"
+        jobs.append(Job(deck, workdir / name,
+                        f"cell {sub.name} arc {state.pin}->{state.out} when '{state.when() or '-'}' "
+                        f"points {ids[0]}..{ids[-1]} (index_1 i, index_2 j)", ids, 6))
+        jobs[-1].meta = (state, chunk, neg)
+    return jobs
+
+
+def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path):
+    th = _thresholds(header)
+    tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
+    slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
+    tr = slew / ((th["hi_r"] - th["lo_r"]) / th["derate"])
+    hold = tr + 5e-9
+    tstop = T0 + 2 * hold
+    deck = fill(template("pincap.sp"), PIN=state.pin, CELL=sub.name, STATE=state.when() or "-",
+                CORNER=corner.name, SLEW=fmt(slew), VDD=fmt(corner.vdd), TR=fmt(tr), TH=fmt(hold),
+                CL=fmt(cl), SECTION=corner.section, TEMP=fmt(corner.temp), SIDE=_side_sources(state),
+                PORTS=_ports(sub), OUT=state.out, TSTEP=fmt(1e-12), TSTOP=fmt(tstop),
+                TMAX=fmt(min(tr / 10, 20e-12)), T0=fmt(T0), T2=fmt(T0 + hold))
+    j = Job(deck, workdir / f"cap_{state.tag()}.sp",
+            f"cell {sub.name} pin {state.pin} capacitance, state '{state.when() or '-'}'", ["cap"], 2)
+    j.meta = state
+    return j
+
+
+def _collect_arc(results, i1, i2, corner, cellname):
+    """Assemble per-state tables from results of arc_jobs; check settling."""
+    per_state = {}
+    v = corner.vdd
+    for r in results:
+        state, chunk, neg = r.job.meta
+        t = per_state.setdefault(state, {k: np.full((len(i1), len(i2)), np.nan) for k in TABLES})
+        for a, b in chunk:
+            d1, s1, d2, s2, v1, v2 = r.rows[f"{a}_{b}"]
+            # rail expected after each edge
+            after1, after2 = (0.0, v) if neg else (v, 0.0)
+            for val, rail, when in ((v1, after1, "before the second edge"), (v2, after2, "at the end")):
+                if abs(val - rail) > SETTLE_TOL * v:
+                    raise EpricError(f"cell {cellname} arc {state.pin}->{state.out} when '{state.when() or '-'}' "
+                                     f"point ({a},{b}): output {val:.4g} V not settled {when} "
+                                     f"(expected {rail} V); deck {r.job.path}")
+            if min(d1, d2, s1, s2) <= 0:
+                raise EpricError(f"cell {cellname} arc {state.pin}->{state.out} point ({a},{b}): "
+                                 f"non-positive measurement {[d1, s1, d2, s2]}; deck {r.job.path}")
+            if neg:
+                t["cell_fall"][a, b], t["fall_transition"][a, b] = d1, s1
+                t["cell_rise"][a, b], t["rise_transition"][a, b] = d2, s2
+            else:
+                t["cell_rise"][a, b], t["rise_transition"][a, b] = d1, s1
+                t["cell_fall"][a, b], t["fall_transition"][a, b] = d2, s2
+    return per_state
+
+
+class Plan:
+    """The ngspice jobs of one cell and how to turn their results into a CellModel."""
+
+    def __init__(self, cell_name: str, corner: Corner, workroot: Path, netlist: Path | None = None,
+                 cache_dir=None):
+        info, sub, out, func, arcs, i1, i2, maxcap = setup(cell_name, corner, netlist, cache_dir)
+        self.info, self.sub, self.out, self.func, self.arcs = info, sub, out, func, arcs
+        self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
+        self.cell = cell_name
+        self.key = cell_key(sub, corner, i1, i2)
+        header = info["header"]
+        workdir = Path(workroot) / "work" / corner.name / cell_name
+        self.arc_jobs, self.cap_jobs = [], []
+        for arc in arcs:
+            for st in arc.states:
+                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir)
+                self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir))
+
+    @property
+    def jobs(self):
+        return self.arc_jobs + self.cap_jobs
+
+    def finish(self, res) -> CellModel:
+        corner, cell_name = self.corner, self.cell
+        ares, cres = res[:len(self.arc_jobs)], res[len(self.arc_jobs):]
+        per_state = _collect_arc(ares, self.i1, self.i2, corner, cell_name)
+        models = []
+        for arc in self.arcs:
+            sts = [StateTables(s, per_state[s]) for s in arc.states]
+            default = {k: np.max([s.tables[k] for s in sts], axis=0) for k in TABLES}
+            models.append(ArcModel(arc, sts, default))
+        pincap = {}
+        for r in cres:
+            st = r.job.meta
+            qr, qf = r.rows["cap"]
+            cr, cf = -qr / corner.vdd, qf / corner.vdd
+            if cr <= 0 or cf <= 0:
+                raise EpricError(f"cell {cell_name} pin {st.pin}: non-positive charge "
+                                 f"({qr:.3g}, {qf:.3g} C); deck {r.job.path}")
+            pincap.setdefault(st.pin, []).append((cr, cf))
+        caps = {}
+        for p, lst in pincap.items():
+            a = np.array(lst)
+            caps[p] = {"rise": float(a[:, 0].mean()), "fall": float(a[:, 1].mean()),
+                       "rise_range": (float(a[:, 0].min()), float(a[:, 0].max())),
+                       "fall_range": (float(a[:, 1].min()), float(a[:, 1].max()))}
+        ins, _ = logic.pins(self.sub)
+        stats = {"points": sum(len(j.expect) for j in self.arc_jobs) + len(self.cap_jobs),
+                 "decks": len(res), "cpu": sum(r.cpu for r in res)}
+        return CellModel(cell_name, self.out, self.func, ins, self.i1, self.i2, self.maxcap, models,
+                         caps, self.key, stats)
+
+
+def characterise(cell_name: str, corner: Corner, workroot: Path, netlist: Path | None = None,
+                 workers: int | None = None, cache_dir=None) -> CellModel:
+    plan = Plan(cell_name, corner, workroot, netlist, cache_dir)
+    return plan.finish(run_jobs(plan.jobs, workers, label=cell_name))

@@ -1,0 +1,125 @@
+"""Command line: epric char | merge | ...  Errors are one line on stderr and a non-zero exit."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import EpricError
+
+DEFAULT_CELLS = ("sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor2_2,sg13g2_a21oi_1,sg13g2_o21ai_1,"
+                 "sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8")
+
+
+def libname(corner: str) -> str:
+    return f"sg13g2_epric_{corner}"
+
+
+def cmd_char(a):
+    from . import char, kit, liberty
+    from .spice.run import run_jobs
+
+    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    corner = char.Corner.get(a.corner, a.vdd, a.temp)
+    kit.pdk_root()
+    out = Path(a.out)
+    cache = Path(a.work) / "cache"
+    # validate everything before any simulation or write
+    plans, skipped = [], []
+    for c in cells:
+        plan = char.Plan(c, corner, Path(a.work), Path(a.netlist) if a.netlist else None, cache)
+        dst = out / corner.name / f"{c}.lib"
+        if not a.force and liberty.read_key(dst) == plan.key:
+            skipped.append(c)
+        else:
+            plans.append((plan, dst))
+    if skipped:
+        print(f"[char] up to date, skipped: {', '.join(skipped)}", file=sys.stderr)
+    t0 = time.time()
+    jobs = [j for p, _ in plans for j in p.jobs]
+    if jobs:
+        res = run_jobs(jobs, a.jobs, label=f"char {corner.name}")
+        k = 0
+        for plan, dst in plans:
+            n = len(plan.jobs)
+            m = plan.finish(res[k:k + n])
+            k += n
+            liberty.write_cell_lib(dst, m, plan.info, libname(corner.name))
+            print(f"[char] wrote {dst} ({m.stats['points']} points, {m.stats['cpu']:.1f} s ngspice CPU)",
+                  file=sys.stderr)
+    wall = time.time() - t0
+    npts = sum(len(j.expect) for j in jobs)
+    cpu = sum(r.cpu for r in res) if jobs else 0.0
+    print(f"char {corner.name}: {len(plans)} cells run, {len(skipped)} skipped, {npts} points, "
+          f"{len(jobs)} decks, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
+    if a.merge:
+        _merge(cells, corner.name, out, cache)
+
+
+def _merge(cells, corner, out, cache):
+    from . import kit, liberty
+    info = kit.shipped_info(corner, cache)
+    files = [out / corner / f"{c}.lib" for c in cells]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise EpricError(f"cannot merge, per-cell Liberty missing: {', '.join(missing)}")
+    dst = out / f"{libname(corner)}.lib"
+    liberty.merge(files, dst, libname(corner), info)
+    print(f"[merge] wrote {dst} ({len(files)} cells)", file=sys.stderr)
+
+
+def cmd_merge(a):
+    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    _merge(cells, a.corner, Path(a.out), Path(a.work) / "cache")
+
+
+def cmd_report(a):
+    from . import report
+    report.char_report(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="epric", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    c = sub.add_parser("char", help="NLDM Liberty per cell from ngspice")
+    c.add_argument("--cells", default=DEFAULT_CELLS, help="comma-separated kit cell names")
+    c.add_argument("--corner", default="tt")
+    c.add_argument("--vdd", type=float, default=None)
+    c.add_argument("--temp", type=float, default=None)
+    c.add_argument("--out", default="build/lib")
+    c.add_argument("--work", default="build", help="decks, logs and caches go under WORK/work")
+    c.add_argument("--netlist", default=None, help="cell netlist (default: the kit's sg13g2_stdcell.spice)")
+    c.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: os.cpu_count())")
+    c.add_argument("--force", action="store_true", help="recompute even if up to date")
+    c.add_argument("--merge", action="store_true", help="also write the merged library")
+    c.set_defaults(func=cmd_char)
+
+    m = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
+    m.add_argument("--cells", default=DEFAULT_CELLS)
+    m.add_argument("--corner", default="tt")
+    m.add_argument("--out", default="build/lib")
+    m.add_argument("--work", default="build")
+    m.set_defaults(func=cmd_merge)
+
+    r = sub.add_parser("report", help="compare a written library with the kit's shipped tables")
+    r.add_argument("--lib", default="build/lib/sg13g2_epric_tt.lib")
+    r.add_argument("--corner", default="tt")
+    r.add_argument("--md", default="reports/char_tt.md")
+    r.add_argument("--json", default="reports/char_tt.json")
+    r.set_defaults(func=cmd_report)
+
+    a = ap.parse_args(argv)
+    if getattr(a, "work", None):
+        a.work = str(Path(a.work))
+    try:
+        a.func(a)
+    except EpricError as e:
+        print(f"epric: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* epric char: timing arc @ARC@ of @CELL@ at corner @CORNER@ (@VDD@ V, @TEMP@ C)
+*
+* The related pin gets a linear ramp whose 20 %-80 % time is the table's input transition
+* (index_1), so the full 0-100 % ramp lasts slew/0.6.  It rises at t0 and falls at t0+th.
+* Side inputs sit at the sensitising state of this arc.  The output drives a lumped load cl
+* (index_2).  Delays are 50 % input to 50 % output, transitions 20 %-80 % of the output edge.
+* Each point below is one transient in the .control loop; every value is echoed on a line
+* starting with EPRIC.  A failed measure keeps its sentinel -1 and the caller stops there.
+*
+* Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
+* (with the kit's .spiceinit copied beside it).
+
+.param vdd=@VDD@ tr=100p th=5n t0=50p cl=10f
+.lib cornerMOSlv.lib @SECTION@
+.include sg13g2_stdcell.spice
+.temp @TEMP@
+.option method=gear reltol=1e-4
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vin @PIN@ 0 PWL(0 0 {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0)
+@SIDE@
+Xdut @PORTS@ @CELL@
+Cl @OUT@ 0 {cl}
+
+.control
+set noaskquit
+@POINTS@
+quit
+.endc
+.end

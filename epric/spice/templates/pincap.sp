@@ -1,0 +1,33 @@
+* epric char: input capacitance of pin @PIN@ of @CELL@ (state @STATE@) at corner @CORNER@
+*
+* Charge integration: the pin is driven by a linear ramp (20 %-80 % time @SLEW@ s) rising at t0
+* and falling at t0+th, with side inputs at a sensitising state and the output loaded by cl, so
+* the Miller charge of the switching output is included.  The charge the source delivers over
+* each edge (until the cell has settled) divided by the swing is the rise resp. fall capacitance.
+*
+* Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
+
+.param vdd=@VDD@ tr=@TR@ th=@TH@ t0=50p cl=@CL@
+.lib cornerMOSlv.lib @SECTION@
+.include sg13g2_stdcell.spice
+.temp @TEMP@
+.option method=gear reltol=1e-4
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vin @PIN@ 0 PWL(0 0 {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0)
+@SIDE@
+Xdut @PORTS@ @CELL@
+Cl @OUT@ 0 {cl}
+
+.control
+set noaskquit
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+let qr=-1
+let qf=-1
+meas tran qr integ i(Vin) from=@T0@ to=@T2@
+meas tran qf integ i(Vin) from=@T2@ to=@TSTOP@
+echo "EPRIC cap $&qr $&qf"
+quit
+.endc
+.end
