@@ -4,8 +4,8 @@ Method (all numbers from our own ngspice runs):
 - per sensitising state of each arc, one transient per (input transition, load) point: the input
   ramps up then down, so both output edges come from one run (templates/arc.sp);
 - the default group of a state-dependent arc is the point-wise worst (max) over its states;
-- pin rise/fall capacitance by charge integration over each input edge (templates/pincap.sp),
-  averaged over the pin's sensitising states, with the min/max as *_capacitance_range.
+- pin rise/fall capacitance by charge integration over each input ramp (templates/pincap.sp),
+  averaged over all side-input states of the pin, with the min/max as *_capacitance_range.
 """
 from __future__ import annotations
 
@@ -25,6 +25,8 @@ CHUNK = 10           # points per ngspice process
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
 CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
 T0 = 50e-12
+TMAX_FRAC, TMAX_ABS, TMAX_LOAD = 20, 1e-12, 20e-12  # max step: ramp/20 and 1 ps + 20 ps*cl/max_cap
+#   (step study in README: fast edges at the smallest load need ~1 ps)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -113,7 +115,7 @@ def _ports(sub):
     return " ".join(sub.ports)
 
 
-def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, prefix: str = ""):
+def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, prefix: str = ""):
     """Jobs measuring one arc state over every (index_1, index_2) point."""
     th = _thresholds(header)
     _check_thresholds(th)
@@ -136,17 +138,18 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, prefix: 
             slew, cl = i1[a] * tu, i2[b] * cu
             tr = slew / span
             hold = tr + settle_time(cl, maxcap * cu)
-            tstop = T0 + 2 * hold
+            tend = T0 + 2 * hold
+            tstop = tend + 100e-12
             pid = f"{a}_{b}"
             ids.append(pid)
             blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TR=fmt(tr), TH=fmt(hold), CL=fmt(cl),
-                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tstop - 2e-12), TMAX=fmt(min(tr / 10, 20e-12)),
+                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(min(tr / TMAX_FRAC, TMAX_ABS + TMAX_LOAD * cl / (maxcap * cu))),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
                                E1=e1, E2=e2, T2=fmt(T0 + hold),
                                VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1]))
         deck = fill(template("arc.sp"), ARC=f"{state.pin}->{state.out} when '{state.when()}'",
                     CELL=sub.name, CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp),
-                    SECTION=corner.section, PIN=state.pin, SIDE=_side_sources(state),
+                    SECTION=corner.section, NETLIST=netlist, PIN=state.pin, SIDE=_side_sources(state),
                     PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
         name = f"{prefix}{state.tag()}_{c0 // CHUNK}.sp"
         jobs.append(Job(deck, workdir / name,
@@ -156,7 +159,20 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, prefix: 
     return jobs
 
 
-def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path):
+def cap_states(sub):
+    """Every side-input state of every input pin: pin capacitance is the mean over all of them
+    (sensitising or not), its range their min/max."""
+    from itertools import product
+    ins, outs = logic.pins(sub)
+    sts = []
+    for p in ins:
+        others = [q for q in ins if q != p]
+        for side in product((0, 1), repeat=len(others)):
+            sts.append(logic.ArcState(p, outs[0], tuple(zip(others, side)), "none"))
+    return sts
+
+
+def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path):
     th = _thresholds(header)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
     slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
@@ -165,9 +181,10 @@ def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path):
     tstop = T0 + 2 * hold
     deck = fill(template("pincap.sp"), PIN=state.pin, CELL=sub.name, STATE=state.when() or "-",
                 CORNER=corner.name, SLEW=fmt(slew), VDD=fmt(corner.vdd), TR=fmt(tr), TH=fmt(hold),
-                CL=fmt(cl), SECTION=corner.section, TEMP=fmt(corner.temp), SIDE=_side_sources(state),
+                CL=fmt(cl), SECTION=corner.section, NETLIST=netlist, TEMP=fmt(corner.temp), SIDE=_side_sources(state),
                 PORTS=_ports(sub), OUT=state.out, TSTEP=fmt(1e-12), TSTOP=fmt(tstop),
-                TMAX=fmt(min(tr / 10, 20e-12)), T0=fmt(T0), T2=fmt(T0 + hold))
+                TMAX=fmt(min(tr / TMAX_FRAC, 5e-12)), T0=fmt(T0), T1=fmt(T0 + tr), T2=fmt(T0 + hold),
+                T3=fmt(T0 + hold + tr))
     j = Job(deck, workdir / f"cap_{state.tag()}.sp",
             f"cell {sub.name} pin {state.pin} capacitance, state '{state.when() or '-'}'", ["cap"], 2)
     j.meta = state
@@ -190,9 +207,10 @@ def _collect_arc(results, i1, i2, corner, cellname):
                     raise EpricError(f"cell {cellname} arc {state.pin}->{state.out} when '{state.when() or '-'}' "
                                      f"point ({a},{b}): output {val:.4g} V not settled {when} "
                                      f"(expected {rail} V); deck {r.job.path}")
-            if min(d1, d2, s1, s2) <= 0:
+            # a delay may be negative (slow input, light load, skewed stage); a transition may not
+            if min(s1, s2) <= 0:
                 raise EpricError(f"cell {cellname} arc {state.pin}->{state.out} point ({a},{b}): "
-                                 f"non-positive measurement {[d1, s1, d2, s2]}; deck {r.job.path}")
+                                 f"non-positive transition {[s1, s2]}; deck {r.job.path}")
             if neg:
                 t["cell_fall"][a, b], t["fall_transition"][a, b] = d1, s1
                 t["cell_rise"][a, b], t["rise_transition"][a, b] = d2, s2
@@ -211,14 +229,16 @@ class Plan:
         self.info, self.sub, self.out, self.func, self.arcs = info, sub, out, func, arcs
         self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
         self.cell = cell_name
+        self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
         self.key = cell_key(sub, corner, i1, i2)
         header = info["header"]
         workdir = Path(workroot) / "work" / corner.name / cell_name
         self.arc_jobs, self.cap_jobs = [], []
         for arc in arcs:
             for st in arc.states:
-                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir)
-                self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir))
+                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir, self.netlist)
+        for st in cap_states(sub):
+            self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir, self.netlist))
 
     @property
     def jobs(self):

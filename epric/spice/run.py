@@ -93,8 +93,17 @@ def _run(job: Job) -> Result:
             raise SimError(f"point {i} of {job.context}: {len(vals)} values, expected {job.nvalues}; deck {job.path}")
         if any(v == SENTINEL for v in vals):
             k = [n for n, v in enumerate(vals) if v == SENTINEL]
-            raise SimError(f"measure failed (value {k} of point {i}) for {job.context}; deck {job.path} (log {log})")
+            why = " after an aborted transient (ngspice: " + _abort_reason(stdout) + ")" if "aborted" in stdout else ""
+            raise SimError(f"measure failed (value {k} of point {i}){why} for {job.context}; "
+                           f"deck {job.path} (log {log})")
     return Result(job, rows, cpu, wall)
+
+
+def _abort_reason(log: str) -> str:
+    for ln in log.splitlines():
+        if "Timestep too small" in ln or "aborted" in ln:
+            return ln.strip()[-120:]
+    return "?"
 
 
 def default_jobs() -> int:

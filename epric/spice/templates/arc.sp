@@ -12,7 +12,7 @@
 
 .param vdd=@VDD@ tr=100p th=5n t0=50p cl=10f
 .lib cornerMOSlv.lib @SECTION@
-.include sg13g2_stdcell.spice
+.include @NETLIST@
 .temp @TEMP@
 .option method=gear reltol=1e-4
 

@@ -1,15 +1,17 @@
 * epric char: input capacitance of pin @PIN@ of @CELL@ (state @STATE@) at corner @CORNER@
 *
 * Charge integration: the pin is driven by a linear ramp (20 %-80 % time @SLEW@ s) rising at t0
-* and falling at t0+th, with side inputs at a sensitising state and the output loaded by cl, so
+* and falling at t0+th, with side inputs at one state (each state is one deck; the library gives
+* their mean, and min/max as the range) and the output loaded by cl, so in sensitising states
 * the Miller charge of the switching output is included.  The charge the source delivers over
-* each edge (until the cell has settled) divided by the swing is the rise resp. fall capacitance.
+* each input ramp (0-100 %) divided by the swing is the rise resp. fall capacitance: the charge
+* a driver must deliver while it switches the pin.
 *
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
 
 .param vdd=@VDD@ tr=@TR@ th=@TH@ t0=50p cl=@CL@
 .lib cornerMOSlv.lib @SECTION@
-.include sg13g2_stdcell.spice
+.include @NETLIST@
 .temp @TEMP@
 .option method=gear reltol=1e-4
 
@@ -25,8 +27,8 @@ set noaskquit
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let qr=-1
 let qf=-1
-meas tran qr integ i(Vin) from=@T0@ to=@T2@
-meas tran qf integ i(Vin) from=@T2@ to=@TSTOP@
+meas tran qr integ i(Vin) from=@T0@ to=@T1@
+meas tran qf integ i(Vin) from=@T2@ to=@T3@
 echo "EPRIC cap $&qr $&qf"
 quit
 .endc

@@ -1,0 +1,36 @@
+"""Shared fixtures: the eight-cell library is regenerated from ngspice once per session.
+
+EPRIC_TEST_BUILD (default build/test) holds it; epric's own cache key makes a rerun skip cells
+whose netlist, decks, grid and corner did not change.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
+         "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_buf_8"]
+
+
+def run_epric(*args, check=True, env=None):
+    p = subprocess.run([sys.executable, "-m", "epric.cli", *args], cwd=ROOT, capture_output=True,
+                       text=True, env=env)
+    if check and p.returncode != 0:
+        raise AssertionError(f"epric {' '.join(args)} failed ({p.returncode}):\n{p.stderr[-3000:]}")
+    return p
+
+
+@pytest.fixture(scope="session")
+def build():
+    b = ROOT / os.environ.get("EPRIC_TEST_BUILD", "build/test")
+    run_epric("char", "--cells", ",".join(CELLS), "--corner", "tt", "--out", str(b / "lib"),
+              "--work", str(b), "--merge")
+    return b
+
+
+@pytest.fixture(scope="session")
+def merged(build):
+    return build / "lib" / "sg13g2_epric_tt.lib"

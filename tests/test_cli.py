@@ -1,0 +1,69 @@
+"""Bad input: one clear error, non-zero exit, nothing in --out overwritten; the cache key works."""
+import os
+import shutil
+
+from conftest import ROOT, run_epric
+
+
+def _guard(tmp_path):
+    out = tmp_path / "out"
+    (out / "tt").mkdir(parents=True)
+    keep = out / "tt" / "sg13g2_inv_1.lib"
+    keep.write_text("precious\n")
+    return out, keep
+
+
+def _one_error(p):
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert p.returncode != 0
+    assert len(lines) == 1 and lines[0].startswith("epric: error:"), p.stderr
+    return lines[0]
+
+
+def test_unknown_cell(tmp_path):
+    out, keep = _guard(tmp_path)
+    p = run_epric("char", "--cells", "sg13g2_inv_1,sg13g2_nand9_1", "--out", str(out),
+                  "--work", str(tmp_path), check=False)
+    assert "sg13g2_nand9_1" in _one_error(p)
+    assert keep.read_text() == "precious\n"
+
+
+def test_unknown_corner(tmp_path):
+    out, keep = _guard(tmp_path)
+    p = run_epric("char", "--cells", "sg13g2_inv_1", "--corner", "xx", "--out", str(out),
+                  "--work", str(tmp_path), check=False)
+    assert "corner 'xx'" in _one_error(p)
+    assert keep.read_text() == "precious\n"
+
+
+def test_missing_kit(tmp_path):
+    out, keep = _guard(tmp_path)
+    env = {**os.environ, "PDK_ROOT": str(tmp_path / "nokit")}
+    p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(tmp_path),
+                  check=False, env=env)
+    assert "kit not found" in _one_error(p)
+    assert keep.read_text() == "precious\n"
+
+
+def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
+    out = tmp_path / "lib"
+    (out / "tt").mkdir(parents=True)
+    shutil.copy(build / "lib" / "tt" / "sg13g2_inv_1.lib", out / "tt")
+    p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(build))
+    assert "skipped: sg13g2_inv_1" in p.stderr and "0 points" in p.stdout
+    # a netlist whose inverter has a longer NMOS: different key, recomputed, slower fall
+    from epric import kit
+    net = tmp_path / "cells.spice"
+    sub = kit.get_cell("sg13g2_inv_1")
+    net.write_text(sub.text.replace("w=740.00n l=130.00n", "w=740.00n l=260.00n"))
+    p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(tmp_path),
+                  "--netlist", str(net))
+    assert "1 cells run" in p.stdout
+    from epric import libread
+    a = libread.read(build / "lib" / "tt" / "sg13g2_inv_1.lib")["arcs"]
+    b = libread.read(out / "tt" / "sg13g2_inv_1.lib")["arcs"]
+    k = ("sg13g2_inv_1", "Y", "A", "")
+    # loaded columns: the fall is NMOS-limited, so it must slow by far more than any noise
+    # (PSP, velocity saturation: 2x L gives ~1.19x here, measured)
+    assert (b[k]["fall_transition"][2][:3, 3:] / a[k]["fall_transition"][2][:3, 3:]).min() > 1.1
+    assert abs(b[k]["rise_transition"][2][:, 3:] / a[k]["rise_transition"][2][:, 3:] - 1).max() < 0.1
