@@ -61,6 +61,16 @@ def read(path: Path, cells=None) -> dict:
     return out
 
 
+def read_header(path: Path) -> dict:
+    """time_unit and capacitive_load_unit as written in a Liberty file (quick text scan)."""
+    text = Path(path).read_text()[:20000]
+    tm = re.search(r"time_unit\s*:\s*\"?([^;\"]+)\"?\s*;", text)
+    cm = re.search(r"capacitive_load_unit\s*(\([^)]*\))", text)
+    if not tm or not cm:
+        raise EpricError(f"{path}: time_unit or capacitive_load_unit missing")
+    return {"time_unit": tm.group(1), "capacitive_load_unit": cm.group(1)}
+
+
 def interp(tab, x1, x2):
     """Liberty bilinear interpolation (extrapolating linearly outside the grid, as OpenSTA does)."""
     i1, i2, v = tab
