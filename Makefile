@@ -45,3 +45,7 @@ test:
 	python3 -m pytest -q tests
 
 FORCE:
+
+.PHONY: accuracy
+accuracy: lib
+	$(EPRIC) validate --lib $(MERGED) --per-cell $(OUT)/$(CORNER) --corner $(CORNER)

@@ -79,6 +79,19 @@ def cmd_report(a):
     report.char_report(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None)
 
 
+def cmd_validate(a):
+    from . import report
+    acc = report.accuracy(Path(a.lib), Path(a.per_cell), a.corner, Path(a.work) / "validate",
+                          Path(a.chain), a.jobs)
+    report.accuracy_report(acc, Path(a.md), Path(a.json) if a.json else None)
+    bad = [r for r in acc["heldout"] if not r["ok"]] + [p for p in acc["paths"] if not p["ok"]] + \
+          [f for f in acc["faults"] if not f["caught"]]
+    print(f"validate: {len(acc['heldout'])} rows, {len(acc['paths'])} path launches, "
+          f"{len(acc['faults'])} faults; {len(bad)} failures -> {a.md}")
+    if bad:
+        raise EpricError(f"{len(bad)} checks failed; see {a.md}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="epric", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -109,6 +122,17 @@ def main(argv=None):
     r.add_argument("--md", default="reports/char_tt.md")
     r.add_argument("--json", default="reports/char_tt.json")
     r.set_defaults(func=cmd_report)
+
+    v = sub.add_parser("validate", help="held-out ngspice, whole path, planted faults -> accuracy report")
+    v.add_argument("--lib", default="build/lib/sg13g2_epric_tt.lib")
+    v.add_argument("--per-cell", default="build/lib/tt")
+    v.add_argument("--corner", default="tt")
+    v.add_argument("--chain", default="tests/cases/chain8.v")
+    v.add_argument("--work", default="build")
+    v.add_argument("--jobs", type=int, default=None)
+    v.add_argument("--md", default="reports/accuracy.md")
+    v.add_argument("--json", default="reports/accuracy.json")
+    v.set_defaults(func=cmd_validate)
 
     a = ap.parse_args(argv)
     if getattr(a, "work", None):

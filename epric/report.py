@@ -77,3 +77,86 @@ def char_report(lib: Path, corner: str, md: Path, js: Path | None):
         atomic_write(js, json.dumps(r, indent=1))
     print(f"[report] {md}: worst per-table median {worst_med:.1%}, worst pin cap {worst_cap:.1%}", file=sys.stderr)
     return r
+
+
+PATH_CASES = ((80e-12, 20e-15), (400e-12, 100e-15))   # (input 20-80 % transition, output load)
+
+
+def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: Path, workers=None):
+    """Everything issue 3 asks for, as one dict (also the JSON twin of accuracy.md)."""
+    import subprocess
+    from . import faults, paths, validate
+    from .char import Corner
+
+    rows, sims = validate.check_library(lib, corner, workdir=workdir, workers=workers)
+    shipped = compare_shipped(lib, corner)
+    info = kit.shipped_info(corner, Path(workdir) / "cache")
+    c = Corner.get(corner)
+    prow = []
+    for slew, load in PATH_CASES:
+        prow += paths.check_path(lib, chain, "in", "out", slew, load, c, Path(workdir) / "path",
+                                 ("one",), ("zero",), info["header"])
+
+    def char_fn(cell, netlist, out):
+        p = subprocess.run([sys.executable, "-m", "epric.cli", "char", "--cells", cell, "--corner", corner,
+                            "--netlist", str(netlist), "--out", str(out), "--work", str(out)],
+                           capture_output=True, text=True)
+        if p.returncode:
+            raise RuntimeError(p.stderr[-2000:])
+        return Path(out) / corner / f"{cell}.lib"
+
+    fl = faults.run_all(lib, per_cell_dir, rows, sims, Path(workdir) / "faults", char_fn)
+    return {"heldout": rows, "shipped": shipped, "paths": prow, "faults": fl,
+            "bounds": {"heldout": validate.BOUND, "table_vs_nodes": validate.TABLE_BOUND,
+                       "path": paths.BOUND, "shipped_median": MEDIAN_BOUND},
+            "n_points": validate.N_POINTS, "seed": validate.SEED}
+
+
+def accuracy_report(acc: dict, md: Path, js: Path | None):
+    from . import validate
+    rows = [r for r in acc["heldout"] if r["table"] not in ("timing_sense",)]
+    sense = [r for r in acc["heldout"] if r["table"] == "timing_sense"]
+    ship = {(x["cell"], x["related_pin"], x["when"], x["table"]): x for x in acc["shipped"]["tables"]}
+    b = acc["bounds"]
+    ge = [r for r in rows if r.get("grid_explained")]
+    L = ["# epric accuracy report (tt)", "",
+         f"Held-out points: {acc['n_points']} per timing group, strictly inside grid intervals (seed "
+         f"{acc['seed']}), simulated with an independent deck (`heldout.sp`: plain `.tran`/`.meas`, "
+         "CROSS edges, no sense assumed) and compared with Liberty bilinear interpolation of the "
+         "written tables (checked against OpenSTA's `report_dcalc` table values in the tests).", "",
+         f"- error = liberty/ngspice - 1 at the held-out point; bound {b['heldout']:.0%}.",
+         "- grid = the same interpolation of independent ngspice runs at the four surrounding grid "
+         "nodes, vs the held-out point: the error the kit's own index grid imposes on any NLDM table.",
+         f"- table = (liberty - grid interpolation)/ngspice: the error of our values; bound {b['table_vs_nodes']:.0%}.",
+         "",
+         f"**Measured reason for a wider bound:** {len(ge)} of {len(rows)} tables exceed "
+         f"{b['heldout']:.0%} at some held-out point; in every one the excess is the grid's own "
+         "interpolation error (column grid), while our values are within "
+         f"{max(abs(r['worst_table']) for r in rows):.2%} of independent ngspice at the nodes. Such "
+         "a table passes only when |table| <= 1 % and |error| <= |grid| + 1 % at every point.",
+         "",
+         f"Timing sense: {sum(r['ok'] for r in sense)}/{len(sense)} groups agree with the edge "
+         "direction ngspice produced.", "",
+         "| cell | related_pin | when | table | worst | median | grid (worst) | table (worst) | ok | vs kit median |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        k = (r["cell"], r["related_pin"], r["when"], r["table"])
+        km = f"{ship[k]['median']:.1%}" if k in ship else "n/a"
+        ok = "yes" if r["ok"] and not r.get("grid_explained") else ("grid" if r["ok"] else "**NO**")
+        L.append(f"| {r['cell']} | {r['related_pin']} | {r['when'] or '-'} | {r['table']} | {r['worst']:+.1%} | "
+                 f"{r['median']:.1%} | {r.get('worst_grid', 0):+.1%} | {r.get('worst_table', 0):+.2%} | {ok} | {km} |")
+    L += ["", f"## Whole path (tests/cases/chain8.v, all eight cells), OpenSTA vs ngspice; bound {b['path']:.0%}", "",
+          "| launch | input transition | load | OpenSTA | ngspice | error |", "|---|---|---|---|---|---|"]
+    for p in acc["paths"]:
+        L.append(f"| {p['launch']} | {p['slew_ps']:.0f} ps | {p['load_ff']:.0f} fF | {p['sta_ps']:.1f} ps | "
+                 f"{p['ngspice_ps']:.1f} ps | {p['error']:+.1%} |")
+    L += ["", "## Planted faults", "",
+          "| fault | planted on | caught | flagged | worst / bound |", "|---|---|---|---|---|"]
+    for f in acc["faults"]:
+        fl = "; ".join(" ".join(x for x in k[1:] if x) for k in f["flagged"])
+        ex = f"{f['exceeds_bound_x']:.1f}x" if f["exceeds_bound_x"] else "sense"
+        L.append(f"| {f['fault']} | {f['target']} | {'yes' if f['caught'] else '**NO**'} | {fl} | {ex} |")
+    L += ["", "Regenerate: `make accuracy` (runs `epric validate`)."]
+    atomic_write(md, "\n".join(L) + "\n")
+    if js:
+        atomic_write(js, json.dumps(acc, indent=1, default=str))
