@@ -92,11 +92,12 @@ def settle_time(cl, maxcap):
     return 3e-9 + 15e-9 * cl / maxcap
 
 
-def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir=None):
+def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir=None, grid_cell=None):
+    """grid_cell: the kit cell whose shipped index grid a derived cell (not in the kit) uses."""
     info = kit.shipped_info(corner.name, cache_dir)
     sub = kit.get_cell(cell_name, netlist)
     out, func, arcs = logic.arcs(sub)
-    i1, i2, maxcap = kit.cell_grid(info, cell_name, out)
+    i1, i2, maxcap = kit.cell_grid(info, grid_cell or cell_name, out)
     return info, sub, out, func, arcs, i1, i2, maxcap
 
 
@@ -224,8 +225,8 @@ class Plan:
     """The ngspice jobs of one cell and how to turn their results into a CellModel."""
 
     def __init__(self, cell_name: str, corner: Corner, workroot: Path, netlist: Path | None = None,
-                 cache_dir=None):
-        info, sub, out, func, arcs, i1, i2, maxcap = setup(cell_name, corner, netlist, cache_dir)
+                 cache_dir=None, grid_cell=None):
+        info, sub, out, func, arcs, i1, i2, maxcap = setup(cell_name, corner, netlist, cache_dir, grid_cell)
         self.info, self.sub, self.out, self.func, self.arcs = info, sub, out, func, arcs
         self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
         self.cell = cell_name

@@ -92,6 +92,24 @@ def cmd_validate(a):
         raise EpricError(f"{len(bad)} checks failed; see {a.md}")
 
 
+def cmd_ring(a):
+    from . import ring
+    from .char import Corner
+    corner = Corner.get(a.corner)
+    o = ring.Options(npass_w=a.npass_w * 1e-6, npass_l=a.npass_l * 1e-9, ppass_w=a.ppass_w * 1e-6,
+                     ppass_l=a.ppass_l * 1e-9, rich=a.rich)
+    loads = [x.strip() for x in a.load.split(",")]
+    for load in loads:
+        r = ring.build(a.stages, a.cell, load, a.wire, Path(a.out), o, corner)
+        lib = ring.characterise_cells(r, Path(a.out) / "lib", corner, Path(a.work), a.jobs)
+        line = f"{r.design}: {r.verilog} {r.spef} {r.deck} {lib}"
+        if not a.no_sim:
+            f = ring.simulate(r.deck, corner.vdd)
+            line += (f"  f = {f['freq'] / 1e6:.2f} MHz, period {f['period'] * 1e12:.1f} ps, "
+                     f"stage delay {f['period'] / (2 * a.stages) * 1e12:.2f} ps")
+        print(line)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="epric", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -133,6 +151,23 @@ def main(argv=None):
     v.add_argument("--md", default="reports/accuracy.md")
     v.add_argument("--json", default="reports/accuracy.json")
     v.set_defaults(func=cmd_validate)
+
+    g = sub.add_parser("ring", help="ring oscillator: Verilog + SPEF + SPICE deck + Liberty")
+    g.add_argument("--stages", type=int, default=11)
+    g.add_argument("--cell", default="sg13g2_inv_1", help="inverting single-input kit cell")
+    g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich (comma list)")
+    g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net")
+    g.add_argument("--out", default="build/ring")
+    g.add_argument("--corner", default="tt")
+    g.add_argument("--work", default="build")
+    g.add_argument("--jobs", type=int, default=None)
+    g.add_argument("--npass-w", type=float, default=0.74, help="pass NMOS width, um (0.74)")
+    g.add_argument("--npass-l", type=float, default=130, help="pass NMOS length, nm (130)")
+    g.add_argument("--ppass-w", type=float, default=1.12, help="pass PMOS width, um (1.12)")
+    g.add_argument("--ppass-l", type=float, default=130, help="pass PMOS length, nm (130)")
+    g.add_argument("--rich", type=int, default=4, help="strength factor of nrich/prich (4)")
+    g.add_argument("--no-sim", action="store_true", help="write the files, do not run ngspice")
+    g.set_defaults(func=cmd_ring)
 
     a = ap.parse_args(argv)
     if getattr(a, "work", None):

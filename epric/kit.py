@@ -115,6 +115,7 @@ class Subckt:
     ports: list
     devices: list
     text: str  # the .subckt ... .ends block as written in the kit
+    pininfo: dict = field(default_factory=dict)  # from a CDL-style '*.PININFO A:I Y:O' line
 
     @property
     def supply(self):
@@ -137,6 +138,10 @@ def read_subckts(path: Path | None = None) -> dict:
     cur = None
     for no, ln in enumerate(joined, 1):
         tok = ln.split()
+        if cur is not None and tok and tok[0].upper() == "*.PININFO":
+            cur.text += ln + "\n"
+            cur.pininfo.update(t.split(":", 1) for t in tok[1:] if ":" in t)
+            continue
         if not tok or tok[0].startswith("*"):
             continue
         key = tok[0].lower()

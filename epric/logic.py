@@ -1,8 +1,8 @@
 """Cell logic from the transistor netlist: switch-level evaluation, `function`, timing arcs.
 
-A node's value is decided only when it is certainly connected to one rail through conducting
-transistors and cannot be connected to the other through any transistor that is on or not yet
-known.  The iteration is repeated until no node changes; a static CMOS cell settles fully.
+A node's value is decided only when it is certainly connected to a source of one value (a rail
+or an input, so pass transistors work) through conducting transistors and cannot be connected to
+a source of the other value through any transistor that is on or not yet known.  The iteration is repeated until no node changes; a static CMOS cell settles fully.
 """
 from __future__ import annotations
 
@@ -17,6 +17,12 @@ VDD, VSS = "VDD", "VSS"
 
 def pins(cell: Subckt) -> tuple[list, list]:
     """(inputs, outputs) in subckt port order: inputs drive only gates, outputs drive diffusion."""
+    if cell.pininfo:
+        ins = [p for p in cell.ports if cell.pininfo.get(p) == "I"]
+        outs = [p for p in cell.ports if cell.pininfo.get(p) == "O"]
+        if not ins or not outs:
+            raise EpricError(f"cell {cell.name}: *.PININFO names no input or no output")
+        return ins, outs
     gates = {m.g for m in cell.devices}
     diff = {n for m in cell.devices for n in (m.d, m.s)}
     ins, outs = [], []
@@ -44,11 +50,13 @@ def evaluate(cell: Subckt, vec: dict) -> dict:
             return not certain
         return g == (1 if m.kind == "n" else 0)
 
+    sources = {VDD, VSS, *vec}
+
     def reach(start, certain):
         seen, stack = {start}, [start]
         while stack:
             n = stack.pop()
-            if n in (VDD, VSS) or (n != start and n in vec):
+            if n in sources and n != start:
                 continue
             for m in cell.devices:
                 if n in (m.d, m.s) and conducts(m, certain):
@@ -64,13 +72,17 @@ def evaluate(cell: Subckt, vec: dict) -> dict:
         changed = False
         for n in sorted(nodes - set(val)):
             sure, maybe = reach(n, True), reach(n, False)
-            if VDD in sure and VSS not in maybe:
+            hi_s = any(val[x] == 1 for x in sure & sources)
+            lo_s = any(val[x] == 0 for x in sure & sources)
+            hi_m = any(val[x] == 1 for x in maybe & sources)
+            lo_m = any(val[x] == 0 for x in maybe & sources)
+            if hi_s and not lo_m:
                 val[n] = 1
                 changed = True
-            elif VSS in sure and VDD not in maybe:
+            elif lo_s and not hi_m:
                 val[n] = 0
                 changed = True
-            elif VDD in sure and VSS in sure:
+            elif hi_s and lo_s:
                 raise EpricError(f"cell {cell.name}: node {n} fights for inputs {vec}")
     return val
 

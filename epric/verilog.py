@@ -28,9 +28,11 @@ def read(path: Path):
     return name, ports, insts
 
 
-def to_spice(path: Path, supplies=("VDD", "VSS"), rename=None, subckts=None) -> str:
-    """X lines for every instance, pins in each subcircuit's port order."""
+def to_spice(path: Path, supplies=("VDD", "VSS"), rename=None, subckts=None, pin_nodes=None) -> str:
+    """X lines for every instance, pins in each subcircuit's port order.  pin_nodes maps
+    (instance, pin) to a node name where a parasitic network replaces the plain net."""
     _, _, insts = read(path)
+    pin_nodes = pin_nodes or {}
     subckts = subckts or kit.read_subckts()
     rename = rename or {}
     lines = []
@@ -41,6 +43,8 @@ def to_spice(path: Path, supplies=("VDD", "VSS"), rename=None, subckts=None) -> 
         for p in subckts[cell].ports:
             if p in supplies:
                 nets.append(p)
+            elif (inst, p) in pin_nodes:
+                nets.append(pin_nodes[(inst, p)])
             elif p in conns:
                 nets.append(rename.get(conns[p], conns[p]))
             else:
