@@ -49,3 +49,7 @@ FORCE:
 .PHONY: accuracy
 accuracy: lib
 	$(EPRIC) validate --lib $(MERGED) --per-cell $(OUT)/$(CORNER) --corner $(CORNER)
+
+.PHONY: ring-report
+ring-report:
+	$(EPRIC) ring --stages 11 --cell sg13g2_inv_1 --load all --wire met2:150um,met2:10um --out build/ring --report reports/ring_tt.md

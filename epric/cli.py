@@ -99,15 +99,25 @@ def cmd_ring(a):
     o = ring.Options(npass_w=a.npass_w * 1e-6, npass_l=a.npass_l * 1e-9, ppass_w=a.ppass_w * 1e-6,
                      ppass_l=a.ppass_l * 1e-9, rich=a.rich)
     loads = [x.strip() for x in a.load.split(",")]
-    for load in loads:
-        r = ring.build(a.stages, a.cell, load, a.wire, Path(a.out), o, corner)
-        lib = ring.characterise_cells(r, Path(a.out) / "lib", corner, Path(a.work), a.jobs)
-        line = f"{r.design}: {r.verilog} {r.spef} {r.deck} {lib}"
-        if not a.no_sim:
-            f = ring.simulate(r.deck, corner.vdd)
-            line += (f"  f = {f['freq'] / 1e6:.2f} MHz, period {f['period'] * 1e12:.1f} ps, "
-                     f"stage delay {f['period'] / (2 * a.stages) * 1e12:.2f} ps")
-        print(line)
+    if loads == ["all"]:
+        loads = list(ring.LOADS)
+    wires_ = [w.strip() for w in a.wire.split(",")]
+    rows = []
+    for wire in wires_:
+        out = Path(a.out) / wire.replace(":", "_") if len(wires_) > 1 else Path(a.out)
+        for load in loads:
+            r = ring.build(a.stages, a.cell, load, wire, out, o, corner, a.segments)
+            lib = ring.characterise_cells(r, Path(a.work) / "lib", corner, Path(a.work), a.jobs)
+            line = f"{r.design} ({wire}): {r.verilog} {r.spef} {r.deck} {lib}"
+            if not a.no_sim:
+                f = ring.simulate(r.deck, corner.vdd)
+                rows.append({"load": load, "wire": wire, "stages": a.stages, "cell": a.cell, **f})
+                line += (f"  f = {f['freq'] / 1e6:.2f} MHz, period {f['period'] * 1e12:.1f} ps, "
+                         f"stage delay {f['period'] / (2 * a.stages) * 1e12:.2f} ps")
+            print(line)
+    if a.report:
+        from . import report
+        report.ring_report(rows, Path(a.report), corner.name)
 
 
 def main(argv=None):
@@ -155,8 +165,8 @@ def main(argv=None):
     g = sub.add_parser("ring", help="ring oscillator: Verilog + SPEF + SPICE deck + Liberty")
     g.add_argument("--stages", type=int, default=11)
     g.add_argument("--cell", default="sg13g2_inv_1", help="inverting single-input kit cell")
-    g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich (comma list)")
-    g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net")
+    g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich, a comma list, or all")
+    g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net (comma list)")
     g.add_argument("--out", default="build/ring")
     g.add_argument("--corner", default="tt")
     g.add_argument("--work", default="build")
@@ -167,6 +177,8 @@ def main(argv=None):
     g.add_argument("--ppass-l", type=float, default=130, help="pass PMOS length, nm (130)")
     g.add_argument("--rich", type=int, default=4, help="strength factor of nrich/prich (4)")
     g.add_argument("--no-sim", action="store_true", help="write the files, do not run ngspice")
+    g.add_argument("--segments", type=int, default=None, help="pi segments per wire (default: 1 per 50 um, 3..50)")
+    g.add_argument("--report", default=None, help="write a markdown table of the frequencies")
     g.set_defaults(func=cmd_ring)
 
     a = ap.parse_args(argv)

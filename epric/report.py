@@ -160,3 +160,21 @@ def accuracy_report(acc: dict, md: Path, js: Path | None):
     atomic_write(md, "\n".join(L) + "\n")
     if js:
         atomic_write(js, json.dumps(acc, indent=1, default=str))
+
+
+def ring_report(rows, md: Path, corner: str):
+    """Frequencies of the rings: one row per (load, wire); stage delay = period / (2 x stages)."""
+    from . import ring
+    L = [f"# Ring oscillators at {corner} (ngspice, transistor level)", "",
+         "Each ring: the enable stage (nand2_1) plus stages-1 inverting stages of the load kind, "
+         "every stage net an RC pi ladder of the given wire (the same network as the SPEF). "
+         "Stage delay = period / (2 x stages).", "",
+         "| load | wire | stages | cell | frequency | period | stage delay |", "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r['load']} | {r['wire']} | {r['stages']} | {r['cell']} | {r['freq'] / 1e6:.2f} MHz | "
+                 f"{r['period'] * 1e12:.1f} ps | {r['period'] / (2 * r['stages']) * 1e12:.2f} ps |")
+    o = ring.Options()
+    L += ["", f"Defaults: pass NMOS w={o.npass_w * 1e6:g} um l={o.npass_l * 1e9:g} nm (gate at VDD), "
+          f"pass PMOS w={o.ppass_w * 1e6:g} um l={o.ppass_l * 1e9:g} nm (gate at VSS), rich factor {o.rich}.",
+          "", "Regenerate: `make ring-report`."]
+    atomic_write(md, "\n".join(L) + "\n")

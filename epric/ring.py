@@ -29,6 +29,7 @@ LOADS = ("std", "npass", "ppass", "nrich", "prich")
 ENABLE_CELL = "sg13g2_nand2_1"
 SEG_LENGTH = 50e-6     # one pi segment per 50 um, at least MIN_SEG (README: segment study)
 MIN_SEG, MAX_SEG = 3, 50
+EN_STUB = 1e-6         # the enable net: a 1 um stub
 
 
 @dataclass
@@ -112,7 +113,7 @@ class Ring:
 
 
 def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | None = None,
-          corner=None) -> Ring:
+          corner=None, nseg: int | None = None) -> Ring:
     o = o or Options()
     if stages < 3 or stages % 2 == 0:
         raise EpricError(f"--stages {stages}: a ring needs an odd number of stages >= 3")
@@ -156,23 +157,27 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
            if p == ("Y" if c == nand_name else inv_out)}
     ld = {n: f"{i}:{p}" for c, i, conns in insts for p, n in conns.items()
           if n in nets and f"{i}:{p}" != drv.get(n)}
-    nseg = segments(length)
+    nseg = nseg or segments(length)
     R, C = layer.r_per_m * length, layer.c_per_m * length
     pnets = [pi_net(n, drv[n], ld[n], R, C, nseg) for n in nets]
+    # the enable input: a 1 um stub of the same layer, so that every net is annotated
+    en = pi_net("en", "en", "u0:B", layer.r_per_m * EN_STUB, layer.c_per_m * EN_STUB, 1)
+    en.conns = [("P", "en", "I"), ("I", "u0:B", "I")]
     sfile = out / f"{design}.spef"
-    spef.write(sfile, design, [("en", "I")], pnets,
+    spef.write(sfile, design, [("en", "I")], pnets + [en],
                comment=f"epric ring: {layer.layer} {length * 1e6:g} um per stage net, {nseg} pi segments\n"
                        f"R {layer.r_per_m * 1e-6:.6g} ohm/um, C {layer.c_per_m * 1e-6 * 1e15:.6g} fF/um from {layer.source}")
     # SPICE deck: same instances, pins on the RC network's nodes
     pin_nodes = {}
-    for n in pnets:
+    for n in pnets + [en]:
         for k, node, d in n.conns:
-            inst, pin = node.split(":")
-            pin_nodes[(inst, pin)] = spef.spice_node(node)
+            if k == "I":
+                inst, pin = node.split(":")
+                pin_nodes[(inst, pin)] = spef.spice_node(node)
     subs = {**kit.read_subckts(), **(kit.read_subckts(cells_spice) if derived else {})}
     inst_txt = verilog.to_spice(vfile, subckts=subs, pin_nodes=pin_nodes)
     rc = []
-    for n in pnets:
+    for n in pnets + [en]:
         for i, (a, b, r) in enumerate(n.res, 1):
             rc.append(f"R{spef.spice_node(n.name)}_{i} {spef.spice_node(a)} {spef.spice_node(b)} {fmt(r)}")
         for i, (a, c) in enumerate(n.caps, 1):
@@ -192,7 +197,7 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     prepare_rundir(out)
     atomic_write(dfile, deck)
     cells = sorted({c for c, _, _ in insts})
-    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets)
+    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets + [en])
 
 
 def simulate(deck: Path, vdd=1.2) -> dict:

@@ -1,0 +1,114 @@
+"""Issue 4: ring oscillators -- files OpenSTA reads fully annotated, SPEF = kit RC, SPICE = SPEF."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from epric import EpricError, ring, spef
+from conftest import ROOT, run_epric
+
+LOADS = ["std", "npass", "ppass", "nrich", "prich"]
+BAD = re.compile(r"^(Warning|Error)\b", re.M)
+
+
+@pytest.fixture(scope="module")
+def rings(build):
+    out = build / "ring"
+    run_epric("ring", "--stages", "11", "--cell", "sg13g2_inv_1", "--load", ",".join(LOADS),
+              "--wire", "met2:150um", "--out", str(out), "--work", str(build), "--no-sim")
+    return out
+
+
+def kit_layer_c_r(layer):
+    """Per-um C (F) and R (ohm) straight from the kit's files, independently of epric.wires."""
+    setrc = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/setRC.tcl"
+    m = re.search(rf"-layer {layer} -resistance (\S+) -capacitance (\S+)", setrc.read_text())
+    return float(m.group(2)) * 1e-12, float(m.group(1)) * 1e3
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_sta_reads_ring_fully_annotated(rings, load):
+    env = {**os.environ, "EPRIC_LIB": str(rings / f"ring_{load}_tt.lib"), "EPRIC_V": str(rings / f"ring_{load}.v"),
+           "EPRIC_TOP": f"ring_{load}", "EPRIC_SPEF": str(rings / f"ring_{load}.spef")}
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "epric/tcl/ring.tcl")],
+                       capture_output=True, text=True, env=env)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and not BAD.search(out), out
+    assert "Found 0 unannotated drivers." in out and "Found 0 partially unannotated drivers." in out, out
+
+
+@pytest.mark.parametrize("load", ["std", "npass"])
+def test_spef_net_cap_is_layer_c_times_length(rings, load):
+    c_um, r_um = kit_layer_c_r("Metal2")
+    s = spef.read(rings / f"ring_{load}.spef")
+    stage = [n for n in s["nets"].values() if n.name != "en"]
+    assert len(stage) == 11
+    for n in stage:
+        assert n.total_cap == pytest.approx(c_um * 150, rel=0.01), n.name
+        assert n.declared * s["units"]["C_UNIT"] == pytest.approx(n.total_cap, rel=1e-4)
+        # resistance along the path driver -> load
+        assert sum(r for _, _, r in n.res) == pytest.approx(r_um * 150, rel=0.01)
+
+
+def _spice_rc(deck):
+    R, C = [], []
+    for ln in Path(deck).read_text().splitlines():
+        t = ln.split()
+        if t and t[0].startswith("R"):
+            R.append((frozenset((t[1], t[2])), float(t[3])))
+        elif t and t[0].startswith("C") and len(t) == 4 and t[2] == "0":
+            C.append((t[1], float(t[3])))
+    return sorted(R, key=lambda x: sorted(x[0])), sorted(C)
+
+
+@pytest.mark.parametrize("load", LOADS)
+def test_spice_rc_equals_spef(rings, load):
+    s = spef.read(rings / f"ring_{load}.spef")
+    R = sorted(((frozenset((spef.spice_node(a), spef.spice_node(b))), r) for n in s["nets"].values()
+                for a, b, r in n.res), key=lambda x: sorted(x[0]))
+    C = sorted((spef.spice_node(a), c) for n in s["nets"].values() for a, c in n.caps)
+    r2, c2 = _spice_rc(rings / f"ring_{load}.sp")
+    assert [x[0] for x in R] == [x[0] for x in r2]
+    assert [x[0] for x in C] == [x[0] for x in c2]
+    for (_, a), (_, b) in zip(R + C, r2 + c2):
+        assert a == pytest.approx(b, rel=1e-5)
+
+
+def test_wrong_cap_unit_changes_the_numbers(rings, tmp_path):
+    """SPEF reading honours *C_UNIT: the same numbers under PF are 1000x the capacitance."""
+    t = (rings / "ring_std.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
+    f = tmp_path / "x.spef"
+    f.write_text(t)
+    a, b = spef.read(rings / "ring_std.spef"), spef.read(f)
+    assert b["nets"]["n3"].total_cap == pytest.approx(1000 * a["nets"]["n3"].total_cap)
+
+
+def test_std_ring_oscillates_and_dead_ring_is_an_error(rings, tmp_path):
+    f = ring.simulate(rings / "ring_std.sp")
+    stage = f["period"] / 22
+    assert 50e-12 < stage < 400e-12, f
+    dead = rings / "ring_dead.sp"
+    dead.write_text((rings / "ring_std.sp").read_text().replace(
+        "Ven en 0 PWL(0 0 100p 0 150p {vdd})", "Ven en 0 0"))
+    with pytest.raises(EpricError, match="does not oscillate"):
+        ring.simulate(dead)
+
+
+@pytest.mark.parametrize("args,msg", [
+    (["--stages", "10"], "odd number"),
+    (["--stages", "1"], "odd number"),
+    (["--cell", "sg13g2_inv_99"], "unknown cell"),
+    (["--cell", "sg13g2_buf_1"], "not an inverting"),
+    (["--cell", "sg13g2_nand2_1"], "not an inverting"),
+    (["--wire", "met9:150um"], "unknown layer"),
+    (["--wire", "met2:150furlong"], "bad length unit"),
+    (["--wire", "met2"], "bad --wire"),
+    (["--load", "heavy"], "unknown load"),
+])
+def test_bad_input_one_clear_error(tmp_path, args, msg):
+    p = run_epric("ring", "--out", str(tmp_path / "r"), "--work", str(tmp_path), "--no-sim", *args, check=False)
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert p.returncode != 0 and len(lines) == 1 and msg in lines[0], p.stderr
+    assert not (tmp_path / "r" / "ring_std.v").exists()
