@@ -66,6 +66,54 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser; no table value is read except by
   `epric report`, which only compares.
 
+## Validation (`epric validate`, `make accuracy` → `reports/accuracy.md` + `.json`)
+
+- **Held-out points**: 6 per timing group (fixed seed), strictly inside grid intervals, always
+  including the low-slew/low-load interval, simulated with an independent deck
+  (`templates/heldout.sp`: plain `.tran` + `.meas` cards, edges found with `CROSS` so no sense is
+  assumed) and compared with Liberty bilinear interpolation of the written tables
+  (`epric/libread.py`, checked against OpenSTA's `report_dcalc` table values to 2e-5).
+- **Measured reason for a wider bound than 5 %**: 41 of 132 tables exceed 5 % at some held-out
+  point (worst −15.6 %, a21oi_1 `B1` cell_fall). The same interpolation of independent ngspice
+  runs at the four surrounding grid nodes shows the identical error (the kit's index grid is
+  coarse: load steps 1 fF → 23 fF, slew steps 2×), while our table values are within 0.27 % of
+  those node runs. A table therefore passes only if |error| ≤ 5 %, or if its values are within
+  1 % of the node runs *and* |error| ≤ |grid error| + 1 % at every point. The report names each
+  such table with both figures.
+- **Whole path**: `tests/cases/chain8.v` (all eight cells, side inputs by `set_case_analysis`),
+  OpenSTA with our Liberty vs ngspice on the transistor-level chain: −2.9 % … −4.1 % (bound 10 %).
+- **Planted faults**, each caught on its own arc and nowhere else: rise/fall swapped
+  (12.9× the bound), one table ×1000 (21,000×), `capacitive_load_unit (1,ff)` with pF numbers
+  (all four tables of that cell), a wrong `timing_sense` (sense check against ngspice's edge
+  direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.7×).
+
+## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
+
+    epric ring --stages 11 --cell sg13g2_inv_1 --load npass --wire met2:150um [--out DIR]
+
+Writes `ring_<load>.v`, `ring_<load>.spef`, `ring_<load>.sp`, the derived stage cells
+(`ring_<load>_cells.spice`, `ring_<load>_cells.v`) and `ring_<load>_tt.lib` (Liberty of every
+cell in the ring, characterised by `epric char`), then runs ngspice and prints the frequency.
+A ring that does not oscillate (no periodic crossings, or a swing under 80 % VDD) is an error.
+
+| load | circuit | paper (refs/000, Fig. 2–4, Table 1) |
+|---|---|---|
+| std | the kit inverter | standard RO |
+| npass | NMOS pass transistor (gate VDD) in series on every stage net, w 0.74 µm l 130 nm | Fig. 3, NMOS pass gate |
+| ppass | PMOS pass transistor (gate VSS), w 1.12 µm l 130 nm | the PMOS counterpart of Fig. 3 |
+| nrich | the stage's NMOS ×4 (`m`) | "NMOS RICH" of Table 1 |
+| prich | the stage's PMOS ×4 (`m`) | Fig. 4 (PMOS 4×) |
+
+Sizes are options (`--npass-w/-l`, `--ppass-w/-l`, `--rich`). One stage is the enable NAND
+(nand2_1, or its derived twin) so STA breaks the loop at `u0` A→Y by `set_disable_timing`. A
+derived stage is one flattened subcircuit with the pass transistor at the stage *input* (same ring,
+cell boundary on the restored node, so every cell output swings rail to rail and NLDM's 20–80 %
+transitions exist; behind an NMOS pass gate the high level stops near VDD − Vtn).
+Wire RC per µm: `setRC.tcl` for Metal2–5 (what OpenROAD uses), the tech LEF at minimum width for
+Metal1 (setRC's Metal1 C is a 1e-10 placeholder) and TopMetal1/2 (not in setRC). Each stage net
+is a π ladder, one segment per 50 µm (3 to 50): measured on the std ring at met2:1000um, 3 vs 20
+segments changed the frequency by 0.2 %.
+
 ## Results (tt, eight cells)
 
 See `reports/char_tt.md` (regenerate with `make report`). `samples/sg13g2_epric_tt.lib` is the
