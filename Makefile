@@ -53,3 +53,7 @@ accuracy: lib
 .PHONY: ring-report
 ring-report:
 	$(EPRIC) ring --stages 11 --cell sg13g2_inv_1 --load all --wire met2:150um,met2:10um --out build/ring --report reports/ring_tt.md
+
+.PHONY: dcalc-report
+dcalc-report:
+	$(EPRIC) dcalc-report --md reports/dcalc_tt.md

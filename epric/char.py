@@ -2,13 +2,19 @@
 
 Method (all numbers from our own ngspice runs):
 - per sensitising state of each arc, one transient per (input transition, load) point: the input
-  ramps up then down, so both output edges come from one run (templates/arc.sp);
+  (the normalised edge of a real gate, waveform.py) rises then falls, so both output edges come
+  from one run (templates/arc.sp);
 - the default group of a state-dependent arc is the point-wise worst (max) over its states;
-- pin rise/fall capacitance by charge integration over each input ramp (templates/pincap.sp),
+- pin rise/fall capacitance by charge integration from the start of each input edge to its
+  upper slew threshold (80 %), divided by that voltage (templates/pincap.sp): every event a
+  driver's table entry depends on (its 50 % delay, the end of its 20-80 % transition) happens
+  before its output reaches 80 %; the receiver's Miller charge that comes later does not
+  delay it (measured: with the whole edge the 11-stage rings came out 6-12 % slow),
   averaged over all side-input states of the pin, with the min/max as *_capacitance_range.
 """
 from __future__ import annotations
 
+import json
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,16 +22,16 @@ from pathlib import Path
 import numpy as np
 
 from . import EpricError
-from . import kit, logic
+from . import kit, logic, waveform
 from .spice.run import Job, fmt, fill, run_jobs, template
 from .units import cap_unit, time_unit
 
-MEAS_VERSION = "1"   # bump when the measurement method changes: invalidates the cache
+MEAS_VERSION = "5"   # bump when the measurement method changes: invalidates the cache
 CHUNK = 10           # points per ngspice process
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
 CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
 T0 = 50e-12
-TMAX_FRAC, TMAX_ABS, TMAX_LOAD = 20, 1e-12, 20e-12  # max step: ramp/20 and 1 ps + 20 ps*cl/max_cap
+TMAX_FRAC, TMAX_ABS, TMAX_LOAD = 12, 1e-12, 20e-12  # max step: slew/12 and 1 ps + 20 ps*cl/max_cap
 #   (step study in README: fast edges at the smallest load need ~1 ps)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -101,9 +107,9 @@ def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir
     return info, sub, out, func, arcs, i1, i2, maxcap
 
 
-def cell_key(sub, corner, i1, i2) -> str:
+def cell_key(sub, corner, i1, i2, wf) -> str:
     parts = [sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
-             repr(i1), repr(i2), MEAS_VERSION,
+             repr(i1), repr(i2), MEAS_VERSION, json.dumps(wf),
              template("arc.sp"), template("arc_point.sp"), template("pincap.sp")]
     return kit.sha("\x00".join(parts))
 
@@ -116,7 +122,7 @@ def _ports(sub):
     return " ".join(sub.ports)
 
 
-def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, prefix: str = ""):
+def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, wf, prefix: str = ""):
     """Jobs measuring one arc state over every (index_1, index_2) point."""
     th = _thresholds(header)
     _check_thresholds(th)
@@ -128,7 +134,9 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
     tr_r = (fmt(th["lo_r"] * v), fmt(th["hi_r"] * v))
     tr_f = (fmt(th["hi_f"] * v), fmt(th["lo_f"] * v))
     s1, s2 = (tr_f, tr_r) if neg else (tr_r, tr_f)
-    span = (th["hi_r"] - th["lo_r"]) / th["derate"]
+    if th["derate"] != 1.0:
+        raise EpricError("slew_derate_from_library other than 1 is not supported")
+    edge_len = waveform.span(wf)
     pts = [(a, b) for a in range(len(i1)) for b in range(len(i2))]
     jobs = []
     ptext = template("arc_point.sp")
@@ -137,19 +145,20 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
         blocks, ids = [], []
         for a, b in chunk:
             slew, cl = i1[a] * tu, i2[b] * cu
-            tr = slew / span
+            tr = slew * edge_len   # the whole input edge
             hold = tr + settle_time(cl, maxcap * cu)
             tend = T0 + 2 * hold
             tstop = tend + 100e-12
             pid = f"{a}_{b}"
             ids.append(pid)
-            blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TR=fmt(tr), TH=fmt(hold), CL=fmt(cl),
-                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(min(tr / TMAX_FRAC, TMAX_ABS + TMAX_LOAD * cl / (maxcap * cu))),
+            blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TH=fmt(hold), CL=fmt(cl),
+                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(min(slew / TMAX_FRAC, TMAX_ABS + TMAX_LOAD * cl / (maxcap * cu))),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
                                E1=e1, E2=e2, T2=fmt(T0 + hold),
                                VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1]))
         deck = fill(template("arc.sp"), ARC=f"{state.pin}->{state.out} when '{state.when()}'",
                     CELL=sub.name, CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp),
+                    VIN=waveform.pwl(wf, "t0", "slew", "vdd", "t0+th"),
                     SECTION=corner.section, NETLIST=netlist, PIN=state.pin, SIDE=_side_sources(state),
                     PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
         name = f"{prefix}{state.tag()}_{c0 // CHUNK}.sp"
@@ -173,22 +182,25 @@ def cap_states(sub):
     return sts
 
 
-def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path):
+def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path, wf):
     th = _thresholds(header)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
     slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
-    tr = slew / ((th["hi_r"] - th["lo_r"]) / th["derate"])
+    tr = slew * waveform.span(wf)   # the whole input edge
     hold = tr + 5e-9
     tstop = T0 + 2 * hold
     deck = fill(template("pincap.sp"), PIN=state.pin, CELL=sub.name, STATE=state.when() or "-",
-                CORNER=corner.name, SLEW=fmt(slew), VDD=fmt(corner.vdd), TR=fmt(tr), TH=fmt(hold),
+                CORNER=corner.name, SLEW=fmt(slew), VDD=fmt(corner.vdd), TH=fmt(hold),
+                VIN=waveform.pwl(wf, "t0", "slew", "vdd", "t0+th"),
                 CL=fmt(cl), SECTION=corner.section, NETLIST=netlist, TEMP=fmt(corner.temp), SIDE=_side_sources(state),
                 PORTS=_ports(sub), OUT=state.out, TSTEP=fmt(1e-12), TSTOP=fmt(tstop),
-                TMAX=fmt(min(tr / TMAX_FRAC, 5e-12)), T0=fmt(T0), T1=fmt(T0 + tr), T2=fmt(T0 + hold),
-                T3=fmt(T0 + hold + tr))
+                TMAX=fmt(min(slew / TMAX_FRAC, 5e-12)),
+                T0=fmt(T0), T1=fmt(T0 + slew * waveform.offsets(wf, "rise", th["hi_r"])),
+                T2=fmt(T0 + hold), T3=fmt(T0 + hold + slew * waveform.offsets(wf, "fall", 1 - th["lo_f"])))
     j = Job(deck, workdir / f"cap_{state.tag()}.sp",
             f"cell {sub.name} pin {state.pin} capacitance, state '{state.when() or '-'}'", ["cap"], 2)
     j.meta = state
+    j.swing = th["hi_r"] * corner.vdd   # the charge is taken from the edge's start to 80 %
     return j
 
 
@@ -231,15 +243,16 @@ class Plan:
         self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
         self.cell = cell_name
         self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
-        self.key = cell_key(sub, corner, i1, i2)
+        self.wf = waveform.driver_waveform(corner, info["header"], Path(cache_dir or "build/cache"))
+        self.key = cell_key(sub, corner, i1, i2, self.wf)
         header = info["header"]
         workdir = Path(workroot) / "work" / corner.name / cell_name
         self.arc_jobs, self.cap_jobs = [], []
         for arc in arcs:
             for st in arc.states:
-                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir, self.netlist)
+                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir, self.netlist, self.wf)
         for st in cap_states(sub):
-            self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir, self.netlist))
+            self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir, self.netlist, self.wf))
 
     @property
     def jobs(self):
@@ -258,7 +271,7 @@ class Plan:
         for r in cres:
             st = r.job.meta
             qr, qf = r.rows["cap"]
-            cr, cf = -qr / corner.vdd, qf / corner.vdd
+            cr, cf = -qr / r.job.swing, qf / r.job.swing
             if cr <= 0 or cf <= 0:
                 raise EpricError(f"cell {cell_name} pin {st.pin}: non-positive charge "
                                  f"({qr:.3g}, {qf:.3g} C); deck {r.job.path}")

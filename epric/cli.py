@@ -120,6 +120,51 @@ def cmd_ring(a):
         report.ring_report(rows, Path(a.report), corner.name)
 
 
+def cmd_dcalc(a):
+    from .dcalc import compare
+    v = Path(a.verilog)
+    spef = Path(a.spef or v.with_suffix(".spef"))
+    libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
+    deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
+    for f in [v, spef, *libs] + ([deck] if deck else []):
+        if not f.is_file():
+            raise EpricError(f"file not found: {f}")
+    cmp = compare.run(v, spef, libs, deck, with_sta=not a.no_sta, check=not a.no_check)
+    cmp["primary"] = a.wire
+    if a.json:
+        print(compare.to_json(cmp))
+    else:
+        print(compare.table(cmp))
+        print(f"(--wire {a.wire}: loop {cmp['results'][a.wire]['loop'] * 1e12:.1f} ps)")
+
+
+def cmd_dcalc_report(a):
+    from concurrent.futures import ThreadPoolExecutor
+    from . import ring
+    from .char import Corner
+    from .dcalc import compare
+    corner = Corner.get("tt")
+    built = []
+    for wire in a.wires.split(","):
+        out = Path(a.out) / wire.replace(":", "_")
+        for load in ring.LOADS:
+            r = ring.build(11, "sg13g2_inv_1", load, wire, out, corner=corner)
+            lib = ring.characterise_cells(r, Path(a.work) / "lib", corner, Path(a.work))
+            built.append((load, wire, r, lib))
+
+    def one(x):
+        load, wire, r, lib = x
+        return load, wire, compare.run(r.verilog, r.spef, [lib], r.deck)
+
+    from .spice.run import default_jobs
+    with ThreadPoolExecutor(max_workers=default_jobs()) as ex:
+        rows = list(ex.map(one, built))
+    compare.report(rows, Path(a.md))
+    for load, wire, c in rows:
+        print(f"{load:6} {wire:12} awe2 {c['results']['awe2']['loop_error']:+.1%} "
+              f"elmore {c['results']['elmore']['loop_error']:+.1%}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="epric", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -180,6 +225,25 @@ def main(argv=None):
     g.add_argument("--segments", type=int, default=None, help="pi segments per wire (default: 1 per 50 um, 3..50)")
     g.add_argument("--report", default=None, help="write a markdown table of the frequencies")
     g.set_defaults(func=cmd_ring)
+
+    d = sub.add_parser("dcalc", help="stage and loop delay of a ring: epric vs OpenSTA vs ngspice")
+    d.add_argument("verilog")
+    d.add_argument("--spef", default=None, help="default: the Verilog's name with .spef")
+    d.add_argument("--wire", default="awe2", choices=("elmore", "awe2"))
+    d.add_argument("--lib", action="append", default=None, help="Liberty (repeatable); default <design>_tt.lib")
+    d.add_argument("--deck", default=None, help="ngspice deck; default the Verilog's name with .sp")
+    d.add_argument("--json", action="store_true")
+    d.add_argument("--no-sta", action="store_true")
+    d.add_argument("--no-spice", action="store_true")
+    d.add_argument("--no-check", action="store_true", help="skip the SPEF plausibility check")
+    d.set_defaults(func=cmd_dcalc)
+
+    dr = sub.add_parser("dcalc-report", help="five rings x wires: reports/dcalc_tt.md")
+    dr.add_argument("--wires", default="met2:10um,met2:150um,met2:1000um")
+    dr.add_argument("--out", default="build/dcalc")
+    dr.add_argument("--work", default="build")
+    dr.add_argument("--md", default="reports/dcalc_tt.md")
+    dr.set_defaults(func=cmd_dcalc_report)
 
     a = ap.parse_args(argv)
     if getattr(a, "work", None):

@@ -11,6 +11,7 @@ from .kit import atomic_write, prepare_rundir, sim_env
 from .spice.run import fmt, fill, template
 from .units import cap_unit, time_unit
 from .validate import parse_meas
+from .waveform import pwl
 
 TCL = Path(__file__).parent / "tcl" / "path.tcl"
 BOUND = 0.10
@@ -54,12 +55,15 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     ties = "\n".join([f"Vtie_{p} {p} 0 {{vdd}}" for p in one] + [f"Vtie_{p} {p} 0 0" for p in zero])
     hold = 10e-9
     h = header
+    from .waveform import driver_waveform
+    wf = driver_waveform(corner, header, Path(workdir) / "cache")
     deck = fill(template("path.sp"), TOP=top, VERILOG=Path(vfile).name, CORNER=corner.name,
                 SECTION=corner.section, NETLIST=kit.stdcell_spice(), TEMP=fmt(corner.temp),
                 VDD=fmt(corner.vdd), SLEW=fmt(slew), HOLD=fmt(hold),
                 HI=fmt(float(h["slew_upper_threshold_pct_rise"]) / 100),
                 LO=fmt(float(h["slew_lower_threshold_pct_rise"]) / 100),
                 MID=fmt(float(h["input_threshold_pct_rise"]) / 100),
+                VIN=pwl(wf, fmt(100e-12), fmt(slew), fmt(corner.vdd), fmt(100e-12 + hold)),
                 IN=inp, OUT=out, TIES=ties, INSTANCES=verilog.to_spice(vfile), LOAD=fmt(load),
                 TSTOP=fmt(100e-12 + 2 * hold))
     d = prepare_rundir(Path(workdir))

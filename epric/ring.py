@@ -30,6 +30,7 @@ ENABLE_CELL = "sg13g2_nand2_1"
 SEG_LENGTH = 50e-6     # one pi segment per 50 um, at least MIN_SEG (README: segment study)
 MIN_SEG, MAX_SEG = 3, 50
 EN_STUB = 1e-6         # the enable net: a 1 um stub
+CROSS_EDGES = (8, 9, 10)   # rising/falling edges whose crossing times give per-stage delays
 
 
 @dataclass
@@ -110,6 +111,7 @@ class Ring:
     cells_spice: Path
     cells: list        # cell names used (kit and derived)
     nets: list
+    stages: list = None   # [(instance, input pin node, output pin node)] around the ring
 
 
 def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | None = None,
@@ -183,6 +185,18 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
         for i, (a, c) in enumerate(n.caps, 1):
             rc.append(f"C{spef.spice_node(n.name)}_{i} {spef.spice_node(a)} 0 {fmt(c)}")
     probe = spef.spice_node(drv[nets[0]])
+    # stage k: input pin node (end of the net into it) and output pin node (start of its net)
+    stage_nodes = []
+    for c, i, conns in insts:
+        ip = "A" if c == nand_name else inv_in
+        op = "Y" if c == nand_name else inv_out
+        stage_nodes.append((i, spef.spice_node(f"{i}:{ip}"), spef.spice_node(f"{i}:{op}")))
+    cross = []
+    for _, a, b in stage_nodes:
+        for node in (a, b):
+            for k in CROSS_EDGES:
+                cross.append(f".meas tran xr_{node}_{k} when v({node})='vdd/2' rise={k}")
+                cross.append(f".meas tran xf_{node}_{k} when v({node})='vdd/2' fall={k}")
     # generous run length: 17 periods of a pessimistic stage delay (checked by the measures)
     t_stage = 150e-12 * (1 + (o.rich if load in ("nrich", "prich") else 1)) + 3 * R * C + 10e3 * C
     k1, k2 = 5, 15
@@ -192,12 +206,12 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
                 CELLNET=cells_spice.name if derived else kit.stdcell_spice(),
                 TEMP=fmt(corner.temp), VDD=fmt(corner.vdd), INSTANCES=inst_txt, RC="\n".join(rc),
                 TSTOP=fmt(tstop), TWIN=fmt(tstop / 2), TMAX=fmt(min(5e-12, t_stage / 20)),
-                PROBE=probe, K1=k1, K2=k2)
+                PROBE=probe, K1=k1, K2=k2, CROSS="\n".join(cross))
     dfile = out / f"{design}.sp"
     prepare_rundir(out)
     atomic_write(dfile, deck)
     cells = sorted({c for c, _, _ in insts})
-    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets + [en])
+    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets + [en], stage_nodes)
 
 
 def simulate(deck: Path, vdd=1.2) -> dict:
@@ -216,7 +230,37 @@ def simulate(deck: Path, vdd=1.2) -> dict:
     if m["vmax"] - m["vmin"] < 0.8 * vdd:
         raise EpricError(f"ring {deck.name}: swing {m['vmax'] - m['vmin']:.3f} V < 80 % of VDD: "
                          "not a full oscillation")
-    return {"freq": m["freq"], "period": m["period"]}
+    return {"freq": m["freq"], "period": m["period"], "cross": {k: v for k, v in m.items()
+                                                                if k.startswith(("xr_", "xf_"))}}
+
+
+def stage_delays(sim: dict, stages: list) -> list:
+    """Per stage (input pin to the next stage's input pin, i.e. gate + wire), for the stage
+    output rising and falling: [{'inst', 'rise', 'fall', 'gate_rise', 'gate_fall'}] in s."""
+    x = sim["cross"]
+
+    def times(kind, node):
+        ts = sorted(v for k, v in x.items() if k.startswith(f"{kind}_{node.lower()}_"))
+        if len(ts) < len(CROSS_EDGES):
+            raise EpricError(f"crossing times missing at node {node}")
+        return ts
+
+    def after(ts, t):
+        later = [u for u in ts if u > t]
+        if not later:
+            raise EpricError("no following crossing within the measured edges")
+        return later[0] - t
+
+    out = []
+    n = len(stages)
+    for k, (inst, a, b) in enumerate(stages):
+        nxt = stages[(k + 1) % n][1]
+        # inverting stage: input falls -> output rises (and the next input rises)
+        tin_f, tin_r = times("xf", a)[0], times("xr", a)[0]
+        out.append({"inst": inst,
+                    "rise": after(times("xr", nxt), tin_f), "fall": after(times("xf", nxt), tin_r),
+                    "gate_rise": after(times("xr", b), tin_f), "gate_fall": after(times("xf", b), tin_r)})
+    return out
 
 
 def characterise_cells(ring: Ring, out_lib: Path, corner, work: Path, workers=None):

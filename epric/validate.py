@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import EpricError, kit, libread, logic
+from . import EpricError, kit, libread, logic, waveform
 from .spice.run import fmt, fill, template
 from .units import cap_unit, time_unit
 
@@ -61,7 +61,7 @@ def parse_meas(stdout: str) -> dict:
     return out
 
 
-def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=None):
+def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=None, wf=None):
     """One ngspice job per point (plain .tran + .meas); `pts` maps a tag to a Point."""
     from .spice.run import Job
     sub = kit.get_cell(cell, netlist)
@@ -73,15 +73,17 @@ def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=Non
     jobs = []
     for n, p in pts.items():
         slew, cl = p.slew * tu, p.load * cu
-        ramp = slew / (hi - lo)
+        ramp = slew * waveform.span(wf)
         hold = ramp + 4e-9 + 20e-9 * cl / (maxcap * cu)
+        t0 = 100e-12
         deck = fill(template("heldout.sp"), CELL=cell, PIN=state.pin, STATE=state.when() or "-",
                     CORNER=corner.name, SECTION=corner.section,
                     NETLIST=Path(netlist).resolve() if netlist else kit.stdcell_spice(),
                     TEMP=fmt(corner.temp), VDD=fmt(corner.vdd), SLEW=fmt(slew), CL=fmt(cl),
                     HOLD=fmt(hold), HI=fmt(hi), LO=fmt(lo), MID=fmt(mid), SIDE=side,
+                    VIN=waveform.pwl(wf, fmt(t0), fmt(slew), fmt(corner.vdd), fmt(t0 + hold)),
                     PORTS=" ".join(sub.ports), OUT=state.out,
-                    TSTOP=fmt(100e-12 + 2 * hold + 50e-12), TMAX=fmt(min(ramp / 20, TMAX)))
+                    TSTOP=fmt(t0 + 2 * hold + 50e-12), TMAX=fmt(min(slew / 12, TMAX)))
         j = Job(deck, Path(workdir) / cell / f"ho_{state.tag()}_{n}.sp",
                 f"point {n} of cell {cell} pin {state.pin} state '{state.when() or '-'}'", [], 0)
         j.meta = (cell, state, n, p)
@@ -182,11 +184,12 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
             pts = heldout_points(i1, i2, salt=f"{c}/{a.pin}")
             plan[(c, a.pin)] = (a, pts, maxcap, i1, i2)
     if sims is None:
+        wf = waveform.driver_waveform(corner, info["header"], Path(workdir) / "cache")
         jobs = []
         for (c, _), (a, pts, maxcap, i1, i2) in plan.items():
             allp = {f"h{n}": p for n, p in enumerate(pts)} | node_points(i1, i2, pts)
             for st in a.states:
-                jobs += sim_jobs(c, st, allp, corner, info["header"], workdir, netlist, maxcap)
+                jobs += sim_jobs(c, st, allp, corner, info["header"], workdir, netlist, maxcap, wf)
         sims = run_sims(jobs, workers, corner.vdd)
     rows = []
     for key, tabs in sorted(lib["arcs"].items()):

@@ -1,7 +1,7 @@
 * epric char: timing arc @ARC@ of @CELL@ at corner @CORNER@ (@VDD@ V, @TEMP@ C)
 *
-* The related pin gets a linear ramp whose 20 %-80 % time is the table's input transition
-* (index_1), so the full 0-100 % ramp lasts slew/0.6.  It rises at t0 and falls at t0+th.
+* The related pin gets the normalised edge of a real CMOS gate (epric/waveform.py) stretched so
+* that its 20 %-80 % time is the table's input transition (index_1).  It rises at t0, falls at t0+th.
 * Side inputs sit at the sensitising state of this arc.  The output drives a lumped load cl
 * (index_2).  Delays are 50 % input to 50 % output, transitions 20 %-80 % of the output edge.
 * Each point below is one transient in the .control loop; every value is echoed on a line
@@ -10,7 +10,7 @@
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
 * (with the kit's .spiceinit copied beside it).
 
-.param vdd=@VDD@ tr=100p th=5n t0=50p cl=10f
+.param vdd=@VDD@ slew=100p th=5n t0=50p cl=10f
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
@@ -18,7 +18,7 @@
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin @PIN@ 0 PWL(0 0 {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0)
+Vin @PIN@ 0 @VIN@
 @SIDE@
 Xdut @PORTS@ @CELL@
 Cl @OUT@ 0 {cl}

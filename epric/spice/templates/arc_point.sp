@@ -1,5 +1,5 @@
-* ---- point @ID@: input transition @SLEW@ s (ramp @TR@ s), load @CL@ F
-alterparam tr=@TR@
+* ---- point @ID@: input transition @SLEW@ s, load @CL@ F
+alterparam slew=@SLEW@
 alterparam th=@TH@
 alterparam cl=@CL@
 reset

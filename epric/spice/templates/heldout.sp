@@ -1,7 +1,8 @@
 * epric validation: one held-out point of @CELL@, input @PIN@ (side inputs: @STATE@), corner @CORNER@
 *
 * Independent of the characterisation deck: plain batch .tran with .meas cards (no .control
-* loop, no alterparam), explicit PWL corners computed here from the 20-80 % transition, and
+* loop, no alterparam), the input edge written as numeric PWL points (the same normalised real
+* edge as the tables, stretched to the 20-80 % transition), and
 * output edges found with CROSS (either direction) so that neither the sense nor the table
 * is assumed.  The first input edge rises, the second falls.
 *
@@ -11,11 +12,10 @@
 .include @NETLIST@
 .temp @TEMP@
 .param vdd=@VDD@ slew=@SLEW@ cl=@CL@ t0=100p hold=@HOLD@
-.param ramp='slew/(@HI@-@LO@)'
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin @PIN@ 0 PWL(0 0 't0' 0 't0+ramp' 'vdd' 't0+hold' 'vdd' 't0+hold+ramp' 0)
+Vin @PIN@ 0 @VIN@
 @SIDE@
 Xdut @PORTS@ @CELL@
 Cl @OUT@ 0 {cl}

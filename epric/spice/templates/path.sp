@@ -1,7 +1,7 @@
 * epric validation: transistor-level path @TOP@ (from @VERILOG@), corner @CORNER@
 *
 * The structural netlist as kit subcircuit calls; side-input ports tied to VDD/VSS; the input
-* is a linear ramp with 20 %-80 % time @SLEW@ s rising at t0 and falling at t0+hold; the output
+* is the normalised real edge with 20 %-80 % time @SLEW@ s rising at t0 and falling at t0+hold; the output
 * drives @LOAD@ F.  Path delay: 50 % input to 50 % output, for the rise and the fall launch.
 *
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
@@ -10,12 +10,11 @@
 .include @NETLIST@
 .temp @TEMP@
 .param vdd=@VDD@ slew=@SLEW@ t0=100p hold=@HOLD@
-.param ramp='slew/(@HI@-@LO@)'
 .option method=gear
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin @IN@ 0 PWL(0 0 't0' 0 't0+ramp' 'vdd' 't0+hold' 'vdd' 't0+hold+ramp' 0)
+Vin @IN@ 0 @VIN@
 @TIES@
 @INSTANCES@
 Cload @OUT@ 0 @LOAD@

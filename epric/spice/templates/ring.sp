@@ -7,6 +7,8 @@
 * of the NAND stage output, after the start-up transient; the swing over the second half of the run must exceed
 * 80 % of VDD, else the ring is reported as not oscillating.
 *
+* Crossing times (xr/xf_<node>_<k>) at each stage's input and output pins give per-stage delays.
+*
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b @DESIGN@.sp  (kit .spiceinit beside it)
 
 .lib cornerMOSlv.lib @SECTION@
@@ -33,4 +35,6 @@ Ven en 0 PWL(0 0 100p 0 150p {vdd})
 .meas tran freq param='1/period'
 .meas tran vmax max v(@PROBE@) from=@TWIN@ to=@TSTOP@
 .meas tran vmin min v(@PROBE@) from=@TWIN@ to=@TSTOP@
+* 50 % crossing times at every stage input and output (stage delays are paired in Python)
+@CROSS@
 .end

@@ -1,0 +1,1 @@
+"""Delay calculation through RC wires: Elmore and two-pole moment matching with Ceff."""

@@ -1,0 +1,132 @@
+"""Side by side: epric elmore and awe2, OpenSTA's dmp_ceff_two_pole and arnoldi, ngspice."""
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import EpricError, ring, spef
+from ..libread import read_header
+from ..units import time_unit
+from . import engine, sta
+
+LOOP_BOUND = 0.10     # awe2 loop delay vs ngspice (the path bound of the dcalc issue)
+STAGE_BOUND = 0.10    # one stage's share of the period (rise + fall) vs ngspice: fault checks
+
+
+def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1.2):
+    vfile, spef_file = Path(vfile), Path(spef_file)
+    s = spef.read(spef_file)
+    if check:
+        engine.plausibility(s["nets"])
+    stages = engine.ring_stages(vfile, s["nets"])
+    res = {m: engine.ring_delays(vfile, spef_file, lib_files, m, check=False) for m in ("elmore", "awe2")}
+    tu = time_unit(read_header(lib_files[0])["time_unit"])
+    if with_sta:
+        def one(c):
+            return c, sta.ring_delays(vfile, spef_file, lib_files, stages, c, tu)
+        with ThreadPoolExecutor(max_workers=len(sta.CALCULATORS)) as ex:
+            for c, r in ex.map(one, sta.CALCULATORS):
+                res[f"sta_{c}"] = r
+    if deck:
+        sim = ring.simulate(Path(deck), vdd)
+        nodes = [(st.inst, spef.spice_node(f"{st.inst}:{st.in_pin}"), spef.spice_node(f"{st.inst}:{st.out_pin}"))
+                 for st in stages]
+        sd = ring.stage_delays(sim, nodes)
+        res["ngspice"] = {"method": "ngspice", "stages": sd, "period": sim["period"],
+                          "loop": sim["period"] / 2, "freq": sim["freq"]}
+        ref = res["ngspice"]
+        for k, r in res.items():
+            if k == "ngspice":
+                continue
+            r["loop_error"] = r["loop"] / ref["loop"] - 1
+            for d, n in zip(r["stages"], ref["stages"]):
+                d["error_rise"] = d["rise"] / n["rise"] - 1
+                d["error_fall"] = d["fall"] / n["fall"] - 1
+                d["error_stage"] = (d["rise"] + d["fall"]) / (n["rise"] + n["fall"]) - 1
+    return {"design": vfile.stem, "stages": [st.inst for st in stages], "results": res}
+
+
+def plant_long_pass(deck: Path, out: Path, inst: str = "u5", factor: float = 2.0) -> Path:
+    """A copy of a pass-gate ring deck where one instance's pass transistor has `factor` x its
+    length (a private copy of the stage subcircuit, so only that stage changes)."""
+    import re
+    from .. import kit
+    text = Path(deck).read_text()
+    m = re.search(rf"^X{inst} (.*) (\S+)$", text, re.M)
+    if not m:
+        raise EpricError(f"{deck}: no instance X{inst}")
+    cell = m.group(2)
+    cells_file = Path(deck).with_name(Path(deck).stem + "_cells.spice")
+    sub = kit.get_cell(cell, cells_file)
+    body = []
+    for ln in sub.text.splitlines():
+        if ln.startswith("XPASS"):
+            lm = re.search(r"\bl=([0-9.]+)n", ln)
+            ln = ln.replace(lm.group(0), f"l={float(lm.group(1)) * factor:.2f}n")
+        body.append(ln.replace(f".subckt {cell} ", f".subckt {cell}_fault "))
+    if not any(b.startswith("XPASS") for b in body):
+        raise EpricError(f"{cell} has no pass transistor")
+    text = text.replace(m.group(0), f"X{inst} {m.group(1)} {cell}_fault")
+    text = text.replace("* ---- stages", "* ---- planted fault: " + f"{inst}'s pass transistor l x{factor}\n"
+                        + "\n".join(body) + "\n* ---- stages")
+    from ..kit import atomic_write, prepare_rundir
+    prepare_rundir(out.parent)
+    atomic_write(out, text)
+    import shutil
+    shutil.copy(cells_file, out.with_name(cells_file.name))
+    return out
+
+
+def flagged(cmp, method="awe2"):
+    """(loop flagged?, [stages flagged]) for a method against ngspice."""
+    r = cmp["results"][method]
+    loop = abs(r["loop_error"]) > LOOP_BOUND
+    st = [d["inst"] for d, n in zip(r["stages"], cmp["results"]["ngspice"]["stages"])
+          if abs((d["rise"] + d["fall"]) / (n["rise"] + n["fall"]) - 1) > STAGE_BOUND]
+    return loop, st
+
+
+ORDER = ("elmore", "awe2", "sta_dmp_ceff_two_pole", "sta_arnoldi", "ngspice")
+
+
+def table(cmp) -> str:
+    res = cmp["results"]
+    cols = [k for k in ORDER if k in res]
+    head = "stage  " + "  ".join(f"{c[:22]:>22}" for c in cols)
+    L = [f"{cmp['design']}: stage delay (gate + wire) rise / fall, ps", head]
+    for i, inst in enumerate(cmp["stages"]):
+        row = [f"{res[c]['stages'][i]['rise'] * 1e12:9.2f} /{res[c]['stages'][i]['fall'] * 1e12:9.2f}  " for c in cols]
+        L.append(f"{inst:6} " + " ".join(f"{x:>22}" for x in row))
+    L.append("loop   " + "  ".join(f"{res[c]['loop'] * 1e12:>20.1f}ps" for c in cols))
+    L.append("freq   " + "  ".join(f"{res[c]['freq'] / 1e6:>19.2f}MHz" for c in cols))
+    if "ngspice" in res:
+        L.append("error  " + "  ".join(f"{res[c].get('loop_error', 0) * 100:>21.1f}%" for c in cols))
+    return "\n".join(L)
+
+
+def to_json(cmp) -> str:
+    return json.dumps(cmp, indent=1, default=lambda o: o if not hasattr(o, "item") else o.item())
+
+
+def report(rows, md: Path):
+    """reports/dcalc_tt.md from [(load, wire, cmp)]."""
+    from ..kit import atomic_write
+    L = ["# epric dcalc at tt: ring loop delay, epric vs OpenSTA vs ngspice", "",
+         "11-stage rings (enable nand2 + 10 inverting stages), every stage net an RC pi ladder "
+         "(SPEF from `epric ring`). Loop delay = period / 2. Error = method / ngspice - 1. "
+         f"Bound: awe2 within {LOOP_BOUND:.0%} of ngspice on every ring; Elmore is reported, not bound.", "",
+         "| load | wire | elmore | awe2 | OpenSTA dmp_ceff_two_pole | OpenSTA arnoldi | ngspice | awe2 error | elmore error | worst awe2 stage (rise+fall) |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for load, wire, c in rows:
+        r = c["results"]
+        ps = lambda k: f"{r[k]['loop'] * 1e12:.1f} ps ({r[k].get('loop_error', 0):+.1%})" if k != "ngspice" else f"{r[k]['loop'] * 1e12:.1f} ps"
+        ws = max(r["awe2"]["stages"], key=lambda d: abs(d["error_stage"]))
+        L.append(f"| {load} | {wire} | {ps('elmore')} | {ps('awe2')} | {ps('sta_dmp_ceff_two_pole')} | "
+                 f"{ps('sta_arnoldi')} | {ps('ngspice')} | {r['awe2']['loop_error']:+.1%} | "
+                 f"{r['elmore']['loop_error']:+.1%} | {ws['inst']} {ws['error_stage']:+.1%} |")
+    pess = [c["results"]["elmore"]["loop"] / c["results"]["awe2"]["loop"] - 1 for _, _, c in rows]
+    L += ["", f"Elmore's pessimism over awe2 (same gate model, wire by Elmore at the total cap): "
+          f"{min(pess):+.1%} to {max(pess):+.1%}; it grows with the wire's resistive shielding.",
+          "", "Regenerate: `make dcalc-report`."]
+    atomic_write(md, "\n".join(L) + "\n")
