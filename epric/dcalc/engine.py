@@ -21,7 +21,7 @@ from pathlib import Path
 
 from .. import EpricError, libread, spef, verilog
 from ..units import cap_unit, time_unit
-from . import awe, ceff, rc
+from . import awe, ceff, dmp, rc
 
 LAPS = 4
 INITIAL_SLEW = 100e-12
@@ -144,13 +144,14 @@ def stage_timing(st: Stage, lib: Lib, method: str, edge: str, s_in: float):
         raise EpricError(f"unknown wire method '{method}' (elmore or awe2)")
     y1, y2, y3 = rc.admittance(tree, 3)
     c_near, r, c_far = rc.pi_model(y1, y2, y3)
-    c_d, c_s, tr = ceff.solve(c_near, r, c_far, slew_at, lib.lo, lib.hi, lib.mid)
+    drv = dmp.solve(c_near, r, c_far, delay_at, slew_at, lib.lo, lib.hi, lib.mid)
+    tr = drv["slew"] / (lib.hi - lib.lo)     # the driver node as a ramp with that transition
     m = rc.moments(tree, 3)[load_node]
     pk, kind = awe.model(m[1], m[2], m[3])
     t50 = awe.crossing(lib.mid, pk, tr)
     t20, t80 = awe.crossing(lib.lo, pk, tr), awe.crossing(lib.hi, pk, tr)
-    return (delay_at(c_d), t50 - lib.mid * tr, t80 - t20,
-            {"C": ctot, "pi": (c_near, r, c_far), "ceff_d": c_d, "ceff_s": c_s, "model": kind})
+    return (drv["delay"], t50 - lib.mid * tr, t80 - t20,
+            {"C": ctot, "pi": (c_near, r, c_far), "ceff": drv["ceff"], "rd": drv["rd"], "model": kind})
 
 
 def ring_delays(vfile, spef_file, lib_files, method="awe2", check=True):
