@@ -43,10 +43,15 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   state with `when`/`sdf_cond`, plus a default group (`non_unate` where the senses differ, xor2
   and mux2 `S`; otherwise the common sense, as for a21oi/o21ai `B1`). A test checks the
   switch-level table against ngspice DC operating points.
+- **Input waveform** (`epric/waveform.py`): the normalised edge of a real gate (inv_1 driven by
+  inv_1, fanout of four; one ngspice run per corner), stretched so its 20–80 % time equals
+  `index_1`. Measured reason: with a linear ramp the tables predicted 121 ps for a rising edge
+  that took 134 ps inside the std ring, and the ring's stage delays came out 12 % short
+  (awe2 −12.8 %, OpenSTA arnoldi −18 % on ring_std met2:150um); with the real edge the same
+  ring is within +6 %, and the median bias against the kit's tables moved from −2.2 % to −0.2 %.
 - **Tables**: per arc state, one transient per (input transition, load) point in a `.control`
   loop (10 points per ngspice process, all processes on one pool of `os.cpu_count()` workers).
-  The input is a linear ramp whose 20–80 % time equals `index_1` (full ramp = index/0.6), rising
-  then falling, so one run gives both output edges. Delay 50 %→50 %, transition 20–80 % (read from
+  The input rises then falls, so one run gives both output edges. Delay 50 %→50 %, transition 20–80 % (read from
   the shipped header, `slew_derate_from_library 1`). The default group of a state-dependent arc is
   the point-wise maximum over its states. After each edge the output must be within 2 % of its
   rail, or the point is an error. Failed runs and failed `.meas` raise an error naming cell, arc,
@@ -55,12 +60,15 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   20 ps, transitions at the smallest load (1 fF, ~25 ps edges) were up to 17 % off a 1 ps
   reference. The step now used, min(ramp/20, 1 ps + 20 ps·C/Cmax), is within 0.6 % of the 1 ps
   reference everywhere (median 0.01 %), at 2.3× the CPU of the coarse step.
-- **Pin capacitance**: charge integration of the source current over each input ramp (0–100 %),
-  Q/VDD, at mid-grid (index_1[3], index_2[3]), over every side-input state of the pin;
-  `rise/fall_capacitance` are the means, `*_capacitance_range` the min/max, `capacitance` the mean
-  of rise and fall. Integrating over the whole settling window instead counted the Miller charge
-  of the output's full swing and came out 30 % above the kit; over sensitising states only, mux2
-  `A0` was 25 % high (the non-sensitised states, where the pass stack is off, are 40 % lower).
+- **Pin capacitance**: charge integration of the source current from the start of each input
+  edge to its 80 % point (the upper slew threshold), divided by 0.8·VDD, at mid-grid
+  (index_1[3], index_2[3]), over every side-input state of the pin; `rise/fall_capacitance` are
+  the means, `*_capacitance_range` the min/max, `capacitance` the mean of rise and fall. Every
+  event a driver's table entry depends on (50 % delay, end of its 20–80 % transition) happens
+  before 80 %; the receiver's later Miller charge does not delay it. Measured: charge over the
+  whole edge made the 11-stage rings 6–12 % slow in every calculator; over the whole settling
+  window it was 30 % above the kit; over sensitising states only, mux2 `A0` was 25 % high (its
+  non-sensitised states, pass stack off, are 40 % lower). Against the kit: worst 20 %.
 - **Header and grids** (units, thresholds, derate, nom PVT, operating_conditions, the
   `TIMING_DELAY_7x7ds1` template and each cell's `index_1`/`index_2`) are read from the shipped
   `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser; no table value is read except by
@@ -114,6 +122,32 @@ Metal1 (setRC's Metal1 C is a 1e-10 placeholder) and TopMetal1/2 (not in setRC).
 is a π ladder, one segment per 50 µm (3 to 50): measured on the std ring at met2:1000um, 3 vs 20
 segments changed the frequency by 0.2 %.
 
+## Delay calculation (`epric dcalc`, `make dcalc-report` → `reports/dcalc_tt.md`)
+
+    epric dcalc build/ring/ring_npass.v --spef build/ring/ring_npass.spef --wire elmore|awe2 [--lib L] [--json]
+
+Reads the structural Verilog, the SPEF (its `*C_UNIT`/`*R_UNIT` honoured) and epric's Liberty,
+builds each net's RC tree and its moments (`epric/dcalc/rc.py`, path tracing), and walks the
+ring from its enable stage for four laps so every stage sees self-consistent slews.
+- `elmore`: gate at the total net capacitance; wire = Elmore delay; load slew
+  sqrt(s_drv² + (ln4·T_elmore)²) (PERI with the 20–80 % single-pole slew).
+- `awe2`: O'Brien–Savarino π from y1..y3; the driver as a Thevenin ramp source (Dartu–Menezes–
+  Pileggi, `dcalc/dmp.py`; Rd = ln2 × the table's delay slope at the total load, ramp length and
+  start fitted to the table's transition and delay at Ceff) drives the π in closed form; Ceff is
+  the charge the π takes to the driver's 50 % point; the load's response to the driver ramp comes
+  from a two-pole Padé of the transfer moments (`dcalc/awe.py`, one pole at −1/Elmore if the two
+  poles are not both real and negative).
+- Beside them: OpenSTA `dmp_ceff_two_pole` and `arnoldi` (one `sta` process each, warnings are
+  errors; the enable arc is disabled on purpose and read with `report_dcalc`), and ngspice on the
+  ring's deck (per-stage delays from 50 % crossing times at every stage pin).
+- Results (15 rings): awe2 within ±10 % of ngspice on 12; ppass met2:10um (+10.8 %),
+  ppass met2:1000um (+11.8 %) and nrich met2:150um (+12.9 %) exceed it, with OpenSTA's DMP on
+  the same files at +8.9 %, +8.1 % and +12.3 %: the derived stages' NLDM tables are the limit
+  there. Elmore's pessimism over awe2 grows to +24 % on met2:1000um.
+- A SPEF whose C/R ratio lies outside the kit's metal layers (×3 margin) is rejected with an
+  error naming the net (a wrong `*C_UNIT` gives 1000×); `--no-check` skips this, and the planted
+  fault test shows the numbers alone then flag every stage.
+
 ## Results (tt, eight cells)
 
 See `reports/char_tt.md` (regenerate with `make report`). `samples/sg13g2_epric_tt.lib` is the
@@ -121,8 +155,8 @@ committed merged library (`make sample`).
 
 ## Packages
 
-numpy, scipy (interpolation in checks), liberty-parser (reads the shipped header/grids and reads
-our files back in the tests), matplotlib (report plots), pytest. **spicelib is not used**: its
+numpy, scipy (root finding in the delay calculator), liberty-parser (reads the shipped header/grids and reads
+our files back), pytest. **spicelib is not used**: its
 ngspice runner passes a compatibility mode that breaks `.lib FILE SECTION` and always passes `-r`,
 which stops `.meas` (see ../shared/KIT-FACTS.md); a plain thread pool over `ngspice -b` with a
 `.control` loop is all the job control needed. **lmfit** is for the alpha-power fit of the
