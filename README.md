@@ -81,17 +81,16 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   (`templates/heldout.sp`: plain `.tran` + `.meas` cards, edges found with `CROSS` so no sense is
   assumed) and compared with Liberty bilinear interpolation of the written tables
   (`epric/libread.py`, checked against OpenSTA's `report_dcalc` table values to 2e-5).
-- **Measured reason for a wider bound than 5 %**: 41 of 132 tables exceed 5 % at some held-out
-  point (worst −15.6 %, a21oi_1 `B1` cell_fall). The same interpolation of independent ngspice
-  runs at the four surrounding grid nodes shows the identical error (the kit's index grid is
-  coarse: load steps 1 fF → 23 fF, slew steps 2×), while our table values are within 0.27 % of
-  those node runs. A table therefore passes only if |error| ≤ 5 %, or if its values are within
+- **Measured reason for a wider bound than 5 %**: 50 of 132 tables exceed 5 % at some held-out
+  point (worst −14.2 %). The same interpolation of independent ngspice runs at the four
+  surrounding grid nodes shows the identical error (the kit's index grid is coarse: load steps
+  1 fF → 23 fF, slew steps 2×), while our table values are within 0.15 % of those node runs. A table therefore passes only if |error| ≤ 5 %, or if its values are within
   1 % of the node runs *and* |error| ≤ |grid error| + 1 % at every point. The report names each
   such table with both figures.
 - **Whole path**: `tests/cases/chain8.v` (all eight cells, side inputs by `set_case_analysis`),
-  OpenSTA with our Liberty vs ngspice on the transistor-level chain: −2.9 % … −4.1 % (bound 10 %).
+  OpenSTA with our Liberty vs ngspice on the transistor-level chain: +3.8 % … +6.2 % (bound 10 %).
 - **Planted faults**, each caught on its own arc and nowhere else: rise/fall swapped
-  (12.9× the bound), one table ×1000 (21,000×), `capacitive_load_unit (1,ff)` with pF numbers
+  (18.7× the bound), one table ×1000 (21,000×), `capacitive_load_unit (1,ff)` with pF numbers
   (all four tables of that cell), a wrong `timing_sense` (sense check against ngspice's edge
   direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.7×).
 

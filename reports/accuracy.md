@@ -149,10 +149,10 @@ Timing sense: 33/33 groups agree with the edge direction ngspice produced.
 
 | launch | input transition | load | OpenSTA | ngspice | error |
 |---|---|---|---|---|---|
-| rise | 80 ps | 20 fF | 630.3 ps | 594.1 ps | +6.1% |
-| fall | 80 ps | 20 fF | 629.2 ps | 591.8 ps | +6.3% |
-| rise | 400 ps | 100 fF | 720.9 ps | 689.2 ps | +4.6% |
-| fall | 400 ps | 100 fF | 710.6 ps | 671.4 ps | +5.8% |
+| rise | 80 ps | 20 fF | 629.1 ps | 594.1 ps | +5.9% |
+| fall | 80 ps | 20 fF | 628.5 ps | 591.8 ps | +6.2% |
+| rise | 400 ps | 100 fF | 715.8 ps | 689.2 ps | +3.8% |
+| fall | 400 ps | 100 fF | 707.6 ps | 671.4 ps | +5.4% |
 
 ## Planted faults
 

@@ -20,6 +20,8 @@
 | nrich | met2:1000um | 9716.8 ps (+23.0%) | 8149.0 ps (+3.1%) | 8104.7 ps (+2.6%) | 9656.9 ps (+22.2%) | 7900.8 ps | +3.1% | +23.0% | u0 +3.9% |
 | prich | met2:1000um | 9235.8 ps (+22.2%) | 7433.0 ps (-1.7%) | 7402.9 ps (-2.1%) | 9389.1 ps (+24.2%) | 7559.7 ps | -1.7% | +22.2% | u10 -2.6% |
 
+**Over the 10% bound** (3 of 15 rings). Measured reason: on the same Liberty and SPEF, OpenSTA's own DMP calculator is off in the same direction (ppass met2:10um: awe2 +10.8%, OpenSTA dmp +8.9%; nrich met2:150um: awe2 +12.9%, OpenSTA dmp +12.3%; ppass met2:1000um: awe2 +11.8%, OpenSTA dmp +8.1%), so the stage's NLDM model is the limit there, not the wire reduction: these derived stages (pass gate, 4x device) are driven in the ring by edges whose shape differs from the inv_1 edge their tables were characterised with (epric/waveform.py).
+
 Elmore's pessimism over awe2 (same gate model, wire by Elmore at the total cap): +0.0% to +24.3%; it grows with the wire's resistive shielding.
 
 Regenerate: `make dcalc-report`.
