@@ -289,7 +289,20 @@ class Plan:
                          caps, self.key, stats)
 
 
-def characterise(cell_name: str, corner: Corner, workroot: Path, netlist: Path | None = None,
-                 workers: int | None = None, cache_dir=None) -> CellModel:
-    plan = Plan(cell_name, corner, workroot, netlist, cache_dir)
-    return plan.finish(run_jobs(plan.jobs, workers, label=cell_name))
+def run_plans(plans, workers, libname: str, label: str):
+    """Run the jobs of several (Plan, destination) pairs on one pool and write each Liberty.
+    Returns the results (for statistics)."""
+    from . import liberty
+    jobs = [j for p, _ in plans for j in p.jobs]
+    if not jobs:
+        return []
+    res = run_jobs(jobs, workers, label=label)
+    k = 0
+    for plan, dst in plans:
+        n = len(plan.jobs)
+        m = plan.finish(res[k:k + n])
+        k += n
+        liberty.write_cell_lib(dst, m, plan.info, libname)
+        print(f"[char] wrote {dst} ({m.stats['points']} points, {m.stats['cpu']:.1f} s ngspice CPU)",
+              file=sys.stderr)
+    return res

@@ -18,7 +18,6 @@ def libname(corner: str) -> str:
 
 def cmd_char(a):
     from . import char, kit, liberty
-    from .spice.run import run_jobs
 
     cells = [c.strip() for c in a.cells.split(",") if c.strip()]
     corner = char.Corner.get(a.corner, a.vdd, a.temp)
@@ -38,19 +37,10 @@ def cmd_char(a):
         print(f"[char] up to date, skipped: {', '.join(skipped)}", file=sys.stderr)
     t0 = time.time()
     jobs = [j for p, _ in plans for j in p.jobs]
-    if jobs:
-        res = run_jobs(jobs, a.jobs, label=f"char {corner.name}")
-        k = 0
-        for plan, dst in plans:
-            n = len(plan.jobs)
-            m = plan.finish(res[k:k + n])
-            k += n
-            liberty.write_cell_lib(dst, m, plan.info, libname(corner.name))
-            print(f"[char] wrote {dst} ({m.stats['points']} points, {m.stats['cpu']:.1f} s ngspice CPU)",
-                  file=sys.stderr)
+    res = char.run_plans(plans, a.jobs, libname(corner.name), f"char {corner.name}")
     wall = time.time() - t0
     npts = sum(len(j.expect) for j in jobs)
-    cpu = sum(r.cpu for r in res) if jobs else 0.0
+    cpu = sum(r.cpu for r in res)
     print(f"char {corner.name}: {len(plans)} cells run, {len(skipped)} skipped, {npts} points, "
           f"{len(jobs)} decks, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
     if a.merge:

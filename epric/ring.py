@@ -267,7 +267,6 @@ def characterise_cells(ring: Ring, out_lib: Path, corner, work: Path, workers=No
     """Liberty for every cell of the ring (kit cells from the kit netlist, derived cells from
     epric_cells.spice on their base cell's grid); returns the merged library path."""
     from . import char, liberty
-    from .spice.run import run_jobs
     plans = []
     for c in ring.cells:
         if c.startswith("epric_"):
@@ -278,14 +277,7 @@ def characterise_cells(ring: Ring, out_lib: Path, corner, work: Path, workers=No
         dst = out_lib / corner.name / f"{c}.lib"
         if liberty.read_key(dst) != plan.key:
             plans.append((plan, dst))
-    jobs = [j for p, _ in plans for j in p.jobs]
-    if jobs:
-        res = run_jobs(jobs, workers, label=f"ring cells {corner.name}")
-        k = 0
-        for plan, dst in plans:
-            n = len(plan.jobs)
-            liberty.write_cell_lib(dst, plan.finish(res[k:k + n]), plan.info, f"{ring.design}_{corner.name}")
-            k += n
+    char.run_plans(plans, workers, f"{ring.design}_{corner.name}", f"ring cells {corner.name}")
     from . import kit as _kit
     info = _kit.shipped_info(corner.name, work / "cache")
     merged = ring.folder / f"{ring.design}_{corner.name}.lib"

@@ -13,6 +13,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from .. import EpricError
+
 REL_TOL = 1e-9      # root finding of threshold crossings (relative to the time scale)
 
 
@@ -70,5 +72,5 @@ def crossing(level, pk, tr):
     while ramp_response(hi, pk, tr) < level:
         hi *= 2
         if hi > 1e6 * scale:
-            raise ValueError("response never reaches the level")
+            raise EpricError(f"waveform model never reaches {level:.0%} of the swing")
     return brentq(lambda t: ramp_response(t, pk, tr) - level, 0.0, hi, xtol=REL_TOL * scale)

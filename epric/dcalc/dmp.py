@@ -17,6 +17,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .. import EpricError
+from . import awe
 
 MAX_ITER = 40
 TOL = 1e-5          # relative change of Ceff that ends the iteration
@@ -41,25 +42,13 @@ def _pk_pi(rd, c1, r, c2):
     return list(zip((p0, p1), k1)), list(zip((p0, p1), k2))
 
 
-def _g(t, pk):
-    if t <= 0:
-        return 0.0
-    return t + sum(k / (p * p) * (math.exp(p * t) - 1.0) for p, k in pk)
-
-
 def resp(t, pk, dt):
     """Response at t to a 0->1 ramp of length dt starting at 0."""
-    return (_g(t, pk) - _g(t - dt, pk)) / dt
+    return awe.ramp_response(t, pk, dt)
 
 
 def cross(level, pk, dt):
-    scale = dt + sum(-1.0 / p for p, _ in pk)
-    hi = scale
-    while resp(hi, pk, dt) < level:
-        hi *= 2
-        if hi > 1e4 * scale:
-            raise EpricError("Thevenin model: response never reaches the threshold")
-    return brentq(lambda t: resp(t, pk, dt) - level, 0.0, hi, xtol=1e-9 * scale)
+    return awe.crossing(level, pk, dt)
 
 
 def fit_driver(delay, slew, slope, c, lo=0.2, hi=0.8, mid=0.5):
