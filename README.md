@@ -17,6 +17,11 @@ on PATH, and Python 3.11.
 
        python3 -m pytest -q tests
 
+The tests regenerate everything from ngspice (eight cells, validation, five rings, dcalc):
+`taskset -c 0,1 bash .ci/run` on a clean clone took 19 min 57 s here (86 tests), inside CI's
+60-minute budget on 2 cores. `epric char` for the eight cells: 1324 points in 180 ngspice decks,
+80–110 s wall on 8 cores (`make bench` prints wall, points, ngspice CPU and their ratio).
+
 ## Commands
 
     epric char --cells sg13g2_inv_1,sg13g2_nand2_1,... --corner tt --out build/lib [--merge] [--jobs N]
