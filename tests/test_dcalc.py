@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from epric import EpricError, spef
-from epric.dcalc import awe, ceff, compare, engine, rc
+from epric.dcalc import awe, compare, dmp, engine, rc
 from conftest import run_epric
 
 # ---------------------------------------------------------------- closed forms
@@ -75,17 +75,18 @@ def test_pi_of_known_tree():
 
 
 def test_ceff_bounds_and_shielding():
+    """DMP Ceff: C_near <= Ceff <= C_near + C_far, smaller with more shielding, -> total as R -> 0."""
     cn, cf = 5e-15, 40e-15
-    slew_at = lambda c: 20e-12 + 3e3 * c          # a driver whose transition grows with load
+    delay_at = lambda c: 10e-12 + 2e3 * c     # a driver whose table grows with load
+    slew_at = lambda c: 20e-12 + 3e3 * c
     prev = None
     for r in (1.0, 100.0, 1e3, 1e4, 1e5):
-        cd, cs, tr = ceff.solve(cn, r, cf, slew_at)
-        assert cn <= cd <= cn + cf and cn <= cs <= cn + cf
-        assert cd <= cs + 1e-30               # matched later -> more of the far cap seen
+        x = dmp.solve(cn, r, cf, delay_at, slew_at)
+        assert cn <= x["ceff"] <= cn + cf
         if prev is not None:
-            assert cd < prev                  # more shielding -> smaller Ceff
-        prev = cd
-    assert ceff.solve(cn, 1e-3, cf, slew_at)[0] == pytest.approx(cn + cf, rel=1e-3)
+            assert x["ceff"] < prev["ceff"] and x["delay"] < prev["delay"]
+        prev = x
+    assert dmp.solve(cn, 1e-3, cf, delay_at, slew_at)["ceff"] == pytest.approx(cn + cf, rel=1e-3)
 
 
 def test_loop_in_rc_is_an_error():

@@ -5,8 +5,9 @@ tree, by one of two methods:
   elmore  gate at the total net capacitance (wire + load pin); wire delay = Elmore delay to the
           load; load slew = sqrt(s_drv^2 + (ln4 * T_elmore)^2) (PERI, Kashyap et al., with the
           20-80 % step slew of a single pole, ln 4 * tau).
-  awe2    the driving point reduced to an O'Brien-Savarino pi; Ceff by charge matching (ceff.py);
-          gate delay and driver ramp at Ceff; the load's response to that ramp from a two-pole
+  awe2    the driving point reduced to an O'Brien-Savarino pi; a Thevenin driver fitted to the
+          table drives it, with Ceff by charge matching (dmp.py): gate delay and driver-node
+          transition; the load's response to a ramp with that transition from a two-pole
           moment-matched transfer function (awe.py): wire delay = t50(load) - t50(driver ramp),
           load slew = t80 - t20 at the load.
 The ring is walked from its enable stage (the instance with a top-level port on an input) for
@@ -21,7 +22,7 @@ from pathlib import Path
 
 from .. import EpricError, libread, spef, verilog
 from ..units import cap_unit, time_unit
-from . import awe, ceff, dmp, rc
+from . import awe, dmp, rc
 
 LAPS = 4
 INITIAL_SLEW = 100e-12
