@@ -117,10 +117,6 @@ class Subckt:
     text: str  # the .subckt ... .ends block as written in the kit
     pininfo: dict = field(default_factory=dict)  # from a CDL-style '*.PININFO A:I Y:O' line
 
-    @property
-    def supply(self):
-        return ("VDD", "VSS")
-
 
 def read_subckts(path: Path | None = None) -> dict:
     path = Path(path or stdcell_spice())

@@ -278,8 +278,7 @@ def characterise_cells(ring: Ring, out_lib: Path, corner, work: Path, workers=No
         if liberty.read_key(dst) != plan.key:
             plans.append((plan, dst))
     char.run_plans(plans, workers, f"{ring.design}_{corner.name}", f"ring cells {corner.name}")
-    from . import kit as _kit
-    info = _kit.shipped_info(corner.name, work / "cache")
+    info = kit.shipped_info(corner.name, work / "cache")
     merged = ring.folder / f"{ring.design}_{corner.name}.lib"
     liberty.merge([out_lib / corner.name / f"{c}.lib" for c in ring.cells], merged,
                   f"{ring.design}_{corner.name}", info)

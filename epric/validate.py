@@ -216,8 +216,8 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
             if tn not in tabs:
                 continue
             val = lambda tag: max(sims[(c, s, tag)][edge][k] for s in states)
-            nodes = np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in {f"n{q}_{r}" for p in pts
-                               for q in (p.a, p.a + 1) for r in (p.b, p.b + 1)} else np.nan
+            simulated = node_points(i1, i2, pts)
+            nodes = np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in simulated else np.nan
                                for b in range(len(i2))] for a in range(len(i1))])
             ntab = (np.array(i1), np.array(i2), nodes)
             e_tot, e_grid, e_tab, worst = [], [], [], None
