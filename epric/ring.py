@@ -112,6 +112,9 @@ class Ring:
     cells: list        # cell names used (kit and derived)
     nets: list
     stages: list = None   # [(instance, input pin node, output pin node)] around the ring
+    instances: str = ""   # SPICE instance lines of the stages (pins on the RC nodes)
+    rc: str = ""          # SPICE R/C lines of every net (the SPEF's pi ladders)
+    probe: str = ""       # node whose crossings give the period (the enable stage output)
 
 
 def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | None = None,
@@ -211,7 +214,8 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     prepare_rundir(out)
     atomic_write(dfile, deck)
     cells = sorted({c for c, _, _ in insts})
-    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets + [en], stage_nodes)
+    return Ring(design, out, vfile, sfile, dfile, cells_spice, cells, pnets + [en], stage_nodes,
+                inst_txt, "\n".join(rc), probe)
 
 
 def simulate(deck: Path, vdd=1.2) -> dict:
