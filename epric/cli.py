@@ -155,6 +155,117 @@ def cmd_dcalc_report(a):
               f"elmore {c['results']['elmore']['loop_error']:+.1%}")
 
 
+def _setup_from(a):
+    from . import monitor
+    from .char import Corner
+    Corner.get(a.corner)
+    return monitor.Setup(corner=a.corner, stages=a.stages, cell=a.cell, wire=a.wire,
+                         d0={"p": a.d0_vthp * 1e-3, "n": a.d0_vthn * 1e-3, "l": a.d0_l * 1e-9},
+                         h={"p": a.h_vth * 1e-3, "n": a.h_vth * 1e-3, "l": a.h_l * 1e-9})
+
+
+def _rings(text):
+    from . import ring
+    loads = [x.strip() for x in text.split(",") if x.strip()]
+    bad = [x for x in loads if x not in ring.LOADS]
+    if bad:
+        raise EpricError(f"unknown ring(s) {', '.join(bad)} (known: {', '.join(ring.LOADS)})")
+    if len(set(loads)) != len(loads):
+        raise EpricError(f"--rings lists a ring twice: {text}")
+    return loads
+
+
+def cmd_sens(a):
+    from . import monitor
+    setup = _setup_from(a)
+    loads = _rings(a.rings)
+    out = Path(a.out)
+    sens, rings = monitor.run_sens(setup, loads, Path(a.work) / "monitor", a.jobs)
+    extra = {}
+    if a.step_study:
+        steps = [(float(x) * 1e-3, float(x) * 1e-12 * 100) for x in a.step_study.split(",")]
+        extra["step_study"] = monitor.step_study(setup, rings, steps, Path(a.work) / "monitor", a.jobs)
+    monitor.save_sens(out, setup, sens, extra)
+    print(monitor.table(sens, setup))
+    if a.step_study:
+        print("\nstep study (half step Vth mV / L nm: kP kN kL per ring)")
+        for r in extra["step_study"]:
+            print(f"  {r['h_vth'] * 1e3:5.2f} mV / {r['h_l'] * 1e9:5.2f} nm: " + "  ".join(
+                f"{ld} {v['kp']:+.5f} {v['kn']:+.5f} {v['kl']:+.5f}" for ld, v in r["rings"].items()))
+    print(f"[sens] wrote {out} and {out.with_suffix('.csv')}", file=sys.stderr)
+
+
+def cmd_angles(a):
+    from . import monitor
+    setup, sens, _ = monitor.load_sens(Path(a.sens))
+    loads = _rings(a.rings) if a.rings else list(sens)
+    missing = [x for x in loads if x not in sens]
+    if missing:
+        raise EpricError(f"{a.sens}: no sensitivities for {', '.join(missing)}")
+    v = [[sens[ld][f"k{p}"] for p in monitor.PARAMS] for ld in loads]
+    print("angle between sensitivity vectors (kP, kN, kL) [degrees]")
+    print(monitor.angle_table(loads, monitor.angle_matrix(v)))
+
+
+def cmd_invert(a):
+    from . import monitor
+    setup, sens, _ = monitor.load_sens(Path(a.sens))
+    meas = monitor.read_freqs(Path(a.freqs))
+    loads = _rings(a.rings)
+    if a.iter < 1:
+        raise EpricError("--iter must be >= 1")
+    rounds = monitor.invert(setup, sens, meas, loads, a.iter, Path(a.work) / "monitor" / "invert", a.jobs)
+    x = rounds[-1]["x"]
+    print(f"estimate after {a.iter} rounds: dVthp {x[0] * 1e3:+.3f} mV, dVthn {x[1] * 1e3:+.3f} mV, "
+          f"dL {x[2] * 1e9:+.3f} nm")
+    if a.json:
+        from .kit import atomic_write
+        import json
+        atomic_write(Path(a.json), json.dumps({"rings": loads, "meas": meas, "rounds": rounds}, indent=1))
+
+
+def cmd_alpha(a):
+    from . import monitor
+    setup, sens, _ = monitor.load_sens(Path(a.sens))
+    loads = _rings(a.rings) if a.rings else list(sens)
+    rings = monitor.build_rings(setup, loads, Path(a.work) / "monitor" / "rings")
+    for ld in loads:
+        rings[ld].tmax = float(sens[ld]["tmax"])
+    res = monitor.run_alpha(setup, rings, sens, Path(a.work) / "monitor", a.jobs)
+    print(f"{'ring':6} {'alpha':>6} {'Vtp':>6} {'Vtn':>6} {'Wp/Wn':>6} {'rms%':>6} {'max%':>6} "
+          f"{'kP fit':>8} {'kP sim':>8} {'kN fit':>8} {'kN sim':>8}")
+    for ld, r in res.items():
+        print(f"{ld:6} {r['alpha']:6.3f} {r['vtp']:6.3f} {r['vtn']:6.3f} {r['r']:6.3f} {r['rms'] * 100:6.2f} "
+              f"{r['max'] * 100:6.2f} {r['kp_fit']:+8.4f} {r['kp_sim']:+8.4f} {r['kn_fit']:+8.4f} {r['kn_sim']:+8.4f}")
+
+
+def cmd_plant(a):
+    from . import monitor
+    setup, sens, _ = monitor.load_sens(Path(a.sens))
+    loads = _rings(a.rings)
+    try:
+        x = [float(v) for v in a.shift.split(",")]
+        assert len(x) == 3
+    except (ValueError, AssertionError):
+        raise EpricError(f"--shift '{a.shift}': expected dVthp_mV,dVthn_mV,dL_nm")
+    shift = (x[0] * 1e-3, x[1] * 1e-3, x[2] * 1e-9)
+    fr = monitor.plant(setup, sens, loads, [shift], Path(a.work) / "monitor" / "plant", a.jobs)[0]
+    monitor.write_freqs(Path(a.out), fr, f"epric plant: dVthp {x[0]:g} mV, dVthn {x[1]:g} mV, dL {x[2]:g} nm")
+    for ld, f in fr.items():
+        print(f"{ld:6} {f / 1e6:.4f} MHz")
+
+
+def cmd_monitor_report(a):
+    from . import monitor_report
+    monitor_report.make(Path(a.md), Path(a.work) / "monitor", a.jobs)
+
+
+def _monitor_opts(p, rings_default):
+    p.add_argument("--rings", default=rings_default, help="comma list of std,npass,ppass,nrich,prich")
+    p.add_argument("--work", default="build")
+    p.add_argument("--jobs", type=int, default=None)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="epric", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -234,6 +345,53 @@ def main(argv=None):
     dr.add_argument("--work", default="build")
     dr.add_argument("--md", default="reports/dcalc_tt.md")
     dr.set_defaults(func=cmd_dcalc_report)
+
+    from . import monitor as _m
+    se = sub.add_parser("sens", help="ring-oscillator sensitivities kP, kN, kL (refs/000 eq. 2)")
+    _monitor_opts(se, "std,npass,ppass,nrich,prich")
+    se.add_argument("--corner", default="tt")
+    se.add_argument("--stages", type=int, default=11)
+    se.add_argument("--cell", default="sg13g2_inv_1")
+    se.add_argument("--wire", default="met2:10um", help="LAYER:LENGTH on every stage net (met2:10um)")
+    se.add_argument("--d0-vthp", type=float, default=_m.D0_VTH * 1e3, help="D0Vthp, mV (10)")
+    se.add_argument("--d0-vthn", type=float, default=_m.D0_VTH * 1e3, help="D0Vthn, mV (10)")
+    se.add_argument("--d0-l", type=float, default=_m.D0_L * 1e9, help="D0L, nm (1)")
+    se.add_argument("--h-vth", type=float, default=_m.H_VTH * 1e3, help="central-difference half step, mV (5)")
+    se.add_argument("--h-l", type=float, default=_m.H_L * 1e9, help="central-difference half step, nm (0.5)")
+    se.add_argument("--step-study", default=None, help="comma list of Vth half steps in mV (L step = mV/10 nm)")
+    se.add_argument("--out", default="build/monitor/sens_tt.json", help="JSON (+ .csv beside it)")
+    se.set_defaults(func=cmd_sens)
+
+    an = sub.add_parser("angles", help="angles between the rings' sensitivity vectors (refs/000 Table 2)")
+    an.add_argument("--sens", default="build/monitor/sens_tt.json")
+    an.add_argument("--rings", default=None)
+    an.set_defaults(func=cmd_angles)
+
+    iv = sub.add_parser("invert", help="dVthp, dVthn, dL from measured ring frequencies (eq. 3, iterated)")
+    _monitor_opts(iv, "std,npass,ppass")
+    iv.add_argument("--freqs", required=True, help="CSV with header ring,freq_hz")
+    iv.add_argument("--sens", default="build/monitor/sens_tt.json")
+    iv.add_argument("--iter", type=int, default=3)
+    iv.add_argument("--json", default=None, help="write every round's estimate and residual")
+    iv.set_defaults(func=cmd_invert)
+
+    al = sub.add_parser("alpha", help="alpha-power law (eq. 1) fitted per ring, vs the sensitivities")
+    _monitor_opts(al, None)
+    al.add_argument("--sens", default="build/monitor/sens_tt.json")
+    al.set_defaults(func=cmd_alpha)
+
+    pl = sub.add_parser("plant", help="simulate the rings with planted shifts -> ring,freq_hz CSV")
+    _monitor_opts(pl, "std,npass,ppass")
+    pl.add_argument("--sens", default="build/monitor/sens_tt.json")
+    pl.add_argument("--shift", required=True, help="dVthp_mV,dVthn_mV,dL_nm, e.g. 30,-20,4")
+    pl.add_argument("--out", required=True)
+    pl.set_defaults(func=cmd_plant)
+
+    mr = sub.add_parser("monitor-report", help="reports/monitor_tt.md (sens, angles, recovery, alpha fit)")
+    mr.add_argument("--md", default="reports/monitor_tt.md")
+    mr.add_argument("--work", default="build")
+    mr.add_argument("--jobs", type=int, default=None)
+    mr.set_defaults(func=cmd_monitor_report)
 
     a = ap.parse_args(argv)
     if getattr(a, "work", None):

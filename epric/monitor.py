@@ -42,8 +42,8 @@ K1, K2 = 3, 8                            # rising crossings whose distance / 5 i
 D0_VTH = 0.010      # 10 mV: k is the fractional frequency change per 10 mV of |Vth|
 D0_L = 1.0e-9       # 1 nm of drawn length (0.77 % of the kit's 130 nm)
 # central-difference half steps (step-size study in reports/monitor_tt.md)
-H_VTH = 0.010
-H_L = 1.0e-9
+H_VTH = 0.005
+H_L = 0.5e-9
 
 
 @dataclass
@@ -274,6 +274,41 @@ def sensitivities(rings: dict, base: dict, setup: Setup, workdir: Path, guess: d
     return {ld: sens_from(fr[ld], base[ld], setup.h, setup.d0) for ld in rings}
 
 
+def run_sens(setup: Setup, loads, out: Path, workers=None):
+    """Build, calibrate and difference every ring at the nominal point of the corner.
+    Returns ({load: sens row incl. 'tmax'}, rings)."""
+    from .char import Corner
+    vdd = Corner.get(setup.corner).vdd
+    rings = build_rings(setup, loads, out / "rings")
+    per = calibrate(rings, vdd, out / "work", workers)
+    sens = sensitivities(rings, {ld: Point(vdd) for ld in loads}, setup, out / "work", per, workers)
+    for ld in loads:
+        sens[ld]["tmax"] = rings[ld].tmax
+    return sens, rings
+
+
+def step_study(setup: Setup, rings: dict, steps, out: Path, workers=None) -> list:
+    """Sensitivities for several difference half-steps (Vth step, L step) at the nominal point."""
+    from .char import Corner
+    import copy
+    vdd = Corner.get(setup.corner).vdd
+    rows = []
+    todo = {ld: [] for ld in rings}
+    setups = []
+    for hv, hl in steps:
+        s = copy.deepcopy(setup)
+        s.h = {"p": hv, "n": hv, "l": hl}
+        setups.append(s)
+        for ld in rings:
+            todo[ld] += stencil(Point(vdd), s.h)
+    guess = {ld: 2 * r.stages * r.tmax * STEPS_PER_STAGE for ld, r in rings.items()}
+    fr = frequencies(rings, todo, guess, out / "work", workers, "steps")
+    for s in setups:
+        rows.append({"h_vth": s.h["p"], "h_l": s.h["l"],
+                     "rings": {ld: sens_from(fr[ld], Point(vdd), s.h, s.d0) for ld in rings}})
+    return rows
+
+
 def kmatrix(sens: dict, loads, d0: dict) -> np.ndarray:
     """Rows per ring: d(f/f0)/d(param) in 1/V, 1/V, 1/m (eq. 2 with the normalisation removed)."""
     return np.array([[sens[ld][f"k{p}"] / d0[p] for p in PARAMS] for ld in loads])
@@ -372,6 +407,8 @@ def invert(setup: Setup, sens: dict, meas: dict, loads, iters: int, out: Path, w
         if ld not in meas:
             raise EpricError(f"ring '{ld}' has no measured frequency (have: {', '.join(meas)})")
     rings = build_rings(setup, loads, out / "rings")
+    for ld in loads:
+        rings[ld].tmax = float(sens[ld]["tmax"])
     guess = {ld: 1.0 / sens[ld]["f0"] for ld in loads}
     x = np.zeros(3)
     cur = {ld: dict(sens[ld]) for ld in loads}
@@ -453,3 +490,59 @@ def alpha_fit(freqs: dict, vdd: float, f0: float):
     return {**v, "rms": float(np.sqrt(np.mean(rel ** 2))), "max": float(np.max(np.abs(rel))),
             "dkp_dv": float(kp), "dkn_dv": float(kn), "npoints": len(F),
             "stderr_alpha": res.params["alpha"].stderr}
+
+
+def run_alpha(setup: Setup, rings: dict, sens: dict, out: Path, workers=None) -> dict:
+    """Frequencies over VDD (+-0.2 V) and Vthp/Vthn shifts (+-40 mV) per ring, eq. (1) fitted;
+    the fit's kP, kN beside the central-difference ones."""
+    from .char import Corner
+    vdd = Corner.get(setup.corner).vdd
+    pts = alpha_points(vdd)
+    guess = {ld: 1.0 / sens[ld]["f0"] for ld in rings}
+    fr = frequencies(rings, {ld: pts for ld in rings}, guess, out / "work", workers, "alpha")
+    res = {}
+    for ld in rings:
+        fit = alpha_fit(fr[ld], vdd, sens[ld]["f0"])
+        fit["kp_fit"] = fit["dkp_dv"] * setup.d0["p"]
+        fit["kn_fit"] = fit["dkn_dv"] * setup.d0["n"]
+        fit["kp_sim"], fit["kn_sim"] = sens[ld]["kp"], sens[ld]["kn"]
+        fit["data"] = [[p.vdd, p.dvp, p.dvn, f] for p, f in fr[ld].items()]
+        res[ld] = fit
+    return res
+
+
+def table(sens: dict, setup: Setup) -> str:
+    d0 = setup.d0
+    lines = [f"{'ring':6} {'f0 [MHz]':>10} {'kP':>9} {'kN':>9} {'kL':>9}   "
+             f"(D0Vthp {d0['p'] * 1e3:g} mV, D0Vthn {d0['n'] * 1e3:g} mV, D0L {d0['l'] * 1e9:g} nm)"]
+    for ld, s in sens.items():
+        lines.append(f"{ld:6} {s['f0'] / 1e6:10.3f} {s['kp']:+9.5f} {s['kn']:+9.5f} {s['kl']:+9.5f}")
+    return "\n".join(lines)
+
+
+def angle_table(names, a: np.ndarray) -> str:
+    w = max(6, max(len(n) for n in names))
+    lines = [" " * w + "".join(f"{n:>{w + 2}}" for n in names)]
+    for n, row in zip(names, a):
+        lines.append(f"{n:{w}}" + "".join(f"{x:>{w + 2}.1f}" for x in row))
+    return "\n".join(lines)
+
+
+def plant(setup: Setup, sens: dict, loads, shifts, out: Path, workers=None) -> list:
+    """Frequencies of the rings with planted shifts [(dVthp V, dVthn V, dL m)], from ngspice with
+    the same decks and time step as the sensitivities: the 'measured' side of a recovery check."""
+    from .char import Corner
+    vdd = Corner.get(setup.corner).vdd
+    rings = build_rings(setup, loads, out / "rings")
+    for ld in loads:
+        rings[ld].tmax = float(sens[ld]["tmax"])
+    pts = [Point(vdd).shifted(x) for x in shifts]
+    guess = {ld: 1.0 / sens[ld]["f0"] for ld in loads}
+    fr = frequencies(rings, {ld: pts for ld in loads}, guess, out / "work", workers, "plant")
+    return [{ld: fr[ld][p] for ld in loads} for p in pts]
+
+
+def write_freqs(path: Path, freqs: dict, comment: str = ""):
+    lines = ["ring,freq_hz"] + ([f"# {comment}"] if comment else []) + \
+            [f"{ld},{f:.10g}" for ld, f in freqs.items()]
+    atomic_write(Path(path), "\n".join(lines) + "\n")
