@@ -57,3 +57,28 @@ ring-report:
 .PHONY: dcalc-report
 dcalc-report:
 	$(EPRIC) dcalc-report --md reports/dcalc_tt.md
+
+.PHONY: monitor-report fixtures
+monitor-report:
+	$(EPRIC) monitor-report --md reports/monitor_tt.md
+
+# the paper's Tables 1 and 2, copied (never retyped) into tests/fixtures
+fixtures:
+	bash scripts/paper_tables.sh
+
+# ---- corners and PVTs (issue 8).  One epric process runs every (cell, PVT) on one ngspice pool
+# (best balance: mux2_1 alone has 6x the points of inv_1); per-cell files per PVT under
+# build/lib/<pvt>/, merged library build/lib/sg13g2_epric_<pvt>.lib.
+PVTS   ?= tt tt_1p50V_25C ss ss_1p35V_125C ff ff_1p65V_m40C sf fs
+.PHONY: corners corners-report check-corners
+corners:
+	$(EPRIC) char --cells $(subst $(space),$(comma),$(CELLS)) --corner $(subst $(space),$(comma),$(PVTS)) --out $(OUT) --merge
+
+corners-report: corners
+	$(EPRIC) corners-report --corners $(subst $(space),$(comma),$(PVTS)) --cells $(subst $(space),$(comma),$(CELLS)) --lib-dir $(OUT)
+
+# held-out points, whole path and planted faults at every PVT (each run uses the whole pool)
+check-corners: corners
+	set -e; for p in $(PVTS); do \
+	  $(EPRIC) validate --corner $$p --lib $(OUT)/sg13g2_epric_$$p.lib --per-cell $(OUT)/$$p \
+	    --md reports/accuracy_$$p.md --json build/accuracy_$$p.json; done

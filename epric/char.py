@@ -45,8 +45,14 @@ class Corner:
 
     @classmethod
     def get(cls, name, vdd=None, temp=None):
-        section, _lib, v, t = kit.corner_info(name)
-        return cls(name, section, float(vdd if vdd is not None else v), float(temp if temp is not None else t))
+        """A process corner (tt ss ff sf fs) or a PVT label (tt_1p50V_25C); --vdd/--temp override
+        the V/T and give the label of that PVT, so no two PVTs ever share files or cache keys."""
+        proc, v, t = kit.parse_label(name)
+        v = float(vdd if vdd is not None else v)
+        t = float(temp if temp is not None else t)
+        label = kit.pvt_label(proc, v, t)
+        section, _lib, _, _ = kit.corner_info(label)
+        return cls(label, section, v, t)
 
 
 @dataclass
@@ -246,7 +252,8 @@ class Plan:
         self.wf = waveform.driver_waveform(corner, info["header"], Path(cache_dir or "build/cache"))
         self.key = cell_key(sub, corner, i1, i2, self.wf)
         header = info["header"]
-        workdir = Path(workroot) / "work" / corner.name / cell_name
+        tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
+        workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
         self.arc_jobs, self.cap_jobs = [], []
         for arc in arcs:
             for st in arc.states:
@@ -302,7 +309,7 @@ def run_plans(plans, workers, libname: str, label: str):
         n = len(plan.jobs)
         m = plan.finish(res[k:k + n])
         k += n
-        liberty.write_cell_lib(dst, m, plan.info, libname)
+        liberty.write_cell_lib(dst, m, plan.info, libname(plan.corner.name) if callable(libname) else libname)
         print(f"[char] wrote {dst} ({m.stats['points']} points, {m.stats['cpu']:.1f} s ngspice CPU)",
               file=sys.stderr)
     return res

@@ -20,31 +20,48 @@ def cmd_char(a):
     from . import char, kit, liberty
 
     cells = [c.strip() for c in a.cells.split(",") if c.strip()]
-    corner = char.Corner.get(a.corner, a.vdd, a.temp)
+    names = [c.strip() for c in a.corner.split(",") if c.strip()]
+    if names == ["shipped"]:
+        names = list(kit.SHIPPED_PVTS)
+    elif names == ["all"]:
+        names = list(kit.SHIPPED_PVTS) + ["sf", "fs"]
+    if len(names) > 1 and (a.vdd is not None or a.temp is not None):
+        raise EpricError("--vdd/--temp apply to one corner; name PVTs as labels instead "
+                         "(e.g. --corner tt,tt_1p50V_25C)")
+    corners = [char.Corner.get(n, a.vdd, a.temp) for n in names]
     kit.pdk_root()
     out = Path(a.out)
+    if a.netlist == "extracted":
+        from . import extract
+        a.netlist = str(extract.extract(cells, Path(a.work) / "extract"))
+        if a.out == "build/lib":
+            out = Path("build/lib_ext")
+        print(f"[char] extracted netlists: {a.netlist}; Liberty under {out}", file=sys.stderr)
     cache = Path(a.work) / "cache"
     # validate everything before any simulation or write
     plans, skipped = [], []
-    for c in cells:
-        plan = char.Plan(c, corner, Path(a.work), Path(a.netlist) if a.netlist else None, cache)
-        dst = out / corner.name / f"{c}.lib"
-        if not a.force and liberty.read_key(dst) == plan.key:
-            skipped.append(c)
-        else:
-            plans.append((plan, dst))
+    for corner in corners:
+        for c in cells:
+            plan = char.Plan(c, corner, Path(a.work), Path(a.netlist) if a.netlist else None, cache)
+            dst = out / corner.name / f"{c}.lib"
+            if not a.force and liberty.read_key(dst) == plan.key:
+                skipped.append(f"{corner.name}/{c}")
+            else:
+                plans.append((plan, dst))
     if skipped:
         print(f"[char] up to date, skipped: {', '.join(skipped)}", file=sys.stderr)
     t0 = time.time()
     jobs = [j for p, _ in plans for j in p.jobs]
-    res = char.run_plans(plans, a.jobs, libname(corner.name), f"char {corner.name}")
+    label = ",".join(c.name for c in corners)
+    res = char.run_plans(plans, a.jobs, libname, f"char {label}")
     wall = time.time() - t0
     npts = sum(len(j.expect) for j in jobs)
     cpu = sum(r.cpu for r in res)
-    print(f"char {corner.name}: {len(plans)} cells run, {len(skipped)} skipped, {npts} points, "
+    print(f"char {label}: {len(plans)} cell-corners run, {len(skipped)} skipped, {npts} points, "
           f"{len(jobs)} decks, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
     if a.merge:
-        _merge(cells, corner.name, out, cache)
+        for corner in corners:
+            _merge(cells, corner.name, out, cache)
 
 
 def _merge(cells, corner, out, cache):
@@ -71,7 +88,8 @@ def cmd_report(a):
 
 def cmd_validate(a):
     from . import report
-    acc = report.accuracy(Path(a.lib), Path(a.per_cell), a.corner, Path(a.work) / "validate",
+    wd = Path(a.work) / "validate" / a.corner if a.corner != "tt" else Path(a.work) / "validate"
+    acc = report.accuracy(Path(a.lib), Path(a.per_cell), a.corner, wd,
                           Path(a.chain), a.jobs)
     report.accuracy_report(acc, Path(a.md), Path(a.json) if a.json else None)
     bad = [r for r in acc["heldout"] if not r["ok"]] + [p for p in acc["paths"] if not p["ok"]] + \
@@ -153,6 +171,29 @@ def cmd_dcalc_report(a):
     for load, wire, c in rows:
         print(f"{load:6} {wire:12} awe2 {c['results']['awe2']['loop_error']:+.1%} "
               f"elmore {c['results']['elmore']['loop_error']:+.1%}")
+
+
+def cmd_corners_report(a):
+    from . import corners, kit
+    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    names = [c.strip() for c in a.corners.split(",") if c.strip()]
+    data = {"corners": {}}
+    libdir = Path(a.lib_dir)
+    for n in names:
+        kit.parse_label(n)
+        lib = libdir / f"{libname(n)}.lib"
+        if not lib.is_file():
+            raise EpricError(f"library for corner {n} not found: {lib} (run `make corners`)")
+        print(f"[corners] {n}", file=sys.stderr)
+        data["corners"][n] = corners.summary(n, lib, cells, Path(a.work) / "validate" / n, a.jobs)
+    if all(c in names for c in ("ff", "tt", "ss")):
+        libs = {c: libdir / f"{libname(c)}.lib" for c in ("ff", "tt", "ss")}
+        data["ordering"] = corners.ordering(libs, cells)
+        data["ordering_libs"] = {c: str(p.name) for c, p in libs.items()}
+    corners.report_md(data, Path(a.md))
+    o = data.get("ordering")
+    print(f"corners-report: {len(names)} corners -> {a.md}" +
+          (f"; ordering ff<tt<ss: {len(o['violations'])} of {o['points']} points violate" if o else ""))
 
 
 def _setup_from(a):
@@ -272,12 +313,14 @@ def main(argv=None):
 
     c = sub.add_parser("char", help="NLDM Liberty per cell from ngspice")
     c.add_argument("--cells", default=DEFAULT_CELLS, help="comma-separated kit cell names")
-    c.add_argument("--corner", default="tt")
-    c.add_argument("--vdd", type=float, default=None)
-    c.add_argument("--temp", type=float, default=None)
+    c.add_argument("--corner", default="tt", help="tt|ss|ff|sf|fs, a PVT label (tt_1p50V_25C), a comma "
+                   "list, 'shipped' (the six shipped PVTs) or 'all' (those plus sf, fs)")
+    c.add_argument("--vdd", type=float, default=None, help="supply, V (default per corner: tt/sf/fs 1.20, ss 1.08, ff 1.32)")
+    c.add_argument("--temp", type=float, default=None, help="temperature, C (default: tt/sf/fs 25, ss 125, ff -40)")
     c.add_argument("--out", default="build/lib")
     c.add_argument("--work", default="build", help="decks, logs and caches go under WORK/work")
-    c.add_argument("--netlist", default=None, help="cell netlist (default: the kit's sg13g2_stdcell.spice)")
+    c.add_argument("--netlist", default=None, help="cell netlist (default: the kit's sg13g2_stdcell.spice); "
+                   "'extracted': Magic extraction of the kit's GDS (C only), Liberty under build/lib_ext")
     c.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: os.cpu_count())")
     c.add_argument("--force", action="store_true", help="recompute even if up to date")
     c.add_argument("--merge", action="store_true", help="also write the merged library")
@@ -345,6 +388,15 @@ def main(argv=None):
     dr.add_argument("--work", default="build")
     dr.add_argument("--md", default="reports/dcalc_tt.md")
     dr.set_defaults(func=cmd_dcalc_report)
+
+    cr = sub.add_parser("corners-report", help="per-corner accuracy vs shipped and held-out; ff<tt<ss ordering")
+    cr.add_argument("--corners", default="tt,tt_1p50V_25C,ss,ss_1p35V_125C,ff,ff_1p65V_m40C,sf,fs")
+    cr.add_argument("--cells", default=DEFAULT_CELLS)
+    cr.add_argument("--lib-dir", default="build/lib")
+    cr.add_argument("--work", default="build")
+    cr.add_argument("--jobs", type=int, default=None)
+    cr.add_argument("--md", default="reports/corners.md")
+    cr.set_defaults(func=cmd_corners_report)
 
     from . import monitor as _m
     se = sub.add_parser("sens", help="ring-oscillator sensitivities kP, kN, kL (refs/000 eq. 2)")

@@ -17,9 +17,55 @@ from pathlib import Path
 from . import EpricError
 
 PDK = "ihp-sg13g2"
-CORNERS = {  # corner -> (.lib section, shipped Liberty it is compared with, default V, default T)
-    "tt": ("mos_tt", "sg13g2_stdcell_typ_1p20V_25C.lib", 1.20, 25.0),
+#: process corner -> (.lib section of cornerMOSlv.lib, shipped Liberty process name or None,
+#: default V, default T).  sf/fs have no shipped Liberty: their header and grids follow tt's.
+PROCESS = {
+    "tt": ("mos_tt", "typ", 1.20, 25.0),
+    "ss": ("mos_ss", "slow", 1.08, 125.0),
+    "ff": ("mos_ff", "fast", 1.32, -40.0),
+    "sf": ("mos_sf", None, 1.20, 25.0),
+    "fs": ("mos_fs", None, 1.20, 25.0),
 }
+#: the six PVTs the kit ships Liberty for, as epric labels
+SHIPPED_PVTS = ("tt", "tt_1p50V_25C", "ss", "ss_1p35V_125C", "ff", "ff_1p65V_m40C")
+CORNERS = PROCESS  # (kept name) the process corners
+
+
+def _vtag(v: float) -> str:
+    return f"{v:.2f}".replace(".", "p")
+
+
+def _ttag(t: float) -> str:
+    return (f"m{-t:g}" if t < 0 else f"{t:g}")
+
+
+def pvt_label(proc: str, vdd: float, temp: float) -> str:
+    """'tt' at its default V/T; otherwise e.g. 'tt_1p50V_25C', 'ff_1p65V_m40C'."""
+    if proc not in PROCESS:
+        raise EpricError(f"unknown corner '{proc}' (known: {', '.join(PROCESS)})")
+    _, _, v0, t0 = PROCESS[proc]
+    if abs(vdd - v0) < 1e-9 and abs(temp - t0) < 1e-9:
+        return proc
+    return f"{proc}_{_vtag(vdd)}V_{_ttag(temp)}C"
+
+
+_LABEL = re.compile(r"^(tt|ss|ff|sf|fs)(?:_(\d+)p(\d+)V_(m?)(\d+(?:\.\d+)?)C)?$")
+
+
+def parse_label(label: str):
+    """'ss_1p35V_125C' -> ('ss', 1.35, 125.0); 'tt' -> ('tt', 1.2, 25.0)."""
+    m = _LABEL.match(label)
+    if not m:
+        raise EpricError(f"unknown corner '{label}' (known: {', '.join(PROCESS)}, or e.g. "
+                         "tt_1p50V_25C, ff_1p65V_m40C)")
+    proc = m.group(1)
+    if m.group(2) is None:
+        return proc, PROCESS[proc][2], PROCESS[proc][3]
+    v = float(f"{m.group(2)}.{m.group(3)}")
+    t = float(m.group(5)) * (-1 if m.group(4) else 1)
+    return proc, v, t
+
+
 #: names the shipped files use for simple header attributes we copy (units, thresholds, PVT)
 HEADER_ATTRS = (
     "delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit",
@@ -51,14 +97,31 @@ def stdcell_spice() -> Path:
     return kit_dir() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def shipped_lib(corner: str) -> Path:
-    return kit_dir() / "libs.ref/sg13g2_stdcell/lib" / corner_info(corner)[1]
+def _shipped_name(proc_kind: str, v: float, t: float) -> str:
+    return f"sg13g2_stdcell_{proc_kind}_{_vtag(v)}V_{_ttag(t)}C.lib"
+
+
+def shipped_lib(corner: str) -> Path | None:
+    """The shipped Liberty of exactly this PVT (ss <-> slow, ff <-> fast, tt <-> typ), or None."""
+    proc, v, t = parse_label(corner)
+    kind = PROCESS[proc][1]
+    if kind is None:
+        return None
+    p = kit_dir() / "libs.ref/sg13g2_stdcell/lib" / _shipped_name(kind, v, t)
+    return p if p.is_file() else None
+
+
+def header_source(corner: str) -> Path:
+    """The shipped file whose header and index grids a library at this PVT follows: the matching
+    file where the kit ships one, else tt's (typ 1.20 V 25 C) with the PVT put in."""
+    return shipped_lib(corner) or (kit_dir() / "libs.ref/sg13g2_stdcell/lib" / _shipped_name("typ", 1.2, 25.0))
 
 
 def corner_info(corner: str):
-    if corner not in CORNERS:
-        raise EpricError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    return CORNERS[corner]
+    """(.lib section, matching shipped Liberty name or None, V, T) of a corner label."""
+    proc, v, t = parse_label(corner)
+    lib = shipped_lib(corner)
+    return PROCESS[proc][0], (lib.name if lib else None), v, t
 
 
 def sim_env() -> dict:
@@ -216,18 +279,30 @@ def _attr_text(v) -> str:
 
 
 def shipped_info(corner: str, cache_dir: Path | None = None) -> dict:
-    """Header + grids of the shipped Liberty for `corner`, cached as JSON under build/."""
-    libpath = shipped_lib(corner)
+    """Header + grids for a library at `corner` (a PVT label), cached as JSON under build/.
+    From the matching shipped file where there is one; otherwise tt's file with nom_voltage,
+    nom_temperature and the operating_conditions set to this PVT (`info['pvt_from']` says so)."""
+    libpath = header_source(corner)
     if not libpath.is_file():
         raise EpricError(f"shipped Liberty not found: {libpath}")
     st = libpath.stat()
     key = sha(f"{libpath}|{st.st_size}|{st.st_mtime_ns}|v2")
     cache_dir = Path(cache_dir or Path("build/cache"))
-    cpath = cache_dir / f"shipped_{corner}_{key}.json"
+    cpath = cache_dir / f"shipped_{libpath.stem}_{key}.json"
     if cpath.is_file():
-        return json.loads(cpath.read_text())
-    info = _parse_header_and_grids(libpath)
-    atomic_write(cpath, json.dumps(info))
+        info = json.loads(cpath.read_text())
+    else:
+        info = _parse_header_and_grids(libpath)
+        atomic_write(cpath, json.dumps(info))
+    if shipped_lib(corner) is None:
+        _, v, t = parse_label(corner)
+        name = f"sg13g2_epric_{corner}"
+        info["header"]["nom_voltage"] = f"{v:g}"
+        info["header"]["nom_temperature"] = f"{t:g}"
+        oc = info["operating_conditions"]
+        oc.update({"name": name, "voltage": f"{v:g}", "temperature": f"{t:g}"})
+        info["default_operating_conditions"] = name
+        info["pvt_from"] = f"header and grids of {libpath.name}, PVT set to {v:g} V {t:g} C"
     return info
 
 

@@ -17,7 +17,11 @@ CAP_BOUND = 0.25      # pin capacitance vs shipped
 def compare_shipped(ours_path: Path, corner: str) -> dict:
     ours = libread.read(ours_path)
     cells = {k[0] for k in ours["arcs"]}
-    ref = libread.read(kit.shipped_lib(corner), cells)
+    shipped = kit.shipped_lib(corner)
+    if shipped is None:
+        from . import EpricError
+        raise EpricError(f"corner {corner}: the kit ships no Liberty for this PVT; nothing to compare with")
+    ref = libread.read(shipped, cells)
     rows, unmatched = [], []
     for key, tabs in sorted(ours["arcs"].items()):
         rkey, note = key, ""
@@ -89,7 +93,7 @@ def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: P
     from .char import Corner
 
     rows, sims = validate.check_library(lib, corner, workdir=workdir, workers=workers)
-    shipped = compare_shipped(lib, corner)
+    shipped = compare_shipped(lib, corner) if kit.shipped_lib(corner) else {"tables": [], "caps": []}
     info = kit.shipped_info(corner, Path(workdir) / "cache")
     c = Corner.get(corner)
     prow = []
@@ -105,11 +109,11 @@ def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: P
             raise RuntimeError(p.stderr[-2000:])
         return Path(out) / corner / f"{cell}.lib"
 
-    fl = faults.run_all(lib, per_cell_dir, rows, sims, Path(workdir) / "faults", char_fn)
+    fl = faults.run_all(lib, per_cell_dir, rows, sims, Path(workdir) / "faults", char_fn, corner)
     return {"heldout": rows, "shipped": shipped, "paths": prow, "faults": fl,
             "bounds": {"heldout": validate.BOUND, "table_vs_nodes": validate.TABLE_BOUND,
                        "path": paths.BOUND, "shipped_median": MEDIAN_BOUND},
-            "n_points": validate.N_POINTS, "seed": validate.SEED}
+            "n_points": validate.N_POINTS, "seed": validate.SEED, "corner": corner}
 
 
 def accuracy_report(acc: dict, md: Path, js: Path | None):
@@ -119,7 +123,7 @@ def accuracy_report(acc: dict, md: Path, js: Path | None):
     ship = {(x["cell"], x["related_pin"], x["when"], x["table"]): x for x in acc["shipped"]["tables"]}
     b = acc["bounds"]
     ge = [r for r in rows if r.get("grid_explained")]
-    L = ["# epric accuracy report (tt)", "",
+    L = [f"# epric accuracy report ({acc.get('corner', 'tt')})", "",
          f"Held-out points: {acc['n_points']} per timing group, strictly inside grid intervals (seed "
          f"{acc['seed']}), simulated with an independent deck (`heldout.sp`: plain `.tran`/`.meas`, "
          "CROSS edges, no sense assumed) and compared with Liberty bilinear interpolation of the "

@@ -152,6 +152,35 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   error naming the net (a wrong `*C_UNIT` gives 1000×); `--no-check` skips this, and the planted
   fault test shows the numbers alone then flag every stage.
 
+## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
+
+    epric sens --rings std,npass,ppass,nrich,prich [--wire met2:10um] [--step-study 2.5,5,10,20]
+    epric angles [--rings std,npass,ppass]
+    epric plant --shift 30,-20,4 --rings std,npass,ppass --out meas.csv     # mV, mV, nm
+    epric invert --freqs meas.csv --rings std,npass,ppass --iter 3 [--json rounds.json]
+    epric alpha [--rings std,nrich,prich]
+
+The method of refs/000 (eq. 1–3) on the rings of `epric ring` (`epric/monitor.py`). Every cell of
+a ring is rewritten (`*_shifted.spice` beside the ring): each NMOS gate is fed through a source of
+`dvn`, each PMOS gate through one of `dvp` (a positive shift is a larger |Vth|), each drawn `l`
+becomes `l+dl`; pass devices and the enable NAND included. The deck
+(`templates/monitor.sp` + `monitor_point.sp`) loops over (vdd, dvp, dvn, dl) points with
+`alterparam`; the frequency is 5 periods between rising crossings 3 and 8.
+- **Defaults and why.** Wire `met2:10um` (the monitor should see devices, not wire RC).
+  Normalisation D0Vthp = D0Vthn = 10 mV, D0L = 1 nm (k = fractional change per 10 mV / 1 nm).
+  Central-difference half step 5 mV / 0.5 nm: measured, k changes by < 0.1 % between 2.5 and
+  10 mV and by 0.2 % at 20 mV (step study in the report). Maximum time step period/(2N·20), fixed
+  per ring by one nominal calibration run and stored with the sensitivities: ngspice's period moves
+  by ~0.2–0.5 % with the step, so the "measured" and model runs must share it.
+- `invert` solves eq. (3) (least squares for more than three rings) with the stored nominal
+  sensitivities, then re-simulates f and the sensitivities at each estimate (Newton);
+  every round prints the estimate and the ngspice frequency residual.
+  A malformed `ring,freq_hz` line or a missing ring is one error naming the file and line.
+- `alpha` fits eq. (1) per ring with lmfit over VDD 1.0–1.4 V and ±40 mV Vth shifts (weights
+  1/f, Vt and α bounded) and prints its kP, kN beside the central-difference ones.
+- The paper's Tables 1 and 2 are copied into `tests/fixtures/paper000_tables.txt` by
+  `scripts/paper_tables.sh` (`make fixtures`); a test recomputes Table 2 from Table 1 and prints both.
+
 ## Results (tt, eight cells)
 
 See `reports/char_tt.md` (regenerate with `make report`). `samples/sg13g2_epric_tt.lib` is the
@@ -163,5 +192,5 @@ numpy, scipy (root finding in the delay calculator), liberty-parser (reads the s
 our files back), pytest. **spicelib is not used**: its
 ngspice runner passes a compatibility mode that breaks `.lib FILE SECTION` and always passes `-r`,
 which stops `.meas` (see ../shared/KIT-FACTS.md); a plain thread pool over `ngspice -b` with a
-`.control` loop is all the job control needed. **lmfit** is for the alpha-power fit of the
-process monitor (not yet built).
+`.control` loop is all the job control needed. **lmfit** fits the alpha-power law of the
+process monitor (`epric alpha`); matplotlib draws the monitor report's figure.
