@@ -76,6 +76,12 @@ def _paper_table1():
     return rows
 
 
+def rerender(md: Path):
+    """Rewrite the markdown from the JSON twin (no simulation)."""
+    d = json.loads(md.with_suffix(".json").read_text())
+    atomic_write(md, render(d, "monitor_tt.png"))
+
+
 def render(d: dict, png: str) -> str:
     s = d["setup"]
     sens = d["sens"]
@@ -110,10 +116,12 @@ def render(d: dict, png: str) -> str:
         L.append(f"\nRatios pass/std: ours npass kN {sens['npass']['kn'] / std['kn']:.1f}x, ppass kP "
                  f"{sens['ppass']['kp'] / std['kp']:.1f}x; the paper's 12.8x and 5.8x.  The signs of the "
                  "cross terms agree (npass kP > 0, ppass kN > 0).  One sign differs: our npass kL is "
-                 "positive (longer L, faster ring) where the paper's is negative; the pass NMOS passes "
-                 "a high level of VDD - Vthn, and in this kit's PSP model a longer channel has a lower "
-                 "Vth (reverse short-channel effect), which outweighs the lower drive.  Noticed, left "
-                 "as measured.\n")
+                 "positive (longer L, faster ring) where the paper's is negative.  Measured reason "
+                 "(`scripts/vth_vs_l.sp`, constant current 100 nA x W/L): the kit's NMOS Vth falls "
+                 "with drawn L at 130 nm, 455.2 -> 453.5 mV from 130 to 131 nm (Vds 50 mV; 382.1 -> "
+                 "380.7 mV at 1.2 V), about -1.6 mV/nm (reverse short-channel effect); the pass NMOS "
+                 "passes a high level of VDD - Vthn, so its lower Vth outweighs its lower drive.  "
+                 "Left as measured.\n")
     L.append("## Step-size study (central difference has converged)\n")
     L.append("| half step Vth / L | " + " | ".join(f"{ld} kP, kN, kL" for ld in sens) + " |")
     L.append("|---|" + "---|" * len(sens))
@@ -127,8 +135,8 @@ def render(d: dict, png: str) -> str:
         worst[row["h_vth"]] = w
     L.append("\nLargest relative change of any k against the 2.5 mV / 0.25 nm step: " + ", ".join(
         f"{k * 1e3:g} mV: {v:.2%}" for k, v in worst.items()) + ".  The default (5 mV / 0.5 nm) is "
-        "inside the converged range with 2x margin on either side; smaller steps approach the "
-        "simulator's resolution (second differences of ~1e-5 in f/f0).\n")
+        "inside the converged range with 2x margin on either side: up to 10 mV / 1 nm every "
+        "k stays within 0.13 % of the smallest step, at 40 mV the curvature shows (1.6 %).\n")
     names = list(sens)
     A = M.angle_matrix([[sens[ld][f"k{p}"] for p in M.PARAMS] for ld in names])
     L.append("## Angles between sensitivity vectors [degrees] (cf. the paper's Table 2)\n")
@@ -187,7 +195,8 @@ def render(d: dict, png: str) -> str:
                  f"{a['kn_fit']:+.4f} / {a['kn_sim']:+.4f} |")
     L.append("\nEq. (1) describes the inverter rings (std, nrich, prich) and cross-checks their "
              "sensitivities; the pass-gate rings are outside its form (the pass device is not in "
-             "eq. 1), which their residuals show.\n")
+             "eq. 1): their fits end at the bounds of Vt and alpha with residuals of 16-27 % rms, "
+             "and their fitted kP, kN do not even share the signs of the simulated ones.\n")
     return "\n".join(L) + "\n"
 
 

@@ -225,5 +225,5 @@ def test_alpha_power_fit_cross_checks_std_ring(sens, build):
     assert 1.0 < a["alpha"] < 2.0
     assert a["rms"] < 0.01
     # eq. (1)'s sensitivities agree with the central differences on the inverter ring
-    assert a["kp_fit"] == pytest.approx(s["std"]["kp"], rel=0.15)
-    assert a["kn_fit"] == pytest.approx(s["std"]["kn"], rel=0.15)
+    assert a["kp_fit"] == pytest.approx(s["std"]["kp"], rel=0.10)
+    assert a["kn_fit"] == pytest.approx(s["std"]["kn"], rel=0.10)

@@ -152,6 +152,32 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   error naming the net (a wrong `*C_UNIT` gives 1000×); `--no-check` skips this, and the planted
   fault test shows the numbers alone then flag every stage.
 
+## Corners, PVTs and extracted netlists (`make corners`, `make corners-report`, `make check-corners`)
+
+    epric char --corner tt|ss|ff|sf|fs [--vdd V] [--temp C]     # one PVT
+    epric char --corner shipped|all|tt,ss_1p35V_125C,...        # several PVTs on one ngspice pool
+    epric char --netlist extracted --cells ...                   # Magic-extracted cells -> build/lib_ext
+
+- Corner = `.lib cornerMOSlv.lib mos_<corner>`. Defaults: tt/sf/fs 1.20 V 25 °C, ss 1.08 V 125 °C,
+  ff 1.32 V −40 °C (the kit's typ/slow/fast files). A PVT is named by a label: the corner alone at
+  its default, else `<corner>_<V>V_<T>C` (`tt_1p50V_25C`, `ss_1p35V_125C`, `ff_1p65V_m40C`);
+  `--vdd/--temp` produce that label, so per-cell files (`build/lib/<label>/`), decks, the
+  waveform cache and the cache key never mix PVTs (tested: `--corner tt --vdd 1.5` leaves the tt
+  files untouched). `shipped` = the six PVTs the kit ships; `all` adds sf and fs.
+- Header and grids come from the shipped file of the same PVT (ss ↔ slow, ff ↔ fast, tt ↔ typ);
+  sf, fs (and any unshipped V/T) take tt's header and grids with nom_voltage, nom_temperature and
+  `operating_conditions` set to their own PVT (named `sg13g2_epric_<label>`).
+- `make corners` runs all eight PVTs in one `epric char` process (one pool: mux2_1 alone has 6× the
+  points of inv_1, so per-PVT make jobs would balance worse); `make corners-report` writes
+  `reports/corners.md` (per corner and cell: vs the matching shipped file and vs held-out ngspice;
+  ff < tt < ss at every table point); `make check-corners` runs `epric validate` (held-out,
+  whole path, planted faults) at every PVT into `reports/accuracy_<label>.md`.
+  CI keeps a sample: the eight cells at tt, inv_1 and nand2_1 at ss and ff, inv_1 at 1.5 V and sf.
+- `--netlist extracted`: `magic -dnull -noconsole -rcfile …/ihp-sg13g2.magicrc` reads the kit's
+  GDS, `extract all`, `ext2spice cthresh 0` (coupling and ground C; no wire R) into
+  `build/extract/`; ports are put in the schematic's order (Magic writes `Y A VSS VDD`), and a
+  port set that differs is an error naming the cell.
+
 ## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
 
     epric sens --rings std,npass,ppass,nrich,prich [--wire met2:10um] [--step-study 2.5,5,10,20]
