@@ -3,7 +3,6 @@ the ordering ff < tt < ss of every delay/transition table point."""
 from __future__ import annotations
 
 import json
-import sys
 from pathlib import Path
 
 import numpy as np

@@ -105,7 +105,7 @@ def reorder(text: str, schem: kit.Subckt, path: Path) -> str:
 
 def summary(merged: Path, cells) -> dict:
     """Per cell: devices (schematic / extracted) and total extracted capacitance (F)."""
-    from .monitor import spice_number
+    from .units import spice_number
     ext = kit.read_subckts(merged)
     sch = kit.read_subckts()
     out = {}

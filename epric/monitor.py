@@ -23,8 +23,6 @@ import csv
 import io
 import json
 import math
-import re
-import sys
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
@@ -32,6 +30,7 @@ import numpy as np
 
 from . import EpricError, kit
 from .kit import atomic_write
+from .units import spice_number
 from .spice.run import Job, fill, fmt, run_jobs, template, default_jobs
 
 PARAMS = ("p", "n", "l")                 # dVthp [V], dVthn [V], dL [m]
@@ -60,24 +59,6 @@ class Setup:
 
 # ---------------------------------------------------------------------------------------------
 # cell rewrite and decks
-_NUM = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text: str) -> float:
-    m = _NUM.match(text.strip())
-    if not m:
-        raise EpricError(f"not a SPICE number: '{text}'")
-    suf = m.group(2).lower()
-    for s in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
-        if suf.startswith(s):
-            return float(m.group(1)) * _SCALE[s]
-    if suf:
-        raise EpricError(f"not a SPICE number: '{text}'")
-    return float(m.group(1))
-
-
 def shift_subckt(sub: kit.Subckt) -> str:
     """The subcircuit with a gate source per transistor (dvn / dvp) and l -> l + dl."""
     lines = [f".subckt {sub.name} {' '.join(sub.ports)}",

@@ -22,3 +22,20 @@ def cap_unit(text: str) -> float:
     if not m:
         raise EpricError(f"unreadable capacitive_load_unit '{text}'")
     return float(m.group(1)) * _PREFIX[m.group(2)]
+
+
+_NUM = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
+
+
+def spice_number(text: str) -> float:
+    """SPICE number with scale suffix: '130.00n' -> 1.3e-07, '0.2516p' -> 2.516e-13."""
+    m = _NUM.match(text.strip())
+    if not m:
+        raise EpricError(f"not a SPICE number: '{text}'")
+    suf = m.group(2).lower()
+    for s in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if suf.startswith(s):
+            return float(m.group(1)) * (1e6 if s == "meg" else {"t": 1e12, "g": 1e9, **_PREFIX}[s])
+    if suf:
+        raise EpricError(f"not a SPICE number: '{text}'")
+    return float(m.group(1))

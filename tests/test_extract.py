@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from epric import EpricError, extract, kit, libread, logic, report
-from epric.monitor import spice_number
+from epric.units import spice_number
 from conftest import run_epric
 
 TWO = ["sg13g2_inv_1", "sg13g2_nand2_1"]

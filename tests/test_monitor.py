@@ -1,12 +1,11 @@
 """Issue 6: ring-oscillator process monitor (refs/000) -- sens, angles, invert, alpha-power fit."""
 import json
-import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from epric import EpricError, kit, monitor as M
+from epric.units import spice_number
 from conftest import ROOT, run_epric
 
 FIXTURE = ROOT / "tests/fixtures/paper000_tables.txt"
@@ -89,10 +88,10 @@ def test_shift_rewrite_of_cells():
     assert "VXN0 A g_XN0 {dvn}" in txt and "VXP0 g_XP0 A {dvp}" in txt
     assert "XN0 Y g_XN0 VSS VSS sg13_lv_nmos" in txt and "l={1.3e-07+dl}" in txt
     assert txt.count("{dvn}") == 1 and txt.count("{dvp}") == 1 and txt.count("+dl}") == 2
-    assert M.spice_number("130.00n") == pytest.approx(1.3e-7)
-    assert M.spice_number("1.12u") == pytest.approx(1.12e-6)
+    assert spice_number("130.00n") == pytest.approx(1.3e-7)
+    assert spice_number("1.12u") == pytest.approx(1.12e-6)
     with pytest.raises(EpricError):
-        M.spice_number("abc")
+        spice_number("abc")
 
 
 @pytest.mark.parametrize("text,msg", [
