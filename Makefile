@@ -70,12 +70,18 @@ fixtures:
 # (best balance: mux2_1 alone has 6x the points of inv_1); per-cell files per PVT under
 # build/lib/<pvt>/, merged library build/lib/sg13g2_epric_<pvt>.lib.
 PVTS   ?= tt tt_1p50V_25C ss ss_1p35V_125C ff ff_1p65V_m40C sf fs
-.PHONY: corners corners-report check-corners
+.PHONY: corners corners-report check-corners extracted
 corners:
 	$(EPRIC) char --cells $(subst $(space),$(comma),$(CELLS)) --corner $(subst $(space),$(comma),$(PVTS)) --out $(OUT) --merge
 
-corners-report: corners
-	$(EPRIC) corners-report --corners $(subst $(space),$(comma),$(PVTS)) --cells $(subst $(space),$(comma),$(CELLS)) --lib-dir $(OUT)
+corners-report: corners extracted
+	$(EPRIC) corners-report --corners $(subst $(space),$(comma),$(PVTS)) --cells $(subst $(space),$(comma),$(CELLS)) --lib-dir $(OUT) \
+	  --extracted-lib build/lib_ext/sg13g2_epric_tt.lib
+
+# the eight cells from Magic-extracted netlists (coupling + ground C), tt
+.PHONY: extracted
+extracted:
+	$(EPRIC) char --cells $(subst $(space),$(comma),$(CELLS)) --corner tt --netlist extracted --out build/lib_ext --merge
 
 # held-out points, whole path and planted faults at every PVT (each run uses the whole pool)
 check-corners: corners

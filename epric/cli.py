@@ -190,6 +190,17 @@ def cmd_corners_report(a):
         libs = {c: libdir / f"{libname(c)}.lib" for c in ("ff", "tt", "ss")}
         data["ordering"] = corners.ordering(libs, cells)
         data["ordering_libs"] = {c: str(p.name) for c, p in libs.items()}
+    if a.extracted_lib:
+        from . import extract
+        lib = Path(a.extracted_lib)
+        if not lib.is_file():
+            raise EpricError(f"extracted library not found: {lib} (run `make extracted`)")
+        net = extract.extract(cells, Path(a.work) / "extract")
+        print("[corners] extracted netlists at tt", file=sys.stderr)
+        data["extracted"] = {"netlist": str(net.relative_to(Path.cwd()) if net.is_absolute() else net),
+                             "caps": extract.summary(net, cells),
+                             "cells": corners.summary("tt", lib, cells, Path(a.work) / "validate" / "tt_ext",
+                                                      a.jobs, netlist=net)}
     corners.report_md(data, Path(a.md))
     o = data.get("ordering")
     print(f"corners-report: {len(names)} corners -> {a.md}" +
@@ -395,6 +406,7 @@ def main(argv=None):
     cr.add_argument("--lib-dir", default="build/lib")
     cr.add_argument("--work", default="build")
     cr.add_argument("--jobs", type=int, default=None)
+    cr.add_argument("--extracted-lib", default=None, help="tt library from --netlist extracted (adds its section)")
     cr.add_argument("--md", default="reports/corners.md")
     cr.set_defaults(func=cmd_corners_report)
 

@@ -36,13 +36,14 @@ def ordering(libs: dict, cells=None) -> dict:
     return {"points": n, "violations": bad, "groups": len(keys)}
 
 
-def summary(corner: str, lib: Path, cells, workdir: Path, workers=None) -> dict:
+def summary(corner: str, lib: Path, cells, workdir: Path, workers=None, netlist=None) -> dict:
     """Per cell: median/worst |error| vs the matching shipped file (if the kit ships this PVT)
     and vs held-out ngspice."""
     from . import report, validate
     out = {}
     ship = report.compare_shipped(lib, corner) if kit.shipped_lib(corner) else None
-    rows, _ = validate.check_library(lib, corner, workdir=Path(workdir), workers=workers, cells=cells)
+    rows, _ = validate.check_library(lib, corner, workdir=Path(workdir), workers=workers, cells=cells,
+                                     netlist=netlist)
     for c in cells:
         d = {}
         if ship:
@@ -77,6 +78,21 @@ def report_md(data: dict, md: Path):
                      f"{pct(r.get('shipped_worst_median'))} | {pct(r.get('shipped_worst'))} | "
                      f"{pct(r['heldout_median'])} | {pct(r['heldout_worst'])} | "
                      f"{'yes' if r['heldout_ok'] else '**NO**'} |")
+    ex = data.get("extracted")
+    if ex:
+        L += ["", f"## Extracted netlists at tt (Magic, C only: {ex['netlist']})", "",
+              "Median over the cell's tables of the per-table median |error| vs the shipped typ "
+              "1.20 V tables (mission bound 10 % per table), beside the plain schematic netlist; "
+              "held-out ngspice runs use the extracted netlist.", "",
+              "| cell | extracted C [fF] | plain: median | worst-table median | extracted: median | worst-table median | held-out (extracted): median | worst | ok |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        plain = data["corners"].get("tt", {})
+        for c, r in ex["cells"].items():
+            p0 = plain.get(c, {})
+            L.append(f"| {c} | {ex['caps'][c]['c_total'] * 1e15:.2f} | {pct(p0.get('shipped_median'))} | "
+                     f"{pct(p0.get('shipped_worst_median'))} | {pct(r['shipped_median'])} | "
+                     f"{pct(r['shipped_worst_median'])} | {pct(r['heldout_median'])} | "
+                     f"{pct(r['heldout_worst'])} | {'yes' if r['heldout_ok'] else '**NO**'} |")
     o = data.get("ordering")
     if o:
         L += ["", f"## Ordering ff < tt < ss ({', '.join(f'{k}: {v}' for k, v in data['ordering_libs'].items())})", "",
