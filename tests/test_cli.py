@@ -50,7 +50,7 @@ def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
     (out / "tt").mkdir(parents=True)
     shutil.copy(build / "lib" / "tt" / "sg13g2_inv_1.lib", out / "tt")
     p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(build))
-    assert "skipped: sg13g2_inv_1" in p.stderr and "0 points" in p.stdout
+    assert "skipped: tt/sg13g2_inv_1" in p.stderr and "0 points" in p.stdout
     # a netlist whose inverter has a longer NMOS: different key, recomputed, slower fall
     from epric import kit
     net = tmp_path / "cells.spice"
@@ -58,7 +58,7 @@ def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
     net.write_text(sub.text.replace("w=740.00n l=130.00n", "w=740.00n l=260.00n"))
     p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(tmp_path),
                   "--netlist", str(net))
-    assert "1 cells run" in p.stdout
+    assert "1 cell-corners run" in p.stdout
     from epric import libread
     a = libread.read(build / "lib" / "tt" / "sg13g2_inv_1.lib")["arcs"]
     b = libread.read(out / "tt" / "sg13g2_inv_1.lib")["arcs"]
