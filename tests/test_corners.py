@@ -16,6 +16,11 @@ TWO = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
 
 
+def attr(path, name):
+    m = re.search(rf"^\s*{name}\s*:\s*\"?([^;\"]+)\"?\s*;", path.read_text()[:20000], re.M)
+    return m.group(1).strip() if m else None
+
+
 def test_pvt_labels():
     assert Corner.get("tt").name == "tt"
     assert Corner.get("tt", 1.5).name == "tt_1p50V_25C"
@@ -44,10 +49,10 @@ def sample(build):
 @pytest.mark.parametrize("corner,shipped", [("ss", "sg13g2_stdcell_slow_1p08V_125C"),
                                             ("ff", "sg13g2_stdcell_fast_1p32V_m40C")])
 def test_header_follows_matching_shipped_file(sample, corner, shipped):
-    h = libread.read_header(sample[corner])
-    src = kit.shipped_info(corner)["header"]
-    for k in ("nom_voltage", "nom_temperature", "time_unit", "capacitive_load_unit"):
-        assert str(h[k]).strip('"') == str(src[k]).strip('"'), k
+    src = kit.shipped_lib(corner)
+    assert src.stem == shipped
+    for k in ("nom_voltage", "nom_temperature", "nom_process", "time_unit"):
+        assert attr(sample[corner], k) == attr(src, k) and attr(src, k), k
     text = sample[corner].read_text()
     assert f"operating_conditions ({shipped})" in text
     rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "epric/tcl/read_lib.tcl")],
@@ -114,7 +119,7 @@ def test_other_pvt_never_replays_tt(build, tmp_path):
     k = next(iter(a))
     assert np.all(b[k]["cell_fall"][2] < a[k]["cell_fall"][2])   # 1.5 V is faster than 1.2 V
     # the header is the shipped typ 1.50 V one
-    assert libread.read_header(new)["nom_voltage"] in ("1.5", 1.5)
+    assert float(attr(new, "nom_voltage")) == 1.5
 
 
 def test_sf_header_follows_tt_at_its_pvt(build, tmp_path):
