@@ -201,6 +201,8 @@ def cmd_corners_report(a):
                              "caps": extract.summary(net, cells),
                              "cells": corners.summary("tt", lib, cells, Path(a.work) / "validate" / "tt_ext",
                                                       a.jobs, netlist=net)}
+        from . import report
+        data["extracted"]["over"] = [t for t in report.compare_shipped(lib, "tt")["tables"] if t["median"] > 0.10]
     corners.report_md(data, Path(a.md))
     o = data.get("ordering")
     print(f"corners-report: {len(names)} corners -> {a.md}" +

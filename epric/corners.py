@@ -68,6 +68,12 @@ def report_md(data: dict, md: Path):
          "(ss <-> slow, ff <-> fast, tt <-> typ; sf/fs have none), and against held-out "
          "ngspice points (6 per group, independent deck; ok = every table within 5 % or the "
          "excess is the grid's own interpolation error, as at tt).", "",
+         "Worst per-table median vs shipped, per PVT: " + ", ".join(
+             f"{k} {max(r['shipped_worst_median'] for r in v.values()):.1%}"
+             for k, v in data["corners"].items() if all(r.get("shipped_worst_median") is not None for r in v.values()))
+         + " (bound 25 %, as at tt); held-out: " + ", ".join(
+             f"{k} {sum(r['heldout_ok'] for r in v.values())}/{len(v)} cells ok" for k, v in data["corners"].items())
+         + ".", "",
          "| corner | V | T | cell | vs shipped: median | worst-table median | worst point | held-out: median | worst | ok |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     pct = lambda x: "n/a" if x is None else f"{x:.1%}"
@@ -86,6 +92,11 @@ def report_md(data: dict, md: Path):
               "held-out ngspice runs use the extracted netlist.", "",
               "| cell | extracted C [fF] | plain: median | worst-table median | extracted: median | worst-table median | held-out (extracted): median | worst | ok |",
               "|---|---|---|---|---|---|---|---|---|"]
+        over = [t for t in ex.get("over", [])]
+        if over:
+            L += [f"Tables over the 10 % mission bound with the extracted netlist ({len(over)}): " + "; ".join(
+                f"{t['cell']} {t['related_pin']} {t['when'] or '-'} {t['table']} {t['median']:.1%} (bias {t['bias']:+.1%})"
+                for t in over) + ".", ""]
         plain = data["corners"].get("tt", {})
         for c, r in ex["cells"].items():
             p0 = plain.get(c, {})
