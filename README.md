@@ -177,6 +177,13 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   GDS, `extract all`, `ext2spice cthresh 0` (coupling and ground C; no wire R) into
   `build/extract/`; ports are put in the schematic's order (Magic writes `Y A VSS VDD`), and a
   port set that differs is an error naming the cell.
+- Results (`reports/corners.md`): worst per-table median against the matching shipped file
+  tt 8.9 %, tt 1.50 V 14.1 %, ss 7.4 %, ss 1.35 V 9.7 %, ff 11.3 %, ff 1.65 V 18.2 % (bound 25 %);
+  held-out ngspice ok for all eight cells at all eight PVTs; ff < tt < ss at all 6468 table
+  points. `make corners` (10,440 points, 8 PVTs): 29 min wall on 8 cores, 8,469 s ngspice CPU.
+  Extracted netlists at tt: 7 of 108 tables over the 10 % mission bound, all mux2_1 delays (worst
+  S cell_fall +20.2 %) and nor2_2 B cell_fall (10.5 %), every one slower than the kit; the plain
+  schematic has the same tables at 5.4 % and 6.4 %. Not closed (see the issue note).
 
 ## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
 
