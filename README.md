@@ -17,9 +17,12 @@ on PATH, and Python 3.11.
 
        python3 -m pytest -q tests
 
-The tests regenerate everything from ngspice (eight cells, validation, five rings, dcalc):
-`taskset -c 0,1 bash .ci/run` on a clean clone took 20–22 min here (86 tests; two runs: 19 min 57 s, 22 min 22 s), inside CI's
-60-minute budget on 2 cores. `epric char` for the eight cells: 1324 points in 180 ngspice decks,
+The tests regenerate everything from ngspice (eight cells at tt, a corner sample at ss/ff/sf/1.5 V,
+an extracted cell, validation, five rings, dcalc, the process monitor):
+`taskset -c 0,1 bash .ci/run` on a clean clone took 40 min 55 s here (115 tests) while an 8-core
+corner job ran on the same cores, inside CI's 60-minute budget on 2 cores (the 86 tests before the
+monitor and corners took 20–22 min alone).
+`epric char` for the eight cells: 1324 points in 180 ngspice decks,
 80–110 s wall on 8 cores (`make bench` prints wall, points, ngspice CPU and their ratio).
 
 ## Commands
