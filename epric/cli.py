@@ -197,7 +197,7 @@ def cmd_corners_report(a):
             raise EpricError(f"extracted library not found: {lib} (run `make extracted`)")
         net = extract.extract(cells, Path(a.work) / "extract")
         print("[corners] extracted netlists at tt", file=sys.stderr)
-        data["extracted"] = {"netlist": str(net.relative_to(Path.cwd()) if net.is_absolute() else net),
+        data["extracted"] = {"netlist": str(net),
                              "caps": extract.summary(net, cells),
                              "cells": corners.summary("tt", lib, cells, Path(a.work) / "validate" / "tt_ext",
                                                       a.jobs, netlist=net)}
