@@ -186,7 +186,10 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   points. `make corners` (10,440 points, 8 PVTs): 29 min wall on 8 cores, 8,469 s ngspice CPU.
   Extracted netlists at tt: 7 of 108 tables over the 10 % mission bound, all mux2_1 delays (worst
   S cell_fall +20.2 %) and nor2_2 B cell_fall (10.5 %), every one slower than the kit; the plain
-  schematic has the same tables at 5.4 % and 6.4 %. Not closed (see the issue note).
+  schematic has the same tables at 5.4 % and 6.4 %. Measured split on mux2_1: the extracted
+  devices without their capacitors (layout w/l/ad/as only) give delay biases of −2.2 … +4.5 % vs
+  the kit; the 5.0 fF of extracted C brings them to +4.6 … +20.2 %. So the excess is Magic's
+  capacitance on the internal mux nodes, which the kit's own tables do not carry in full. Not closed.
 
 ## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
 
