@@ -19,9 +19,9 @@ on PATH, and Python 3.11.
 
 The tests regenerate everything from ngspice (eight cells at tt, a corner sample at ss/ff/sf/1.5 V,
 an extracted cell, validation, five rings, dcalc, the process monitor):
-`taskset -c 0,1 bash .ci/run` on a clean clone took 40 min 55 s here (115 tests) while an 8-core
-corner job ran on the same cores, inside CI's 60-minute budget on 2 cores (the 86 tests before the
-monitor and corners took 20–22 min alone).
+`taskset -c 0,1 bash .ci/run` on a clean clone took 36 min 39 s here (115 tests, all passed; other
+jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (the 86 tests before
+the monitor and corners took 20–22 min).
 `epric char` for the eight cells: 1324 points in 180 ngspice decks,
 80–110 s wall on 8 cores (`make bench` prints wall, points, ngspice CPU and their ratio).
 
