@@ -282,9 +282,7 @@ def cmd_alpha(a):
     from . import monitor
     setup, sens, _ = monitor.load_sens(Path(a.sens))
     loads = _rings(a.rings) if a.rings else list(sens)
-    rings = monitor.build_rings(setup, loads, Path(a.work) / "monitor" / "rings")
-    for ld in loads:
-        rings[ld].tmax = float(sens[ld]["tmax"])
+    rings = monitor.rings_for(setup, sens, loads, Path(a.work) / "monitor" / "rings")
     res = monitor.run_alpha(setup, rings, sens, Path(a.work) / "monitor", a.jobs)
     print(f"{'ring':6} {'alpha':>6} {'Vtp':>6} {'Vtn':>6} {'Wp/Wn':>6} {'rms%':>6} {'max%':>6} "
           f"{'kP fit':>8} {'kP sim':>8} {'kN fit':>8} {'kN sim':>8}")

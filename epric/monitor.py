@@ -99,12 +99,13 @@ def build_rings(setup: Setup, loads, out: Path) -> dict:
     corner = Corner.get(setup.corner)
     o = ring.Options(**setup.ring_options) if setup.ring_options else ring.Options()
     rings = {}
+    kit_cells = kit.read_subckts()
     for load in loads:
         folder = Path(out) / load
         r = ring.build(setup.stages, setup.cell, load, setup.wire, folder, o, corner)
-        subs = kit.read_subckts()
-        if r.cells_spice.is_file():
-            subs.update(kit.read_subckts(r.cells_spice) if r.cells_spice.read_text().count(".subckt") else {})
+        subs = dict(kit_cells)
+        if ".subckt" in r.cells_spice.read_text():   # derived stage cells (not for std)
+            subs.update(kit.read_subckts(r.cells_spice))
         missing = [c for c in r.cells if c not in subs]
         if missing:
             raise EpricError(f"ring {r.design}: cells without a netlist: {', '.join(missing)}")
@@ -116,6 +117,14 @@ def build_rings(setup: Setup, loads, out: Path) -> dict:
                     SECTION=corner.section, SHIFTNET=shifted.resolve(), INSTANCES=r.instances, RC=r.rc,
                     K1=K1, K2=K2, POINTS="%%POINTS%%")
         rings[load] = MonRing(load, r.design, folder, head, r.probe, setup.stages)
+    return rings
+
+
+def rings_for(setup: Setup, sens: dict, loads, out: Path) -> dict:
+    """The rings of a sensitivity file, rebuilt with the time step stored in it."""
+    rings = build_rings(setup, loads, out)
+    for ld in loads:
+        rings[ld].tmax = float(sens[ld]["tmax"])
     return rings
 
 
@@ -387,9 +396,7 @@ def invert(setup: Setup, sens: dict, meas: dict, loads, iters: int, out: Path, w
             raise EpricError(f"ring '{ld}' has no sensitivities in the file (have: {', '.join(sens)})")
         if ld not in meas:
             raise EpricError(f"ring '{ld}' has no measured frequency (have: {', '.join(meas)})")
-    rings = build_rings(setup, loads, out / "rings")
-    for ld in loads:
-        rings[ld].tmax = float(sens[ld]["tmax"])
+    rings = rings_for(setup, sens, loads, out / "rings")
     guess = {ld: 1.0 / sens[ld]["f0"] for ld in loads}
     x = np.zeros(3)
     cur = {ld: dict(sens[ld]) for ld in loads}
@@ -514,9 +521,7 @@ def plant(setup: Setup, sens: dict, loads, shifts, out: Path, workers=None) -> l
     the same decks and time step as the sensitivities: the 'measured' side of a recovery check."""
     from .char import Corner
     vdd = Corner.get(setup.corner).vdd
-    rings = build_rings(setup, loads, out / "rings")
-    for ld in loads:
-        rings[ld].tmax = float(sens[ld]["tmax"])
+    rings = rings_for(setup, sens, loads, out / "rings")
     pts = [Point(vdd).shifted(x) for x in shifts]
     guess = {ld: 1.0 / sens[ld]["f0"] for ld in loads}
     fr = frequencies(rings, {ld: pts for ld in loads}, guess, out / "work", workers, "plant")
