@@ -74,16 +74,18 @@ def report_md(data: dict, md: Path):
          + " (bound 25 %, as at tt); held-out: " + ", ".join(
              f"{k} {sum(r['heldout_ok'] for r in v.values())}/{len(v)} cells ok" for k, v in data["corners"].items())
          + ".", "",
-         "| corner | V | T | cell | vs shipped: median | worst-table median | worst point | held-out: median | worst | ok |",
+         "| corner | V | T | cell | vs shipped: worst point | median | worst-table median | held-out: median | worst | ok |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     pct = lambda x: "n/a" if x is None else f"{x:.1%}"
+
+    def cols(r):   # the columns a plain and an extracted row share
+        return (f"{pct(r.get('shipped_median'))} | {pct(r.get('shipped_worst_median'))} | "
+                f"{pct(r['heldout_median'])} | {pct(r['heldout_worst'])} | "
+                f"{'yes' if r['heldout_ok'] else '**NO**'} |")
     for corner, d in data["corners"].items():
         _, v, t = kit.parse_label(corner)
         for c, r in d.items():
-            L.append(f"| {corner} | {v:g} | {t:g} | {c} | {pct(r.get('shipped_median'))} | "
-                     f"{pct(r.get('shipped_worst_median'))} | {pct(r.get('shipped_worst'))} | "
-                     f"{pct(r['heldout_median'])} | {pct(r['heldout_worst'])} | "
-                     f"{'yes' if r['heldout_ok'] else '**NO**'} |")
+            L.append(f"| {corner} | {v:g} | {t:g} | {c} | {pct(r.get('shipped_worst'))} | {cols(r)}")
     ex = data.get("extracted")
     if ex:
         L += ["", f"## Extracted netlists at tt (Magic, C only: {ex['netlist']})", "",
@@ -92,7 +94,7 @@ def report_md(data: dict, md: Path):
               "held-out ngspice runs use the extracted netlist.", "",
               "| cell | extracted C [fF] | plain: median | worst-table median | extracted: median | worst-table median | held-out (extracted): median | worst | ok |",
               "|---|---|---|---|---|---|---|---|---|"]
-        over = [t for t in ex.get("over", [])]
+        over = ex.get("over", [])
         if over:
             L += [f"Tables over the 10 % mission bound with the extracted netlist ({len(over)}): " + "; ".join(
                 f"{t['cell']} {t['related_pin']} {t['when'] or '-'} {t['table']} {t['median']:.1%} (bias {t['bias']:+.1%})"
@@ -101,9 +103,7 @@ def report_md(data: dict, md: Path):
         for c, r in ex["cells"].items():
             p0 = plain.get(c, {})
             L.append(f"| {c} | {ex['caps'][c]['c_total'] * 1e15:.2f} | {pct(p0.get('shipped_median'))} | "
-                     f"{pct(p0.get('shipped_worst_median'))} | {pct(r['shipped_median'])} | "
-                     f"{pct(r['shipped_worst_median'])} | {pct(r['heldout_median'])} | "
-                     f"{pct(r['heldout_worst'])} | {'yes' if r['heldout_ok'] else '**NO**'} |")
+                     f"{pct(p0.get('shipped_worst_median'))} | {cols(r)}")
     o = data.get("ordering")
     if o:
         L += ["", f"## Ordering ff < tt < ss ({', '.join(f'{k}: {v}' for k, v in data['ordering_libs'].items())})", "",

@@ -158,9 +158,7 @@ def test_central_difference_converged(sens, build):
     """Halving the difference step changes no k by more than 0.5 % (the default is converged)."""
     path, setup, s = sens
     loads = ["std", "npass"]
-    rings = M.build_rings(setup, loads, build / "monitor" / "rings")
-    for ld in loads:
-        rings[ld].tmax = s[ld]["tmax"]
+    rings = M.rings_for(setup, s, loads, build / "monitor" / "rings")
     half = M.Setup(**{**setup.__dict__, "h": {k: v / 2 for k, v in setup.h.items()}})
     s2 = M.sensitivities(rings, {ld: M.Point(1.2) for ld in loads}, half, build / "monitor" / "work",
                          {ld: 1 / s[ld]["f0"] for ld in loads}, label="halfstep")
@@ -218,8 +216,7 @@ def test_recovery_of_planted_shift(sens, build, tmp_path):
 
 def test_alpha_power_fit_cross_checks_std_ring(sens, build):
     path, setup, s = sens
-    rings = M.build_rings(setup, ["std"], build / "monitor" / "rings")
-    rings["std"].tmax = s["std"]["tmax"]
+    rings = M.rings_for(setup, s, ["std"], build / "monitor" / "rings")
     a = M.run_alpha(setup, rings, s, build / "monitor", None)["std"]
     assert 1.0 < a["alpha"] < 2.0
     assert a["rms"] < 0.01
