@@ -88,3 +88,25 @@ check-corners: corners
 	set -e; for p in $(PVTS); do \
 	  $(EPRIC) validate --corner $$p --lib $(OUT)/sg13g2_epric_$$p.lib --per-cell $(OUT)/$$p \
 	    --md reports/accuracy_$$p.md --json build/accuracy_$$p.json; done
+
+# ---- CharLib as a peer (issue 7; not in CI: ~12 min on 8 cores).  CharLib 1.0.0 and PySpice 1.5
+# from PyPI in their own venv under build/peer, with our three small patches (peer/patches, see
+# README "CharLib peer") applied at install time.  make peer -> build/peer/sg13g2_charlib_tt.lib,
+# build/peer/epric/sg13g2_epric_tt.lib (same cells, rerun with --force for the wall time),
+# build/peer/run_tt.json; make peer-report -> reports/peer_tt.md + PNGs.
+PEER_VENV := build/peer/venv
+.PHONY: peer peer-install peer-report
+peer-install: $(PEER_VENV)/.patched
+$(PEER_VENV)/.patched: peer/patches/*.patch
+	rm -rf $(PEER_VENV)
+	python3 -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install -q charlib==1.0.0 pyspice==1.5
+	site=$$($(PEER_VENV)/bin/python -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])'); \
+	for p in peer/patches/*.patch; do patch -p1 -d $$site < $$p || exit 1; done
+	touch $@
+
+peer: peer-install
+	$(EPRIC) peer --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER) --venv $(PEER_VENV)
+
+peer-report:
+	$(EPRIC) peer-report --corner $(CORNER) --md reports/peer_$(CORNER).md

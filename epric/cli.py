@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -318,6 +319,28 @@ def _monitor_opts(p, rings_default):
     p.add_argument("--jobs", type=int, default=None)
 
 
+def _cells(a):
+    return [c.strip() for c in a.cells.split(",") if c.strip()]
+
+
+def cmd_peer(a):
+    from . import peer
+    peer.peer(_cells(a), a.corner, Path(a.venv), Path(a.out), not a.single_thread, a.skip_charlib)
+
+
+def cmd_compare(a):
+    from . import compare, kit
+    res = compare.compare(Path(a.a), Path(a.b), Path(a.ref) if a.ref else None)
+    compare.print_table(res, sys.stdout)
+    if a.json:
+        kit.atomic_write(Path(a.json), json.dumps(res, indent=1))
+
+
+def cmd_peer_report(a):
+    from . import peer_report
+    peer_report.make(a.corner, Path(a.peer_dir), Path(a.md), a.jobs)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="epric", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -456,6 +479,29 @@ def main(argv=None):
     mr.add_argument("--work", default="build")
     mr.add_argument("--jobs", type=int, default=None)
     mr.set_defaults(func=cmd_monitor_report)
+
+    pe = sub.add_parser("peer", help="CharLib (own venv, make peer-install) and epric on the same cells")
+    pe.add_argument("--cells", default=DEFAULT_CELLS)
+    pe.add_argument("--corner", default="tt")
+    pe.add_argument("--venv", default="build/peer/venv")
+    pe.add_argument("--out", default="build/peer")
+    pe.add_argument("--single-thread", action="store_true", help="CharLib without --multithreaded")
+    pe.add_argument("--skip-charlib", action="store_true", help="reuse CharLib's last Liberty")
+    pe.set_defaults(func=cmd_peer)
+
+    co = sub.add_parser("compare", help="two Liberty files table by table (and each against --ref)")
+    co.add_argument("a")
+    co.add_argument("b")
+    co.add_argument("--ref", default=None, help="a third library both are compared with (e.g. the kit's)")
+    co.add_argument("--json", default=None)
+    co.set_defaults(func=cmd_compare)
+
+    prr = sub.add_parser("peer-report", help="reports/peer_<corner>.md: epric vs CharLib vs shipped")
+    prr.add_argument("--corner", default="tt")
+    prr.add_argument("--peer-dir", default="build/peer")
+    prr.add_argument("--md", default="reports/peer_tt.md")
+    prr.add_argument("--jobs", type=int, default=None)
+    prr.set_defaults(func=cmd_peer_report)
 
     a = ap.parse_args(argv)
     if getattr(a, "work", None):
