@@ -2,8 +2,8 @@
 
 Method (all numbers from our own ngspice runs):
 - per sensitising state of each arc, one transient per (input transition, load) point: the input
-  (the normalised edge of a real gate, waveform.py) rises then falls, so both output edges come
-  from one run (templates/arc.sp);
+  (the edge of a real gate tuned to each input transition, waveform.py) rises then falls, so
+  both output edges come from one run (templates/arc.sp);
 - the default group of a state-dependent arc is the point-wise worst (max) over its states;
 - pin rise/fall capacitance by charge integration from the start of each input edge to its
   upper slew threshold (80 %), divided by that voltage (templates/pincap.sp): every event a
@@ -26,7 +26,7 @@ from . import kit, logic, waveform
 from .spice.run import Job, fmt, fill, run_jobs, template
 from .units import cap_unit, time_unit
 
-MEAS_VERSION = "5"   # bump when the measurement method changes: invalidates the cache
+MEAS_VERSION = "6"   # bump when the measurement method changes: invalidates the cache
 CHUNK = 10           # points per ngspice process
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
 CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
@@ -142,16 +142,17 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
     s1, s2 = (tr_f, tr_r) if neg else (tr_r, tr_f)
     if th["derate"] != 1.0:
         raise EpricError("slew_derate_from_library other than 1 is not supported")
-    edge_len = waveform.span(wf)
     pts = [(a, b) for a in range(len(i1)) for b in range(len(i2))]
     jobs = []
+    shp0 = waveform.shape(wf, i1[0] * tu)   # .param defaults; every point sets its own
     ptext = template("arc_point.sp")
     for c0 in range(0, len(pts), CHUNK):
         chunk = pts[c0:c0 + CHUNK]
         blocks, ids = [], []
         for a, b in chunk:
             slew, cl = i1[a] * tu, i2[b] * cu
-            tr = slew * edge_len   # the whole input edge
+            shp = waveform.shape(wf, slew)           # this transition's own edge shape
+            tr = slew * waveform.span(shp)           # the whole input edge
             hold = tr + settle_time(cl, maxcap * cu)
             tend = T0 + 2 * hold
             tstop = tend + 100e-12
@@ -161,10 +162,12 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
                                TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(min(slew / TMAX_FRAC, TMAX_ABS + TMAX_LOAD * cl / (maxcap * cu))),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
                                E1=e1, E2=e2, T2=fmt(T0 + hold),
-                               VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1]))
+                               VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1],
+                               KALTER="\n".join(f"alterparam {x}" for x in waveform.kparams(shp))))
         deck = fill(template("arc.sp"), ARC=f"{state.pin}->{state.out} when '{state.when()}'",
                     CELL=sub.name, CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp),
-                    VIN=waveform.pwl(wf, "t0", "slew", "vdd", "t0+th"),
+                    VIN=waveform.pwl_param(shp0, "t0", "slew", "vdd", "t0+th"),
+                    KPARAMS=" ".join(waveform.kparams(shp0)),
                     SECTION=corner.section, NETLIST=netlist, PIN=state.pin, SIDE=_side_sources(state),
                     PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
         name = f"{prefix}{state.tag()}_{c0 // CHUNK}.sp"
@@ -192,6 +195,7 @@ def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path, w
     th = _thresholds(header)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
     slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
+    wf = waveform.shape(wf, slew)
     tr = slew * waveform.span(wf)   # the whole input edge
     hold = tr + 5e-9
     tstop = T0 + 2 * hold

@@ -40,6 +40,8 @@ def cmd_char(a):
         print(f"[char] extracted netlists: {a.netlist}; Liberty under {out}", file=sys.stderr)
     cache = Path(a.work) / "cache"
     # validate everything before any simulation or write
+    for c in cells:
+        kit.get_cell(c, Path(a.netlist) if a.netlist else None)
     plans, skipped = [], []
     for corner in corners:
         for c in cells:

@@ -55,7 +55,7 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     ties = "\n".join([f"Vtie_{p} {p} 0 {{vdd}}" for p in one] + [f"Vtie_{p} {p} 0 0" for p in zero])
     hold = 10e-9
     h = header
-    from .waveform import driver_waveform
+    from .waveform import driver_waveform, shape
     wf = driver_waveform(corner, header, Path(workdir) / "cache")
     deck = fill(template("path.sp"), TOP=top, VERILOG=Path(vfile).name, CORNER=corner.name,
                 SECTION=corner.section, NETLIST=kit.stdcell_spice(), TEMP=fmt(corner.temp),
@@ -63,7 +63,7 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
                 HI=fmt(float(h["slew_upper_threshold_pct_rise"]) / 100),
                 LO=fmt(float(h["slew_lower_threshold_pct_rise"]) / 100),
                 MID=fmt(float(h["input_threshold_pct_rise"]) / 100),
-                VIN=pwl(wf, fmt(100e-12), fmt(slew), fmt(corner.vdd), fmt(100e-12 + hold)),
+                VIN=pwl(shape(wf, slew), fmt(100e-12), fmt(slew), fmt(corner.vdd), fmt(100e-12 + hold)),
                 IN=inp, OUT=out, TIES=ties, INSTANCES=verilog.to_spice(vfile), LOAD=fmt(load),
                 TSTOP=fmt(100e-12 + 2 * hold))
     d = prepare_rundir(Path(workdir))

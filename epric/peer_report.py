@@ -103,6 +103,7 @@ def make(corner: str, peer_dir: Path, md: Path, workers=None) -> dict:
     res = compare.compare(a, b, ref, names=("epric", "CharLib", "shipped"))
     A = compare.load(a)
     B = compare.load(b)
+    C = compare.load(ref)
     pts = common_points(res)
     png = md.with_suffix(".png")
     histograms(pts, png, f"SG13G2 {corner}, {len(run['cells'])} cells, same grids: "
@@ -117,7 +118,11 @@ def make(corner: str, peer_dir: Path, md: Path, workers=None) -> dict:
         i, j = q["at"]
         q["epric"] = float(A["arcs"][key][q["table"]][2][i, j])
         q["charlib"] = float(B["arcs"][key][q["table"]][2][i, j])
-        q["shipped"] = None
+        tab = C["arcs"].get(key, {}).get(q["table"])
+        same = tab is not None and np.allclose(tab[0], A["arcs"][key][q["table"]][0]) and \
+            np.allclose(tab[1], A["arcs"][key][q["table"]][1])
+        q["shipped"] = float(tab[2][i, j]) if same else None
+        q["kit_vs_real"] = q["shipped"] / q["real"] - 1 if q["shipped"] else None
         q["err_epric"] = q["epric"] / q["real"] - 1
         q["err_charlib"] = q["charlib"] / q["real"] - 1
         q["err_charlib_vs_ramp"] = q["charlib"] / q["ramp"] - 1
@@ -205,6 +210,9 @@ def render(o: dict, md: Path, png: Path) -> None:
         L.append("No table differs by more than 5 % at any point.")
     else:
         ne = sum(q["closer"] == "epric" for q in arb)
+        withkit = [q for q in arb if q.get("shipped")]
+        nk = sum(abs(q["epric"] / q["shipped"] - 1) < abs(q["charlib"] / q["shipped"] - 1) for q in withkit)
+        kit_real = [abs(q["kit_vs_real"]) for q in withkit]
         ramp_ok = sum(abs(q["err_charlib_vs_ramp"]) <= 0.02 for q in arb)
         L += [f"{len(arb)} tables (of {len(o['tables']['a_vs_b'])}) have a point beyond 5 %; each table's worst "
               "point was run directly. **real** = the cell driven by a kit inverter (inv_1; inv_8 where "
@@ -213,16 +221,26 @@ def render(o: dict, md: Path, png: Path) -> None:
               "within 3 % (value interpolated at the index), worst over the arc's side-input states "
               "(a default group's claim); **ramp** = the same deck with CharLib's linear 0-100 % ramp "
               "of index/0.6 on the input. Errors against **real**.", "",
-              f"Closer to the real-driver run: **epric {ne}**, CharLib {len(arb) - ne} of {len(arb)}. "
+              "Since MEAS_VERSION 6 epric's own input edge is made the same way (a kit inverter, "
+              "tuned load; `epric/waveform.py`), so **real** is not independent of epric; the kit's "
+              "table value (**kit**, the shipped typ 1.20 V file at the same point) is: "
+              + (f"it lies within {100 * float(np.median(kit_real)):.1f} % (median; worst "
+                 f"{100 * max(kit_real):.1f} %) of **real**. " if kit_real else "") + "",
+              "",
+              f"Closer to the real-driver run: **epric {ne}**, CharLib {len(arb) - ne} of {len(arb)}; "
+              f"closer to the kit's table: epric {nk}, CharLib {len(withkit) - nk} of {len(withkit)}. "
               f"CharLib within 2 % of the linear-ramp run: {ramp_ok} of {len(arb)} (its numbers are "
               "what its stimulus gives; the gap is the stimulus).", "",
-              "| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | epric err | CharLib err | closer |",
-              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---|"]
+              "| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | kit | epric err | CharLib err | kit vs real | closer |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
         for q in sorted(arb, key=lambda q: -abs(q["d_table"])):
+            kitv = "-" if q.get("shipped") is None else f"{q['shipped'] * 1e9:.4g}"
             L.append(f"| {q['cell']} | {q['related_pin']}->{q['pin']} | {q['table']} | "
                      f"{q['slew'] * 1e9:.4g} ns, {q['load'] * 1e12:.4g} pF | {q['epric'] * 1e9:.4g} | "
                      f"{q['charlib'] * 1e9:.4g} | {q['real'] * 1e9:.4g} | {q['ramp'] * 1e9:.4g} | "
-                     f"{_pct(q['err_epric'], True)} | {_pct(q['err_charlib'], True)} | {q['closer']} |")
+                     f"{kitv} | "
+                     f"{_pct(q['err_epric'], True)} | {_pct(q['err_charlib'], True)} | {_pct(q.get('kit_vs_real'), True)} | "
+                     f"{q['closer']} |")
         L += ["", "(values in ns)"]
     L.append("")
     atomic_write(md, "\n".join(L))

@@ -73,7 +73,8 @@ def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=Non
     jobs = []
     for n, p in pts.items():
         slew, cl = p.slew * tu, p.load * cu
-        ramp = slew * waveform.span(wf)
+        shp = waveform.shape(wf, slew)
+        ramp = slew * waveform.span(shp)
         hold = ramp + 4e-9 + 20e-9 * cl / (maxcap * cu)
         t0 = 100e-12
         deck = fill(template("heldout.sp"), CELL=cell, PIN=state.pin, STATE=state.when() or "-",
@@ -81,7 +82,7 @@ def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=Non
                     NETLIST=Path(netlist).resolve() if netlist else kit.stdcell_spice(),
                     TEMP=fmt(corner.temp), VDD=fmt(corner.vdd), SLEW=fmt(slew), CL=fmt(cl),
                     HOLD=fmt(hold), HI=fmt(hi), LO=fmt(lo), MID=fmt(mid), SIDE=side,
-                    VIN=waveform.pwl(wf, fmt(t0), fmt(slew), fmt(corner.vdd), fmt(t0 + hold)),
+                    VIN=waveform.pwl(shp, fmt(t0), fmt(slew), fmt(corner.vdd), fmt(t0 + hold)),
                     PORTS=" ".join(sub.ports), OUT=state.out,
                     TSTOP=fmt(t0 + 2 * hold + 50e-12), TMAX=fmt(min(slew / 12, TMAX)))
         j = Job(deck, Path(workdir) / cell / f"ho_{state.tag()}_{n}.sp",

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import json
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -32,41 +33,202 @@ def _shape(t, v, vdd, rising, lo, hi):
     return [((tl(lev) - t_lo) / (t_hi - t_lo), lev) for lev in LEVELS]
 
 
-def driver_waveform(corner, header, cache_dir: Path) -> dict:
-    """{'rise': [(k, level)], 'fall': [(k, level)]} for this corner (cached by deck + corner)."""
-    deck = fill(template("driver_waveform.sp"), SECTION=corner.section, NETLIST=kit.stdcell_spice(),
-                TEMP=fmt(corner.temp), VDD=fmt(corner.vdd))
+def default_slews(corner) -> list:
+    """Every index_1 value (s) of the shipped file this corner follows: one waveform set per
+    corner serves every cell and every caller."""
+    from .units import time_unit
+    info = kit.shipped_info(corner.name)
+    tu = time_unit(info["header"]["time_unit"])
+    vals = set()
+    for cg in info["grids"].values():
+        for pin, rels in cg.items():
+            if pin.startswith("__") or not isinstance(rels, dict):
+                continue
+            for rel, tabs in rels.items():
+                if rel.startswith("__"):
+                    continue
+                for t in tabs.values():
+                    vals.update(float(x) * tu for x in t["index_1"])
+    if not vals:
+        raise EpricError(f"corner {corner.name}: no index_1 values in the shipped header source")
+    return sorted(vals)
+
+
+def _coarse(s, strength=1.0):
+    """Extra capacitances for the coarse sweep of one target transition."""
+    top = strength * max(8e-15, 2.0 * s / 1e-12 * 1e-15)   # inv_1 moves >= ~4 ps per fF
+    return [0.0] + [1e-15 * 2 ** k for k in range(16) if 1e-15 * 2 ** k <= top]
+
+
+def _run_deck(d: Path, name: str, deck: str) -> str:
+    atomic_write(d / name, deck)
+    p = subprocess.run(["ngspice", "-b", name], cwd=d, env=sim_env(), capture_output=True, text=True)
+    atomic_write((d / name).with_suffix(".log"), p.stdout + p.stderr)
+    if p.returncode:
+        raise EpricError(f"driver waveform run failed; deck {d / name}")
+    return p.stdout
+
+
+def _deck(corner, s, driver, cxs, write=None, tfac=1.0):
+    # (TMAX * 0.9731: a PWL corner at an exact multiple of the maximum step made ngspice stop
+    #  with "Timestep too small" at ff, every cx)
+    hold = 100e-12 + 2 * s / 0.6 + 12 * s + 2e-9
+    return fill(template("driver_waveform.sp"), SECTION=corner.section, NETLIST=kit.stdcell_spice(),
+                TEMP=fmt(corner.temp), VDD=fmt(corner.vdd), RAMP=fmt(s / 0.6), HOLD=fmt(hold),
+                TSTOP=fmt(2 * hold), TMAX=fmt(tfac * 0.9731 * min(s / 40, 2e-12)), DRIVER=driver,
+                CXS=" ".join(fmt(c) for c in cxs), WRITE="" if write else "*", OUTFILE=write or "none.txt",
+                LO=fmt(0.2 * corner.vdd), HI=fmt(0.8 * corner.vdd))
+
+
+def _sweep(d: Path, name: str, corner, s, driver, cxs, write=None, tolerant=False) -> list:
+    """[(rise, fall) 20-80 % time of w] per cx.  ngspice's "Timestep too small" at a PWL corner
+    depends on where the steps fall: a failed run is repeated with a smaller maximum step
+    (0.77x, 0.6x); a measure still failing stops here, no default."""
+    txt = _run_deck(d, name, _deck(corner, s, driver, cxs, write))
+    got = {}
+    for ln in txt.splitlines():
+        if ln.startswith("EPRIC "):
+            tok = ln.split()
+            got[tok[1]] = (float(tok[2]), float(tok[3]))
+    out = []
+    for c in cxs:
+        key = fmt(c)
+        r = got.get(key)
+        for tfac in (0.77, 0.6):
+            if r is not None and min(r) > 0:
+                break
+            again = _run_deck(d, f"retry_{name}", _deck(corner, s, driver, [c], write, tfac))
+            r = next(((float(ln.split()[2]), float(ln.split()[3])) for ln in again.splitlines()
+                      if ln.startswith("EPRIC ")), None)
+        if r is None or min(r) <= 0:
+            if tolerant:     # a coarse-sweep point: left out, the bracket comes from the others
+                out.append((float("nan"), float("nan")))
+                continue
+            raise EpricError(f"driver waveform: no 20-80 % time at cx={key} for {s:.4g} s; deck {d / name}")
+        out.append(r)
+    return out
+
+
+def driver_waveform(corner, header, cache_dir: Path, slews=None) -> dict:
+    """The input edges of the characterisation decks, one pair (rise, fall) per input
+    transition: {'slews': [s], 'rise': [[(k, level)] per s], 'fall': [...], 'driver': [...]}.
+
+    Each edge is the output of a kit inverter (inv_1; inv_8 where inv_1 is too slow) whose own
+    input is a linear ramp of the same 20-80 % time, loaded by one inv_1 input and an extra
+    capacitance tuned (coarse sweep, linear interpolation) so that its 20-80 % time is the target;
+    its shape, normalised to the 20-80 % time, is what a table entry at that transition gets.
+    Measured reason (reports/peer_tt.md): one fast edge stretched to every transition made slow
+    input edges too slow in the middle; output transitions came out up to +33 % against a
+    real-driver run and the kit's tables at 0.17-2.5 ns inputs.  Cached per corner and deck."""
     lo = float(header["slew_lower_threshold_pct_rise"]) / 100
     hi = float(header["slew_upper_threshold_pct_rise"]) / 100
-    key = kit.sha(deck + repr((lo, hi, LEVELS)))
-    cpath = Path(cache_dir) / f"waveform_{corner.name}_{key}.json"
+    if (lo, hi) != (0.2, 0.8):
+        raise EpricError(f"slew thresholds {lo}/{hi}: the driver-waveform deck measures 20-80 %")
+    slews = sorted(slews or default_slews(corner))
+    key = kit.sha(template("driver_waveform.sp") + repr((corner, slews, LEVELS, _coarse(1e-10))))
+    cpath = Path(cache_dir) / f"waveforms_{corner.name}_{key}.json"
     if cpath.is_file():
         return json.loads(cpath.read_text())
-    d = prepare_rundir(Path(cache_dir) / f"waveform_{corner.name}")
-    atomic_write(d / "driver_waveform.sp", deck)
-    p = subprocess.run(["ngspice", "-b", "driver_waveform.sp"], cwd=d, env=sim_env(),
-                       capture_output=True, text=True)
-    f = d / "driver_waveform.txt"
-    if p.returncode or not f.is_file():
-        raise EpricError(f"driver waveform run failed; deck {d / 'driver_waveform.sp'}")
-    data = np.loadtxt(f, skiprows=1)
-    t, v = data[:, 0], data[:, 1]
+    d = prepare_rundir(Path(cache_dir) / f"waveforms_{corner.name}")
     vdd = corner.vdd
-    # X2 output falls after the input's rising edge (two inversions: w follows a) -> w rises
-    # at ~100-200 ps and falls at ~2.1 ns
-    mid = 1.5e-9
-    r, fl = t < mid, t >= mid
-    wf = {"rise": _shape(t[r], v[r], vdd, True, lo, hi), "fall": _shape(t[fl], v[fl], vdd, False, lo, hi)}
-    for e, pts in wf.items():
-        ks = [k for k, _ in pts]
-        if any(b <= a for a, b in zip(ks, ks[1:])):
-            raise EpricError(f"driver waveform ({e}) is not monotonic; deck {d / 'driver_waveform.sp'}")
-    atomic_write(cpath, json.dumps(wf))
-    return json.loads(json.dumps(wf))   # the same (list) form as a cached read: cache keys agree
+    def one(n):
+        s = slews[n]
+        for driver in ("sg13g2_inv_1", "sg13g2_inv_8"):
+            cxs = _coarse(s, 8.0 if driver.endswith("_8") else 1.0)
+            tr = np.array(_sweep(d, f"coarse_{n}_{driver}.sp", corner, s, driver, cxs, tolerant=True))
+            if np.isnan(tr[0]).any():
+                raise EpricError(f"driver waveform: {driver} unloaded gave no 20-80 % time; "
+                                 f"deck {d / f'coarse_{n}_{driver}.sp'}")
+            if np.all(tr[0] <= s) or driver.endswith("_8"):
+                break
+        pick = []
+        for e in (0, 1):
+            ok = ~np.isnan(tr[:, e])
+            t, cx_ok = tr[ok, e], [c for c, g in zip(cxs, ok) if g]
+            if t[0] >= s:
+                pick.append(0.0)        # the fastest this driver can do: its shape, stretched
+                continue
+            if t[-1] < s:
+                raise EpricError(f"driver waveform: {cx_ok[-1]:.3g} F does not slow {driver} to {s:.4g} s")
+            j = int(np.argmax(t >= s))
+            u = (s - t[j - 1]) / (t[j] - t[j - 1])
+            pick.append(cx_ok[j - 1] + u * (cx_ok[j] - cx_ok[j - 1]))
+        # final runs: the rising edge with its cx, the falling edge with its own
+        wf = {}
+        for e, cx in zip(("rise", "fall"), pick):
+            name = f"final_{n}_{e}.sp"
+            txt = f"final_{n}_{e}.txt"
+            _sweep(d, name, corner, s, driver, [cx], write=txt)
+            data = np.loadtxt(d / txt, skiprows=1)
+            t, v = data[:, 0], data[:, 1]
+            mid = float(np.max(t)) / 2      # w falls in the first half (input rises), rises in the second
+            if e == "rise":
+                wf[e] = _shape(t[t >= mid], v[t >= mid], vdd, True, lo, hi)
+            else:
+                wf[e] = _shape(t[t < mid], v[t < mid], vdd, False, lo, hi)
+            ks = [k for k, _ in wf[e]]
+            if any(b <= a for a, b in zip(ks, ks[1:])):
+                raise EpricError(f"driver waveform ({e}, {s:.4g} s) is not monotonic; deck {d / name}")
+        return wf, driver, pick
+
+    from concurrent.futures import ThreadPoolExecutor
+    from .spice.run import default_jobs
+    print(f"[waveform] {corner.name}: tuning the input edge for {len(slews)} transitions", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=min(len(slews), default_jobs())) as ex:
+        res = list(ex.map(one, range(len(slews))))
+    out = {"slews": slews, "rise": [r[0]["rise"] for r in res], "fall": [r[0]["fall"] for r in res],
+           "driver": [r[1] for r in res], "cx": [r[2] for r in res]}
+    atomic_write(cpath, json.dumps(out))
+    return json.loads(json.dumps(out))   # the same (list) form as a cached read: cache keys agree
+
+
+def shape(wfs: dict, slew: float) -> dict:
+    """{'rise': [(k, level)], 'fall': [...]} for one input transition: the shapes of the two
+    neighbouring tuned transitions, interpolated in log(transition); clamped outside."""
+    if "slews" not in wfs:
+        return wfs
+    sl = np.log(np.array(wfs["slews"]))
+    x = float(np.clip(np.log(slew), sl[0], sl[-1]))
+    j = int(np.clip(np.searchsorted(sl, x), 1, len(sl) - 1)) if len(sl) > 1 else 0
+    out = {}
+    for e in ("rise", "fall"):
+        if len(sl) == 1:
+            out[e] = [tuple(p) for p in wfs[e][0]]
+            continue
+        u = (x - sl[j - 1]) / (sl[j] - sl[j - 1])
+        a, b = wfs[e][j - 1], wfs[e][j]
+        out[e] = [((1 - u) * ka + u * kb, la) for (ka, la), (kb, _lb) in zip(a, b)]
+    return out
+
+
+def kparams(shp: dict) -> list:
+    """name=value of every edge time of one shape (for .param / alterparam)."""
+    out = []
+    for e, tag in (("rise", "kr"), ("fall", "kf")):
+        k0 = shp[e][0][0]
+        for n, (k, _lev) in enumerate(shp[e]):
+            out.append(f"{tag}{n}={k - k0:.6g}")
+        out.append(f"{tag}end={(shp[e][-1][0] - k0) * 1.05 + 0.01:.6g}")
+    return out
+
+
+def pwl_param(shp: dict, start: str, slew: str, vdd: str, second: str) -> str:
+    """PWL text like pwl(), with each edge time a parameter (kr0.., kf0..) so that a .control
+    loop can give every point its own shape with alterparam; levels from `shp`."""
+    pts = ["0 0"]
+    for at, e, tag, rising in ((start, "rise", "kr", True), (second, "fall", "kf", False)):
+        for n, (_k, lev) in enumerate(shp[e]):
+            level = lev if rising else 1 - lev
+            pts.append(f"'{at}+{slew}*{tag}{n}' '{vdd}*{level:.6g}'")
+        pts.append(f"'{at}+{slew}*{tag}end' '{vdd if rising else 0}'")
+    return "PWL(" + " ".join(pts) + ")"
 
 
 def span(wf) -> float:
-    """Length of an edge (first level to the rail) in units of the 20-80 % transition."""
+    """Length of an edge (first level to the rail) in units of the 20-80 % transition (the
+    longest over a waveform set)."""
+    if "slews" in wf:
+        return max(span({"rise": r, "fall": f}) for r, f in zip(wf["rise"], wf["fall"]))
     return max(wf["rise"][-1][0] - wf["rise"][0][0], wf["fall"][-1][0] - wf["fall"][0][0]) * 1.05 + 0.01
 
 

@@ -1,6 +1,7 @@
 * epric char: timing arc @ARC@ of @CELL@ at corner @CORNER@ (@VDD@ V, @TEMP@ C)
 *
-* The related pin gets the normalised edge of a real CMOS gate (epric/waveform.py) stretched so
+* The related pin gets the edge of a real CMOS gate tuned to this input transition (epric/waveform.py;
+* one shape per index_1 value, set per point with alterparam kr*/kf*), normalised and stretched so
 * that its 20 %-80 % time is the table's input transition (index_1).  It rises at t0, falls at t0+th.
 * Side inputs sit at the sensitising state of this arc.  The output drives a lumped load cl
 * (index_2).  Delays are 50 % input to 50 % output, transitions 20 %-80 % of the output edge.
@@ -11,6 +12,7 @@
 * (with the kit's .spiceinit copied beside it).
 
 .param vdd=@VDD@ slew=100p th=5n t0=50p cl=10f
+.param @KPARAMS@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@

@@ -2,6 +2,7 @@
 alterparam slew=@SLEW@
 alterparam th=@TH@
 alterparam cl=@CL@
+@KALTER@
 reset
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let d1=-1

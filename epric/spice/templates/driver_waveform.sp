@@ -1,34 +1,41 @@
-* epric: the shape of a real CMOS edge, for the input waveform of every characterisation deck
+* epric: the input edges of the characterisation decks, one 20-80 % transition at a time
 *
-* A linear ramp drives inv_1 (X1), which drives inv_1 (X2); X2's output `w` carries a fanout of
-* four inv_1 inputs.  The rising and falling edges of `w` are written out and normalised in
-* Python (time in units of the 20-80 % transition, voltage in units of VDD): the table inputs are
-* then this shape stretched to each index_1 transition, as a real driver would present it.
+* A linear ramp (0-100 % in @RAMP@ s, i.e. 20-80 % in 0.6 of that) drives a kit inverter
+* @DRIVER@; its output `w` carries one inv_1 input and an extra capacitance cx.  Every run of
+* the loop below is one cx: it prints the 20-80 % time of w's rising and falling edges, so that
+* cx can be tuned until w's transition is the table's index_1; the final run (WRITE) writes w
+* out, and Python normalises its two edges (time in units of the 20-80 % transition).
 *
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
 
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.param vdd=@VDD@
-.option method=gear
+.param vdd=@VDD@ cx=0
+.option method=gear reltol=1e-4
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin a 0 PWL(0 0 100p 0 200p {vdd} 2100p {vdd} 2200p 0)
-X1 b a VDD VSS sg13g2_inv_1
-X2 w b VDD VSS sg13g2_inv_1
-XL1 l1 w VDD VSS sg13g2_inv_1
-XL2 l2 w VDD VSS sg13g2_inv_1
-XL3 l3 w VDD VSS sg13g2_inv_1
-XL4 l4 w VDD VSS sg13g2_inv_1
+Vin a 0 PWL(0 0 100p 0 '100p+@RAMP@' {vdd} '100p+@HOLD@' {vdd} '100p+@HOLD@+@RAMP@' 0)
+Xd w a VDD VSS @DRIVER@
+Cw w 0 {cx}
+Xr r w VDD VSS sg13g2_inv_1
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-tran 0.1p 4.2n 0 0.5p
-wrdata driver_waveform.txt v(w)
+foreach cxv @CXS@
+  alterparam cx=$cxv
+  reset
+  tran 0.2p @TSTOP@ 0 @TMAX@
+  let tr=-1
+  let tf=-1
+  meas tran tf trig v(w) val=@HI@ fall=1 targ v(w) val=@LO@ fall=1
+  meas tran tr trig v(w) val=@LO@ rise=1 targ v(w) val=@HI@ rise=1
+  echo "EPRIC $cxv $&tr $&tf"
+@WRITE@  wrdata @OUTFILE@ v(w)
+end
 quit
 .endc
 .end

@@ -51,12 +51,20 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   state with `when`/`sdf_cond`, plus a default group (`non_unate` where the senses differ, xor2
   and mux2 `S`; otherwise the common sense, as for a21oi/o21ai `B1`). A test checks the
   switch-level table against ngspice DC operating points.
-- **Input waveform** (`epric/waveform.py`): the normalised edge of a real gate (inv_1 driven by
-  inv_1, fanout of four; one ngspice run per corner), stretched so its 20–80 % time equals
-  `index_1`. Measured reason: with a linear ramp the tables predicted 121 ps for a rising edge
-  that took 134 ps inside the std ring, and the ring's stage delays came out 12 % short
-  (awe2 −12.8 %, OpenSTA arnoldi −18 % on ring_std met2:150um); with the real edge the same
-  ring is within +6 %, and the median bias against the kit's tables moved from −2.2 % to −0.2 %.
+- **Input waveform** (`epric/waveform.py`, `templates/driver_waveform.sp`): for every index_1
+  value its own edge: a kit inverter (inv_1; inv_8 where inv_1 unloaded is slower than the
+  target, i.e. 18.6 ps) driven by a linear ramp of the same 20–80 % time, loaded by one inv_1
+  input and a capacitance tuned (coarse sweep, interpolation) so that its 20–80 % time is the
+  target; the edge is normalised to its 20–80 % time and given to each point with `alterparam`
+  (held-out points between grid values get the shapes interpolated in log transition). 7 tuned
+  transitions per corner, ~30 s on 8 cores, cached. Measured reasons: (1) a linear ramp made the
+  std ring's stage delays 12 % short; (2) the previous input, one inv_1-at-fanout-4 edge stretched
+  to every transition, is slow between 50 % and 70 % (k(0.5)=0.29, k(0.7)=0.85 of the 20–80 %
+  time, against 0.44/0.78 for a real slow edge): CharLib's peer report (`reports/peer_tt.md`)
+  found epric's fall transitions up to +33 % and delays up to +19 % against a real-driver run at
+  0.17–2.5 ns, where the kit's tables agree with the real driver within a few %. With the tuned
+  edges the median |difference| to the kit's tables fell from 3.0 % to 0.7 % (delays) on inv_1,
+  nand2_1, mux2_1.
 - **Tables**: per arc state, one transient per (input transition, load) point in a `.control`
   loop (10 points per ngspice process, all processes on one pool of `os.cpu_count()` workers).
   The input rises then falls, so one run gives both output edges. Delay 50 %→50 %, transition 20–80 % (read from
@@ -219,6 +227,47 @@ becomes `l+dl`; pass devices and the enable NAND included. The deck
   1/f, Vt and α bounded) and prints its kP, kN beside the central-difference ones.
 - The paper's Tables 1 and 2 are copied into `tests/fixtures/paper000_tables.txt` by
   `scripts/paper_tables.sh` (`make fixtures`); a test recomputes Table 2 from Table 1 and prints both.
+
+## CharLib as a peer (`make peer`, `make peer-report` → `reports/peer_tt.md` + `.png`; not in CI)
+
+    make peer-install   # build/peer/venv: charlib==1.0.0 pyspice==1.5 from PyPI + peer/patches/*.patch
+    make peer           # CharLib --multithreaded, then epric char --force, same cells/grids (~12 min)
+    make peer-report    # epric compare (+ the kit's file) and direct ngspice at every >5 % disagreement
+    epric compare A.lib B.lib [--ref C.lib] [--json out.json]
+
+What CharLib 1.0.0 needed on this kit, as a careful user would do it (each measured here):
+- **PySpice**: CharLib's README asks for a PySpice fork from GitHub; we use PyPI's PySpice 1.5 and
+  two patch files of our own, applied at install time under `build/peer/venv`:
+  `pyspice-meas.patch` (ngspice's shared library prints `.meas` results on stdout and keeps no
+  vector of them; 1.5 dropped them, so every run failed with `IndexError: prop_in_out`; the
+  patch reads `name = value` lines, a failed `.meas` stays missing) and `pyspice-notes.patch`
+  (ngspice's "Note: Starting dynamic gmin stepping" on stderr was taken for an error; every
+  input-capacitance run failed).
+- **Side inputs**: CharLib copies the test vectors of a recognised function (NAND2, AOI21, …,
+  ordered a, b, c) onto the cell's own pins, whose order comes from a Python `set`
+  (`charlib-operands.patch`: operands in order of appearance, vectors from the cell's own truth
+  table; vectors checked in the log, e.g. `o21ai B1=01 A1=1 A2=1 Y=10`).
+- **Setup, no patch**: `.spiceinit` in the working directory (`build/peer/run/tt/`, the kit's file
+  + `num_threads=1`); backend `ngspice-shared` (the subprocess backend does not load the OSDI
+  models); functions from our truth table with every `!` bracketed (`(A0&(!S))|(A1&S)`; an
+  unbracketed `!` is a Python syntax error inside CharLib); one slew/load grid per cell (buf_8 has
+  its own loads); slews = index_1/0.6 because CharLib's ramp is 0–100 % (its 20–80 % time is
+  then the index).
+- **Its Liberty, made comparable** (`epric/peer.py: fix_lib`): kit cell names back (CharLib
+  upper-cases them), index_1 written back (checked to be exactly what was fed, else an error),
+  the two templates CharLib names alike (`delay_template_7x7`, different index_2) renamed,
+  `rise/fall_capacitance : 0` dropped, `capacitive_load_unit : "1pF"` (a simple attribute) written
+  as Liberty's `(1,pf)`. OpenSTA reads the result with no warning. CharLib writes no `when`
+  groups (one worst vector by average delay per related pin), no `timing_sense`, no power.
+- `epric compare` matches cells, pins and groups on (related_pin, when) and timing_sense (a sense
+  written in one file only is matched and noted), compares every point as (A−B)/B in SI units
+  (each file's own units; B interpolated where grids differ), and lists groups, tables, pins and
+  cells found in one file only.
+- **Arbiter** (`epric/arbiter.py`, `templates/arbiter.sp`): a disagreement is settled by running
+  the cell with its input driven by a real kit inverter (inv_1, inv_8 below ~25 ps) whose own
+  input is a linear ramp, the input-net capacitance tuned until the measured 20–80 % input
+  transition brackets the index within 3 %, worst over the side-input states; the same point
+  with CharLib's linear ramp is run too.
 
 ## Results (tt, eight cells)
 
