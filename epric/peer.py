@@ -198,7 +198,13 @@ def run_epric(cells: list, corner: str, out: Path, log: Path) -> dict:
     m = re.search(r"(\d+) points, (\d+) decks", text)
     if not m:
         raise EpricError(f"{log}: no 'N points, M decks' summary line")
-    return {"wall_s": wall, "transients": int(m.group(1)), "decks": int(m.group(2))}
+    return {"wall_s": wall, "transients": int(m.group(1)), "decks": int(m.group(2)), **pool_stats(text)}
+
+
+def pool_stats(text: str) -> dict:
+    """The ngspice pool's own wall and CPU from `epric char`'s summary line."""
+    m = re.search(r"wall ([\d.]+) s, ngspice CPU ([\d.]+) s", text)
+    return {"pool_wall_s": float(m.group(1)), "ngspice_cpu_s": float(m.group(2))} if m else {}
 
 
 def peer(cells: list, corner: str, venv: Path, out: Path = PEER_DIR, multithreaded=True,

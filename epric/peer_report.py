@@ -87,6 +87,17 @@ def disagreements(res: dict, A: dict) -> list:
     return pts
 
 
+def nearest_state(q: dict, value) -> str:
+    """The side-input state whose real-driver run is closest to `value`, if within 5 % and more
+    than one state was run ('' otherwise): tells a different default-group convention (one
+    state, not the worst) from a simulation difference."""
+    st = [x for x in q["states"] if x["kind"] == "real"]
+    if value is None or len(st) < 2:
+        return ""
+    best = min(st, key=lambda x: abs(value / x["value"] - 1))
+    return best["state"] if abs(value / best["value"] - 1) <= 0.05 else ""
+
+
 def make(corner: str, peer_dir: Path, md: Path, workers=None) -> dict:
     from .char import Corner
     peer_dir = Path(peer_dir)
@@ -132,7 +143,9 @@ def make(corner: str, peer_dir: Path, md: Path, workers=None) -> dict:
            "summary": {tag: compare.summary({"points": pts[tag]}) for tag, _ in PAIRS},
            "summary_all": {tag: compare.summary(res["pairs"][tag]) for tag, _ in PAIRS},
            "per_cell": per_cell(pts),
-           "tables": {tag: res["pairs"][tag]["tables"] for tag, _ in PAIRS},
+           "tables": {"a_vs_b": [{k: r[k] for k in ("cell", "pin", "related_pin", "when", "table", "median",
+                                                     "bias", "worst", "worst_at")}
+                                  for r in res["pairs"]["a_vs_b"]["tables"]]},
            "caps": {tag: res["pairs"][tag]["caps"] for tag, _ in PAIRS},
            "only": {tag: {"a": res["pairs"][tag]["only_a"], "b": res["pairs"][tag]["only_b"],
                           "notes": res["pairs"][tag]["notes"]} for tag, _ in PAIRS},
@@ -162,7 +175,9 @@ def render(o: dict, md: Path, png: Path) -> None:
         L.append(f"| CharLib{' --multithreaded' if cl.get('multithreaded') else ''} | {cl['wall_s']:.0f} s | "
                  f"{cl['sims']} runs ({cl['delay_sims']} transient, one output edge each; "
                  f"{cl['cap_sims']} AC for pin capacitance) |")
-    L.append(f"| epric char --force | {ep['wall_s']:.0f} s | {ep['transients']} transients "
+    pool = (f" (its ngspice pool {ep['pool_wall_s']:.0f} s, {ep['ngspice_cpu_s']:.0f} s CPU; the rest "
+            "tunes the corner's 7 input edges, once, cached)") if "pool_wall_s" in ep else ""
+    L.append(f"| epric char --force | {ep['wall_s']:.0f} s{pool} | {ep['transients']} transients "
              f"(each input rises and falls: two output edges per transient) in {ep['decks']} ngspice processes |")
     if cl:
         L += ["", f"Wall-time ratio CharLib / epric: **{cl['wall_s'] / ep['wall_s']:.1f}x**. CharLib's wall time is "
@@ -221,18 +236,32 @@ def render(o: dict, md: Path, png: Path) -> None:
               "within 3 % (value interpolated at the index), worst over the arc's side-input states "
               "(a default group's claim); **ramp** = the same deck with CharLib's linear 0-100 % ramp "
               "of index/0.6 on the input. Errors against **real**.", "",
-              "Since MEAS_VERSION 6 epric's own input edge is made the same way (a kit inverter, "
-              "tuned load; `epric/waveform.py`), so **real** is not independent of epric; the kit's "
-              "table value (**kit**, the shipped typ 1.20 V file at the same point) is: "
-              + (f"it lies within {100 * float(np.median(kit_real)):.1f} % (median; worst "
-                 f"{100 * max(kit_real):.1f} %) of **real**. " if kit_real else "") + "",
+              "Since MEAS_VERSION 6 epric's own input edge is made the same way (a kit inverter with "
+              "a tuned load, `epric/waveform.py`), so **real** is not independent of epric. The "
+              "independent reference is the kit's own table (**kit**, the shipped typ 1.20 V file at "
+              "the same point)" + (f": it lies within {100 * float(np.median(kit_real)):.1f} % of "
+                                  f"**real** (median; worst {100 * max(kit_real):.1f} %, rows where the "
+                                  "kit's default group holds one state, see below)." if kit_real else "."),
               "",
               f"Closer to the real-driver run: **epric {ne}**, CharLib {len(arb) - ne} of {len(arb)}; "
               f"closer to the kit's table: epric {nk}, CharLib {len(withkit) - nk} of {len(withkit)}. "
               f"CharLib within 2 % of the linear-ramp run: {ramp_ok} of {len(arb)} (its numbers are "
               "what its stimulus gives; the gap is the stimulus).", "",
-              "| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | kit | epric err | CharLib err | kit vs real | closer |",
-              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+              ]
+        def note(q):
+            worst = max((x for x in q["states"] if x["kind"] == "real"), key=lambda x: x["value"])["state"]
+            a, b = nearest_state(q, q["charlib"]), nearest_state(q, q.get("shipped"))
+            a = "" if a == worst else a
+            b = "" if b == worst else b
+            return " / ".join([a or "-", b or "-"]) if (a or b) else ""
+
+        nstate = sum(bool(note(q)) for q in arb)
+        L += [f"In {nstate} of these rows CharLib's or the kit's value is that of one side-input state "
+              "that is not the worst (last column; xor2, mux2): a default group holding one state, not "
+              "a simulation difference. epric's default group is, as documented, the point-wise worst "
+              "over the states (each state also has its own `when` group).", "",
+              "| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | kit | epric err | CharLib err | kit vs real | closer | CharLib / kit = one state |",
+              "|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|"]
         for q in sorted(arb, key=lambda q: -abs(q["d_table"])):
             kitv = "-" if q.get("shipped") is None else f"{q['shipped'] * 1e9:.4g}"
             L.append(f"| {q['cell']} | {q['related_pin']}->{q['pin']} | {q['table']} | "
@@ -240,7 +269,7 @@ def render(o: dict, md: Path, png: Path) -> None:
                      f"{q['charlib'] * 1e9:.4g} | {q['real'] * 1e9:.4g} | {q['ramp'] * 1e9:.4g} | "
                      f"{kitv} | "
                      f"{_pct(q['err_epric'], True)} | {_pct(q['err_charlib'], True)} | {_pct(q.get('kit_vs_real'), True)} | "
-                     f"{q['closer']} |")
+                     f"{q['closer']} | {note(q)} |")
         L += ["", "(values in ns)"]
     L.append("")
     atomic_write(md, "\n".join(L))

@@ -184,3 +184,25 @@ def test_arbiter_ramp_reproduces_charlib_and_real_driver_the_kit(tmp_path):
     st = [s for s in q["states"] if s["kind"] == "real"][0]
     lo, hi = st["ti_bracket"]
     assert 0.97 * pt["slew"] <= lo <= pt["slew"] <= hi <= 1.03 * pt["slew"]
+
+
+def test_input_edges_are_tuned_per_transition(build):
+    """One edge per index_1 value, each a real inverter's output with a 20-80 % time equal to
+    the target (normalised k(0.2)=0, k(0.8)=1), near-linear in the middle: the stretched
+    fanout-of-4 edge used before MEAS_VERSION 6 had k(0.7)=0.85, which made slow-input output
+    transitions up to +33 % (reports/peer_tt.md)."""
+    from epric import waveform
+    from epric.char import Corner
+    c = Corner.get("tt")
+    wf = waveform.driver_waveform(c, kit.shipped_info("tt")["header"], build / "cache")
+    i1 = kit.cell_grid(kit.shipped_info("tt"), "sg13g2_inv_1", "Y")[0]
+    assert np.allclose(wf["slews"], np.array(i1) * 1e-9)
+    for n, s in enumerate(wf["slews"]):
+        for e in ("rise", "fall"):
+            k = dict((lev, kk) for kk, lev in wf[e][n])
+            assert k[0.2] == pytest.approx(0.0, abs=1e-9) and k[0.8] == pytest.approx(1.0, abs=1e-9)
+            assert 0.35 < k[0.5] < 0.55 and k[0.7] < 0.82, (s, e, k)
+    mid = waveform.shape(wf, np.sqrt(wf["slews"][3] * wf["slews"][4]))
+    lo, hi = wf["rise"][3], wf["rise"][4]
+    for (km, _), (ka, _), (kb, _) in zip(mid["rise"], lo, hi):
+        assert min(ka, kb) - 1e-9 <= km <= max(ka, kb) + 1e-9

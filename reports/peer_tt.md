@@ -10,10 +10,10 @@ os.cpu_count() = 8; each tool used its own parallelism (CharLib `--multithreaded
 
 | tool | wall | ngspice simulations |
 |---|---:|---|
-| CharLib --multithreaded | 607 s | 2563 runs (2547 transient, one output edge each; 16 AC for pin capacitance) |
-| epric char --force | 111 s | 1324 transients (each input rises and falls: two output edges per transient) in 180 ngspice processes |
+| CharLib --multithreaded | 596 s | 2563 runs (2547 transient, one output edge each; 16 AC for pin capacitance) |
+| epric char --force | 157 s (its ngspice pool 120 s, 922 s CPU; the rest tunes the corner's 7 input edges, once, cached) | 1324 transients (each input rises and falls: two output edges per transient) in 180 ngspice processes |
 
-Wall-time ratio CharLib / epric: **5.4x**. CharLib's wall time is bounded by its slowest cell (mux2_1: one process per cell); epric balances all points of all cells over one pool.
+Wall-time ratio CharLib / epric: **3.8x**. CharLib's wall time is bounded by its slowest cell (mux2_1: one process per cell); epric balances all points of all cells over one pool.
 
 ## Relative differences, every delay and transition point
 
@@ -23,10 +23,10 @@ Over the points present in all three libraries (the default timing groups; CharL
 
 | pair | kind | points | median abs | bias (median) | 95th pct abs | worst |
 |---|---|---:|---:|---:|---:|---:|
-| epric vs CharLib | delay | 1666 | 5.6 % | +5.1 % | 21.7 % | +119.2 % |
-| epric vs CharLib | transition | 1666 | 2.2 % | +1.0 % | 31.0 % | +127.7 % |
-| epric vs shipped | delay | 1666 | 3.5 % | +2.6 % | 17.8 % | +109.8 % |
-| epric vs shipped | transition | 1666 | 1.8 % | -0.4 % | 23.4 % | +60.6 % |
+| epric vs CharLib | delay | 1666 | 2.2 % | +2.2 % | 10.9 % | +116.7 % |
+| epric vs CharLib | transition | 1666 | 1.3 % | +0.8 % | 15.4 % | +141.7 % |
+| epric vs shipped | delay | 1666 | 0.8 % | +0.1 % | 10.0 % | +107.4 % |
+| epric vs shipped | transition | 1666 | 1.1 % | -0.7 % | 7.2 % | +55.7 % |
 | CharLib vs shipped | delay | 1666 | 3.2 % | -2.3 % | 10.7 % | +63.6 % |
 | CharLib vs shipped | transition | 1666 | 2.7 % | -2.1 % | 14.6 % | -61.0 % |
 
@@ -34,36 +34,36 @@ Over the points present in all three libraries (the default timing groups; CharL
 
 | cell | delay: epric-CharLib | epric-shipped | CharLib-shipped | transition: epric-CharLib | epric-shipped | CharLib-shipped |
 |---|---:|---:|---:|---:|---:|---:|
-| sg13g2_a21oi_1 | 6.0 % (+5.6 %) | 2.9 % (+2.8 %) | 3.1 % (-2.3 %) | 3.2 % (+1.5 %) | 1.5 % (-0.4 %) | 3.0 % (-1.9 %) |
-| sg13g2_buf_8 | 3.3 % (+1.8 %) | 4.7 % (-4.7 %) | 6.7 % (-6.7 %) | 0.3 % (+0.2 %) | 2.9 % (-2.7 %) | 3.2 % (-3.2 %) |
-| sg13g2_inv_1 | 9.1 % (+9.1 %) | 3.2 % (+2.4 %) | 4.2 % (-4.0 %) | 8.4 % (+5.3 %) | 3.1 % (-0.7 %) | 4.7 % (-4.1 %) |
-| sg13g2_mux2_1 | 2.9 % (+2.0 %) | 3.1 % (+2.3 %) | 1.8 % (+0.3 %) | 0.5 % (+0.4 %) | 1.3 % (-1.2 %) | 1.7 % (-1.7 %) |
-| sg13g2_nand2_1 | 8.0 % (+8.0 %) | 4.1 % (+4.0 %) | 4.0 % (-2.8 %) | 5.3 % (+2.4 %) | 1.8 % (-0.2 %) | 3.8 % (-2.2 %) |
-| sg13g2_nor2_2 | 7.5 % (+6.9 %) | 3.1 % (+0.9 %) | 4.3 % (-4.3 %) | 8.8 % (+5.5 %) | 4.2 % (-1.3 %) | 4.7 % (-4.6 %) |
-| sg13g2_o21ai_1 | 6.6 % (+6.1 %) | 3.9 % (+3.7 %) | 2.8 % (-1.6 %) | 2.6 % (+1.3 %) | 1.7 % (+0.8 %) | 2.4 % (-0.9 %) |
-| sg13g2_xor2_1 | 8.1 % (+8.1 %) | 4.2 % (+4.1 %) | 2.8 % (-2.3 %) | 2.7 % (+1.7 %) | 1.5 % (-0.0 %) | 2.5 % (-1.2 %) |
+| sg13g2_a21oi_1 | 2.6 % (+2.5 %) | 0.5 % (-0.0 %) | 3.1 % (-2.3 %) | 1.9 % (+1.7 %) | 0.6 % (-0.4 %) | 3.0 % (-1.9 %) |
+| sg13g2_buf_8 | 0.9 % (+0.7 %) | 6.0 % (-6.0 %) | 6.7 % (-6.7 %) | 0.1 % (+0.1 %) | 3.1 % (-3.1 %) | 3.2 % (-3.2 %) |
+| sg13g2_inv_1 | 4.0 % (+4.0 %) | 0.4 % (-0.1 %) | 4.2 % (-4.0 %) | 3.3 % (+3.1 %) | 1.0 % (-0.8 %) | 4.7 % (-4.1 %) |
+| sg13g2_mux2_1 | 0.9 % (+0.7 %) | 1.1 % (+1.1 %) | 1.8 % (+0.3 %) | 0.2 % (+0.1 %) | 1.6 % (-1.5 %) | 1.7 % (-1.7 %) |
+| sg13g2_nand2_1 | 3.6 % (+3.6 %) | 0.5 % (+0.3 %) | 4.0 % (-2.8 %) | 2.6 % (+2.3 %) | 0.5 % (-0.3 %) | 3.8 % (-2.2 %) |
+| sg13g2_nor2_2 | 2.7 % (+2.7 %) | 1.1 % (-1.1 %) | 4.3 % (-4.3 %) | 2.9 % (+2.8 %) | 1.7 % (-1.7 %) | 4.7 % (-4.6 %) |
+| sg13g2_o21ai_1 | 2.6 % (+2.6 %) | 0.6 % (+0.5 %) | 2.8 % (-1.6 %) | 1.9 % (+1.1 %) | 0.8 % (+0.1 %) | 2.4 % (-0.9 %) |
+| sg13g2_xor2_1 | 3.9 % (+3.9 %) | 0.8 % (+0.4 %) | 2.8 % (-2.3 %) | 2.1 % (+1.8 %) | 0.6 % (-0.2 %) | 2.5 % (-1.2 %) |
 
 ### Input pin capacitance
 
 | cell | pin | epric | CharLib | shipped |
 |---|---|---:|---:|---:|
-| sg13g2_a21oi_1 | A1 | 2.720 fF | 2.619 fF (+3.9 %) | 3.014 fF |
-| sg13g2_a21oi_1 | A2 | 2.894 fF | 2.678 fF (+8.1 %) | 3.049 fF |
-| sg13g2_a21oi_1 | B1 | 2.670 fF | 2.754 fF (-3.1 %) | 2.878 fF |
-| sg13g2_buf_8 | A | 10.199 fF | 7.066 fF (+44.3 %) | 8.566 fF |
-| sg13g2_inv_1 | A | 2.926 fF | 2.758 fF (+6.1 %) | 2.867 fF |
-| sg13g2_mux2_1 | A0 | 2.816 fF | 2.355 fF (+19.6 %) | 2.781 fF |
-| sg13g2_mux2_1 | A1 | 2.816 fF | 2.099 fF (+34.1 %) | 2.885 fF |
-| sg13g2_mux2_1 | S | 5.771 fF | 4.483 fF (+28.7 %) | 5.050 fF |
-| sg13g2_nand2_1 | A | 2.592 fF | 2.620 fF (-1.1 %) | 2.886 fF |
-| sg13g2_nand2_1 | B | 2.936 fF | 2.680 fF (+9.6 %) | 2.978 fF |
-| sg13g2_nor2_2 | A | 5.375 fF | 4.994 fF (+7.6 %) | 5.803 fF |
-| sg13g2_nor2_2 | B | 4.613 fF | 4.986 fF (-7.5 %) | 5.604 fF |
-| sg13g2_o21ai_1 | A1 | 3.231 fF | 3.055 fF (+5.7 %) | 3.372 fF |
-| sg13g2_o21ai_1 | A2 | 2.972 fF | 3.052 fF (-2.6 %) | 3.341 fF |
-| sg13g2_o21ai_1 | B1 | 3.011 fF | 3.002 fF (+0.3 %) | 3.210 fF |
-| sg13g2_xor2_1 | A | 5.697 fF | 4.950 fF (+15.1 %) | 5.745 fF |
-| sg13g2_xor2_1 | B | 5.211 fF | 4.779 fF (+9.0 %) | 5.136 fF |
+| sg13g2_a21oi_1 | A1 | 2.713 fF | 2.619 fF (+3.6 %) | 3.014 fF |
+| sg13g2_a21oi_1 | A2 | 2.889 fF | 2.678 fF (+7.9 %) | 3.049 fF |
+| sg13g2_a21oi_1 | B1 | 2.640 fF | 2.754 fF (-4.1 %) | 2.878 fF |
+| sg13g2_buf_8 | A | 10.093 fF | 7.066 fF (+42.8 %) | 8.566 fF |
+| sg13g2_inv_1 | A | 2.872 fF | 2.758 fF (+4.1 %) | 2.867 fF |
+| sg13g2_mux2_1 | A0 | 2.713 fF | 2.355 fF (+15.2 %) | 2.781 fF |
+| sg13g2_mux2_1 | A1 | 2.713 fF | 2.099 fF (+29.2 %) | 2.885 fF |
+| sg13g2_mux2_1 | S | 5.743 fF | 4.483 fF (+28.1 %) | 5.050 fF |
+| sg13g2_nand2_1 | A | 2.567 fF | 2.620 fF (-2.0 %) | 2.886 fF |
+| sg13g2_nand2_1 | B | 2.915 fF | 2.680 fF (+8.8 %) | 2.978 fF |
+| sg13g2_nor2_2 | A | 5.323 fF | 4.994 fF (+6.6 %) | 5.803 fF |
+| sg13g2_nor2_2 | B | 4.549 fF | 4.986 fF (-8.8 %) | 5.604 fF |
+| sg13g2_o21ai_1 | A1 | 3.223 fF | 3.055 fF (+5.5 %) | 3.372 fF |
+| sg13g2_o21ai_1 | A2 | 2.964 fF | 3.052 fF (-2.9 %) | 3.341 fF |
+| sg13g2_o21ai_1 | B1 | 2.977 fF | 3.002 fF (-0.8 %) | 3.210 fF |
+| sg13g2_xor2_1 | A | 5.660 fF | 4.950 fF (+14.3 %) | 5.745 fF |
+| sg13g2_xor2_1 | B | 5.204 fF | 4.779 fF (+8.9 %) | 5.136 fF |
 
 CharLib measures input capacitance from an AC sweep of the whole cell at DC bias (one number per pin, no rise/fall split); epric integrates the charge of each input edge up to 80 % (rise/fall, averaged over side-input states).
 
@@ -75,79 +75,79 @@ CharLib measures input capacitance from an AC sweep of the whole cell at DC bias
 
 ## Where epric and CharLib differ by more than 5 %: direct ngspice
 
-68 tables (of 68) have a point beyond 5 %; each table's worst point was run directly. **real** = the cell driven by a kit inverter (inv_1; inv_8 where inv_1 cannot be that fast) whose input is a linear ramp, with the extra input-net capacitance tuned until the measured 20-80 % input transition brackets the index within 3 % (value interpolated at the index), worst over the arc's side-input states (a default group's claim); **ramp** = the same deck with CharLib's linear 0-100 % ramp of index/0.6 on the input. Errors against **real**.
+64 tables (of 68) have a point beyond 5 %; each table's worst point was run directly. **real** = the cell driven by a kit inverter (inv_1; inv_8 where inv_1 cannot be that fast) whose input is a linear ramp, with the extra input-net capacitance tuned until the measured 20-80 % input transition brackets the index within 3 % (value interpolated at the index), worst over the arc's side-input states (a default group's claim); **ramp** = the same deck with CharLib's linear 0-100 % ramp of index/0.6 on the input. Errors against **real**.
 
-Closer to the real-driver run: **epric 21**, CharLib 47 of 68. CharLib within 2 % of the linear-ramp run: 53 of 68 (its numbers are what its stimulus gives; the gap is the stimulus).
+Since MEAS_VERSION 6 epric's own input edge is made the same way (a kit inverter with a tuned load, `epric/waveform.py`), so **real** is not independent of epric. The independent reference is the kit's own table (**kit**, the shipped typ 1.20 V file at the same point): it lies within 4.4 % of **real** (median; worst 52.5 %, rows where the kit's default group holds one state, see below).
 
-| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | epric err | CharLib err | closer |
-|---|---|---|---|---:|---:|---:|---:|---:|---:|---|
-| sg13g2_mux2_1 | S->X | rise_transition | 2.507 ns, 0.001 pF | 0.05641 | 0.02477 | 0.06008 | 0.0611 | -6.1 % | -58.8 % | epric |
-| sg13g2_xor2_1 | B->X | cell_fall | 0.0186 ns, 0.001 pF | 0.08191 | 0.03737 | 0.08215 | 0.07864 | -0.3 % | -54.5 % | epric |
-| sg13g2_mux2_1 | S->X | fall_transition | 2.507 ns, 0.001 pF | 0.05504 | 0.02639 | 0.06089 | 0.06129 | -9.6 % | -56.7 % | epric |
-| sg13g2_xor2_1 | A->X | cell_fall | 0.0186 ns, 0.001 pF | 0.08918 | 0.04303 | 0.08955 | 0.08739 | -0.4 % | -51.9 % | epric |
-| sg13g2_xor2_1 | B->X | cell_rise | 2.507 ns, 0.001 pF | 0.3344 | 0.1794 | 0.3431 | 0.3511 | -2.6 % | -47.7 % | epric |
-| sg13g2_mux2_1 | A0->X | rise_transition | 0.3294 ns, 0.001 pF | 0.04682 | 0.02797 | 0.03761 | 0.03609 | +24.5 % | -25.6 % | epric |
-| sg13g2_mux2_1 | A1->X | rise_transition | 0.3294 ns, 0.001 pF | 0.04679 | 0.02796 | 0.03759 | 0.03607 | +24.5 % | -25.6 % | epric |
-| sg13g2_xor2_1 | A->X | cell_rise | 2.507 ns, 0.001 pF | 0.3852 | 0.2397 | 0.3978 | 0.4079 | -3.2 % | -39.7 % | epric |
-| sg13g2_inv_1 | A->Y | fall_transition | 0.6408 ns, 0.0234 pF | 0.269 | 0.1921 | 0.2033 | 0.192 | +32.3 % | -5.5 % | CharLib |
-| sg13g2_nor2_2 | A->Y | fall_transition | 0.6408 ns, 0.039 pF | 0.2568 | 0.1836 | 0.1932 | 0.1835 | +32.9 % | -5.0 % | CharLib |
-| sg13g2_nor2_2 | B->Y | fall_transition | 2.507 ns, 0.18 pF | 1.037 | 0.7428 | 0.7797 | 0.7428 | +32.9 % | -4.7 % | CharLib |
-| sg13g2_a21oi_1 | B1->Y | fall_transition | 2.507 ns, 0.108 pF | 1.118 | 0.8023 | 0.8561 | 0.8022 | +30.6 % | -6.3 % | CharLib |
-| sg13g2_nand2_1 | B->Y | fall_transition | 0.174 ns, 0.001 pF | 0.05186 | 0.03747 | 0.03885 | 0.03689 | +33.5 % | -3.5 % | CharLib |
-| sg13g2_o21ai_1 | A2->Y | fall_transition | 0.174 ns, 0.001 pF | 0.05022 | 0.03697 | 0.03838 | 0.03662 | +30.9 % | -3.7 % | CharLib |
-| sg13g2_a21oi_1 | A2->Y | fall_transition | 2.507 ns, 0.0648 pF | 0.9523 | 0.7062 | 0.7327 | 0.7061 | +30.0 % | -3.6 % | CharLib |
-| sg13g2_xor2_1 | A->X | fall_transition | 2.507 ns, 0.0648 pF | 0.9524 | 0.7062 | 0.7327 | 0.7062 | +30.0 % | -3.6 % | CharLib |
-| sg13g2_buf_8 | A->X | rise_transition | 0.3294 ns, 0.001 pF | 0.03404 | 0.02533 | 0.02607 | 0.02481 | +30.5 % | -2.9 % | CharLib |
-| sg13g2_nand2_1 | A->Y | fall_transition | 2.507 ns, 0.0648 pF | 1.068 | 0.7955 | 0.8307 | 0.7954 | +28.5 % | -4.2 % | CharLib |
-| sg13g2_xor2_1 | B->X | fall_transition | 2.507 ns, 0.0648 pF | 1.08 | 0.8053 | 0.8426 | 0.8052 | +28.2 % | -4.4 % | CharLib |
-| sg13g2_a21oi_1 | A1->Y | fall_transition | 2.507 ns, 0.0648 pF | 1.08 | 0.8052 | 0.8425 | 0.8052 | +28.2 % | -4.4 % | CharLib |
-| sg13g2_o21ai_1 | A1->Y | fall_transition | 0.174 ns, 0.001 pF | 0.05739 | 0.04379 | 0.04644 | 0.04334 | +23.6 % | -5.7 % | CharLib |
-| sg13g2_o21ai_1 | B1->Y | fall_transition | 0.174 ns, 0.001 pF | 0.0693 | 0.0529 | 0.05532 | 0.05259 | +25.3 % | -4.4 % | CharLib |
-| sg13g2_xor2_1 | B->X | rise_transition | 0.0186 ns, 0.001 pF | 0.03918 | 0.03134 | 0.03922 | 0.03916 | -0.1 % | -20.1 % | epric |
-| sg13g2_inv_1 | A->Y | rise_transition | 1.263 ns, 0.108 pF | 0.7571 | 0.6091 | 0.6822 | 0.6091 | +11.0 % | -10.7 % | CharLib |
-| sg13g2_o21ai_1 | B1->Y | rise_transition | 2.507 ns, 0.18 pF | 1.503 | 1.21 | 1.358 | 1.21 | +10.7 % | -10.9 % | epric |
-| sg13g2_nand2_1 | B->Y | rise_transition | 1.263 ns, 0.108 pF | 0.7625 | 0.6136 | 0.6885 | 0.6136 | +10.7 % | -10.9 % | epric |
-| sg13g2_nand2_1 | A->Y | rise_transition | 1.263 ns, 0.108 pF | 0.7594 | 0.6114 | 0.6852 | 0.6114 | +10.8 % | -10.8 % | CharLib |
-| sg13g2_nor2_2 | A->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.02411 | 0.01946 | 0.02276 | 0.01975 | +5.9 % | -14.5 % | epric |
-| sg13g2_nor2_2 | B->Y | cell_fall | 0.174 ns, 0.0234 pF | 0.1308 | 0.1057 | 0.11 | 0.1057 | +18.9 % | -4.0 % | CharLib |
-| sg13g2_a21oi_1 | B1->Y | cell_fall | 0.3294 ns, 0.0234 pF | 0.2452 | 0.1982 | 0.2056 | 0.1982 | +19.3 % | -3.6 % | CharLib |
-| sg13g2_inv_1 | A->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.022 | 0.01778 | 0.02015 | 0.01804 | +9.2 % | -11.8 % | epric |
-| sg13g2_a21oi_1 | A1->Y | cell_fall | 0.0966 ns, 0.001 pF | 0.08111 | 0.06654 | 0.0702 | 0.06675 | +15.6 % | -5.2 % | CharLib |
-| sg13g2_a21oi_1 | A1->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.04163 | 0.03432 | 0.03717 | 0.03402 | +12.0 % | -7.7 % | CharLib |
-| sg13g2_o21ai_1 | B1->Y | cell_fall | 0.0966 ns, 0.001 pF | 0.07948 | 0.06566 | 0.06872 | 0.06583 | +15.7 % | -4.5 % | CharLib |
-| sg13g2_a21oi_1 | A2->Y | cell_fall | 1.263 ns, 0.0648 pF | 0.8838 | 0.7316 | 0.7482 | 0.7316 | +18.1 % | -2.2 % | CharLib |
-| sg13g2_nand2_1 | A->Y | cell_fall | 1.263 ns, 0.0648 pF | 0.9084 | 0.7522 | 0.7738 | 0.7522 | +17.4 % | -2.8 % | CharLib |
-| sg13g2_nand2_1 | B->Y | cell_fall | 1.263 ns, 0.0648 pF | 0.8648 | 0.7162 | 0.7311 | 0.7162 | +18.3 % | -2.0 % | CharLib |
-| sg13g2_buf_8 | A->X | cell_rise | 0.0966 ns, 0.001 pF | 0.09362 | 0.07799 | 0.083 | 0.07793 | +12.8 % | -6.0 % | CharLib |
-| sg13g2_a21oi_1 | A2->Y | rise_transition | 0.174 ns, 0.001 pF | 0.06115 | 0.05099 | 0.05332 | 0.05066 | +14.7 % | -4.4 % | CharLib |
-| sg13g2_xor2_1 | A->X | rise_transition | 0.174 ns, 0.001 pF | 0.06143 | 0.05146 | 0.05382 | 0.05122 | +14.1 % | -4.4 % | CharLib |
-| sg13g2_o21ai_1 | A2->Y | cell_fall | 0.6408 ns, 0.039 pF | 0.4745 | 0.3976 | 0.4076 | 0.3976 | +16.4 % | -2.5 % | CharLib |
-| sg13g2_o21ai_1 | A1->Y | cell_fall | 1.263 ns, 0.0648 pF | 0.835 | 0.7007 | 0.7132 | 0.7007 | +17.1 % | -1.7 % | CharLib |
-| sg13g2_o21ai_1 | A2->Y | rise_transition | 2.507 ns, 0.108 pF | 1.601 | 1.345 | 1.471 | 1.345 | +8.9 % | -8.5 % | CharLib |
-| sg13g2_a21oi_1 | B1->Y | rise_transition | 2.507 ns, 0.108 pF | 1.469 | 1.237 | 1.331 | 1.237 | +10.4 % | -7.1 % | CharLib |
-| sg13g2_nor2_2 | B->Y | rise_transition | 0.6408 ns, 0.0648 pF | 0.415 | 0.3498 | 0.3822 | 0.3497 | +8.6 % | -8.5 % | CharLib |
-| sg13g2_buf_8 | A->X | fall_transition | 0.174 ns, 0.001 pF | 0.02245 | 0.01894 | 0.01988 | 0.01821 | +12.9 % | -4.7 % | CharLib |
-| sg13g2_mux2_1 | A1->X | cell_rise | 0.174 ns, 0.001 pF | 0.1557 | 0.1316 | 0.1363 | 0.1316 | +14.2 % | -3.4 % | CharLib |
-| sg13g2_mux2_1 | A0->X | cell_rise | 0.174 ns, 0.001 pF | 0.1557 | 0.1318 | 0.1364 | 0.1317 | +14.2 % | -3.4 % | CharLib |
-| sg13g2_o21ai_1 | A1->Y | rise_transition | 0.174 ns, 0.001 pF | 0.07415 | 0.0628 | 0.06629 | 0.0626 | +11.9 % | -5.3 % | CharLib |
-| sg13g2_nor2_2 | A->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.03354 | 0.02849 | 0.02939 | 0.02777 | +14.1 % | -3.1 % | CharLib |
-| sg13g2_mux2_1 | A0->X | fall_transition | 2.507 ns, 0.001 pF | 0.08199 | 0.09891 | 0.09792 | 0.09881 | -16.3 % | +1.0 % | CharLib |
-| sg13g2_mux2_1 | A1->X | fall_transition | 2.507 ns, 0.001 pF | 0.08202 | 0.09894 | 0.09795 | 0.09885 | -16.3 % | +1.0 % | CharLib |
-| sg13g2_mux2_1 | A1->X | cell_fall | 0.0966 ns, 0.001 pF | 0.1412 | 0.121 | 0.1356 | 0.1279 | +4.1 % | -10.8 % | epric |
-| sg13g2_mux2_1 | A0->X | cell_fall | 0.0966 ns, 0.001 pF | 0.1411 | 0.121 | 0.1355 | 0.1278 | +4.2 % | -10.7 % | epric |
-| sg13g2_inv_1 | A->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02239 | 0.01922 | 0.02156 | 0.0194 | +3.9 % | -10.8 % | epric |
-| sg13g2_o21ai_1 | B1->Y | cell_rise | 0.174 ns, 0.0234 pF | 0.1961 | 0.1699 | 0.1849 | 0.1699 | +6.1 % | -8.1 % | epric |
-| sg13g2_nand2_1 | A->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02544 | 0.02204 | 0.025 | 0.02213 | +1.8 % | -11.8 % | epric |
-| sg13g2_nand2_1 | B->Y | cell_rise | 0.6408 ns, 0.108 pF | 0.6857 | 0.5944 | 0.6432 | 0.5943 | +6.6 % | -7.6 % | epric |
-| sg13g2_a21oi_1 | B1->Y | cell_rise | 1.263 ns, 0.108 pF | 1.269 | 1.127 | 1.195 | 1.127 | +6.2 % | -5.7 % | CharLib |
-| sg13g2_o21ai_1 | A2->Y | cell_rise | 2.507 ns, 0.18 pF | 2.514 | 2.232 | 2.367 | 2.232 | +6.2 % | -5.7 % | CharLib |
-| sg13g2_nor2_2 | B->Y | cell_rise | 0.3294 ns, 0.0648 pF | 0.3684 | 0.3272 | 0.3495 | 0.3272 | +5.4 % | -6.4 % | epric |
-| sg13g2_mux2_1 | S->X | cell_rise | 2.507 ns, 0.0234 pF | 0.4734 | 0.4229 | 0.4851 | 0.4938 | -2.4 % | -12.8 % | epric |
-| sg13g2_buf_8 | A->X | cell_fall | 0.0966 ns, 0.001 pF | 0.09438 | 0.0844 | 0.08924 | 0.0844 | +5.8 % | -5.4 % | CharLib |
-| sg13g2_o21ai_1 | A1->Y | cell_rise | 2.507 ns, 0.001 pF | 0.2979 | 0.3336 | 0.3283 | 0.3336 | -9.3 % | +1.6 % | CharLib |
-| sg13g2_mux2_1 | S->X | cell_fall | 0.174 ns, 0.001 pF | 0.2053 | 0.188 | 0.1897 | 0.1879 | +8.2 % | -0.9 % | CharLib |
-| sg13g2_a21oi_1 | A1->Y | cell_rise | 1.263 ns, 0.108 pF | 1.155 | 1.061 | 1.096 | 1.061 | +5.4 % | -3.2 % | CharLib |
-| sg13g2_a21oi_1 | A2->Y | cell_rise | 1.263 ns, 0.108 pF | 1.166 | 1.071 | 1.107 | 1.071 | +5.3 % | -3.3 % | CharLib |
-| sg13g2_nor2_2 | A->Y | cell_rise | 0.6408 ns, 0.108 pF | 0.5899 | 0.5423 | 0.5602 | 0.5423 | +5.3 % | -3.2 % | CharLib |
+Closer to the real-driver run: **epric 61**, CharLib 3 of 64; closer to the kit's table: epric 39, CharLib 25 of 64. CharLib within 2 % of the linear-ramp run: 48 of 64 (its numbers are what its stimulus gives; the gap is the stimulus).
+
+In 20 of these rows CharLib's or the kit's value is that of one side-input state that is not the worst (last column; xor2, mux2): a default group holding one state, not a simulation difference. epric's default group is, as documented, the point-wise worst over the states (each state also has its own `when` group).
+
+| cell | arc | table | index_1, index_2 | epric | CharLib | real | ramp | kit | epric err | CharLib err | kit vs real | closer | CharLib / kit = one state |
+|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
+| sg13g2_mux2_1 | S->X | rise_transition | 2.507 ns, 0.001 pF | 0.05987 | 0.02477 | 0.06008 | 0.0611 | 0.06353 | -0.4 % | -58.8 % | +5.7 % | epric | A0 * !A1 / - |
+| sg13g2_mux2_1 | S->X | fall_transition | 2.507 ns, 0.001 pF | 0.0607 | 0.02639 | 0.06089 | 0.06129 | 0.06456 | -0.3 % | -56.7 % | +6.0 % | epric | A0 * !A1 / - |
+| sg13g2_xor2_1 | B->X | cell_fall | 0.0186 ns, 0.001 pF | 0.08098 | 0.03737 | 0.08215 | 0.07864 | 0.03904 | -1.4 % | -54.5 % | -52.5 % | epric | - / A |
+| sg13g2_xor2_1 | A->X | cell_fall | 0.0186 ns, 0.001 pF | 0.08818 | 0.04303 | 0.08955 | 0.08739 | 0.04425 | -1.5 % | -51.9 % | -50.6 % | epric | - / B |
+| sg13g2_xor2_1 | B->X | cell_rise | 2.507 ns, 0.001 pF | 0.3469 | 0.1794 | 0.3431 | 0.3511 | 0.1678 | +1.1 % | -47.7 % | -51.1 % | epric | A / - |
+| sg13g2_xor2_1 | A->X | cell_rise | 2.507 ns, 0.001 pF | 0.402 | 0.2397 | 0.3978 | 0.4079 | 0.2213 | +1.1 % | -39.7 % | -44.4 % | epric | B / - |
+| sg13g2_mux2_1 | A0->X | rise_transition | 0.3294 ns, 0.001 pF | 0.03784 | 0.02797 | 0.03761 | 0.03609 | 0.03006 | +0.6 % | -25.6 % | -20.1 % | epric | !A1 * !S / !A1 * !S |
+| sg13g2_mux2_1 | A1->X | rise_transition | 0.3294 ns, 0.001 pF | 0.03782 | 0.02796 | 0.03759 | 0.03607 | 0.04004 | +0.6 % | -25.6 % | +6.5 % | epric | !A0 * S / - |
+| sg13g2_xor2_1 | B->X | rise_transition | 0.0186 ns, 0.001 pF | 0.03919 | 0.03134 | 0.03922 | 0.03916 | 0.02972 | -0.1 % | -20.1 % | -24.2 % | epric | A / A |
+| sg13g2_nor2_2 | B->Y | fall_transition | 0.0186 ns, 0.001 pF | 0.00948 | 0.007619 | 0.009522 | 0.007168 | 0.009638 | -0.4 % | -20.0 % | +1.2 % | epric |  |
+| sg13g2_a21oi_1 | B1->Y | fall_transition | 0.0186 ns, 0.001 pF | 0.01597 | 0.01307 | 0.01572 | 0.0126 | 0.01445 | +1.6 % | -16.8 % | -8.0 % | epric | !A1 * !A2 / - |
+| sg13g2_nor2_2 | A->Y | fall_transition | 0.6408 ns, 0.18 pF | 0.4018 | 0.3303 | 0.4035 | 0.3303 | 0.4079 | -0.4 % | -18.1 % | +1.1 % | epric |  |
+| sg13g2_inv_1 | A->Y | fall_transition | 1.263 ns, 0.18 pF | 0.7896 | 0.6492 | 0.7898 | 0.6492 | 0.7994 | -0.0 % | -17.8 % | +1.2 % | epric |  |
+| sg13g2_nor2_2 | A->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.02291 | 0.01946 | 0.02276 | 0.01975 | 0.02364 | +0.6 % | -14.5 % | +3.9 % | epric |  |
+| sg13g2_a21oi_1 | A1->Y | fall_transition | 1.263 ns, 0.108 pF | 0.8287 | 0.7133 | 0.8285 | 0.7133 | 0.8347 | +0.0 % | -13.9 % | +0.7 % | epric |  |
+| sg13g2_xor2_1 | B->X | fall_transition | 1.263 ns, 0.108 pF | 0.8288 | 0.7133 | 0.8286 | 0.7133 | 0.8345 | +0.0 % | -13.9 % | +0.7 % | epric |  |
+| sg13g2_nand2_1 | A->Y | fall_transition | 1.263 ns, 0.108 pF | 0.8201 | 0.7063 | 0.82 | 0.7062 | 0.8275 | +0.0 % | -13.9 % | +0.9 % | epric |  |
+| sg13g2_mux2_1 | S->X | cell_rise | 2.507 ns, 0.0234 pF | 0.4882 | 0.4229 | 0.4851 | 0.4938 | 0.473 | +0.6 % | -12.8 % | -2.5 % | epric | A0 * !A1 / - |
+| sg13g2_a21oi_1 | B1->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.02314 | 0.02006 | 0.02303 | 0.02026 | 0.02226 | +0.5 % | -12.9 % | -3.3 % | epric | - / !A1 * !A2 |
+| sg13g2_o21ai_1 | B1->Y | fall_transition | 1.263 ns, 0.108 pF | 0.8338 | 0.7266 | 0.8334 | 0.7266 | 0.8344 | +0.0 % | -12.8 % | +0.1 % | epric | A1 * A2 / - |
+| sg13g2_nand2_1 | B->Y | rise_transition | 0.3294 ns, 0.039 pF | 0.2248 | 0.197 | 0.2255 | 0.1969 | 0.226 | -0.3 % | -12.6 % | +0.2 % | epric |  |
+| sg13g2_nand2_1 | A->Y | rise_transition | 0.3294 ns, 0.039 pF | 0.2214 | 0.194 | 0.2222 | 0.1939 | 0.223 | -0.3 % | -12.7 % | +0.4 % | epric |  |
+| sg13g2_inv_1 | A->Y | rise_transition | 2.507 ns, 0.3 pF | 1.648 | 1.444 | 1.645 | 1.444 | 1.667 | +0.2 % | -12.2 % | +1.4 % | epric |  |
+| sg13g2_o21ai_1 | B1->Y | rise_transition | 2.507 ns, 0.3 pF | 1.855 | 1.628 | 1.853 | 1.628 | 1.863 | +0.2 % | -12.1 % | +0.5 % | epric |  |
+| sg13g2_inv_1 | A->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.02026 | 0.01778 | 0.02015 | 0.01804 | 0.01988 | +0.5 % | -11.8 % | -1.3 % | epric |  |
+| sg13g2_nor2_2 | B->Y | cell_fall | 0.0966 ns, 0.039 pF | 0.1081 | 0.09524 | 0.1081 | 0.09525 | 0.1094 | -0.0 % | -11.9 % | +1.2 % | epric |  |
+| sg13g2_buf_8 | A->X | rise_transition | 0.0966 ns, 0.001 pF | 0.01546 | 0.01366 | 0.01633 | 0.01344 | 0.01826 | -5.3 % | -16.3 % | +11.8 % | epric |  |
+| sg13g2_mux2_1 | A1->X | cell_fall | 0.0966 ns, 0.001 pF | 0.1363 | 0.121 | 0.1356 | 0.1279 | 0.1287 | +0.6 % | -10.8 % | -5.1 % | epric | - / !A0 * S |
+| sg13g2_mux2_1 | A0->X | cell_fall | 0.0966 ns, 0.001 pF | 0.1362 | 0.121 | 0.1355 | 0.1278 | 0.1288 | +0.6 % | -10.7 % | -4.9 % | epric | - / !A1 * !S |
+| sg13g2_nand2_1 | A->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.03245 | 0.02899 | 0.03299 | 0.02912 | 0.03015 | -1.6 % | -12.1 % | -8.6 % | epric |  |
+| sg13g2_a21oi_1 | A1->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.03839 | 0.03432 | 0.03717 | 0.03402 | 0.036 | +3.3 % | -7.7 % | -3.2 % | epric |  |
+| sg13g2_a21oi_1 | A2->Y | fall_transition | 0.0966 ns, 0.001 pF | 0.03743 | 0.03357 | 0.03755 | 0.03319 | 0.03601 | -0.3 % | -10.6 % | -4.1 % | epric |  |
+| sg13g2_xor2_1 | A->X | fall_transition | 0.0966 ns, 0.001 pF | 0.03796 | 0.03405 | 0.03804 | 0.03365 | 0.03636 | -0.2 % | -10.5 % | -4.4 % | epric |  |
+| sg13g2_nand2_1 | B->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02876 | 0.02585 | 0.02923 | 0.02609 | 0.02648 | -1.6 % | -11.5 % | -9.4 % | epric |  |
+| sg13g2_a21oi_1 | A1->Y | cell_fall | 0.174 ns, 0.0234 pF | 0.2155 | 0.1941 | 0.2139 | 0.1941 | 0.2132 | +0.7 % | -9.3 % | -0.3 % | epric |  |
+| sg13g2_nand2_1 | B->Y | fall_transition | 0.3294 ns, 0.0234 pF | 0.1791 | 0.1615 | 0.1795 | 0.1614 | 0.1798 | -0.2 % | -10.0 % | +0.2 % | epric |  |
+| sg13g2_o21ai_1 | A1->Y | fall_transition | 0.0966 ns, 0.001 pF | 0.03713 | 0.03352 | 0.03723 | 0.03312 | 0.03512 | -0.3 % | -10.0 % | -5.7 % | epric |  |
+| sg13g2_o21ai_1 | A2->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.06274 | 0.0567 | 0.0628 | 0.05635 | 0.05926 | -0.1 % | -9.7 % | -5.6 % | epric |  |
+| sg13g2_o21ai_1 | B1->Y | cell_fall | 0.174 ns, 0.0234 pF | 0.2123 | 0.1921 | 0.2107 | 0.1921 | 0.1987 | +0.8 % | -8.9 % | -5.7 % | epric | !A1 * A2 / !A1 * A2 |
+| sg13g2_nand2_1 | A->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02435 | 0.02204 | 0.025 | 0.02213 | 0.02272 | -2.6 % | -11.8 % | -9.1 % | epric |  |
+| sg13g2_a21oi_1 | B1->Y | rise_transition | 2.507 ns, 0.18 pF | 1.843 | 1.671 | 1.841 | 1.671 | 1.865 | +0.2 % | -9.2 % | +1.3 % | epric |  |
+| sg13g2_nor2_2 | B->Y | rise_transition | 1.263 ns, 0.18 pF | 0.9242 | 0.8382 | 0.9237 | 0.8382 | 0.9382 | +0.0 % | -9.3 % | +1.6 % | epric |  |
+| sg13g2_o21ai_1 | B1->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02886 | 0.02618 | 0.02961 | 0.02624 | 0.02621 | -2.5 % | -11.6 % | -11.5 % | epric |  |
+| sg13g2_a21oi_1 | A2->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.04533 | 0.04113 | 0.04445 | 0.04073 | 0.04276 | +2.0 % | -7.5 % | -3.8 % | epric |  |
+| sg13g2_inv_1 | A->Y | cell_rise | 0.0966 ns, 0.0234 pF | 0.1276 | 0.1159 | 0.127 | 0.1159 | 0.1274 | +0.5 % | -8.7 % | +0.3 % | epric |  |
+| sg13g2_buf_8 | A->X | cell_rise | 0.0186 ns, 0.001 pF | 0.04877 | 0.04437 | 0.04883 | 0.04436 | 0.05587 | -0.1 % | -9.1 % | +14.4 % | epric |  |
+| sg13g2_xor2_1 | A->X | rise_transition | 0.0966 ns, 0.001 pF | 0.04609 | 0.04194 | 0.04526 | 0.04168 | 0.04253 | +1.8 % | -7.3 % | -6.0 % | epric |  |
+| sg13g2_o21ai_1 | A2->Y | fall_transition | 0.3294 ns, 0.0234 pF | 0.1794 | 0.1634 | 0.1797 | 0.1633 | 0.1804 | -0.1 % | -9.1 % | +0.4 % | epric |  |
+| sg13g2_nand2_1 | B->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.03811 | 0.03486 | 0.03786 | 0.03505 | 0.03506 | +0.7 % | -7.9 % | -7.4 % | epric |  |
+| sg13g2_buf_8 | A->X | fall_transition | 0.0966 ns, 0.001 pF | 0.01577 | 0.01443 | 0.01633 | 0.01389 | 0.01899 | -3.4 % | -11.6 % | +16.3 % | epric |  |
+| sg13g2_o21ai_1 | A1->Y | rise_transition | 0.0966 ns, 0.001 pF | 0.05777 | 0.05324 | 0.05725 | 0.05299 | 0.05368 | +0.9 % | -7.0 % | -6.2 % | epric |  |
+| sg13g2_nor2_2 | B->Y | cell_rise | 0.0186 ns, 0.001 pF | 0.02933 | 0.02705 | 0.02973 | 0.02727 | 0.03106 | -1.3 % | -9.0 % | +4.5 % | epric |  |
+| sg13g2_mux2_1 | A1->X | cell_rise | 0.0966 ns, 0.001 pF | 0.1133 | 0.1046 | 0.1125 | 0.1045 | 0.1069 | +0.7 % | -7.0 % | -5.0 % | epric | A0 * S / A0 * S |
+| sg13g2_mux2_1 | A0->X | cell_rise | 0.0966 ns, 0.001 pF | 0.1134 | 0.1047 | 0.1127 | 0.1047 | 0.1127 | +0.7 % | -7.0 % | +0.1 % | epric | A1 * !S / - |
+| sg13g2_o21ai_1 | A2->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.04218 | 0.03897 | 0.04199 | 0.03903 | 0.03934 | +0.5 % | -7.2 % | -6.3 % | epric |  |
+| sg13g2_a21oi_1 | A2->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.04677 | 0.04329 | 0.04653 | 0.04358 | 0.04373 | +0.5 % | -7.0 % | -6.0 % | epric |  |
+| sg13g2_nor2_2 | A->Y | rise_transition | 0.174 ns, 0.001 pF | 0.041 | 0.03795 | 0.03862 | 0.0377 | 0.0403 | +6.1 % | -1.7 % | +4.3 % | CharLib |  |
+| sg13g2_mux2_1 | A1->X | fall_transition | 2.507 ns, 0.001 pF | 0.09109 | 0.09894 | 0.09795 | 0.09885 | 0.1018 | -7.0 % | +1.0 % | +4.0 % | CharLib |  |
+| sg13g2_mux2_1 | A0->X | fall_transition | 2.507 ns, 0.001 pF | 0.09106 | 0.09891 | 0.09792 | 0.09881 | 0.1005 | -7.0 % | +1.0 % | +2.6 % | CharLib |  |
+| sg13g2_o21ai_1 | A1->Y | cell_fall | 0.0186 ns, 0.001 pF | 0.04978 | 0.04625 | 0.04954 | 0.04654 | 0.04632 | +0.5 % | -6.7 % | -6.5 % | epric |  |
+| sg13g2_a21oi_1 | B1->Y | cell_rise | 0.3294 ns, 0.039 pF | 0.4085 | 0.3797 | 0.4066 | 0.3797 | 0.4071 | +0.5 % | -6.6 % | +0.1 % | epric | !A1 * A2 / - |
+| sg13g2_o21ai_1 | A2->Y | cell_rise | 0.6408 ns, 0.0648 pF | 0.7876 | 0.733 | 0.7845 | 0.733 | 0.7875 | +0.4 % | -6.6 % | +0.4 % | epric |  |
+| sg13g2_buf_8 | A->X | cell_fall | 0.0186 ns, 0.001 pF | 0.05459 | 0.05157 | 0.05469 | 0.05171 | 0.06304 | -0.2 % | -5.7 % | +15.3 % | epric |  |
+| sg13g2_mux2_1 | S->X | cell_fall | 2.507 ns, 0.0648 pF | 0.6141 | 0.5819 | 0.6125 | 0.6167 | 0.6068 | +0.3 % | -5.0 % | -0.9 % | epric | A0 * !A1 / - |
 
 (values in ns)
