@@ -133,7 +133,7 @@ def report(rows, md: Path):
                                f"{r['sta_dmp_ceff_two_pole']['loop_error']:+.1%}" for l, w, r in over) +
               "), so the stage's NLDM model is the limit there, not the wire reduction: these derived "
               "stages (pass gate, 4x device) are driven in the ring by edges whose shape differs from "
-              "the inv_1 edge their tables were characterised with (epric/waveform.py)."]
+              "the tuned inverter edges their tables were characterised with (epric/waveform.py)."]
     pess = [c["results"]["elmore"]["loop"] / c["results"]["awe2"]["loop"] - 1 for _, _, c in rows]
     L += ["", f"Elmore's pessimism over awe2 (same gate model, wire by Elmore at the total cap): "
           f"{min(pess):+.1%} to {max(pess):+.1%}; it grows with the wire's resistive shielding.",

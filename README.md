@@ -97,18 +97,19 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   (`templates/heldout.sp`: plain `.tran` + `.meas` cards, edges found with `CROSS` so no sense is
   assumed) and compared with Liberty bilinear interpolation of the written tables
   (`epric/libread.py`, checked against OpenSTA's `report_dcalc` table values to 2e-5).
-- **Measured reason for a wider bound than 5 %**: 50 of 132 tables exceed 5 % at some held-out
-  point (worst −14.2 %). The same interpolation of independent ngspice runs at the four
+- **Measured reason for a wider bound than 5 %**: 37 of 132 tables exceed 5 % at some held-out
+  point (worst −14.9 %). The same interpolation of independent ngspice runs at the four
   surrounding grid nodes shows the identical error (the kit's index grid is coarse: load steps
-  1 fF → 23 fF, slew steps 2×), while our table values are within 0.15 % of those node runs. A table therefore passes only if |error| ≤ 5 %, or if its values are within
+  1 fF → 23 fF, slew steps 2×), while our table values are within 0.20 % of those node runs. A table therefore passes only if |error| ≤ 5 %, or if its values are within
   1 % of the node runs *and* |error| ≤ |grid error| + 1 % at every point. The report names each
   such table with both figures.
 - **Whole path**: `tests/cases/chain8.v` (all eight cells, side inputs by `set_case_analysis`),
-  OpenSTA with our Liberty vs ngspice on the transistor-level chain: +3.8 % … +6.2 % (bound 10 %).
+  OpenSTA with our Liberty vs ngspice on the transistor-level chain: +0.3 % … +2.3 % (bound 10 %;
+  +3.8 … +6.2 % with the stretched fanout-of-4 input edge used before MEAS_VERSION 6).
 - **Planted faults**, each caught on its own arc and nowhere else: rise/fall swapped
-  (18.7× the bound), one table ×1000 (21,000×), `capacitive_load_unit (1,ff)` with pF numbers
+  (12.7× the bound), one table ×1000 (20,400×), `capacitive_load_unit (1,ff)` with pF numbers
   (all four tables of that cell), a wrong `timing_sense` (sense check against ngspice's edge
-  direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.7×).
+  direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.5×).
 
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
@@ -155,10 +156,11 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
 - Beside them: OpenSTA `dmp_ceff_two_pole` and `arnoldi` (one `sta` process each, warnings are
   errors; the enable arc is disabled on purpose and read with `report_dcalc`), and ngspice on the
   ring's deck (per-stage delays from 50 % crossing times at every stage pin).
-- Results (15 rings): awe2 within ±10 % of ngspice on 12; ppass met2:10um (+10.8 %),
-  ppass met2:1000um (+11.8 %) and nrich met2:150um (+12.9 %) exceed it, with OpenSTA's DMP on
-  the same files at +8.9 %, +8.1 % and +12.3 %: the derived stages' NLDM tables are the limit
-  there. Elmore's pessimism over awe2 grows to +24 % on met2:1000um.
+- Results (15 rings): awe2 within ±10 % of ngspice on all 15 (−7.3 % … +4.9 %; OpenSTA's DMP on
+  the same files −6.9 % … +3.5 %). Before MEAS_VERSION 6 (one stretched fanout-of-4 input edge
+  for every table) three rings were over: ppass met2:10um +10.8 %, ppass met2:1000um +11.8 %,
+  nrich met2:150um +12.9 % (now +4.9 %, +2.5 %, +3.0 %). Elmore's pessimism over awe2 grows to
+  +24 % on met2:1000um.
 - A SPEF whose C/R ratio lies outside the kit's metal layers (×3 margin) is rejected with an
   error naming the net (a wrong `*C_UNIT` gives 1000×); `--no-check` skips this, and the planted
   fault test shows the numbers alone then flag every stage.
@@ -269,10 +271,24 @@ What CharLib 1.0.0 needed on this kit, as a careful user would do it (each measu
   transition brackets the index within 3 %, worst over the side-input states; the same point
   with CharLib's linear ramp is run too.
 
+Measured (`reports/peer_tt.md`, 8 cells, 7×7 grids, tt, this 8-core machine, one after the
+other): CharLib `--multithreaded` 596 s for 2,563 ngspice runs (2,547 transients with one output
+edge each + 16 AC), epric 157 s (ngspice pool 120 s; 1,324 transients with two output edges each,
+180 processes; the rest tunes the input edges once per corner): **3.8×**. Over the 3,332 default-
+group points common to the three files, median |difference|: epric–kit 0.8 % delay / 1.1 %
+transition, CharLib–kit 3.2 % / 2.7 % (bias −2.3 % / −2.1 %), epric–CharLib 2.2 % / 1.3 %.
+64 of 68 tables differ by more than 5 % somewhere; at each table's worst point the real-driver
+run is closer to epric in 61; 48 of CharLib's values are within 2 % of the same point run with
+its linear ramp (the gap is its stimulus), and 20 rows are CharLib's or the kit's default group
+holding one side-input state of xor2/mux2 rather than the worst.
+
 ## Results (tt, eight cells)
 
-See `reports/char_tt.md` (regenerate with `make report`). `samples/sg13g2_epric_tt.lib` is the
-committed merged library (`make sample`).
+See `reports/char_tt.md` (regenerate with `make report`): largest per-table median |error| against
+the kit's typ 1.20 V tables 7.0 % (8.9 % before MEAS_VERSION 6), median over all points 0.8 %
+(delays) and 1.1 % (transitions) on the default groups (`reports/peer_tt.md`).
+`samples/sg13g2_epric_tt.lib` is the committed merged library (`make sample`);
+`samples/sg13g2_charlib_tt.lib` is CharLib's on the same cells (`make peer`, after `fix_lib`).
 
 ## Packages
 
@@ -281,4 +297,4 @@ our files back), pytest. **spicelib is not used**: its
 ngspice runner passes a compatibility mode that breaks `.lib FILE SECTION` and always passes `-r`,
 which stops `.meas` (see ../shared/KIT-FACTS.md); a plain thread pool over `ngspice -b` with a
 `.control` loop is all the job control needed. **lmfit** fits the alpha-power law of the
-process monitor (`epric alpha`); matplotlib draws the monitor report's figure.
+process monitor (`epric alpha`); matplotlib draws the monitor report's figure and the peer report's histograms. CharLib and PySpice (issue 7) are never imported by epric: `make peer-install` puts them, from PyPI, in their own venv under build/peer.
