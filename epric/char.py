@@ -253,7 +253,7 @@ class Plan:
         self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
         self.cell = cell_name
         self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
-        self.wf = waveform.driver_waveform(corner, info["header"], Path(cache_dir or "build/cache"))
+        self.wf = waveform.driver_waveform(corner, info["header"])
         self.key = cell_key(sub, corner, i1, i2, self.wf)
         header = info["header"]
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]

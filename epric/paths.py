@@ -56,7 +56,7 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     hold = 10e-9
     h = header
     from .waveform import driver_waveform, shape
-    wf = driver_waveform(corner, header, Path(workdir) / "cache")
+    wf = driver_waveform(corner, header)
     deck = fill(template("path.sp"), TOP=top, VERILOG=Path(vfile).name, CORNER=corner.name,
                 SECTION=corner.section, NETLIST=kit.stdcell_spice(), TEMP=fmt(corner.temp),
                 VDD=fmt(corner.vdd), SLEW=fmt(slew), HOLD=fmt(hold),

@@ -185,7 +185,7 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
             pts = heldout_points(i1, i2, salt=f"{c}/{a.pin}")
             plan[(c, a.pin)] = (a, pts, maxcap, i1, i2)
     if sims is None:
-        wf = waveform.driver_waveform(corner, info["header"], Path(workdir) / "cache")
+        wf = waveform.driver_waveform(corner, info["header"])
         jobs = []
         for (c, _), (a, pts, maxcap, i1, i2) in plan.items():
             allp = {f"h{n}": p for n, p in enumerate(pts)} | node_points(i1, i2, pts)

@@ -10,6 +10,7 @@ each index_1 value (the same idea as Liberty's normalized_driver_waveform).
 from __future__ import annotations
 
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -56,7 +57,7 @@ def default_slews(corner) -> list:
 
 def _coarse(s, strength=1.0):
     """Extra capacitances for the coarse sweep of one target transition."""
-    top = strength * max(8e-15, 2.0 * s / 1e-12 * 1e-15)   # inv_1 moves >= ~4 ps per fF
+    top = strength * max(8e-15, 1.0 * s / 1e-12 * 1e-15)   # inv_1 moves >= ~2.5 ps per fF at ff
     return [0.0] + [1e-15 * 2 ** k for k in range(16) if 1e-15 * 2 ** k <= top]
 
 
@@ -94,6 +95,9 @@ def _sweep(d: Path, name: str, corner, s, driver, cxs, write=None, tolerant=Fals
     for c in cxs:
         key = fmt(c)
         r = got.get(key)
+        if tolerant and (r is None or min(r) <= 0) and any(min(x) > s for x in out if not np.isnan(x[0])):
+            out.append((float("nan"), float("nan")))   # beyond the bracket already found
+            continue
         for tfac in (0.77, 0.6):
             if r is not None and min(r) > 0:
                 break
@@ -109,7 +113,14 @@ def _sweep(d: Path, name: str, corner, s, driver, cxs, write=None, tolerant=Fals
     return out
 
 
-def driver_waveform(corner, header, cache_dir: Path, slews=None) -> dict:
+def shared_cache() -> Path:
+    """One waveform cache for every command and work folder (EPRIC_CACHE, default build/cache):
+    the key (deck, corner, transitions) says everything the edges depend on, and tuning one
+    corner's edges costs ~30 s on 8 cores, ~90 s on 2."""
+    return Path(os.environ.get("EPRIC_CACHE", "build/cache"))
+
+
+def driver_waveform(corner, header, cache_dir: Path | None = None, slews=None) -> dict:
     """The input edges of the characterisation decks, one pair (rise, fall) per input
     transition: {'slews': [s], 'rise': [[(k, level)] per s], 'fall': [...], 'driver': [...]}.
 
@@ -125,6 +136,7 @@ def driver_waveform(corner, header, cache_dir: Path, slews=None) -> dict:
     if (lo, hi) != (0.2, 0.8):
         raise EpricError(f"slew thresholds {lo}/{hi}: the driver-waveform deck measures 20-80 %")
     slews = sorted(slews or default_slews(corner))
+    cache_dir = Path(cache_dir) if cache_dir else shared_cache()
     key = kit.sha(template("driver_waveform.sp") + repr((corner, slews, LEVELS, _coarse(1e-10))))
     cpath = Path(cache_dir) / f"waveforms_{corner.name}_{key}.json"
     if cpath.is_file():

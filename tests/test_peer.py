@@ -194,7 +194,7 @@ def test_input_edges_are_tuned_per_transition(build):
     from epric import waveform
     from epric.char import Corner
     c = Corner.get("tt")
-    wf = waveform.driver_waveform(c, kit.shipped_info("tt")["header"], build / "cache")
+    wf = waveform.driver_waveform(c, kit.shipped_info("tt")["header"])
     i1 = kit.cell_grid(kit.shipped_info("tt"), "sg13g2_inv_1", "Y")[0]
     assert np.allclose(wf["slews"], np.array(i1) * 1e-9)
     for n, s in enumerate(wf["slews"]):
