@@ -91,14 +91,14 @@ def report_md(data: dict, md: Path):
         L += ["", f"## Extracted netlists at tt (Magic, C only: {ex['netlist']})", "",
               "Median over the cell's tables of the per-table median |error| vs the shipped typ "
               "1.20 V tables (mission bound 10 % per table), beside the plain schematic netlist; "
-              "held-out ngspice runs use the extracted netlist.", "",
-              "| cell | extracted C [fF] | plain: median | worst-table median | extracted: median | worst-table median | held-out (extracted): median | worst | ok |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "held-out ngspice runs use the extracted netlist.", ""]
         over = ex.get("over", [])
         if over:
             L += [f"Tables over the 10 % mission bound with the extracted netlist ({len(over)}): " + "; ".join(
                 f"{t['cell']} {t['related_pin']} {t['when'] or '-'} {t['table']} {t['median']:.1%} (bias {t['bias']:+.1%})"
                 for t in over) + ".", ""]
+        L += ["| cell | extracted C [fF] | plain: median | worst-table median | extracted: median | worst-table median | held-out (extracted): median | worst | ok |",
+              "|---|---|---|---|---|---|---|---|---|"]
         plain = data["corners"].get("tt", {})
         for c, r in ex["cells"].items():
             p0 = plain.get(c, {})

@@ -190,16 +190,19 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   GDS, `extract all`, `ext2spice cthresh 0` (coupling and ground C; no wire R) into
   `build/extract/`; ports are put in the schematic's order (Magic writes `Y A VSS VDD`), and a
   port set that differs is an error naming the cell.
-- Results (`reports/corners.md`): worst per-table median against the matching shipped file
-  tt 8.9 %, tt 1.50 V 14.1 %, ss 7.4 %, ss 1.35 V 9.7 %, ff 11.3 %, ff 1.65 V 18.2 % (bound 25 %);
+- Results (`reports/corners.md`, MEAS_VERSION 6): worst per-table median against the matching
+  shipped file tt 7.0 %, tt 1.50 V 6.5 %, ss 6.1 %, ss 1.35 V 7.0 %, ff 6.8 %, ff 1.65 V 7.1 %
+  (bound 25 %; with the stretched fanout-of-4 edge before: 8.9, 14.1, 7.4, 9.7, 11.3, 18.2 %);
   held-out ngspice ok for all eight cells at all eight PVTs; ff < tt < ss at all 6468 table
-  points. `make corners` (10,440 points, 8 PVTs): 29 min wall on 8 cores, 8,469 s ngspice CPU.
-  Extracted netlists at tt: 7 of 108 tables over the 10 % mission bound, all mux2_1 delays (worst
-  S cell_fall +20.2 %) and nor2_2 B cell_fall (10.5 %), every one slower than the kit; the plain
-  schematic has the same tables at 5.4 % and 6.4 %. Measured split on mux2_1: the extracted
-  devices without their capacitors (layout w/l/ad/as only) give delay biases of −2.2 … +4.5 % vs
-  the kit; the 5.0 fF of extracted C brings them to +4.6 … +20.2 %. So the excess is Magic's
-  capacitance on the internal mux nodes, which the kit's own tables do not carry in full. Not closed.
+  points. `make corners` (the seven PVTs besides tt: 9,268 points, 1,260 decks): 19.4 min wall on
+  6 cores with CI on the other two, 6,921 s ngspice CPU.
+  Extracted netlists at tt: 4 of 108 tables over the 10 % mission bound, all mux2_1 `S` delays
+  (default cell_rise 14.6 %, cell_fall 17.5 %; `A0&!A1` 11.8 %, 13.6 %), every one slower than the
+  kit (before MEAS_VERSION 6: 7 tables, up to 20.2 %); the plain schematic has them at 4.7 % and
+  below. Measured split on mux2_1 (before MEAS_VERSION 6): the extracted devices without their
+  capacitors gave delay biases of −2.2 … +4.5 % vs the kit; the 5.0 fF of extracted C brought
+  them to +4.6 … +20.2 %. So the excess is Magic's capacitance on the internal mux nodes, which
+  the kit's own tables do not carry in full. Not closed.
 
 ## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
 
