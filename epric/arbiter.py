@@ -21,10 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import EpricError, kit, logic
+from . import EpricError, kit, logic, waveform
 from .spice.run import Job, fill, fmt, run_jobs, template
 
-COARSE = [0.0] + [1e-15 * 2 ** k for k in range(15)]   # 0, 1 fF .. 16 pF
 FINE = (0.98, 1.0, 1.02)
 BRACKET = 0.03     # the two runs used lie within 3 % of the target input transition
 DRIVERS = ("sg13g2_inv_1", "sg13g2_inv_8")
@@ -126,10 +125,8 @@ def arbitrate(points, corner, workdir: Path, workers=None) -> list:
         for k in todo:
             n, st, e = tasks[k]
             p = points[n]
-            # inv_1 moves its output >= ~4 ps per fF: up to slew/(1 ps/fF) brackets the target
-            # (inv_8: ~8x the drive, 8x the capacitance for the same edge)
-            strength = 8.0 if attempt.endswith("_8") else 1.0
-            cx_s = cxs[k] = [fmt(c) for c in COARSE if c <= strength * max(4e-15, p["slew"] / 1e-12 * 1e-15)]
+            # the same sweep as the input edges' (inv_8: ~8x the drive, 8x the capacitance)
+            cx_s = cxs[k] = [fmt(c) for c in waveform.coarse_caps(p["slew"], 8.0 if attempt.endswith("_8") else 1.0)]
             jobs.append(Job(_deck(p["cell"], st, e, p["load"], p["slew"], corner,
                                   _driver_src(attempt, st.pin, e, p["slew"], vdd), f"{attempt} (real gate)",
                                   cx_s, p["maxcap"]),

@@ -55,7 +55,7 @@ def default_slews(corner) -> list:
     return sorted(vals)
 
 
-def _coarse(s, strength=1.0):
+def coarse_caps(s, strength=1.0):
     """Extra capacitances for the coarse sweep of one target transition."""
     top = strength * max(8e-15, 1.0 * s / 1e-12 * 1e-15)   # inv_1 moves >= ~2.5 ps per fF at ff
     return [0.0] + [1e-15 * 2 ** k for k in range(16) if 1e-15 * 2 ** k <= top]
@@ -137,7 +137,7 @@ def driver_waveform(corner, header, cache_dir: Path | None = None, slews=None) -
         raise EpricError(f"slew thresholds {lo}/{hi}: the driver-waveform deck measures 20-80 %")
     slews = sorted(slews or default_slews(corner))
     cache_dir = Path(cache_dir) if cache_dir else shared_cache()
-    key = kit.sha(template("driver_waveform.sp") + repr((corner, slews, LEVELS, _coarse(1e-10))))
+    key = kit.sha(template("driver_waveform.sp") + repr((corner, slews, LEVELS, coarse_caps(1e-10))))
     cpath = Path(cache_dir) / f"waveforms_{corner.name}_{key}.json"
     if cpath.is_file():
         return json.loads(cpath.read_text())
@@ -146,7 +146,7 @@ def driver_waveform(corner, header, cache_dir: Path | None = None, slews=None) -
     def one(n):
         s = slews[n]
         for driver in ("sg13g2_inv_1", "sg13g2_inv_8"):
-            cxs = _coarse(s, 8.0 if driver.endswith("_8") else 1.0)
+            cxs = coarse_caps(s, 8.0 if driver.endswith("_8") else 1.0)
             tr = np.array(_sweep(d, f"coarse_{n}_{driver}.sp", corner, s, driver, cxs, tolerant=True))
             if np.isnan(tr[0]).any():
                 raise EpricError(f"driver waveform: {driver} unloaded gave no 20-80 % time; "
