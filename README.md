@@ -18,12 +18,15 @@ on PATH, and Python 3.11.
        python3 -m pytest -q tests
 
 The tests regenerate everything from ngspice (eight cells at tt, a corner sample at ss/ff/sf/1.5 V,
-an extracted cell, validation, five rings, dcalc, the process monitor):
-`taskset -c 0,1 bash .ci/run` on a clean clone took 36 min 39 s here (115 tests, all passed; other
-jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (the 86 tests before
-the monitor and corners took 20–22 min).
-`epric char` for the eight cells: 1324 points in 180 ngspice decks,
-80–110 s wall on 8 cores (`make bench` prints wall, points, ngspice CPU and their ratio).
+an extracted cell, validation, five rings, dcalc, the process monitor, the CharLib comparison
+from committed samples; CharLib itself is not run in CI):
+`taskset -c 0,1 bash .ci/run` on a clean clone took 40 min 01 s here (134 tests, all passed; other
+jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (36 min 39 s for the
+115 tests before issue 7; a first run of the tuned input edges without the shared waveform cache
+took 49 min 40 s).
+`epric char` for the eight cells: 1324 points in 180 ngspice decks, 110–120 s pool wall on 8
+cores, plus ~30 s once per corner to tune the input edges (`make bench` prints wall, points,
+ngspice CPU and their ratio).
 
 ## Commands
 
