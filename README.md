@@ -198,7 +198,9 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
   (bound 25 %; with the stretched fanout-of-4 edge before: 8.9, 14.1, 7.4, 9.7, 11.3, 18.2 %);
   held-out ngspice ok for all eight cells at all eight PVTs; ff < tt < ss at all 6468 table
   points. `make corners` (the seven PVTs besides tt: 9,268 points, 1,260 decks): 19.4 min wall on
-  6 cores with CI on the other two, 6,921 s ngspice CPU.
+  6 cores with CI on the other two, 6,921 s ngspice CPU. `make check-corners`: 0 failures at all
+  eight PVTs (165 rows each), chain8 OpenSTA vs ngspice +0.1 … +4.3 % (before: +3.4 … +7.1 %),
+  all five planted faults caught at every PVT on their own arc only (4.7× … 20,469× the bound).
   Extracted netlists at tt: 4 of 108 tables over the 10 % mission bound, all mux2_1 `S` delays
   (default cell_rise 14.6 %, cell_fall 17.5 %; `A0&!A1` 11.8 %, 13.6 %), every one slower than the
   kit (before MEAS_VERSION 6: 7 tables, up to 20.2 %); the plain schematic has them at 4.7 % and

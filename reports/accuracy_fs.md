@@ -6,162 +6,162 @@ Held-out points: 6 per timing group, strictly inside grid intervals (seed 202612
 - grid = the same interpolation of independent ngspice runs at the four surrounding grid nodes, vs the held-out point: the error the kit's own index grid imposes on any NLDM table.
 - table = (liberty - grid interpolation)/ngspice: the error of our values; bound 1%.
 
-**Measured reason for a wider bound:** 49 of 132 tables exceed 5% at some held-out point; in every one the excess is the grid's own interpolation error (column grid), while our values are within 0.15% of independent ngspice at the nodes. Such a table passes only when |table| <= 1 % and |error| <= |grid| + 1 % at every point.
+**Measured reason for a wider bound:** 38 of 132 tables exceed 5% at some held-out point; in every one the excess is the grid's own interpolation error (column grid), while our values are within 0.18% of independent ngspice at the nodes. Such a table passes only when |table| <= 1 % and |error| <= |grid| + 1 % at every point.
 
 Timing sense: 33/33 groups agree with the edge direction ngspice produced.
 
 | cell | related_pin | when | table | worst | median | grid (worst) | table (worst) | ok | vs kit median |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | A1 | - | cell_rise | -2.9% | 0.5% | -2.8% | -0.12% | yes | n/a |
-| sg13g2_a21oi_1 | A1 | - | rise_transition | +3.0% | 0.6% | +2.9% | +0.02% | yes | n/a |
-| sg13g2_a21oi_1 | A1 | - | cell_fall | -3.6% | 0.7% | -3.6% | +0.01% | yes | n/a |
-| sg13g2_a21oi_1 | A1 | - | fall_transition | +4.8% | 1.4% | +4.9% | -0.02% | yes | n/a |
-| sg13g2_a21oi_1 | A2 | - | cell_rise | -2.3% | 1.2% | -2.1% | -0.11% | yes | n/a |
-| sg13g2_a21oi_1 | A2 | - | rise_transition | +2.2% | 0.7% | +2.2% | +0.03% | yes | n/a |
-| sg13g2_a21oi_1 | A2 | - | cell_fall | -3.2% | 1.7% | -3.2% | -0.01% | yes | n/a |
-| sg13g2_a21oi_1 | A2 | - | fall_transition | +3.3% | 1.5% | +3.3% | -0.04% | yes | n/a |
-| sg13g2_a21oi_1 | B1 | - | cell_rise | -6.5% | 0.4% | -6.4% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | - | rise_transition | -7.2% | 1.0% | -7.2% | -0.02% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | - | cell_fall | -14.9% | 1.5% | -14.9% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | - | fall_transition | +10.1% | 1.7% | +10.2% | +0.04% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&!A2 | cell_rise | -10.1% | 0.8% | -10.1% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&!A2 | rise_transition | -8.0% | 0.9% | -8.0% | -0.02% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&!A2 | cell_fall | -15.5% | 1.5% | -15.5% | +0.02% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&!A2 | fall_transition | +9.4% | 1.8% | +9.5% | -0.06% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&A2 | cell_rise | -9.2% | 0.5% | -9.2% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&A2 | rise_transition | -7.8% | 1.0% | -7.8% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&A2 | cell_fall | -15.9% | 1.5% | -16.0% | +0.02% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | !A1&A2 | fall_transition | +9.4% | 1.8% | +9.5% | -0.06% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | A1&!A2 | cell_rise | -6.5% | 0.4% | -6.4% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | A1&!A2 | rise_transition | -7.2% | 1.0% | -7.2% | -0.02% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | A1&!A2 | cell_fall | -14.9% | 1.5% | -14.9% | -0.01% | grid | n/a |
-| sg13g2_a21oi_1 | B1 | A1&!A2 | fall_transition | +10.1% | 1.7% | +10.2% | +0.04% | grid | n/a |
-| sg13g2_buf_8 | A | - | cell_rise | -4.8% | 1.0% | -4.8% | +0.02% | yes | n/a |
-| sg13g2_buf_8 | A | - | rise_transition | +10.8% | 1.0% | +11.0% | -0.15% | grid | n/a |
-| sg13g2_buf_8 | A | - | cell_fall | -6.6% | 0.9% | -6.6% | +0.03% | grid | n/a |
-| sg13g2_buf_8 | A | - | fall_transition | +2.2% | 0.3% | +2.3% | -0.11% | yes | n/a |
-| sg13g2_inv_1 | A | - | cell_rise | -5.7% | 1.9% | -5.7% | -0.01% | grid | n/a |
-| sg13g2_inv_1 | A | - | rise_transition | +4.5% | 0.9% | +4.5% | +0.02% | yes | n/a |
-| sg13g2_inv_1 | A | - | cell_fall | -8.2% | 1.8% | -8.2% | -0.02% | grid | n/a |
-| sg13g2_inv_1 | A | - | fall_transition | +6.5% | 1.5% | +6.5% | +0.04% | grid | n/a |
-| sg13g2_mux2_1 | A0 | - | cell_rise | -1.6% | 0.4% | -1.6% | +0.02% | yes | n/a |
-| sg13g2_mux2_1 | A0 | - | rise_transition | +1.7% | 0.1% | +1.7% | +0.02% | yes | n/a |
-| sg13g2_mux2_1 | A0 | - | cell_fall | -1.9% | 0.5% | -1.9% | -0.03% | yes | n/a |
-| sg13g2_mux2_1 | A0 | - | fall_transition | -1.8% | 0.3% | -1.8% | -0.05% | yes | n/a |
-| sg13g2_mux2_1 | A0 | !A1&!S | cell_rise | -1.6% | 0.4% | -1.6% | +0.03% | yes | n/a |
-| sg13g2_mux2_1 | A0 | !A1&!S | rise_transition | +1.0% | 0.1% | +1.0% | -0.02% | yes | n/a |
-| sg13g2_mux2_1 | A0 | !A1&!S | cell_fall | -2.9% | 0.6% | -2.8% | -0.06% | yes | n/a |
-| sg13g2_mux2_1 | A0 | !A1&!S | fall_transition | -1.8% | 0.3% | -1.8% | -0.05% | yes | n/a |
-| sg13g2_mux2_1 | A0 | A1&!S | cell_rise | -2.1% | 0.4% | -2.1% | +0.02% | yes | n/a |
-| sg13g2_mux2_1 | A0 | A1&!S | rise_transition | +1.7% | 0.1% | +1.7% | +0.02% | yes | n/a |
-| sg13g2_mux2_1 | A0 | A1&!S | cell_fall | -1.9% | 0.5% | -1.9% | +0.00% | yes | n/a |
-| sg13g2_mux2_1 | A0 | A1&!S | fall_transition | -0.4% | 0.2% | -0.4% | +0.04% | yes | n/a |
-| sg13g2_mux2_1 | A1 | - | cell_rise | -3.2% | 0.8% | -3.2% | +0.01% | yes | n/a |
-| sg13g2_mux2_1 | A1 | - | rise_transition | +5.4% | 0.2% | +5.5% | -0.08% | grid | n/a |
-| sg13g2_mux2_1 | A1 | - | cell_fall | -3.7% | 0.7% | -3.7% | -0.02% | yes | n/a |
-| sg13g2_mux2_1 | A1 | - | fall_transition | -6.5% | 0.4% | -6.4% | -0.12% | grid | n/a |
-| sg13g2_mux2_1 | A1 | !A0&S | cell_rise | -3.3% | 0.8% | -3.3% | +0.02% | yes | n/a |
-| sg13g2_mux2_1 | A1 | !A0&S | rise_transition | +2.9% | 0.1% | +3.0% | -0.10% | yes | n/a |
-| sg13g2_mux2_1 | A1 | !A0&S | cell_fall | -5.7% | 0.8% | -5.7% | -0.06% | grid | n/a |
-| sg13g2_mux2_1 | A1 | !A0&S | fall_transition | -6.5% | 0.4% | -6.4% | -0.12% | grid | n/a |
-| sg13g2_mux2_1 | A1 | A0&S | cell_rise | -4.5% | 0.7% | -4.5% | +0.01% | yes | n/a |
-| sg13g2_mux2_1 | A1 | A0&S | rise_transition | +5.4% | 0.2% | +5.5% | -0.08% | grid | n/a |
-| sg13g2_mux2_1 | A1 | A0&S | cell_fall | -3.7% | 0.7% | -3.7% | +0.01% | yes | n/a |
-| sg13g2_mux2_1 | A1 | A0&S | fall_transition | -2.2% | 0.3% | -2.1% | -0.05% | yes | n/a |
-| sg13g2_mux2_1 | S | - | cell_rise | -1.7% | 0.8% | -1.7% | -0.04% | yes | n/a |
-| sg13g2_mux2_1 | S | - | rise_transition | +0.8% | 0.0% | +0.8% | -0.01% | yes | n/a |
-| sg13g2_mux2_1 | S | - | cell_fall | -2.1% | 0.7% | -2.1% | +0.03% | yes | n/a |
-| sg13g2_mux2_1 | S | - | fall_transition | -0.4% | 0.1% | -0.4% | +0.03% | yes | n/a |
-| sg13g2_mux2_1 | S | !A0&A1 | cell_rise | -1.3% | 0.4% | -1.3% | -0.03% | yes | n/a |
+| sg13g2_a21oi_1 | A1 | - | cell_rise | -2.5% | 0.4% | -2.4% | -0.11% | yes | n/a |
+| sg13g2_a21oi_1 | A1 | - | rise_transition | +1.6% | 0.3% | +1.5% | +0.01% | yes | n/a |
+| sg13g2_a21oi_1 | A1 | - | cell_fall | -4.6% | 0.9% | -4.6% | -0.01% | yes | n/a |
+| sg13g2_a21oi_1 | A1 | - | fall_transition | -1.3% | 0.5% | -1.3% | -0.02% | yes | n/a |
+| sg13g2_a21oi_1 | A2 | - | cell_rise | -2.2% | 0.7% | -2.1% | -0.11% | yes | n/a |
+| sg13g2_a21oi_1 | A2 | - | rise_transition | +1.1% | 0.4% | +1.1% | +0.02% | yes | n/a |
+| sg13g2_a21oi_1 | A2 | - | cell_fall | -3.9% | 1.2% | -3.9% | -0.01% | yes | n/a |
+| sg13g2_a21oi_1 | A2 | - | fall_transition | +1.2% | 0.2% | +1.2% | -0.04% | yes | n/a |
+| sg13g2_a21oi_1 | B1 | - | cell_rise | -7.8% | 0.4% | -7.8% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | - | rise_transition | -8.7% | 0.4% | -8.7% | -0.02% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | - | cell_fall | -18.3% | 1.7% | -18.3% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | - | fall_transition | -5.5% | 0.5% | -5.5% | -0.04% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&!A2 | cell_rise | -11.2% | 0.7% | -11.2% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&!A2 | rise_transition | -10.1% | 0.6% | -10.1% | -0.02% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&!A2 | cell_fall | -18.9% | 1.7% | -18.9% | +0.02% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&!A2 | fall_transition | -11.0% | 0.5% | -11.0% | -0.05% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&A2 | cell_rise | -10.6% | 0.4% | -10.6% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&A2 | rise_transition | -9.6% | 0.5% | -9.6% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&A2 | cell_fall | -19.6% | 1.7% | -19.6% | +0.02% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | !A1&A2 | fall_transition | -11.0% | 0.5% | -11.0% | -0.06% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | A1&!A2 | cell_rise | -7.8% | 0.4% | -7.8% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | A1&!A2 | rise_transition | -8.7% | 0.4% | -8.7% | -0.02% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | A1&!A2 | cell_fall | -18.3% | 1.7% | -18.3% | -0.01% | grid | n/a |
+| sg13g2_a21oi_1 | B1 | A1&!A2 | fall_transition | -5.5% | 0.5% | -5.5% | -0.04% | grid | n/a |
+| sg13g2_buf_8 | A | - | cell_rise | -4.7% | 1.0% | -4.7% | +0.04% | yes | n/a |
+| sg13g2_buf_8 | A | - | rise_transition | +7.1% | 0.8% | +7.3% | -0.14% | grid | n/a |
+| sg13g2_buf_8 | A | - | cell_fall | -6.3% | 1.0% | -6.3% | +0.03% | grid | n/a |
+| sg13g2_buf_8 | A | - | fall_transition | +0.7% | 0.4% | +0.8% | -0.12% | yes | n/a |
+| sg13g2_inv_1 | A | - | cell_rise | -5.4% | 1.2% | -5.4% | -0.01% | grid | n/a |
+| sg13g2_inv_1 | A | - | rise_transition | +3.1% | 0.3% | +3.1% | -0.02% | yes | n/a |
+| sg13g2_inv_1 | A | - | cell_fall | -8.7% | 1.5% | -8.7% | -0.02% | grid | n/a |
+| sg13g2_inv_1 | A | - | fall_transition | +0.8% | 0.4% | +0.8% | +0.03% | yes | n/a |
+| sg13g2_mux2_1 | A0 | - | cell_rise | -1.9% | 0.5% | -1.9% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | - | rise_transition | +1.6% | 0.1% | +1.6% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | - | cell_fall | -2.0% | 0.4% | -2.0% | -0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | - | fall_transition | -1.8% | 0.2% | -1.8% | -0.06% | yes | n/a |
+| sg13g2_mux2_1 | A0 | !A1&!S | cell_rise | -1.9% | 0.5% | -1.9% | +0.03% | yes | n/a |
+| sg13g2_mux2_1 | A0 | !A1&!S | rise_transition | +0.9% | 0.0% | +0.9% | -0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | !A1&!S | cell_fall | -3.0% | 0.5% | -3.0% | -0.06% | yes | n/a |
+| sg13g2_mux2_1 | A0 | !A1&!S | fall_transition | -1.8% | 0.2% | -1.8% | -0.06% | yes | n/a |
+| sg13g2_mux2_1 | A0 | A1&!S | cell_rise | -2.4% | 0.5% | -2.4% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | A1&!S | rise_transition | +1.6% | 0.1% | +1.6% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A0 | A1&!S | cell_fall | -2.0% | 0.4% | -2.0% | +0.01% | yes | n/a |
+| sg13g2_mux2_1 | A0 | A1&!S | fall_transition | +0.4% | 0.1% | +0.4% | +0.03% | yes | n/a |
+| sg13g2_mux2_1 | A1 | - | cell_rise | -3.7% | 0.6% | -3.7% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A1 | - | rise_transition | +4.4% | 0.1% | +4.5% | -0.07% | yes | n/a |
+| sg13g2_mux2_1 | A1 | - | cell_fall | -4.0% | 0.6% | -4.0% | -0.02% | yes | n/a |
+| sg13g2_mux2_1 | A1 | - | fall_transition | -6.8% | 0.3% | -6.7% | -0.12% | grid | n/a |
+| sg13g2_mux2_1 | A1 | !A0&S | cell_rise | -3.7% | 0.6% | -3.7% | +0.03% | yes | n/a |
+| sg13g2_mux2_1 | A1 | !A0&S | rise_transition | +2.5% | 0.1% | +2.6% | -0.11% | yes | n/a |
+| sg13g2_mux2_1 | A1 | !A0&S | cell_fall | -6.0% | 0.7% | -5.9% | -0.05% | grid | n/a |
+| sg13g2_mux2_1 | A1 | !A0&S | fall_transition | -6.8% | 0.3% | -6.7% | -0.12% | grid | n/a |
+| sg13g2_mux2_1 | A1 | A0&S | cell_rise | -5.0% | 0.6% | -5.0% | +0.02% | grid | n/a |
+| sg13g2_mux2_1 | A1 | A0&S | rise_transition | +4.4% | 0.1% | +4.5% | -0.07% | yes | n/a |
+| sg13g2_mux2_1 | A1 | A0&S | cell_fall | -4.0% | 0.6% | -4.0% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | A1 | A0&S | fall_transition | -2.1% | 0.2% | -2.0% | -0.07% | yes | n/a |
+| sg13g2_mux2_1 | S | - | cell_rise | -1.4% | 0.5% | -1.3% | +0.04% | yes | n/a |
+| sg13g2_mux2_1 | S | - | rise_transition | +0.8% | 0.0% | +0.8% | -0.02% | yes | n/a |
+| sg13g2_mux2_1 | S | - | cell_fall | -2.0% | 0.6% | -2.0% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | S | - | fall_transition | -0.4% | 0.1% | -0.4% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | S | !A0&A1 | cell_rise | -1.4% | 0.4% | -1.4% | +0.03% | yes | n/a |
 | sg13g2_mux2_1 | S | !A0&A1 | rise_transition | +0.8% | 0.0% | +0.8% | -0.01% | yes | n/a |
-| sg13g2_mux2_1 | S | !A0&A1 | cell_fall | -1.9% | 0.4% | -1.9% | -0.05% | yes | n/a |
-| sg13g2_mux2_1 | S | !A0&A1 | fall_transition | -0.4% | 0.1% | -0.4% | +0.03% | yes | n/a |
-| sg13g2_mux2_1 | S | A0&!A1 | cell_rise | -1.7% | 0.8% | -1.7% | -0.04% | yes | n/a |
+| sg13g2_mux2_1 | S | !A0&A1 | cell_fall | -2.0% | 0.4% | -2.0% | -0.05% | yes | n/a |
+| sg13g2_mux2_1 | S | !A0&A1 | fall_transition | -0.4% | 0.1% | -0.4% | +0.02% | yes | n/a |
+| sg13g2_mux2_1 | S | A0&!A1 | cell_rise | -1.4% | 0.5% | -1.3% | +0.04% | yes | n/a |
 | sg13g2_mux2_1 | S | A0&!A1 | rise_transition | +0.6% | 0.0% | +0.7% | -0.02% | yes | n/a |
-| sg13g2_mux2_1 | S | A0&!A1 | cell_fall | -2.1% | 0.7% | -2.1% | +0.04% | yes | n/a |
+| sg13g2_mux2_1 | S | A0&!A1 | cell_fall | -2.0% | 0.6% | -2.0% | +0.03% | yes | n/a |
 | sg13g2_mux2_1 | S | A0&!A1 | fall_transition | -0.6% | 0.1% | -0.6% | +0.02% | yes | n/a |
-| sg13g2_nand2_1 | A | - | cell_rise | -9.0% | 1.4% | -9.0% | -0.01% | grid | n/a |
-| sg13g2_nand2_1 | A | - | rise_transition | -10.6% | 1.2% | -10.6% | +0.02% | grid | n/a |
-| sg13g2_nand2_1 | A | - | cell_fall | -11.3% | 0.7% | -11.3% | +0.02% | grid | n/a |
-| sg13g2_nand2_1 | A | - | fall_transition | -7.6% | 1.1% | -7.6% | +0.02% | grid | n/a |
-| sg13g2_nand2_1 | B | - | cell_rise | -5.0% | 0.9% | -5.0% | -0.01% | yes | n/a |
-| sg13g2_nand2_1 | B | - | rise_transition | +4.6% | 0.9% | +4.6% | -0.02% | yes | n/a |
-| sg13g2_nand2_1 | B | - | cell_fall | -2.9% | 0.6% | -2.9% | -0.01% | yes | n/a |
-| sg13g2_nand2_1 | B | - | fall_transition | -3.9% | 0.8% | -3.9% | +0.02% | yes | n/a |
-| sg13g2_nor2_2 | A | - | cell_rise | -6.0% | 0.9% | -5.8% | -0.13% | grid | n/a |
-| sg13g2_nor2_2 | A | - | rise_transition | +4.8% | 0.9% | +4.8% | +0.02% | yes | n/a |
-| sg13g2_nor2_2 | A | - | cell_fall | -11.9% | 1.7% | -11.9% | -0.03% | grid | n/a |
-| sg13g2_nor2_2 | A | - | fall_transition | +6.7% | 1.6% | +6.8% | +0.08% | grid | n/a |
-| sg13g2_nor2_2 | B | - | cell_rise | -6.8% | 1.8% | -6.8% | -0.01% | grid | n/a |
-| sg13g2_nor2_2 | B | - | rise_transition | -5.3% | 0.8% | -5.3% | +0.02% | grid | n/a |
-| sg13g2_nor2_2 | B | - | cell_fall | -13.7% | 3.3% | -13.8% | -0.02% | grid | n/a |
-| sg13g2_nor2_2 | B | - | fall_transition | -7.8% | 2.7% | -7.8% | +0.10% | grid | n/a |
-| sg13g2_o21ai_1 | A1 | - | cell_rise | -2.0% | 0.2% | -2.0% | -0.06% | yes | n/a |
-| sg13g2_o21ai_1 | A1 | - | rise_transition | -0.9% | 0.3% | -0.9% | +0.01% | yes | n/a |
-| sg13g2_o21ai_1 | A1 | - | cell_fall | -3.5% | 0.5% | -3.5% | -0.01% | yes | n/a |
-| sg13g2_o21ai_1 | A1 | - | fall_transition | -2.4% | 0.9% | -2.4% | +0.01% | yes | n/a |
-| sg13g2_o21ai_1 | A2 | - | cell_rise | -6.1% | 0.5% | -6.1% | -0.01% | grid | n/a |
-| sg13g2_o21ai_1 | A2 | - | rise_transition | -10.2% | 1.5% | -10.2% | -0.01% | grid | n/a |
-| sg13g2_o21ai_1 | A2 | - | cell_fall | -9.9% | 1.2% | -9.9% | +0.01% | grid | n/a |
-| sg13g2_o21ai_1 | A2 | - | fall_transition | -9.6% | 1.4% | -9.6% | -0.02% | grid | n/a |
-| sg13g2_o21ai_1 | B1 | - | cell_rise | -3.8% | 1.0% | -3.8% | -0.02% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | - | rise_transition | +3.4% | 0.4% | +3.5% | -0.09% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | - | cell_fall | -2.1% | 0.7% | -2.1% | -0.01% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | - | fall_transition | +2.8% | 0.2% | +2.8% | +0.03% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_rise | -3.9% | 1.0% | -3.9% | -0.02% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | rise_transition | +3.7% | 0.4% | +3.7% | +0.01% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_fall | -3.1% | 0.7% | -3.2% | +0.01% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | !A1&A2 | fall_transition | +3.7% | 0.2% | +3.7% | +0.03% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_rise | -3.8% | 1.0% | -3.8% | -0.02% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&!A2 | rise_transition | +3.4% | 0.4% | +3.5% | -0.09% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_fall | -2.1% | 0.7% | -2.1% | -0.01% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&!A2 | fall_transition | +2.8% | 0.2% | +2.8% | +0.03% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&A2 | cell_rise | -3.9% | 1.0% | -3.9% | -0.02% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&A2 | rise_transition | +3.7% | 0.4% | +3.7% | +0.01% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&A2 | cell_fall | -4.6% | 1.0% | -4.6% | -0.02% | yes | n/a |
-| sg13g2_o21ai_1 | B1 | A1&A2 | fall_transition | +4.5% | 0.7% | +4.5% | +0.03% | yes | n/a |
-| sg13g2_xor2_1 | A | - | cell_rise | -1.9% | 0.8% | -1.9% | -0.03% | yes | n/a |
-| sg13g2_xor2_1 | A | - | rise_transition | -4.6% | 0.9% | -4.6% | +0.05% | yes | n/a |
-| sg13g2_xor2_1 | A | - | cell_fall | -4.0% | 1.1% | -4.0% | -0.07% | yes | n/a |
-| sg13g2_xor2_1 | A | - | fall_transition | -4.6% | 2.0% | -4.6% | -0.03% | yes | n/a |
-| sg13g2_xor2_1 | A | !B | cell_rise | -1.9% | 0.5% | -1.9% | -0.01% | yes | n/a |
-| sg13g2_xor2_1 | A | !B | rise_transition | +3.1% | 0.0% | +3.1% | -0.05% | yes | n/a |
-| sg13g2_xor2_1 | A | !B | cell_fall | -4.0% | 0.6% | -4.0% | -0.08% | yes | n/a |
-| sg13g2_xor2_1 | A | !B | fall_transition | -2.4% | 0.1% | -2.4% | -0.05% | yes | n/a |
-| sg13g2_xor2_1 | A | B | cell_rise | -6.6% | 0.8% | -6.5% | -0.13% | grid | n/a |
-| sg13g2_xor2_1 | A | B | rise_transition | -4.6% | 0.9% | -4.6% | +0.05% | yes | n/a |
-| sg13g2_xor2_1 | A | B | cell_fall | -9.5% | 1.1% | -9.5% | -0.01% | grid | n/a |
-| sg13g2_xor2_1 | A | B | fall_transition | -4.6% | 2.0% | -4.6% | -0.03% | yes | n/a |
-| sg13g2_xor2_1 | B | - | cell_rise | -2.1% | 0.8% | -2.0% | -0.04% | yes | n/a |
-| sg13g2_xor2_1 | B | - | rise_transition | -6.5% | 0.5% | -6.6% | +0.06% | grid | n/a |
-| sg13g2_xor2_1 | B | - | cell_fall | -3.5% | 0.6% | -3.5% | -0.01% | yes | n/a |
-| sg13g2_xor2_1 | B | - | fall_transition | -11.2% | 1.5% | -11.2% | +0.02% | grid | n/a |
-| sg13g2_xor2_1 | B | !A | cell_rise | -1.3% | 0.5% | -1.3% | +0.02% | yes | n/a |
-| sg13g2_xor2_1 | B | !A | rise_transition | +1.9% | 0.1% | +1.9% | -0.01% | yes | n/a |
-| sg13g2_xor2_1 | B | !A | cell_fall | -3.1% | 0.5% | -3.1% | +0.04% | yes | n/a |
-| sg13g2_xor2_1 | B | !A | fall_transition | +0.6% | 0.2% | +0.6% | +0.05% | yes | n/a |
-| sg13g2_xor2_1 | B | A | cell_rise | -6.0% | 1.3% | -5.9% | -0.11% | grid | n/a |
-| sg13g2_xor2_1 | B | A | rise_transition | -6.5% | 1.0% | -6.6% | +0.06% | grid | n/a |
-| sg13g2_xor2_1 | B | A | cell_fall | -10.2% | 2.0% | -10.2% | +0.01% | grid | n/a |
-| sg13g2_xor2_1 | B | A | fall_transition | -11.2% | 1.5% | -11.2% | +0.02% | grid | n/a |
+| sg13g2_nand2_1 | A | - | cell_rise | -8.0% | 1.0% | -8.0% | -0.01% | grid | n/a |
+| sg13g2_nand2_1 | A | - | rise_transition | -4.0% | 0.6% | -4.0% | -0.01% | yes | n/a |
+| sg13g2_nand2_1 | A | - | cell_fall | -7.9% | 0.9% | -7.9% | +0.01% | grid | n/a |
+| sg13g2_nand2_1 | A | - | fall_transition | -3.6% | 0.6% | -3.6% | +0.02% | yes | n/a |
+| sg13g2_nand2_1 | B | - | cell_rise | -4.3% | 0.9% | -4.3% | -0.02% | yes | n/a |
+| sg13g2_nand2_1 | B | - | rise_transition | +2.1% | 0.5% | +2.1% | +0.01% | yes | n/a |
+| sg13g2_nand2_1 | B | - | cell_fall | -3.2% | 0.7% | -3.2% | -0.01% | yes | n/a |
+| sg13g2_nand2_1 | B | - | fall_transition | +1.3% | 0.3% | +1.3% | -0.02% | yes | n/a |
+| sg13g2_nor2_2 | A | - | cell_rise | -4.3% | 1.1% | -4.2% | -0.13% | yes | n/a |
+| sg13g2_nor2_2 | A | - | rise_transition | +2.1% | 0.5% | +2.1% | -0.03% | yes | n/a |
+| sg13g2_nor2_2 | A | - | cell_fall | -9.8% | 2.0% | -9.9% | +0.04% | grid | n/a |
+| sg13g2_nor2_2 | A | - | fall_transition | -1.9% | 1.1% | -1.7% | -0.18% | yes | n/a |
+| sg13g2_nor2_2 | B | - | cell_rise | -6.3% | 1.0% | -6.3% | -0.01% | grid | n/a |
+| sg13g2_nor2_2 | B | - | rise_transition | -5.8% | 0.5% | -5.8% | +0.02% | grid | n/a |
+| sg13g2_nor2_2 | B | - | cell_fall | -14.6% | 2.1% | -14.6% | -0.03% | grid | n/a |
+| sg13g2_nor2_2 | B | - | fall_transition | -7.0% | 1.3% | -7.0% | +0.09% | grid | n/a |
+| sg13g2_o21ai_1 | A1 | - | cell_rise | -1.1% | 0.2% | -1.1% | -0.06% | yes | n/a |
+| sg13g2_o21ai_1 | A1 | - | rise_transition | +0.4% | 0.1% | +0.4% | +0.00% | yes | n/a |
+| sg13g2_o21ai_1 | A1 | - | cell_fall | -2.2% | 0.6% | -2.2% | -0.01% | yes | n/a |
+| sg13g2_o21ai_1 | A1 | - | fall_transition | +1.1% | 0.3% | +1.1% | -0.01% | yes | n/a |
+| sg13g2_o21ai_1 | A2 | - | cell_rise | -6.1% | 0.6% | -6.1% | -0.01% | grid | n/a |
+| sg13g2_o21ai_1 | A2 | - | rise_transition | -6.1% | 0.6% | -6.1% | -0.01% | grid | n/a |
+| sg13g2_o21ai_1 | A2 | - | cell_fall | -12.7% | 1.1% | -12.7% | +0.01% | grid | n/a |
+| sg13g2_o21ai_1 | A2 | - | fall_transition | -5.4% | 0.3% | -5.4% | -0.03% | grid | n/a |
+| sg13g2_o21ai_1 | B1 | - | cell_rise | -3.3% | 0.7% | -3.3% | -0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | - | rise_transition | +1.7% | 0.2% | +1.8% | -0.09% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | - | cell_fall | -2.5% | 0.7% | -2.5% | -0.01% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | - | fall_transition | +1.3% | 0.2% | +1.3% | +0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_rise | -3.4% | 0.7% | -3.4% | -0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | rise_transition | +2.2% | 0.2% | +2.2% | +0.01% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | cell_fall | -3.5% | 0.7% | -3.5% | -0.01% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | !A1&A2 | fall_transition | +1.5% | 0.2% | +1.5% | +0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_rise | -3.3% | 0.7% | -3.3% | -0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | rise_transition | +1.7% | 0.2% | +1.8% | -0.09% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | cell_fall | -2.5% | 0.7% | -2.5% | -0.01% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&!A2 | fall_transition | +1.3% | 0.2% | +1.3% | +0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&A2 | cell_rise | -3.4% | 0.7% | -3.4% | -0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&A2 | rise_transition | +2.2% | 0.2% | +2.2% | +0.01% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&A2 | cell_fall | -4.7% | 0.9% | -4.7% | -0.02% | yes | n/a |
+| sg13g2_o21ai_1 | B1 | A1&A2 | fall_transition | +1.2% | 0.4% | +1.2% | +0.02% | yes | n/a |
+| sg13g2_xor2_1 | A | - | cell_rise | -2.0% | 0.5% | -2.0% | -0.03% | yes | n/a |
+| sg13g2_xor2_1 | A | - | rise_transition | +0.9% | 0.4% | +0.9% | +0.06% | yes | n/a |
+| sg13g2_xor2_1 | A | - | cell_fall | -4.1% | 1.1% | -4.0% | -0.07% | yes | n/a |
+| sg13g2_xor2_1 | A | - | fall_transition | -2.4% | 0.3% | -2.4% | -0.04% | yes | n/a |
+| sg13g2_xor2_1 | A | !B | cell_rise | -2.0% | 0.4% | -2.0% | +0.02% | yes | n/a |
+| sg13g2_xor2_1 | A | !B | rise_transition | +1.8% | 0.0% | +1.8% | -0.05% | yes | n/a |
+| sg13g2_xor2_1 | A | !B | cell_fall | -4.1% | 0.6% | -4.0% | -0.07% | yes | n/a |
+| sg13g2_xor2_1 | A | !B | fall_transition | -1.3% | 0.2% | -1.2% | -0.07% | yes | n/a |
+| sg13g2_xor2_1 | A | B | cell_rise | -4.4% | 0.6% | -4.3% | -0.12% | yes | n/a |
+| sg13g2_xor2_1 | A | B | rise_transition | +0.9% | 0.4% | +0.9% | +0.06% | yes | n/a |
+| sg13g2_xor2_1 | A | B | cell_fall | -6.3% | 1.1% | -6.3% | -0.01% | grid | n/a |
+| sg13g2_xor2_1 | A | B | fall_transition | -2.4% | 0.3% | -2.4% | -0.04% | yes | n/a |
+| sg13g2_xor2_1 | B | - | cell_rise | -2.2% | 0.8% | -2.1% | -0.04% | yes | n/a |
+| sg13g2_xor2_1 | B | - | rise_transition | -1.4% | 0.3% | -1.4% | +0.06% | yes | n/a |
+| sg13g2_xor2_1 | B | - | cell_fall | -3.1% | 1.0% | -3.1% | -0.01% | yes | n/a |
+| sg13g2_xor2_1 | B | - | fall_transition | -4.8% | 0.6% | -4.8% | +0.01% | yes | n/a |
+| sg13g2_xor2_1 | B | !A | cell_rise | -1.2% | 0.5% | -1.2% | +0.03% | yes | n/a |
+| sg13g2_xor2_1 | B | !A | rise_transition | +1.3% | 0.0% | +1.3% | -0.01% | yes | n/a |
+| sg13g2_xor2_1 | B | !A | cell_fall | -3.1% | 0.6% | -3.1% | +0.04% | yes | n/a |
+| sg13g2_xor2_1 | B | !A | fall_transition | +0.9% | 0.3% | +0.9% | -0.04% | yes | n/a |
+| sg13g2_xor2_1 | B | A | cell_rise | -5.8% | 0.8% | -5.7% | -0.11% | grid | n/a |
+| sg13g2_xor2_1 | B | A | rise_transition | -1.4% | 0.3% | -1.4% | +0.06% | yes | n/a |
+| sg13g2_xor2_1 | B | A | cell_fall | -7.1% | 1.5% | -7.1% | -0.01% | grid | n/a |
+| sg13g2_xor2_1 | B | A | fall_transition | -4.8% | 0.6% | -4.8% | +0.01% | yes | n/a |
 
 ## Whole path (tests/cases/chain8.v, all eight cells), OpenSTA vs ngspice; bound 10%
 
 | launch | input transition | load | OpenSTA | ngspice | error |
 |---|---|---|---|---|---|
-| rise | 80 ps | 20 fF | 645.6 ps | 611.4 ps | +5.6% |
-| fall | 80 ps | 20 fF | 632.1 ps | 597.6 ps | +5.8% |
-| rise | 400 ps | 100 fF | 729.2 ps | 699.2 ps | +4.3% |
-| fall | 400 ps | 100 fF | 718.8 ps | 682.6 ps | +5.3% |
+| rise | 80 ps | 20 fF | 612.9 ps | 603.6 ps | +1.5% |
+| fall | 80 ps | 20 fF | 608.4 ps | 595.2 ps | +2.2% |
+| rise | 400 ps | 100 fF | 692.7 ps | 689.7 ps | +0.4% |
+| fall | 400 ps | 100 fF | 701.6 ps | 695.6 ps | +0.9% |
 
 ## Planted faults
 
 | fault | planted on | caught | flagged | worst / bound |
 |---|---|---|---|---|
-| cell_rise/cell_fall swapped | sg13g2_a21oi_1 B1 when 'A1&!A2' | yes | B1 A1&!A2 cell_rise; B1 A1&!A2 cell_fall | 26.0x |
-| one table's values x1000 (ps written under time_unit 1ns) | sg13g2_nand2_1 B rise_transition | yes | B rise_transition | 20899.8x |
-| capacitive_load_unit (1,ff) with pF numbers | sg13g2_inv_1 (per-cell file) | yes | A cell_rise; A rise_transition; A cell_fall; A fall_transition | 18620.1x |
+| cell_rise/cell_fall swapped | sg13g2_a21oi_1 B1 when 'A1&!A2' | yes | B1 A1&!A2 cell_rise; B1 A1&!A2 cell_fall | 27.1x |
+| one table's values x1000 (ps written under time_unit 1ns) | sg13g2_nand2_1 B rise_transition | yes | B rise_transition | 20398.1x |
+| capacitive_load_unit (1,ff) with pF numbers | sg13g2_inv_1 (per-cell file) | yes | A cell_rise; A rise_transition; A cell_fall; A fall_transition | 18473.6x |
 | timing_sense negative_unate -> positive_unate | sg13g2_nor2_2 B | yes | B timing_sense | sense |
-| XN0 (gate A, pull-down) l doubled, re-characterised | sg13g2_nor2_2 XN0 | yes | A cell_rise; A cell_fall; A fall_transition | 6.2x |
+| XN0 (gate A, pull-down) l doubled, re-characterised | sg13g2_nor2_2 XN0 | yes | A cell_rise; A cell_fall; A fall_transition | 6.6x |
 
 Regenerate: `make accuracy` (runs `epric validate`).
