@@ -107,13 +107,13 @@ def pair(A: dict, B: dict, name_a: str, name_b: str) -> dict:
             "only_a": only_a, "only_b": only_b, "notes": notes}
 
 
-def compare(a: Path, b: Path, ref: Path | None = None, names=None) -> dict:
+def compare(a: Path, b: Path, ref: Path | None = None, names=None, loaded=None) -> dict:
+    """loaded: (A, B, C) from load() of the same files, if the caller has them already."""
     names = names or (Path(a).name, Path(b).name, Path(ref).name if ref else None)
-    A, B = load(a), load(b)
+    A, B, C = loaded or (load(a), load(b), load(ref) if ref else None)
     out = {"files": [str(a), str(b)] + ([str(ref)] if ref else []), "pairs": {}}
     out["pairs"]["a_vs_b"] = pair(A, B, names[0], names[1])
     if ref:
-        C = load(ref)
         cells = {k[0] for k in A["arcs"]} | {k[0] for k in B["arcs"]}
         C = {**C, "arcs": {k: v for k, v in C["arcs"].items() if k[0] in cells},
              "pins": {k: v for k, v in C["pins"].items() if k[0] in cells}}

@@ -111,10 +111,8 @@ def make(corner: str, peer_dir: Path, md: Path, workers=None) -> dict:
     if ref is None:
         raise EpricError(f"corner {corner}: no shipped Liberty to compare with")
     run = json.loads(run_path.read_text())
-    res = compare.compare(a, b, ref, names=("epric", "CharLib", "shipped"))
-    A = compare.load(a)
-    B = compare.load(b)
-    C = compare.load(ref)
+    A, B, C = compare.load(a), compare.load(b), compare.load(ref)
+    res = compare.compare(a, b, ref, names=("epric", "CharLib", "shipped"), loaded=(A, B, C))
     pts = common_points(res)
     png = md.with_suffix(".png")
     histograms(pts, png, f"SG13G2 {corner}, {len(run['cells'])} cells, same grids: "

@@ -220,7 +220,7 @@ def kparams(shp: dict) -> list:
         k0 = shp[e][0][0]
         for n, (k, _lev) in enumerate(shp[e]):
             out.append(f"{tag}{n}={k - k0:.6g}")
-        out.append(f"{tag}end={(shp[e][-1][0] - k0) * 1.05 + 0.01:.6g}")
+        out.append(f"{tag}end={_rail_k(shp[e]):.6g}")
     return out
 
 
@@ -236,12 +236,15 @@ def pwl_param(shp: dict, start: str, slew: str, vdd: str, second: str) -> str:
     return "PWL(" + " ".join(pts) + ")"
 
 
+def _rail_k(edge) -> float:
+    """Time from an edge's first level to where its PWL reaches the rail, in units of the
+    20-80 % transition (5 % past its last level, plus 0.01)."""
+    return (edge[-1][0] - edge[0][0]) * 1.05 + 0.01
+
+
 def span(wf) -> float:
-    """Length of an edge (first level to the rail) in units of the 20-80 % transition (the
-    longest over a waveform set)."""
-    if "slews" in wf:
-        return max(span({"rise": r, "fall": f}) for r, f in zip(wf["rise"], wf["fall"]))
-    return max(wf["rise"][-1][0] - wf["rise"][0][0], wf["fall"][-1][0] - wf["fall"][0][0]) * 1.05 + 0.01
+    """Length of an edge (first level to the rail) in units of the 20-80 % transition."""
+    return max(_rail_k(wf["rise"]), _rail_k(wf["fall"]))
 
 
 def offsets(wf, edge: str, level: float) -> float:
@@ -263,9 +266,8 @@ def pwl(wf, start: str, slew: str, vdd: str, second: str | None = None) -> str:
         for k, lev in shape:
             level = lev if rising else 1 - lev
             pts.append(f"'{at}+{slew}*{k - k0:.6g}' '{vdd}*{level:.6g}'")
-        k_end = shape[-1][0] - k0
         rail = vdd if rising else "0"
-        pts.append(f"'{at}+{slew}*{k_end * 1.05 + 0.01:.6g}' '{rail}'")
+        pts.append(f"'{at}+{slew}*{_rail_k(shape):.6g}' '{rail}'")
 
     edge(start, wf["rise"], True)
     if second:
