@@ -6,7 +6,7 @@
 CORNER ?= tt
 CELLS  ?= sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8
 OUT    ?= build/lib
-NPROC  := $(shell python3 -c 'import os; print(os.cpu_count() or 1)')
+NPROC  := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 MAKEFLAGS += -j$(NPROC)
 EPRIC  ?= epric
 comma  := ,
@@ -20,7 +20,7 @@ MERGED  := $(OUT)/sg13g2_epric_$(CORNER).lib
 lib: $(MERGED)
 
 # epric itself decides whether a cell is up to date (cache key: netlist, decks, grid, corner, V, T),
-# so the rules always ask it.  All cells go through one ngspice pool (os.cpu_count() workers):
+# so the rules always ask it.  All cells go through one ngspice pool (one worker per usable CPU):
 # mux2_1 alone has 6x the points of inv_1, so one pool balances far better than one make job
 # per cell.  A single cell: `make build/lib/tt/sg13g2_inv_1.lib`.
 $(OUT)/$(CORNER)/%.lib: FORCE
@@ -40,6 +40,15 @@ report: lib
 
 bench:
 	python3 scripts/bench_char.py
+
+# the arc decks' time step against a 0.25 ps / reltol 1e-5 reference, 78 points of the eight cells
+.PHONY: step-reference bench-library
+step-reference:
+	$(EPRIC) step-reference --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER)
+
+# the whole combinational set (52 cells incl. mux4_1 and the delay cells) from scratch at one PVT
+bench-library:
+	python3 scripts/bench_char.py --cells combinational --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -26,13 +26,18 @@ from . import kit, logic, waveform
 from .spice.run import Job, fmt, fill, run_jobs, template
 from .units import cap_unit, time_unit
 
-MEAS_VERSION = "6"   # bump when the measurement method changes: invalidates the cache
-CHUNK = 10           # points per ngspice process
+MEAS_VERSION = "7"   # bump when the measurement method changes: invalidates the cache
+CHUNK_MAX = 49       # points per ngspice process at most (one arc state's 7x7 table)
+CHUNK_MIN = 10       # ... and at least, when a small run splits its tables to fill the pool
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
 CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
 T0 = 50e-12
-TMAX_FRAC, TMAX_ABS, TMAX_LOAD = 12, 1e-12, 20e-12  # max step: slew/12 and 1 ps + 20 ps*cl/max_cap
-#   (step study in README: fast edges at the smallest load need ~1 ps)
+# Arc decks: no fixed fine step.  The step follows the circuit through ngspice's local truncation
+# error (templates/arc.sp: gear, trtol 0.7, chgtol 1e-17 -- the default chgtol 1e-14 C is ten
+# times a femtofarad node's whole charge, so the error check never bit); the maximum step only keeps
+# the settled stretches from being crossed in one leap.  The edges of the input PWL are breakpoints.
+# Measured against a 0.25 ps / reltol 1e-5 reference (make step-reference): README "Time step".
+ARC_TSTEP, ARC_TMAX = 10e-12, 1e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -116,7 +121,8 @@ def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir
 def cell_key(sub, corner, i1, i2, wf) -> str:
     parts = [sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
              repr(i1), repr(i2), MEAS_VERSION, json.dumps(wf),
-             template("arc.sp"), template("arc_point.sp"), template("pincap.sp")]
+             template("arc.sp"), template("arc_point.sp"), template("pincap.sp"),
+             template("pincap_state.sp")]
     return kit.sha("\x00".join(parts))
 
 
@@ -128,8 +134,15 @@ def _ports(sub):
     return " ".join(sub.ports)
 
 
-def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, wf, prefix: str = ""):
-    """Jobs measuring one arc state over every (index_1, index_2) point."""
+ARC_OPTIONS = ".option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17"   # as written in arc.sp
+REF_OPTIONS = ".option method=gear reltol=1e-5"     # the step reference (make step-reference)
+REF_TMAX = 0.25e-12
+
+
+def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, wf, prefix: str = "",
+             chunk: int = CHUNK_MAX, points=None, reference: bool = False):
+    """Jobs measuring one arc state over every (index_1, index_2) point (or `points`), `chunk`
+    points a deck.  reference=True: the same decks with a 0.25 ps maximum step and reltol 1e-5."""
     th = _thresholds(header)
     _check_thresholds(th)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
@@ -142,14 +155,17 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
     s1, s2 = (tr_f, tr_r) if neg else (tr_r, tr_f)
     if th["derate"] != 1.0:
         raise EpricError("slew_derate_from_library other than 1 is not supported")
-    pts = [(a, b) for a in range(len(i1)) for b in range(len(i2))]
+    pts = list(points) if points is not None else [(a, b) for a in range(len(i1)) for b in range(len(i2))]
+    tstep, tmax = (REF_TMAX, REF_TMAX) if reference else (ARC_TSTEP, ARC_TMAX)
     jobs = []
     shp0 = waveform.shape(wf, i1[0] * tu)   # .param defaults; every point sets its own
     ptext = template("arc_point.sp")
-    for c0 in range(0, len(pts), CHUNK):
-        chunk = pts[c0:c0 + CHUNK]
+    nd = -(-len(pts) // max(1, chunk))
+    size = -(-len(pts) // nd)                       # equal decks: 49 points in 2 decks are 25 + 24
+    for c0 in range(0, len(pts), size):
+        part = pts[c0:c0 + size]
         blocks, ids = [], []
-        for a, b in chunk:
+        for a, b in part:
             slew, cl = i1[a] * tu, i2[b] * cu
             shp = waveform.shape(wf, slew)           # this transition's own edge shape
             tr = slew * waveform.span(shp)           # the whole input edge
@@ -159,7 +175,7 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
             pid = f"{a}_{b}"
             ids.append(pid)
             blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TH=fmt(hold), CL=fmt(cl),
-                               TSTEP=fmt(1e-12), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(min(slew / TMAX_FRAC, TMAX_ABS + TMAX_LOAD * cl / (maxcap * cu))),
+                               TSTEP=fmt(tstep), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(tmax),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
                                E1=e1, E2=e2, T2=fmt(T0 + hold),
                                VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1],
@@ -170,11 +186,16 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
                     KPARAMS=" ".join(waveform.kparams(shp0)),
                     SECTION=corner.section, NETLIST=netlist, PIN=state.pin, SIDE=_side_sources(state),
                     PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
-        name = f"{prefix}{state.tag()}_{c0 // CHUNK}.sp"
+        if ARC_OPTIONS not in deck:
+            raise EpricError(f"templates/arc.sp: options line is not '{ARC_OPTIONS}'")
+        if reference:
+            deck = deck.replace(ARC_OPTIONS, REF_OPTIONS)
+        name = f"{prefix}{state.tag()}_{c0 // size}.sp"
         jobs.append(Job(deck, workdir / name,
                         f"cell {sub.name} arc {state.pin}->{state.out} when '{state.when() or '-'}' "
                         f"points {ids[0]}..{ids[-1]} (index_1 i, index_2 j)", ids, 6))
-        jobs[-1].meta = (state, chunk, neg)
+        jobs[-1].meta = (state, part, neg)
+        jobs[-1].weight = len(part) * max(1, len(sub.devices))   # CPU goes with points x devices
     return jobs
 
 
@@ -191,7 +212,16 @@ def cap_states(sub):
     return sts
 
 
-def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path, wf):
+def _side_params(states):
+    """Side sources whose levels are parameters (vs_<pin>), so one deck loops over the states."""
+    pins = sorted({p for st in states for p, _ in st.side})
+    src = "\n".join(f"Vside_{p} {p} 0 {{vs_{p}}}" for p in pins) or "* (no side inputs)"
+    defaults = " ".join(f"vs_{p}=0" for p in pins)
+    return src, (f".param {defaults}" if pins else "")
+
+
+def cap_jobs(sub, corner, header, states, i1, i2, workdir: Path, netlist: Path, wf):
+    """One deck per input pin: a transient per side-input state (`states`, all of the same pin)."""
     th = _thresholds(header)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
     slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
@@ -199,17 +229,24 @@ def cap_jobs(sub, corner, header, state, i1, i2, workdir: Path, netlist: Path, w
     tr = slew * waveform.span(wf)   # the whole input edge
     hold = tr + 5e-9
     tstop = T0 + 2 * hold
-    deck = fill(template("pincap.sp"), PIN=state.pin, CELL=sub.name, STATE=state.when() or "-",
-                CORNER=corner.name, SLEW=fmt(slew), VDD=fmt(corner.vdd), TH=fmt(hold),
-                VIN=waveform.pwl(wf, "t0", "slew", "vdd", "t0+th"),
-                CL=fmt(cl), SECTION=corner.section, NETLIST=netlist, TEMP=fmt(corner.temp), SIDE=_side_sources(state),
-                PORTS=_ports(sub), OUT=state.out, TSTEP=fmt(1e-12), TSTOP=fmt(tstop),
-                TMAX=fmt(min(slew / TMAX_FRAC, 5e-12)),
-                T0=fmt(T0), T1=fmt(T0 + slew * waveform.offsets(wf, "rise", th["hi_r"])),
-                T2=fmt(T0 + hold), T3=fmt(T0 + hold + slew * waveform.offsets(wf, "fall", 1 - th["lo_f"])))
-    j = Job(deck, workdir / f"cap_{state.tag()}.sp",
-            f"cell {sub.name} pin {state.pin} capacitance, state '{state.when() or '-'}'", ["cap"], 2)
-    j.meta = state
+    pin = states[0].pin
+    side, params = _side_params(states)
+    stext = template("pincap_state.sp")
+    blocks = [fill(stext, ID=st.tag(), STATE=st.when() or "-",
+                   SALTER="\n".join(f"alterparam vs_{p}={fmt(corner.vdd) if v else 0}" for p, v in st.side)
+                   or "* (no side inputs)",
+                   TSTEP=fmt(ARC_TSTEP), TSTOP=fmt(tstop), TMAX=fmt(ARC_TMAX),
+                   T0=fmt(T0), T1=fmt(T0 + slew * waveform.offsets(wf, "rise", th["hi_r"])),
+                   T2=fmt(T0 + hold), T3=fmt(T0 + hold + slew * waveform.offsets(wf, "fall", 1 - th["lo_f"])))
+              for st in states]
+    deck = fill(template("pincap.sp"), PIN=pin, CELL=sub.name, CORNER=corner.name, SLEW=fmt(slew),
+                VDD=fmt(corner.vdd), TH=fmt(hold), VIN=waveform.pwl(wf, "t0", "slew", "vdd", "t0+th"),
+                CL=fmt(cl), SECTION=corner.section, NETLIST=netlist, TEMP=fmt(corner.temp), SIDE=side,
+                SIDEPARAMS=params, PORTS=_ports(sub), OUT=states[0].out, STATES="\n".join(blocks))
+    j = Job(deck, workdir / f"cap_{pin}.sp", f"cell {sub.name} pin {pin} capacitance, "
+            f"{len(states)} side-input states", [st.tag() for st in states], 2)
+    j.meta = states
+    j.weight = 3 * len(states) * max(1, len(sub.devices))
     j.swing = th["hi_r"] * corner.vdd   # the charge is taken from the edge's start to 80 %
     return j
 
@@ -257,13 +294,25 @@ class Plan:
         self.key = cell_key(sub, corner, i1, i2, self.wf)
         header = info["header"]
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
-        workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
-        self.arc_jobs, self.cap_jobs = [], []
-        for arc in arcs:
-            for st in arc.states:
-                self.arc_jobs += arc_jobs(sub, corner, header, st, i1, i2, maxcap, workdir, self.netlist, self.wf)
+        self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
+        self.split(CHUNK_MAX)
+        by_pin = {}
         for st in cap_states(sub):
-            self.cap_jobs.append(cap_jobs(sub, corner, header, st, i1, i2, workdir, self.netlist, self.wf))
+            by_pin.setdefault(st.pin, []).append(st)
+        self.cap_jobs = [cap_jobs(sub, corner, header, sts, i1, i2, self.workdir, self.netlist, self.wf)
+                         for sts in by_pin.values()]
+
+    @property
+    def points(self) -> int:
+        return sum(len(self.i1) * len(self.i2) for a in self.arcs for _ in a.states)
+
+    def split(self, chunk: int):
+        """(Re)build the arc decks with at most `chunk` points each."""
+        self.arc_jobs = []
+        for arc in self.arcs:
+            for st in arc.states:
+                self.arc_jobs += arc_jobs(self.sub, self.corner, self.info["header"], st, self.i1, self.i2,
+                                          self.maxcap, self.workdir, self.netlist, self.wf, chunk=chunk)
 
     @property
     def jobs(self):
@@ -280,13 +329,13 @@ class Plan:
             models.append(ArcModel(arc, sts, default))
         pincap = {}
         for r in cres:
-            st = r.job.meta
-            qr, qf = r.rows["cap"]
-            cr, cf = -qr / r.job.swing, qf / r.job.swing
-            if cr <= 0 or cf <= 0:
-                raise EpricError(f"cell {cell_name} pin {st.pin}: non-positive charge "
-                                 f"({qr:.3g}, {qf:.3g} C); deck {r.job.path}")
-            pincap.setdefault(st.pin, []).append((cr, cf))
+            for st in r.job.meta:
+                qr, qf = r.rows[st.tag()]
+                cr, cf = -qr / r.job.swing, qf / r.job.swing
+                if cr <= 0 or cf <= 0:
+                    raise EpricError(f"cell {cell_name} pin {st.pin} state '{st.when() or '-'}': non-positive "
+                                     f"charge ({qr:.3g}, {qf:.3g} C); deck {r.job.path}")
+                pincap.setdefault(st.pin, []).append((cr, cf))
         caps = {}
         for p, lst in pincap.items():
             a = np.array(lst)
@@ -294,16 +343,27 @@ class Plan:
                        "rise_range": (float(a[:, 0].min()), float(a[:, 0].max())),
                        "fall_range": (float(a[:, 1].min()), float(a[:, 1].max()))}
         ins, _ = logic.pins(self.sub)
-        stats = {"points": sum(len(j.expect) for j in self.arc_jobs) + len(self.cap_jobs),
+        stats = {"points": sum(len(j.expect) for j in self.jobs),
                  "decks": len(res), "cpu": sum(r.cpu for r in res)}
         return CellModel(cell_name, self.out, self.func, ins, self.i1, self.i2, self.maxcap, models,
                          caps, self.key, stats)
+
+
+def pool_chunk(points: int, workers: int) -> int:
+    """Points per deck: as many as possible (each ngspice start costs ~0.25 s of model loading),
+    but at least ~3 decks per worker so the pool stays full to the end."""
+    return int(min(CHUNK_MAX, max(CHUNK_MIN, -(-points // (3 * workers)))))
 
 
 def run_plans(plans, workers, libname: str, label: str):
     """Run the jobs of several (Plan, destination) pairs on one pool and write each Liberty.
     Returns the results (for statistics)."""
     from . import liberty
+    from .spice.run import check_jobs, default_jobs
+    workers = check_jobs(workers) or default_jobs()
+    chunk = pool_chunk(sum(p.points for p, _ in plans), workers)
+    for p, _ in plans:
+        p.split(chunk)
     jobs = [j for p, _ in plans for j in p.jobs]
     if not jobs:
         return []

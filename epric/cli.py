@@ -13,6 +13,17 @@ DEFAULT_CELLS = ("sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor2_2,sg13g2_a21oi_1,sg13g
                  "sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8")
 
 
+def parse_cells(spec: str) -> list:
+    """A comma list of kit cell names, or 'combinational' (every single-output combinational cell)."""
+    if spec.strip() == "combinational":
+        from .logic import combinational_cells
+        return combinational_cells()
+    cells = [c.strip() for c in spec.split(",") if c.strip()]
+    if not cells:
+        raise EpricError(f"--cells names no cell ({spec!r})")
+    return cells
+
+
 def libname(corner: str) -> str:
     return f"sg13g2_epric_{corner}"
 
@@ -20,7 +31,7 @@ def libname(corner: str) -> str:
 def cmd_char(a):
     from . import char, kit, liberty
 
-    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    cells = parse_cells(a.cells)
     names = [c.strip() for c in a.corner.split(",") if c.strip()]
     if names == ["shipped"]:
         names = list(kit.SHIPPED_PVTS)
@@ -39,6 +50,7 @@ def cmd_char(a):
             out = Path("build/lib_ext")
         print(f"[char] extracted netlists: {a.netlist}; Liberty under {out}", file=sys.stderr)
     cache = Path(a.work) / "cache"
+    t0 = time.time()       # the wall printed below includes input-edge tuning and deck building
     # validate everything before any simulation or write
     for c in cells:
         kit.get_cell(c, Path(a.netlist) if a.netlist else None)
@@ -53,15 +65,18 @@ def cmd_char(a):
                 plans.append((plan, dst))
     if skipped:
         print(f"[char] up to date, skipped: {', '.join(skipped)}", file=sys.stderr)
-    t0 = time.time()
-    jobs = [j for p, _ in plans for j in p.jobs]
     label = ",".join(c.name for c in corners)
-    res = char.run_plans(plans, a.jobs, libname, f"char {label}")
-    wall = time.time() - t0
+    from .spice.run import default_jobs
+    workers = a.jobs or default_jobs()
+    t1 = time.time()
+    res = char.run_plans(plans, workers, libname, f"char {label}")
+    wall, pool = time.time() - t0, time.time() - t1
+    jobs = [j for p, _ in plans for j in p.jobs]
     npts = sum(len(j.expect) for j in jobs)
     cpu = sum(r.cpu for r in res)
     print(f"char {label}: {len(plans)} cell-corners run, {len(skipped)} skipped, {npts} points, "
-          f"{len(jobs)} decks, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
+          f"{len(jobs)} decks, wall {wall:.1f} s (pool {pool:.1f} s on {workers} workers), "
+          f"ngspice CPU {cpu:.1f} s")
     if a.merge:
         for corner in corners:
             _merge(cells, corner.name, out, cache)
@@ -79,8 +94,20 @@ def _merge(cells, corner, out, cache):
     print(f"[merge] wrote {dst} ({len(files)} cells)", file=sys.stderr)
 
 
+def cmd_step_reference(a):
+    from . import stepref
+    cells = parse_cells(a.cells)
+    data = stepref.run(cells, a.corner, Path(a.work), a.jobs, a.per_state)
+    stepref.write_report(data, Path(a.md), Path(a.json) if a.json else None)
+    print(f"step reference {data['corner']}: {data['points']} points, worst {data['worst_pct']:.3f} %, "
+          f"median {data['median_pct']:.3f} % (bound {data['tol_pct']} %), {data['over']} over; {a.md}")
+    if data["over"]:
+        raise EpricError(f"{data['over']} points differ from the 0.25 ps reference by more than "
+                         f"{data['tol_pct']} % (worst {data['worst_pct']:.3f} %); see {a.md}")
+
+
 def cmd_merge(a):
-    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    cells = parse_cells(a.cells)
     _merge(cells, a.corner, Path(a.out), Path(a.work) / "cache")
 
 
@@ -178,7 +205,7 @@ def cmd_dcalc_report(a):
 
 def cmd_corners_report(a):
     from . import corners, kit
-    cells = [c.strip() for c in a.cells.split(",") if c.strip()]
+    cells = parse_cells(a.cells)
     names = [c.strip() for c in a.corners.split(",") if c.strip()]
     data = {"corners": {}}
     libdir = Path(a.lib_dir)
@@ -322,7 +349,7 @@ def _monitor_opts(p, rings_default):
 
 
 def _cells(a):
-    return [c.strip() for c in a.cells.split(",") if c.strip()]
+    return parse_cells(a.cells)
 
 
 def cmd_peer(a):
@@ -348,7 +375,9 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
 
     c = sub.add_parser("char", help="NLDM Liberty per cell from ngspice")
-    c.add_argument("--cells", default=DEFAULT_CELLS, help="comma-separated kit cell names")
+    c.add_argument("--cells", default=DEFAULT_CELLS, help="comma-separated kit cell names, or "
+                   "'combinational' (all 52 single-output combinational cells); default: the eight "
+                   "(" + DEFAULT_CELLS.replace("sg13g2_", "") + ")")
     c.add_argument("--corner", default="tt", help="tt|ss|ff|sf|fs, a PVT label (tt_1p50V_25C), a comma "
                    "list, 'shipped' (the six shipped PVTs) or 'all' (those plus sf, fs)")
     c.add_argument("--vdd", type=float, default=None, help="supply, V (default per corner: tt/sf/fs 1.20, ss 1.08, ff 1.32)")
@@ -357,10 +386,21 @@ def main(argv=None):
     c.add_argument("--work", default="build", help="decks, logs and caches go under WORK/work")
     c.add_argument("--netlist", default=None, help="cell netlist (default: the kit's sg13g2_stdcell.spice); "
                    "'extracted': Magic extraction of the kit's GDS (C only), Liberty under build/lib_ext")
-    c.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: os.cpu_count())")
+    c.add_argument("--jobs", type=int, default=None, help="ngspice processes, >= 1 (default: EPRIC_JOBS, else the CPUs this process may use)")
     c.add_argument("--force", action="store_true", help="recompute even if up to date")
     c.add_argument("--merge", action="store_true", help="also write the merged library")
     c.set_defaults(func=cmd_char)
+
+    sr = sub.add_parser("step-reference", help="the decks' time step against a 0.25 ps / reltol 1e-5 "
+                        "reference at a fixed point sample -> reports/step_reference.md")
+    sr.add_argument("--cells", default=DEFAULT_CELLS, help="comma-separated kit cells (default: the eight)")
+    sr.add_argument("--corner", default="tt", help="corner or PVT label (default: tt)")
+    sr.add_argument("--per-state", type=int, default=3, help="points per arc state (default: 3)")
+    sr.add_argument("--work", default="build", help="decks under WORK/work (default: build)")
+    sr.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: usable CPUs)")
+    sr.add_argument("--md", default="reports/step_reference.md", help="report (default: reports/step_reference.md)")
+    sr.add_argument("--json", default="reports/step_reference.json", help="data (default: reports/step_reference.json)")
+    sr.set_defaults(func=cmd_step_reference)
 
     m = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     m.add_argument("--cells", default=DEFAULT_CELLS)
@@ -509,6 +549,9 @@ def main(argv=None):
     if getattr(a, "work", None):
         a.work = str(Path(a.work))
     try:
+        if hasattr(a, "jobs"):
+            from .spice.run import check_jobs
+            a.jobs = check_jobs(a.jobs)
         a.func(a)
     except EpricError as e:
         print(f"epric: error: {e}", file=sys.stderr)

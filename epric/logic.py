@@ -189,3 +189,17 @@ def arcs(cell: Subckt) -> tuple[str, str, list]:
         if states:
             result.append(Arc(p, out, states))
     return out, sop(ins, tt), result
+
+
+def combinational_cells() -> list:
+    """The kit cells whose single output is a function of the inputs alone (switch-level
+    evaluation succeeds): 49 combinational cells and the three delay cells."""
+    from . import EpricError, kit
+    out = []
+    for name, sub in kit.read_subckts().items():
+        try:
+            arcs(sub)
+        except EpricError:
+            continue
+        out.append(name)
+    return sorted(out)

@@ -203,8 +203,9 @@ def run_epric(cells: list, corner: str, out: Path, log: Path) -> dict:
 
 def pool_stats(text: str) -> dict:
     """The ngspice pool's own wall and CPU from `epric char`'s summary line."""
-    m = re.search(r"wall ([\d.]+) s, ngspice CPU ([\d.]+) s", text)
-    return {"pool_wall_s": float(m.group(1)), "ngspice_cpu_s": float(m.group(2))} if m else {}
+    m = re.search(r"wall ([\d.]+) s \(pool ([\d.]+) s on (\d+) workers\), ngspice CPU ([\d.]+) s", text)
+    return {"pool_wall_s": float(m.group(2)), "workers": int(m.group(3)),
+            "ngspice_cpu_s": float(m.group(4))} if m else {}
 
 
 def peer(cells: list, corner: str, venv: Path, out: Path = PEER_DIR, multithreaded=True,

@@ -183,11 +183,19 @@ def driver_waveform(corner, header, cache_dir: Path | None = None, slews=None) -
                 raise EpricError(f"driver waveform ({e}, {s:.4g} s) is not monotonic; deck {d / name}")
         return wf, driver, pick
 
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import ThreadPoolExecutor, as_completed
     from .spice.run import default_jobs
-    print(f"[waveform] {corner.name}: tuning the input edge for {len(slews)} transitions", file=sys.stderr)
+    import time
+    print(f"[waveform] {corner.name}: tuning the input edge for {len(slews)} transitions "
+          f"(once per corner, cached in {cache_dir})", file=sys.stderr)
+    t0 = time.time()
+    res = [None] * len(slews)
     with ThreadPoolExecutor(max_workers=min(len(slews), default_jobs())) as ex:
-        res = list(ex.map(one, range(len(slews))))
+        futs = {ex.submit(one, n): n for n in range(len(slews))}
+        for k, f in enumerate(as_completed(futs), 1):
+            res[futs[f]] = f.result()
+            print(f"[waveform] {corner.name}: {k}/{len(slews)} transitions tuned "
+                  f"({slews[futs[f]] * 1e12:.4g} ps), {time.time() - t0:.1f} s", file=sys.stderr, flush=True)
     out = {"slews": slews, "rise": [r[0]["rise"] for r in res], "fall": [r[0]["fall"] for r in res],
            "driver": [r[1] for r in res], "cx": [r[2] for r in res]}
     atomic_write(cpath, json.dumps(out))

@@ -1,25 +1,41 @@
 #!/usr/bin/env python3
-"""Benchmark (not a test): characterise the eight cells from scratch and print wall time,
-ngspice points, summed ngspice CPU time and the ratio wall x cores / CPU."""
-import os
+"""Benchmark (not a test): characterise cells from scratch (--force, own work folder; the input
+edges come from the shared cache, so tuning is timed only when they are not cached yet) and print
+wall time, points, ngspice CPU, CPU per point and the pool's efficiency (CPU / (pool wall x workers)).
+
+    python3 scripts/bench_char.py [--cells a,b,...] [--corner tt] [--jobs N]
+"""
+import argparse
+import re
 import shutil
 import subprocess
 import sys
 import tempfile
 import time
 
-cores = int(os.environ.get("EPRIC_JOBS") or os.cpu_count() or 1)
+ap = argparse.ArgumentParser()
+ap.add_argument("--cells", default=None)
+ap.add_argument("--corner", default="tt")
+ap.add_argument("--jobs", default=None)
+a = ap.parse_args()
 work = tempfile.mkdtemp(prefix="epric_bench_", dir="/tmp")
+cmd = [sys.executable, "-m", "epric.cli", "char", "--out", f"{work}/lib", "--work", work,
+       "--corner", a.corner, "--force"]
+if a.cells:
+    cmd += ["--cells", a.cells]
+if a.jobs:
+    cmd += ["--jobs", a.jobs]
 t0 = time.time()
-p = subprocess.run([sys.executable, "-m", "epric.cli", "char", "--out", f"{work}/lib", "--work", work],
-                   capture_output=True, text=True)
+p = subprocess.run(cmd, stdout=subprocess.PIPE, text=True)
 wall = time.time() - t0
+shutil.rmtree(work, ignore_errors=True)
 if p.returncode:
-    sys.exit(p.stderr)
+    sys.exit(f"bench: epric char failed (exit {p.returncode})")
 line = p.stdout.strip().splitlines()[-1]
 print(line)
-npts = int(line.split(" points")[0].split()[-1])
-cpu = float(line.split("ngspice CPU ")[1].split()[0])
-print(f"wall {wall:.1f} s on {cores} workers; {npts} points; ngspice CPU {cpu:.1f} s; "
-      f"CPU/point {cpu / npts * 1000:.0f} ms; wall x cores / CPU = {wall * cores / cpu:.2f}")
-shutil.rmtree(work, ignore_errors=True)
+m = re.search(r"(\d+) points, (\d+) decks, wall ([\d.]+) s \(pool ([\d.]+) s on (\d+) workers\), "
+              r"ngspice CPU ([\d.]+) s", line)
+npts, decks, cwall, pool, workers, cpu = int(m[1]), int(m[2]), float(m[3]), float(m[4]), int(m[5]), float(m[6])
+print(f"bench {a.corner}: wall {wall:.1f} s (char {cwall:.1f} s, pool {pool:.1f} s) on {workers} workers; "
+      f"{npts} points in {decks} decks; ngspice CPU {cpu:.1f} s; CPU/point {cpu / npts * 1000:.0f} ms; "
+      f"pool efficiency {cpu / (pool * workers):.2f}")

@@ -48,6 +48,7 @@ class Job:
     context: str         # "cell sg13g2_inv_1 arc A->Y points 0..12" for error messages
     expect: list = field(default_factory=list)  # ids expected on EPRIC lines
     nvalues: int = 0     # values per EPRIC line
+    weight: float = 1.0  # expected cost: the pool starts the heaviest jobs first
 
 
 @dataclass
@@ -106,23 +107,46 @@ def _abort_reason(log: str) -> str:
     return "?"
 
 
+def available_cpus() -> int:
+    """CPUs this process may run on (taskset / cgroup affinity), not the machine's count."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):
+        return max(1, os.cpu_count() or 1)
+
+
+def check_jobs(n, what="--jobs") -> int | None:
+    """None (use the default) or a positive count; anything else is one clear error."""
+    if n is None:
+        return None
+    try:
+        n = int(n)
+    except (TypeError, ValueError):
+        raise EpricError(f"{what} must be a positive integer, got {n!r}")
+    if n < 1:
+        raise EpricError(f"{what} must be a positive integer (ngspice processes), got {n}")
+    return n
+
+
 def default_jobs() -> int:
+    """EPRIC_JOBS if set, else the CPUs this process may use."""
     env = os.environ.get("EPRIC_JOBS")
     if env:
-        return max(1, int(env))
-    return max(1, os.cpu_count() or 1)
+        return check_jobs(env, "EPRIC_JOBS")
+    return available_cpus()
 
 
 def run_jobs(jobs: list[Job], workers: int | None = None, label: str = "ngspice") -> list[Result]:
     """Run all jobs on a pool; progress on stderr; the first failure cancels the rest and raises."""
-    workers = workers or default_jobs()
+    workers = check_jobs(workers) or default_jobs()
     for d in sorted({j.path.parent for j in jobs}):
         prepare_rundir(d)
     out = [None] * len(jobs)
     done = 0
     t0 = time.time()
+    order = sorted(range(len(jobs)), key=lambda n: -jobs[n].weight)   # heaviest first: pool stays full
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = {ex.submit(_run, j): n for n, j in enumerate(jobs)}
+        futs = {ex.submit(_run, jobs[n]): n for n in order}
         try:
             for f in as_completed(futs):
                 out[futs[f]] = f.result()

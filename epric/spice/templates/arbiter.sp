@@ -29,19 +29,19 @@ foreach cxv @CXS@
   alterparam cx=$cxv
   reset
   tran 0.2p @TSTOP@ 0 @TMAX@
-  let ti=-1
-  let d=-1
-  let olo=-1
-  let ohi=-1
-  let v0=-1
-  let v1=-1
-  meas tran ti trig v(@PIN@) val=@IA@ @EDGE@=1 targ v(@PIN@) val=@IB@ @EDGE@=1
-  meas tran d trig v(@PIN@) val=@VMID@ @EDGE@=1 targ v(@OUT@) val=@VMID@ cross=1
-  meas tran olo when v(@OUT@)=@VLO@ cross=1
-  meas tran ohi when v(@OUT@)=@VHI@ cross=1
-  meas tran v0 find v(@OUT@) at=@TPRE@
-  meas tran v1 find v(@OUT@) at=@TEND@
-  echo "EPRIC $cxv $&ti $&d $&olo $&ohi $&v0 $&v1"
+  let epm_ti=-1
+  let epm_d=-1
+  let epm_olo=-1
+  let epm_ohi=-1
+  let epm_v0=-1
+  let epm_v1=-1
+  meas tran epm_ti trig v(@PIN@) val=@IA@ @EDGE@=1 targ v(@PIN@) val=@IB@ @EDGE@=1
+  meas tran epm_d trig v(@PIN@) val=@VMID@ @EDGE@=1 targ v(@OUT@) val=@VMID@ cross=1
+  meas tran epm_olo when v(@OUT@)=@VLO@ cross=1
+  meas tran epm_ohi when v(@OUT@)=@VHI@ cross=1
+  meas tran epm_v0 find v(@OUT@) at=@TPRE@
+  meas tran epm_v1 find v(@OUT@) at=@TEND@
+  echo "EPRIC $cxv $&epm_ti $&epm_d $&epm_olo $&epm_ohi $&epm_v0 $&epm_v1"
 end
 quit
 .endc

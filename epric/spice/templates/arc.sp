@@ -7,6 +7,14 @@
 * (index_2).  Delays are 50 % input to 50 % output, transitions 20 %-80 % of the output edge.
 * Each point below is one transient in the .control loop; every value is echoed on a line
 * starting with EPRIC.  A failed measure keeps its sentinel -1 and the caller stops there.
+* Measurement vectors are named epm_* so that no pin or node name (ngspice matches names without
+* regard to case: a vector `s1` overwrote mux4_1's node S1) can collide with them.
+*
+* Time step: set by ngspice's truncation-error control, not by a fixed fine maximum step.  chgtol
+* 1e-17 C (default 1e-14 C, more than a 1 fF node's whole charge at 1.2 V, so the check never bit)
+* and trtol 0.7 (default 7); the maximum step of each tran (1 ns) only keeps settled stretches from
+* being crossed in one leap; the input PWL's corners are breakpoints.  Against 0.25 ps steps with
+* reltol 1e-5 every delay and transition agrees within 0.5 % (make step-reference).
 *
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp
 * (with the kit's .spiceinit copied beside it).
@@ -16,7 +24,7 @@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

@@ -29,11 +29,11 @@ foreach cxv @CXS@
   alterparam cx=$cxv
   reset
   tran 0.2p @TSTOP@ 0 @TMAX@
-  let tr=-1
-  let tf=-1
-  meas tran tf trig v(w) val=@HI@ fall=1 targ v(w) val=@LO@ fall=1
-  meas tran tr trig v(w) val=@LO@ rise=1 targ v(w) val=@HI@ rise=1
-  echo "EPRIC $cxv $&tr $&tf"
+  let epm_tr=-1
+  let epm_tf=-1
+  meas tran epm_tf trig v(w) val=@HI@ fall=1 targ v(w) val=@LO@ fall=1
+  meas tran epm_tr trig v(w) val=@LO@ rise=1 targ v(w) val=@HI@ rise=1
+  echo "EPRIC $cxv $&epm_tr $&epm_tf"
 @WRITE@  wrdata @OUTFILE@ v(w)
 end
 quit

@@ -5,12 +5,12 @@ alterparam dvn=@DVN@
 alterparam dl=@DL@
 reset
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-let t1=-1
-let t2=-1
-let vmin=-1
-let vmax=-1
-meas tran t1 when v(@PROBE@)=@VMID@ rise=@K1@
-meas tran t2 when v(@PROBE@)=@VMID@ rise=@K2@
-meas tran vmin min v(@PROBE@) from=@TWIN@ to=@TSTOP@
-meas tran vmax max v(@PROBE@) from=@TWIN@ to=@TSTOP@
-echo "EPRIC @ID@ $&t1 $&t2 $&vmin $&vmax"
+let epm_t1=-1
+let epm_t2=-1
+let epm_vmin=-1
+let epm_vmax=-1
+meas tran epm_t1 when v(@PROBE@)=@VMID@ rise=@K1@
+meas tran epm_t2 when v(@PROBE@)=@VMID@ rise=@K2@
+meas tran epm_vmin min v(@PROBE@) from=@TWIN@ to=@TSTOP@
+meas tran epm_vmax max v(@PROBE@) from=@TWIN@ to=@TSTOP@
+echo "EPRIC @ID@ $&epm_t1 $&epm_t2 $&epm_vmin $&epm_vmax"

@@ -24,16 +24,23 @@ from committed samples; CharLib itself is not run in CI):
 jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (36 min 39 s for the
 115 tests before issue 7; a first run of the tuned input edges without the shared waveform cache
 took 49 min 40 s).
-`epric char` for the eight cells: 1324 points in 180 ngspice decks, 110–120 s pool wall on 8
-cores, plus ~30 s once per corner to tune the input edges (`make bench` prints wall, points,
-ngspice CPU and their ratio).
+`epric char` for the eight cells: 1324 points in 76 ngspice decks, 36 s pool wall on 8 cores
+(205 ms ngspice CPU per point), plus ~50 s once per corner to tune the input edges (cached);
+the whole combinational set (52 cells, 12,096 points): 508 s wall on 8 cores, 327 ms per point
+(mux4_1 alone is 3,328 points). `make bench` / `make bench-library` print wall, points, ngspice CPU,
+CPU per point and the pool's efficiency.
 
 ## Commands
 
     epric char --cells sg13g2_inv_1,sg13g2_nand2_1,... --corner tt --out build/lib [--merge] [--jobs N]
     epric merge --cells ... --corner tt --out build/lib
     epric report --lib build/lib/sg13g2_epric_tt.lib      # reports/char_tt.md + .json
-    make lib | make sample | make report | make bench | make test
+    epric step-reference [--cells ...]                   # reports/step_reference.md
+    make lib | make sample | make report | make bench | make bench-library | make step-reference | make test
+
+`--cells` defaults to the eight cells inv_1, nand2_1, nor2_2, a21oi_1, o21ai_1, mux2_1, xor2_1,
+buf_8; `--cells combinational` names all 52 single-output combinational cells. `--jobs N` (N ≥ 1)
+or `EPRIC_JOBS` sets the ngspice pool; the default is the CPUs this process may use.
 
 `epric char` writes one file per cell, `build/lib/<corner>/<cell>.lib`, atomically (temp file,
 then rename). Each file carries a key (hash of the cell's subcircuit text, the deck templates, the
@@ -69,16 +76,37 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   edges the median |difference| to the kit's tables fell from 3.0 % to 0.7 % (delays) on inv_1,
   nand2_1, mux2_1.
 - **Tables**: per arc state, one transient per (input transition, load) point in a `.control`
-  loop (10 points per ngspice process, all processes on one pool of `os.cpu_count()` workers).
+  loop, up to a whole 7×7 table (49 points) per ngspice process: each start loads the PSP models
+  (~0.25 s), so fewer, longer decks; a small run splits its tables so that there are at least ~3
+  decks per worker (`char.pool_chunk`), and the pool starts the heaviest decks (points × devices)
+  first. One pool of `--jobs` workers (default `EPRIC_JOBS`, else the CPUs this process may use,
+  `os.sched_getaffinity`, so `taskset` is honoured).
   The input rises then falls, so one run gives both output edges. Delay 50 %→50 %, transition 20–80 % (read from
   the shipped header, `slew_derate_from_library 1`). The default group of a state-dependent arc is
   the point-wise maximum over its states. After each edge the output must be within 2 % of its
   rail, or the point is an error. Failed runs and failed `.meas` raise an error naming cell, arc,
-  state, point and deck; no default values exist.
-- **Time step** (measured, `/tmp` study on inv_1 and xor2_1): with a maximum step of ramp/10 and
-  20 ps, transitions at the smallest load (1 fF, ~25 ps edges) were up to 17 % off a 1 ps
-  reference. The step now used, min(ramp/20, 1 ps + 20 ps·C/Cmax), is within 0.6 % of the 1 ps
-  reference everywhere (median 0.01 %), at 2.3× the CPU of the coarse step.
+  state, point and deck; no default values exist. Measurement vectors are named `epm_*`: ngspice
+  matches vector names without regard to case, and the old `meas … s1` overwrote mux4_1's node
+  `S1` (a test checks every deck's vectors against every node of the 84 kit cells).
+- **Time step** (MEAS_VERSION 7; `make step-reference` → `reports/step_reference.md`): the step
+  follows the circuit through ngspice's truncation-error control instead of a fixed fine maximum
+  step held over the whole window. The deck sets `chgtol=1e-17` (the default 1e-14 C is more
+  than a 1 fF node's whole charge at 1.2 V, so the charge-based error check never bit and a 20 ps
+  step moved small-load transitions by up to 26 %), `trtol=0.7` (default 7), gear, reltol 1e-4,
+  and a 1 ns maximum step that only keeps settled stretches from being crossed in one leap; the
+  input PWL's corners are breakpoints. Against a 0.25 ps maximum step with reltol 1e-5, on 78
+  points of the eight cells (every arc state's smallest-slew × smallest-load point plus two mid or
+  large ones): worst 0.37 %, median 0.05 % (bound 0.5 %, worst point). The old step (slew/12 or
+  1 ps + 20 ps·C/Cmax) was 0.55 % worst on the same points. Studied and not taken (same sample,
+  8 workers): trap with trtol 0.7 (162 ms/point, worst 0.41 %), trtol 1 (140-175 ms, worst
+  0.48-0.55 %), reltol 1e-5 (237 ms, 0.23 %), a B-source input without breakpoints (second edge
+  lost at large loads), fewer PWL levels (−8 % CPU, changes the edge). Measured, in the same run
+  on this machine: **205 ms ngspice CPU per point** for the eight cells (1324 points incl. pin
+  capacitance, 76 decks, pool 35.6 s on 8 workers, efficiency 0.95) against **819 ms** with the
+  previous step (1084.5 s CPU, pool 139.6 s): 4.0× less. Where the old figure of 572 ms was
+  measured this machine now gives 819 ms for the same code, so 150 ms there corresponds to ~215 ms
+  here; the absolute 150 ms is on UNMET.md. Pin capacitance decks use the same error control
+  (one deck per pin, a transient per side-input state): within 0.1 % of the 5 ps step on mux2_1.
 - **Pin capacitance**: charge integration of the source current from the start of each input
   edge to its 80 % point (the upper slew threshold), divided by 0.8·VDD, at mid-grid
   (index_1[3], index_2[3]), over every side-input state of the pin; `rise/fall_capacitance` are

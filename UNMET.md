@@ -1,0 +1,10 @@
+# Figures not yet met
+
+The one list of figures epric does not meet yet. `.ci/run` prints it at the end of every run;
+`make release` refuses while it holds a row. A row leaves only when its figure is met and a test
+asserts it. Tests never skip or xfail except by naming a row's id here.
+
+| id | figure | bound | measured | where | measured reason | plan |
+|---|---|---|---|---|---|---|
+| cpu-per-point | ngspice CPU per characterised point, eight cells at tt (`make bench`) | ≤ 150 ms | 205 ms (819 ms with the previous step, same run, same machine: 4.0× less) | `make bench`, README "Time step" | the 150 ms target was a quarter of 572 ms measured on the machine the issue was filed from; the same old code measures 819 ms here, so the 4× reduction gives ~205 ms; what is left is device evaluation on the output and input edges (PSP103, ~10 µs per device per Newton iteration): trap or trtol 1 would reach 140-162 ms but at 0.41-0.55 % worst against the step reference (bound 0.5 %) | issue 13: a machine-independent count (Newton iterations per point) beside the CPU figure |
+| extracted-mux2-S | per-table median vs the kit, Magic-extracted netlists, tt | ≤ 10 % | 4 of 108 tables over: mux2_1 `S` cell_rise 14.6 %, cell_fall 17.5 %, `A0&!A1` 11.8 % / 13.6 % | reports/corners.md | the extracted coupling/ground C on mux2_1's S net (devices alone within −2.2 … +4.5 %) | issue 15 (extracted netlists for the whole library) |
