@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import re
 
-from . import EpricError
+from epric import EpricError
 
 _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 

@@ -59,7 +59,7 @@ def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
     p = run_epric("char", "--cells", "sg13g2_inv_1", "--out", str(out), "--work", str(tmp_path),
                   "--netlist", str(net))
     assert "1 cell-corners run" in p.stdout
-    from epric import libread
+    from epric.liberty import read as libread
     a = libread.read(build / "lib" / "tt" / "sg13g2_inv_1.lib")["arcs"]
     b = libread.read(out / "tt" / "sg13g2_inv_1.lib")["arcs"]
     k = ("sg13g2_inv_1", "Y", "A", "")
@@ -67,3 +67,34 @@ def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
     # (PSP, velocity saturation: 2x L gives ~1.19x here, measured)
     assert (b[k]["fall_transition"][2][:3, 3:] / a[k]["fall_transition"][2][:3, 3:]).min() > 1.1
     assert abs(b[k]["rise_transition"][2][:, 3:] / a[k]["rise_transition"][2][:, 3:] - 1).max() < 0.1
+
+
+def test_every_option_says_what_it_does_and_its_default():
+    import argparse
+    from epric.cli import build_parser
+    ap = build_parser()
+    sub = next(a for a in ap._actions if isinstance(a, argparse._SubParsersAction))
+    assert {c.dest for c in sub._choices_actions} == set(sub.choices)
+    for c in sub._choices_actions:                      # one line per command: what it makes
+        assert c.help and len(c.help) > 20, c.dest
+    missing = []
+    for name, p in sub.choices.items():
+        for act in p._actions:
+            if isinstance(act, argparse._HelpAction):
+                continue
+            h = act.help or ""
+            if not act.option_strings:
+                ok = bool(h)
+            else:
+                ok = "default" in h or "required" in h
+            if not ok:
+                missing.append(f"{name} {act.option_strings or act.dest}")
+    assert missing == []
+
+
+def test_empty_cells_and_missing_plant_folder_are_errors(tmp_path):
+    p = run_epric("char", "--cells", "", "--out", str(tmp_path), "--work", str(tmp_path), check=False)
+    assert "--cells" in _one_error(p)
+    p = run_epric("plant", "--shift", "1,1,1", "--out", str(tmp_path / "missing" / "x.csv"),
+                  "--sens", str(tmp_path / "none.json"), check=False)
+    assert "does not exist" in _one_error(p) and not (tmp_path / "missing").exists()

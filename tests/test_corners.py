@@ -8,8 +8,20 @@ import subprocess
 import numpy as np
 import pytest
 
-from epric import EpricError, corners, kit, liberty, libread, report, validate
-from epric.char import Corner
+from epric import EpricError
+
+from epric.checks import corners
+
+from epric import kit
+
+from epric.liberty import write as liberty
+
+from epric.liberty import read as libread
+
+from epric.reports import char as report
+
+from epric.checks import heldout as validate
+from epric.kit import Corner
 from conftest import ROOT, run_epric
 
 TWO = ["sg13g2_inv_1", "sg13g2_nand2_1"]

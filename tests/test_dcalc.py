@@ -4,7 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from epric import EpricError, spef
+from epric import EpricError
+
+from epric.netlist import spef
 from epric.dcalc import awe, compare, dmp, engine, rc
 from conftest import run_epric
 

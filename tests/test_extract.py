@@ -4,7 +4,17 @@ from collections import defaultdict
 import numpy as np
 import pytest
 
-from epric import EpricError, extract, kit, libread, logic, report
+from epric import EpricError
+
+from epric.kit import extract
+
+from epric import kit
+
+from epric.liberty import read as libread
+
+from epric.char import logic
+
+from epric.reports import char as report
 from epric.units import spice_number
 from conftest import run_epric
 

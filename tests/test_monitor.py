@@ -4,7 +4,11 @@ import json
 import numpy as np
 import pytest
 
-from epric import EpricError, kit, monitor as M
+from epric import EpricError
+
+from epric import kit
+
+from epric import monitor as M
 from epric.units import spice_number
 from conftest import ROOT, run_epric
 

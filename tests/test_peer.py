@@ -12,7 +12,11 @@ import numpy as np
 import pytest
 
 from conftest import CELLS, ROOT, run_epric
-from epric import EpricError, compare, kit, logic, peer
+from epric import EpricError
+from epric.liberty import compare
+from epric import kit
+from epric.char import logic
+from epric.peer import charlib as peer
 
 SAMPLE = ROOT / "samples" / "sg13g2_epric_tt.lib"
 CHARLIB = ROOT / "samples" / "sg13g2_charlib_tt.lib"
@@ -169,8 +173,8 @@ def test_arbiter_ramp_reproduces_charlib_and_real_driver_the_kit(tmp_path):
     """One point, run directly: the linear-ramp deck (index/0.6) gives CharLib's committed value
     (so the index was fed and written back right), and the real-driver deck lands on the kit's
     own table (an independent reference) -- inv_1 fall_transition at 0.6408 ns, 0.0234 pF."""
-    from epric import arbiter
-    from epric.char import Corner
+    from epric.checks import arbiter
+    from epric.kit import Corner
     pt = {"cell": "sg13g2_inv_1", "related_pin": "A", "table": "fall_transition",
           "slew": 0.6408e-9, "load": 0.0234e-12, "maxcap": 0.3e-12}
     q = arbiter.arbitrate([pt], Corner.get("tt"), tmp_path, workers=2)[0]
@@ -191,8 +195,8 @@ def test_input_edges_are_tuned_per_transition(build):
     the target (normalised k(0.2)=0, k(0.8)=1), near-linear in the middle: the stretched
     fanout-of-4 edge used before MEAS_VERSION 6 had k(0.7)=0.85, which made slow-input output
     transitions up to +33 % (reports/peer_tt.md)."""
-    from epric import waveform
-    from epric.char import Corner
+    from epric.char import waveform
+    from epric.kit import Corner
     c = Corner.get("tt")
     wf = waveform.driver_waveform(c, kit.shipped_info("tt")["header"])
     i1 = kit.cell_grid(kit.shipped_info("tt"), "sg13g2_inv_1", "Y")[0]

@@ -6,7 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from epric import EpricError, ring, spef
+from epric import EpricError
+
+from epric.ring import build as ring
+
+from epric.netlist import spef
 from conftest import ROOT, run_epric
 
 LOADS = ["std", "npass", "ppass", "nrich", "prich"]

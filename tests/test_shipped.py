@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from epric import report
+from epric.reports import char as report
 
 MEDIAN_BOUND = report.MEDIAN_BOUND
 CAP_BOUND = report.CAP_BOUND

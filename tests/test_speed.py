@@ -7,7 +7,12 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, run_epric
-from epric import EpricError, char, kit, logic, stepref, validate
+from epric import EpricError
+from epric.char import combinational as char
+from epric import kit
+from epric.char import logic
+from epric.char import stepref
+from epric.checks import heldout as validate
 from epric.spice.run import TEMPLATES, available_cpus, check_jobs, default_jobs
 
 _NAME = re.compile(r"^\s*(?:let|meas\s+tran)\s+(\w+)", re.M | re.I)

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from epric import kit, logic
+from epric import kit
+
+from epric.char import logic
 from conftest import CELLS, ROOT
 
 TCL = ROOT / "epric" / "tcl" / "read_lib.tcl"

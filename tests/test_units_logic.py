@@ -5,7 +5,11 @@ import subprocess
 
 import pytest
 
-from epric import EpricError, kit, logic
+from epric import EpricError
+
+from epric import kit
+
+from epric.char import logic
 from epric.units import cap_unit, time_unit
 from conftest import CELLS
 

@@ -6,13 +6,20 @@ import subprocess
 import numpy as np
 import pytest
 
-from epric import libread, paths, report, validate
+from epric.liberty import read as libread
+
+from epric.checks import paths
+
+from epric.reports import char as report
+
+from epric.checks import heldout as validate
 from conftest import CELLS, ROOT
 
 
 @pytest.fixture(scope="module")
 def acc(build, merged):
-    return report.accuracy(merged, build / "lib" / "tt", "tt", build / "validate",
+    from epric.checks import accuracy
+    return accuracy.accuracy(merged, build / "lib" / "tt", "tt", build / "validate",
                            ROOT / "tests/cases/chain8.v")
 
 

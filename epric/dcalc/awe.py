@@ -13,7 +13,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import EpricError
+from epric import EpricError
 
 REL_TOL = 1e-9      # root finding of threshold crossings (relative to the time scale)
 

@@ -5,10 +5,14 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import EpricError, ring, spef
-from ..libread import read_header
-from ..units import time_unit
-from . import engine, sta
+from epric import EpricError
+
+from epric.ring import build as ring
+
+from epric.netlist import spef
+from epric.liberty.read import read_header
+from epric.units import time_unit
+from epric.dcalc import engine, sta
 
 LOOP_BOUND = 0.10     # awe2 loop delay vs ngspice (the path bound of the dcalc issue)
 STAGE_BOUND = 0.10    # one stage's share of the period (rise + fall) vs ngspice: fault checks
@@ -51,7 +55,7 @@ def plant_long_pass(deck: Path, out: Path, inst: str = "u5", factor: float = 2.0
     """A copy of a pass-gate ring deck where one instance's pass transistor has `factor` x its
     length (a private copy of the stage subcircuit, so only that stage changes)."""
     import re
-    from .. import kit
+    from epric import kit
     text = Path(deck).read_text()
     m = re.search(rf"^X{inst} (.*) (\S+)$", text, re.M)
     if not m:
@@ -70,7 +74,7 @@ def plant_long_pass(deck: Path, out: Path, inst: str = "u5", factor: float = 2.0
     text = text.replace(m.group(0), f"X{inst} {m.group(1)} {cell}_fault")
     text = text.replace("* ---- stages", "* ---- planted fault: " + f"{inst}'s pass transistor l x{factor}\n"
                         + "\n".join(body) + "\n* ---- stages")
-    from ..kit import atomic_write, prepare_rundir
+    from epric.kit import atomic_write, prepare_rundir
     prepare_rundir(out.parent)
     atomic_write(out, text)
     import shutil
@@ -111,7 +115,7 @@ def to_json(cmp) -> str:
 
 def report(rows, md: Path):
     """reports/dcalc_tt.md from [(load, wire, cmp)]."""
-    from ..kit import atomic_write
+    from epric.kit import atomic_write
     L = ["# epric dcalc at tt: ring loop delay, epric vs OpenSTA vs ngspice", "",
          "11-stage rings (enable nand2 + 10 inverting stages), every stage net an RC pi ladder "
          "(SPEF from `epric ring`). Loop delay = period / 2. Error = method / ngspice - 1. "
@@ -139,3 +143,26 @@ def report(rows, md: Path):
           f"{min(pess):+.1%} to {max(pess):+.1%}; it grows with the wire's resistive shielding.",
           "", "Regenerate: `make dcalc-report`."]
     atomic_write(md, "\n".join(L) + "\n")
+
+
+def rings_report(wires, out: Path, work: Path, md: Path):
+    """The five rings x wires through every calculator and ngspice -> md; returns the rows."""
+    from epric.kit import Corner
+    from epric.spice.run import default_jobs
+    corner = Corner.get("tt")
+    built = []
+    for wire in wires:
+        dst = Path(out) / wire.replace(":", "_")
+        for load in ring.LOADS:
+            r = ring.build(11, "sg13g2_inv_1", load, wire, dst, corner=corner)
+            lib = ring.characterise_cells(r, Path(work) / "lib", corner, Path(work))
+            built.append((load, wire, r, lib))
+
+    def one(x):
+        load, wire, r, lib = x
+        return load, wire, run(r.verilog, r.spef, [lib], r.deck)
+
+    with ThreadPoolExecutor(max_workers=default_jobs()) as ex:
+        rows = list(ex.map(one, built))
+    report(rows, Path(md))
+    return rows

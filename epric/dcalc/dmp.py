@@ -16,8 +16,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import EpricError
-from . import awe
+from epric import EpricError
+from epric.dcalc import awe
 
 MAX_ITER = 40
 TOL = 1e-5          # relative change of Ceff that ends the iteration

@@ -20,9 +20,15 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import EpricError, libread, spef, verilog
-from ..units import cap_unit, time_unit
-from . import awe, dmp, rc
+from epric import EpricError
+
+from epric.liberty import read as libread
+
+from epric.netlist import spef
+
+from epric.netlist import verilog
+from epric.units import cap_unit, time_unit
+from epric.dcalc import awe, dmp, rc
 
 LAPS = 4
 INITIAL_SLEW = 100e-12
@@ -71,7 +77,7 @@ def load_libs(paths) -> Lib:
 def plausibility(nets: dict, margin: float = 3.0):
     """Reject a SPEF net whose C/R ratio (independent of length for one layer) lies outside the
     kit's layers' range by more than `margin`: the sign of a wrong *C_UNIT or *R_UNIT."""
-    from .. import wires
+    from epric.kit import wires
     ratios = [l.c_per_m / l.r_per_m for l in map(wires.layer_rc, wires.LAYERS)]
     lo, hi = min(ratios) / margin, max(ratios) * margin
     for n in nets.values():

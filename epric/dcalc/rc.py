@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .. import EpricError
+from epric import EpricError
 
 
 @dataclass

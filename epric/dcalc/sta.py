@@ -7,8 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import EpricError
-from ..units import time_unit
+from epric import EpricError
 
 TCL = Path(__file__).resolve().parents[1] / "tcl" / "ring_dcalc.tcl"
 BAD = re.compile(r"^(Warning|Error)\b", re.M)

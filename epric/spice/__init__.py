@@ -1,0 +1,1 @@
+"""The ngspice runner (a thin process pool, loud failures) and the deck templates."""

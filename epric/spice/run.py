@@ -15,8 +15,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import EpricError
-from ..kit import atomic_write, prepare_rundir, sim_env
+from epric import EpricError
+from epric.kit import atomic_write, prepare_rundir, sim_env
 
 TEMPLATES = Path(__file__).parent / "templates"
 SENTINEL = -1.0

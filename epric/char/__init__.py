@@ -1,0 +1,1 @@
+"""Characterisation, stage by stage: logic (function, arcs, sensitising states from the transistor netlist), waveform (the input edges), combinational (arc and pin-capacitance decks -> tables), stepref (the time step against a fine reference), run (`epric char`)."""

@@ -1,0 +1,64 @@
+"""Small text-level edits of a Liberty file, used to plant faults on copies (and nothing else)."""
+from __future__ import annotations
+
+import re
+
+from epric import EpricError
+from epric.liberty.read import norm_when
+
+
+def _block_end(text: str, start: int) -> int:
+    """Index just past the '}' closing the first '{' at or after start."""
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return j + 1
+    raise EpricError("unbalanced braces")
+
+
+def cell_span(text: str, cell: str):
+    m = re.search(r"^\s*cell \(\s*\"?%s\"?\s*\)" % re.escape(cell), text, re.M)
+    if not m:
+        raise EpricError(f"cell {cell} not in file")
+    return m.start(), _block_end(text, m.start())
+
+
+def timing_span(text: str, cell: str, related_pin: str, when: str = ""):
+    c0, c1 = cell_span(text, cell)
+    for m in re.finditer(r"timing \(\s*\)\s*\{", text[c0:c1]):
+        s = c0 + m.start()
+        e = _block_end(text, s)
+        body = text[s:e]
+        rp = re.search(r'related_pin : "([^"]+)"', body).group(1)
+        w = re.search(r'when : "([^"]+)"', body)
+        if rp == related_pin and norm_when(w.group(1) if w else "") == norm_when(when):
+            return s, e
+    raise EpricError(f"cell {cell}: no timing group related_pin {related_pin} when '{when}'")
+
+
+def edit_timing(text: str, cell: str, related_pin: str, when: str, fn) -> str:
+    s, e = timing_span(text, cell, related_pin, when)
+    return text[:s] + fn(text[s:e]) + text[e:]
+
+
+def swap_tables(body: str, a="cell_rise", b="cell_fall") -> str:
+    return body.replace(f"{a} (", "\x00").replace(f"{b} (", f"{a} (").replace("\x00", f"{b} (")
+
+
+def scale_table(body: str, table: str, factor: float) -> str:
+    s = body.index(f"{table} (")
+    e = _block_end(body, s)
+    blk = body[s:e]
+    v0 = blk.index("values")
+    vals = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?",
+                  lambda m: f"{float(m.group(0)) * factor:.6g}", blk[v0:])
+    return body[:s] + blk[:v0] + vals + body[e:]
+
+
+def set_sense(body: str, sense: str) -> str:
+    return re.sub(r"timing_sense : \w+;", f"timing_sense : {sense};", body, count=1)

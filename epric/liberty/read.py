@@ -1,0 +1,85 @@
+"""Read NLDM tables back from a Liberty file (ours or the kit's) into plain dicts.
+
+Keys: (cell, out_pin, related_pin, when) with `when` normalised to a sorted literal string
+("" for the default group).  Values in library units as written.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from epric import EpricError
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def norm_when(w: str | None) -> str:
+    if not w:
+        return ""
+    lits = [x for x in re.split(r"[\s\*&()]+", str(w).strip('"')) if x]
+    return "&".join(sorted(lits, key=lambda x: x.lstrip("!")))
+
+
+def read(path: Path, cells=None) -> dict:
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        lib = parse_liberty(path.read_text())
+    except Exception as e:  # the parser's own errors carry no file name
+        raise EpricError(f"{path}: not readable as Liberty ({e})")
+    out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}}
+    for cell in lib.get_groups("cell"):
+        cname = str(cell.args[0]).strip('"')
+        if cells and cname not in cells:
+            continue
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            d = str(pin["direction"]).strip('"')
+            if d == "input":
+                out["pins"][(cname, pname)] = {k: float(pin[k]) for k in
+                                               ("capacitance", "rise_capacitance", "fall_capacitance")
+                                               if pin[k] is not None}
+                continue
+            if pin["function"] is not None:
+                out["function"][(cname, pname)] = str(pin["function"]).strip('"')
+            for t in pin.get_groups("timing"):
+                rel = str(t["related_pin"]).strip('"')
+                key = (cname, pname, rel, norm_when(t["when"]))
+                out["sense"][key] = str(t["timing_sense"])
+                tabs = {}
+                for tn in TABLES:
+                    gs = t.get_groups(tn)
+                    if gs:
+                        g = gs[0]
+                        tabs[tn] = (np.array(g.get_array("index_1")[0], float),
+                                    np.array(g.get_array("index_2")[0], float),
+                                    np.array(g.get_array("values"), float))
+                out["arcs"][key] = tabs
+    return out
+
+
+def read_header(path: Path) -> dict:
+    """time_unit and capacitive_load_unit as written in a Liberty file (quick text scan)."""
+    text = Path(path).read_text()[:20000]
+    tm = re.search(r"time_unit\s*:\s*\"?([^;\"]+)\"?\s*;", text)
+    cm = re.search(r"capacitive_load_unit\s*(\([^)]*\))", text)
+    if not tm or not cm:
+        raise EpricError(f"{path}: time_unit or capacitive_load_unit missing")
+    return {"time_unit": tm.group(1), "capacitive_load_unit": cm.group(1)}
+
+
+def interp(tab, x1, x2):
+    """Liberty bilinear interpolation (extrapolating linearly outside the grid, as OpenSTA does)."""
+    i1, i2, v = tab
+
+    def seg(ix, x):
+        k = int(np.clip(np.searchsorted(ix, x) - 1, 0, len(ix) - 2))
+        return k, (x - ix[k]) / (ix[k + 1] - ix[k])
+
+    a, u = seg(i1, x1)
+    b, w = seg(i2, x2)
+    return ((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a + 1, b]
+            + (1 - u) * w * v[a, b + 1] + u * w * v[a + 1, b + 1])

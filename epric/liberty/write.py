@@ -1,0 +1,154 @@
+"""Write one cell's Liberty (NLDM), merge per-cell files into a library, read tables back.
+
+The header (units, thresholds, derate, PVT, operating_conditions, table template) is the shipped
+file's; values are ours.  Numbers are written with %.6g in library units.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from epric import EpricError
+from epric.kit import atomic_write
+from epric.units import cap_unit, time_unit
+
+KEY_RE = re.compile(r"/\* epric key: (\w+) \*/")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def g(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(vals) -> str:
+    return ", ".join(g(v) for v in vals)
+
+
+def _table(name, template, i1, i2, arr, scale, ind):
+    lines = [f"{ind}{name} ({template}) {{",
+             f'{ind}  index_1 ("{_row(i1)}");',
+             f'{ind}  index_2 ("{_row(i2)}");',
+             f"{ind}  values ( \\"]
+    rows = [f'{ind}    "{_row(np.asarray(r) / scale)}"' for r in arr]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{ind}  );")
+    lines.append(f"{ind}}}")
+    return "\n".join(lines)
+
+
+def cell_text(m, info) -> str:
+    """Liberty `cell` group for a CellModel."""
+    h = info["header"]
+    tu, cu = time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
+    tmpl = _template_name(info)
+    ind = "  "
+    out = [f"{ind}cell ({m.cell}) {{", f"{ind}  /* epric key: {m.key} */"]
+    out.append(f"{ind}  pin ({m.out}) {{")
+    p = ind + "    "
+    out += [f'{p}direction : "output";', f'{p}function : "{m.function}";',
+            f"{p}max_capacitance : {g(m.max_capacitance)};"]
+    for am in m.arcs:
+        groups = []
+        if am.arc.conditional:
+            for st in am.states:
+                groups.append((st.state.sense, st.state.when(), st.state.sdf_cond(), st.tables))
+            groups.append((am.arc.sense, "", "", am.default))
+        else:
+            groups.append((am.arc.sense, "", "", am.states[0].tables))
+        for sense, when, sdf, tabs in groups:
+            out.append(f"{p}timing () {{")
+            q = p + "  "
+            out.append(f'{q}related_pin : "{am.arc.pin}";')
+            if when:
+                out.append(f'{q}sdf_cond : "{sdf}";')
+            out.append(f"{q}timing_sense : {sense};")
+            out.append(f"{q}timing_type : combinational;")
+            if when:
+                out.append(f'{q}when : "{when}";')
+            for t in TABLES:
+                out.append(_table(t, tmpl, m.index_1, m.index_2, tabs[t], tu, q))
+            out.append(f"{p}}}")
+    out.append(f"{ind}  }}")
+    for pin in m.inputs:
+        c = m.pincap[pin]
+        out += [f"{ind}  pin ({pin}) {{", f'{p}direction : "input";',
+                f"{p}capacitance : {g((c['rise'] + c['fall']) / 2 / cu)};",
+                f"{p}rise_capacitance : {g(c['rise'] / cu)};",
+                f"{p}rise_capacitance_range ({g(c['rise_range'][0] / cu)}, {g(c['rise_range'][1] / cu)});",
+                f"{p}fall_capacitance : {g(c['fall'] / cu)};",
+                f"{p}fall_capacitance_range ({g(c['fall_range'][0] / cu)}, {g(c['fall_range'][1] / cu)});",
+                f"{ind}  }}"]
+    out.append(f"{ind}}}")
+    return "\n".join(out) + "\n"
+
+
+def _template_name(info):
+    names = [n for n in info["templates"] if n.startswith("TIMING_DELAY_7x7")]
+    if not names:
+        raise EpricError("shipped Liberty has no TIMING_DELAY_7x7 lu_table_template")
+    return names[0]
+
+
+def header_text(name: str, info) -> str:
+    h = info["header"]
+    oc = info["operating_conditions"]
+    tmpl = _template_name(info)
+    t = info["templates"][tmpl]
+    lines = [f"library ({name}) {{",
+             '  comment : "epric: NLDM from our own ngspice runs on the kit schematic netlists; '
+             'header and index grids as in the shipped ' + info["library"] + '";']
+    for k in ("delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+              "leakage_power_unit"):
+        lines.append(f"  {k} : {h[k]};")
+    lines.append(f"  capacitive_load_unit {h['capacitive_load_unit']};")
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+              "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+              "nom_process", "nom_temperature", "nom_voltage",
+              "default_max_transition", "default_input_pin_cap", "default_output_pin_cap",
+              "default_inout_pin_cap", "default_fanout_load"):
+        if k in h:
+            lines.append(f"  {k} : {h[k]};")
+    lines.append(f"  operating_conditions ({oc['name']}) {{")
+    for k in ("process", "temperature", "voltage"):
+        lines.append(f"    {k} : {oc[k]};")
+    lines.append("  }")
+    lines.append(f"  default_operating_conditions : {oc['name']};")
+    lines.append(f"  lu_table_template ({tmpl}) {{")
+    for k in ("variable_1", "variable_2"):
+        lines.append(f"    {k} : {t[k]};")
+    for k in ("index_1", "index_2"):
+        if k in t:
+            lines.append(f"    {k} {t[k]};")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def write_cell_lib(path: Path, m, info, libname: str):
+    atomic_write(path, header_text(libname, info) + cell_text(m, info) + "}\n")
+
+
+def read_key(path: Path) -> str | None:
+    try:
+        with open(path) as f:
+            head = f.read(1 << 16)
+    except OSError:
+        return None
+    mm = KEY_RE.search(head)
+    return mm.group(1) if mm else None
+
+
+def merge(files, out: Path, libname: str, info):
+    """One library from per-cell files: the header once, each file's cell group in order."""
+    cells = []
+    for f in files:
+        text = Path(f).read_text()
+        i = text.find("\n  cell (")
+        j = text.rstrip().rfind("}")
+        if i < 0 or j < 0:
+            raise EpricError(f"{f}: no cell group found (not an epric per-cell Liberty)")
+        cells.append(text[i + 1:j])
+    atomic_write(Path(out), header_text(libname, info) + "".join(cells) + "}\n")

@@ -1,0 +1,1 @@
+"""Netlist formats read and written by ring and dcalc: structural Verilog and SPEF."""

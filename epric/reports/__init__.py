@@ -1,0 +1,1 @@
+"""Markdown (+ JSON, PNG) writers for the committed reports: char, accuracy, rings, corners, monitor, peer."""

@@ -48,6 +48,26 @@ index grids, corner, V, T and the measurement version); a rerun skips cells whos
 and recomputes the rest. `--netlist FILE` characterises another netlist of the same cell. Decks,
 ngspice logs and the shipped-header cache go under `build/work` and `build/cache`.
 
+## Map of the code
+
+The package reads as the flow: kit → decks and runs → measurements → models → checks → reports.
+Each command of `epric` (cli.py: parse, call one function, print) enters at one place.
+
+| folder | stage | commands that enter here |
+|---|---|---|
+| `epric/kit/` | the kit: PDK paths and run folders (pdk), corners and PVT labels (corners), cell netlists (cells), the shipped Liberty header and index grids (shipped), wire RC per layer (wires), Magic extraction (extract) | every command |
+| `epric/spice/` | decks and runs: the ngspice pool (run.py) and the deck templates (templates/*.sp) | every command that simulates |
+| `epric/char/` | measurements → tables: logic (function, arcs, states), waveform (input edges), combinational (arc and pin-capacitance decks), stepref, run | `char`, `merge`, `step-reference` |
+| `epric/liberty/` | models: write one cell and merge, read back, edit, compare (one engine, `when` by meaning) | `compare`, and every reader of a library |
+| `epric/netlist/` | Verilog and SPEF read and written | `ring`, `dcalc` |
+| `epric/ring/` | ring oscillators: netlists, derived stage cells, their Liberty | `ring` |
+| `epric/dcalc/` | delay calculation: RC trees and moments (rc), Elmore, AWE (awe), DMP driver + Ceff (dmp), the engine, the OpenSTA bridge (sta), the comparison with ngspice (compare) | `dcalc`, `dcalc-report` |
+| `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit | `sens`, `angles`, `invert`, `plant`, `alpha` |
+| `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy | `validate` |
+| `epric/peer/` | CharLib as a peer | `peer` |
+| `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `peer-report` |
+| `epric/tcl/` | OpenSTA scripts | (used by checks and dcalc) |
+
 ## How the numbers are made
 
 - **Decks** are templates under `epric/spice/templates/` (`arc.sp` + `arc_point.sp`,
@@ -55,13 +75,13 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b X.sp` (the folder holds the kit's `.spiceinit`
   with `set num_threads=1` added). Corner tt = `.lib cornerMOSlv.lib mos_tt`; cells from the
   kit's `sg13g2_stdcell.spice`.
-- **Logic** (`epric/logic.py`): switch-level evaluation of the transistor netlist gives the truth
+- **Logic** (`epric/char/logic.py`): switch-level evaluation of the transistor netlist gives the truth
   table, a minimal sum-of-products `function`, and for each input the side-input states that
   sensitise it, with their sense. One state → one timing group. Several states → one group per
   state with `when`/`sdf_cond`, plus a default group (`non_unate` where the senses differ, xor2
   and mux2 `S`; otherwise the common sense, as for a21oi/o21ai `B1`). A test checks the
   switch-level table against ngspice DC operating points.
-- **Input waveform** (`epric/waveform.py`, `templates/driver_waveform.sp`): for every index_1
+- **Input waveform** (`epric/char/waveform.py`, `templates/driver_waveform.sp`): for every index_1
   value its own edge: a kit inverter (inv_1; inv_8 where inv_1 unloaded is slower than the
   target, i.e. 18.6 ps) driven by a linear ramp of the same 20–80 % time, loaded by one inv_1
   input and a capacitance tuned (coarse sweep, interpolation) so that its 20–80 % time is the
@@ -127,7 +147,7 @@ ngspice logs and the shipped-header cache go under `build/work` and `build/cache
   including the low-slew/low-load interval, simulated with an independent deck
   (`templates/heldout.sp`: plain `.tran` + `.meas` cards, edges found with `CROSS` so no sense is
   assumed) and compared with Liberty bilinear interpolation of the written tables
-  (`epric/libread.py`, checked against OpenSTA's `report_dcalc` table values to 2e-5).
+  (`epric/liberty/read.py`, checked against OpenSTA's `report_dcalc` table values to 2e-5).
 - **Measured reason for a wider bound than 5 %**: 37 of 132 tables exceed 5 % at some held-out
   point (worst −14.9 %). The same interpolation of independent ngspice runs at the four
   surrounding grid nodes shows the identical error (the kit's index grid is coarse: load steps
@@ -245,7 +265,7 @@ ring from its enable stage for four laps so every stage sees self-consistent sle
     epric invert --freqs meas.csv --rings std,npass,ppass --iter 3 [--json rounds.json]
     epric alpha [--rings std,nrich,prich]
 
-The method of refs/000 (eq. 1–3) on the rings of `epric ring` (`epric/monitor.py`). Every cell of
+The method of refs/000 (eq. 1–3) on the rings of `epric ring` (`epric/monitor/`). Every cell of
 a ring is rewritten (`*_shifted.spice` beside the ring): each NMOS gate is fed through a source of
 `dvn`, each PMOS gate through one of `dvp` (a positive shift is a larger |Vth|), each drawn `l`
 becomes `l+dl`; pass devices and the enable NAND included. The deck
@@ -291,7 +311,7 @@ What CharLib 1.0.0 needed on this kit, as a careful user would do it (each measu
   unbracketed `!` is a Python syntax error inside CharLib); one slew/load grid per cell (buf_8 has
   its own loads); slews = index_1/0.6 because CharLib's ramp is 0–100 % (its 20–80 % time is
   then the index).
-- **Its Liberty, made comparable** (`epric/peer.py: fix_lib`): kit cell names back (CharLib
+- **Its Liberty, made comparable** (`epric/peer/charlib.py: fix_lib`): kit cell names back (CharLib
   upper-cases them), index_1 written back (checked to be exactly what was fed, else an error),
   the two templates CharLib names alike (`delay_template_7x7`, different index_2) renamed,
   `rise/fall_capacitance : 0` dropped, `capacitive_load_unit : "1pF"` (a simple attribute) written
@@ -301,7 +321,7 @@ What CharLib 1.0.0 needed on this kit, as a careful user would do it (each measu
   written in one file only is matched and noted), compares every point as (A−B)/B in SI units
   (each file's own units; B interpolated where grids differ), and lists groups, tables, pins and
   cells found in one file only.
-- **Arbiter** (`epric/arbiter.py`, `templates/arbiter.sp`): a disagreement is settled by running
+- **Arbiter** (`epric/checks/arbiter.py`, `templates/arbiter.sp`): a disagreement is settled by running
   the cell with its input driven by a real kit inverter (inv_1, inv_8 below ~25 ps) whose own
   input is a linear ramp, the input-net capacitance tuned until the measured 20–80 % input
   transition brackets the index within 3 %, worst over the side-input states; the same point
