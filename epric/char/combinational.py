@@ -302,6 +302,10 @@ class Plan:
     def jobs(self):
         return self.arc_jobs + self.cap_jobs
 
+    def write(self, dst, model, libname: str):
+        from epric.liberty import write as liberty
+        liberty.write_cell_lib(dst, model, self.info, libname)
+
     def finish(self, res) -> CellModel:
         corner, cell_name = self.corner, self.cell
         ares, cres = res[:len(self.arc_jobs)], res[len(self.arc_jobs):]
@@ -342,7 +346,6 @@ def pool_chunk(points: int, workers: int) -> int:
 def run_plans(plans, workers, libname: str, label: str):
     """Run the jobs of several (Plan, destination) pairs on one pool and write each Liberty.
     Returns the results (for statistics)."""
-    from epric.liberty import write as liberty
     from epric.spice.run import check_jobs, default_jobs
     workers = check_jobs(workers) or default_jobs()
     chunk = pool_chunk(sum(p.points for p, _ in plans), workers)
@@ -357,7 +360,7 @@ def run_plans(plans, workers, libname: str, label: str):
         n = len(plan.jobs)
         m = plan.finish(res[k:k + n])
         k += n
-        liberty.write_cell_lib(dst, m, plan.info, libname(plan.corner.name) if callable(libname) else libname)
+        plan.write(dst, m, libname(plan.corner.name) if callable(libname) else libname)
         print(f"[char] wrote {dst} ({m.stats['points']} points, {m.stats['cpu']:.1f} s ngspice CPU)",
               file=sys.stderr)
     return res

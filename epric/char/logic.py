@@ -40,8 +40,10 @@ def pins(cell: Subckt) -> tuple[list, list]:
     return ins, outs
 
 
-def evaluate(cell: Subckt, vec: dict) -> dict:
-    """Node values (0/1) for input values `vec`; raises on a fight or a floating output."""
+def evaluate(cell: Subckt, vec: dict, hiz: list | None = None) -> dict:
+    """Node values (0/1) for input values `vec`; raises on a fight.  Undecided nodes are left
+    out; those that no conducting-or-undecided transistor path links to any source (a rail or an
+    input) are appended to `hiz` if given: truly high-impedance, not merely stored."""
     val = {VDD: 1, VSS: 0, **vec}
 
     def conducts(m, certain):
@@ -84,7 +86,27 @@ def evaluate(cell: Subckt, vec: dict) -> dict:
                 changed = True
             elif hi_s and lo_s:
                 raise EpricError(f"cell {cell.name}: node {n} fights for inputs {vec}")
+    if hiz is not None:
+        for n in sorted(nodes - set(val)):
+            if not (reach(n, False) & sources):
+                hiz.append(n)
     return val
+
+
+def output_states(cell: Subckt, ins: list, out: str):
+    """({vector: None} where `out` is high-impedance (no path to any source), {vector: value}
+    where it is driven, {vector: None} where it is undecided because it depends on a stored node)."""
+    floats, driven, stored = {}, {}, {}
+    for bits in product((0, 1), repeat=len(ins)):
+        hz = []
+        v = evaluate(cell, dict(zip(ins, bits)), hz)
+        if out in v:
+            driven[bits] = v[out]
+        elif out in hz:
+            floats[bits] = None
+        else:
+            stored[bits] = None
+    return floats, driven, stored
 
 
 def truth_table(cell: Subckt) -> tuple[list, str, dict]:

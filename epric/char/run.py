@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from epric import EpricError, kit
-from epric.char import combinational
+from epric.char import combinational, plans as plan_kinds
 from epric.liberty import write as liberty
 
 DEFAULT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_o21ai_1",
@@ -80,7 +80,7 @@ def characterise(cells, corners, out: Path, work: Path, netlist=None, jobs=None,
     plans, skipped = [], []
     for corner in corners:
         for c in cells:
-            plan = combinational.Plan(c, corner, work, net, cache)
+            plan = plan_kinds.make_plan(c, corner, work, net, cache)
             dst = out / corner.name / f"{c}.lib"
             if not force and liberty.read_key(dst) == plan.key:
                 skipped.append(f"{corner.name}/{c}")
