@@ -29,7 +29,7 @@ from epric.char import waveform
 from epric.spice.run import Job, fmt, fill, run_jobs, template
 from epric.units import cap_unit, time_unit
 
-MEAS_VERSION = "7"   # bump when the measurement method changes: invalidates the cache
+MEAS_VERSION = "8"   # bump when the measurement method or the Liberty written changes: invalidates the cache
 CHUNK_MAX = 49       # points per ngspice process at most (one arc state's 7x7 table)
 CHUNK_MIN = 10       # ... and at least, when a small run splits its tables to fill the pool
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
@@ -93,20 +93,11 @@ def settle_time(cl, maxcap):
     return 3e-9 + 15e-9 * cl / maxcap
 
 
-def setup(cell_name: str, corner: Corner, netlist: Path | None = None, cache_dir=None, grid_cell=None):
-    """grid_cell: the kit cell whose shipped index grid a derived cell (not in the kit) uses."""
-    info = kit.shipped_info(corner.name, cache_dir)
-    sub = kit.get_cell(cell_name, netlist)
-    out, func, arcs = logic.arcs(sub)
-    i1, i2, maxcap = kit.cell_grid(info, grid_cell or cell_name, out)
-    return info, sub, out, func, arcs, i1, i2, maxcap
-
-
-def cell_key(sub, corner, i1, i2, wf) -> str:
+def cell_key(sub, corner, i1, i2, wf, extra_templates=()) -> str:
     parts = [sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
              repr(i1), repr(i2), MEAS_VERSION, json.dumps(wf),
              template("arc.sp"), template("arc_point.sp"), template("pincap.sp"),
-             template("pincap_state.sp")]
+             template("pincap_state.sp")] + [template(t) for t in extra_templates]
     return kit.sha("\x00".join(parts))
 
 
@@ -124,9 +115,11 @@ REF_TMAX = 0.25e-12
 
 
 def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist: Path, wf, prefix: str = "",
-             chunk: int = CHUNK_MAX, points=None, reference: bool = False):
+             chunk: int = CHUNK_MAX, points=None, reference: bool = False, load_offset: float = 0.0):
     """Jobs measuring one arc state over every (index_1, index_2) point (or `points`), `chunk`
-    points a deck.  reference=True: the same decks with a 0.25 ps maximum step and reltol 1e-5."""
+    points a deck.  reference=True: the same decks with a 0.25 ps maximum step and reltol 1e-5.
+    load_offset (F): added to every index_2 load (minus an output's own capacitance, which the
+    netlist holds already and STA adds to the net: a three-state output's `capacitance`)."""
     th = _thresholds(header)
     _check_thresholds(th)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
@@ -150,7 +143,10 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
         part = pts[c0:c0 + size]
         blocks, ids = [], []
         for a, b in part:
-            slew, cl = i1[a] * tu, i2[b] * cu
+            slew, cl = i1[a] * tu, i2[b] * cu + load_offset
+            if cl <= 0:
+                raise EpricError(f"cell {sub.name}: load {i2[b]} less the output's own capacitance "
+                                 f"is {cl:.3g} F, not positive")
             shp = waveform.shape(wf, slew)           # this transition's own edge shape
             tr = slew * waveform.span(shp)           # the whole input edge
             hold = tr + settle_time(cl, maxcap * cu)
@@ -204,11 +200,13 @@ def _side_params(states):
     return src, (f".param {defaults}" if pins else "")
 
 
-def cap_jobs(sub, corner, header, states, i1, i2, workdir: Path, netlist: Path, wf):
-    """One deck per input pin: a transient per side-input state (`states`, all of the same pin)."""
+def cap_jobs(sub, corner, header, states, i1, i2, workdir: Path, netlist: Path, wf, zero_load=False):
+    """One deck per input pin: a transient per side-input state (`states`, all of the same pin).
+    zero_load: no load on the output (the pin driven is itself the output: a Hi-Z output's
+    capacitance, a keeper's pin)."""
     th = _thresholds(header)
     tu, cu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
-    slew, cl = i1[CAP_POINT[0]] * tu, i2[CAP_POINT[1]] * cu
+    slew, cl = i1[CAP_POINT[0]] * tu, (0.0 if zero_load else i2[CAP_POINT[1]] * cu)
     wf = waveform.shape(wf, slew)
     tr = slew * waveform.span(wf)   # the whole input edge
     hold = tr + 5e-9
@@ -269,13 +267,18 @@ class Plan:
 
     def __init__(self, cell_name: str, corner: Corner, workroot: Path, netlist: Path | None = None,
                  cache_dir=None, grid_cell=None):
-        info, sub, out, func, arcs, i1, i2, maxcap = setup(cell_name, corner, netlist, cache_dir, grid_cell)
-        self.info, self.sub, self.out, self.func, self.arcs = info, sub, out, func, arcs
+        self.cache_dir = cache_dir
+        info = kit.shipped_info(corner.name, cache_dir)
+        sub = kit.get_cell(cell_name, netlist)
+        self.info, self.sub = info, sub
+        out, func, arcs = self.logic(sub)
+        i1, i2, maxcap = kit.cell_grid(info, grid_cell or cell_name, out)
+        self.out, self.func, self.arcs = out, func, arcs
         self.i1, self.i2, self.maxcap, self.corner = i1, i2, maxcap, corner
         self.cell = cell_name
         self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
         self.wf = waveform.driver_waveform(corner, info["header"])
-        self.key = cell_key(sub, corner, i1, i2, self.wf)
+        self.key = cell_key(sub, corner, i1, i2, self.wf, self.extra_templates)
         header = info["header"]
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
         self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
@@ -285,6 +288,18 @@ class Plan:
             by_pin.setdefault(st.pin, []).append(st)
         self.cap_jobs = [cap_jobs(sub, corner, header, sts, i1, i2, self.workdir, self.netlist, self.wf)
                          for sts in by_pin.values()]
+        self.extra_jobs = self.more_jobs()
+
+    extra_templates = ()
+    load_offset = 0.0
+
+    def logic(self, sub):
+        """(output pin, function, arcs) of the cell."""
+        return logic.arcs(sub)
+
+    def more_jobs(self) -> list:
+        """Jobs beyond the arc and pin-capacitance decks (none for a combinational cell)."""
+        return []
 
     @property
     def points(self) -> int:
@@ -296,11 +311,12 @@ class Plan:
         for arc in self.arcs:
             for st in arc.states:
                 self.arc_jobs += arc_jobs(self.sub, self.corner, self.info["header"], st, self.i1, self.i2,
-                                          self.maxcap, self.workdir, self.netlist, self.wf, chunk=chunk)
+                                          self.maxcap, self.workdir, self.netlist, self.wf, chunk=chunk,
+                                          load_offset=self.load_offset)
 
     @property
     def jobs(self):
-        return self.arc_jobs + self.cap_jobs
+        return self.arc_jobs + self.cap_jobs + self.extra_jobs
 
     def write(self, dst, model, libname: str):
         from epric.liberty import write as liberty
@@ -308,7 +324,8 @@ class Plan:
 
     def finish(self, res) -> CellModel:
         corner, cell_name = self.corner, self.cell
-        ares, cres = res[:len(self.arc_jobs)], res[len(self.arc_jobs):]
+        na, nc = len(self.arc_jobs), len(self.cap_jobs)
+        ares, cres, self.extra_results = res[:na], res[na:na + nc], res[na + nc:]
         per_state = _collect_arc(ares, self.i1, self.i2, corner, cell_name)
         models = []
         for arc in self.arcs:

@@ -123,16 +123,18 @@ def truth_table(cell: Subckt) -> tuple[list, str, dict]:
     return ins, out, tt
 
 
-def sop(ins: list, tt: dict) -> str:
-    """A minimal sum of products in Liberty syntax (prime implicants, then a small exact cover)."""
+def sop(ins: list, tt: dict, dc=()) -> str:
+    """A minimal sum of products in Liberty syntax (prime implicants, then a small exact cover).
+    `dc`: input vectors whose output does not matter (a three-state output's Hi-Z states)."""
     n = len(ins)
     ones = {b for b, y in tt.items() if y}
+    care = ones | set(dc)
     if not ones:
         return "0"
-    if len(ones) == len(tt):
+    if len(ones) == len(tt) and not dc or len(care) == 2 ** n:
         return "1"
     cubes = [c for c in product((0, 1, None), repeat=n)
-             if all(b in ones for b in product(*[(x,) if x is not None else (0, 1) for x in c]))]
+             if all(b in care for b in product(*[(x,) if x is not None else (0, 1) for x in c]))]
 
     def covers(c, b):
         return all(x is None or x == y for x, y in zip(c, b))
@@ -194,23 +196,33 @@ class Arc:
         return len(self.states) > 1
 
 
-def arcs(cell: Subckt) -> tuple[str, str, list]:
-    """(output pin, Liberty function, arcs) derived from the netlist."""
-    ins, out, tt = truth_table(cell)
+def arcs_from(ins: list, out: str, tt: dict, skip=()) -> list:
+    """Arcs of every input (but `skip`) whose toggle changes the output, with the other inputs
+    fixed, between two states the table holds (a three-state output's Hi-Z states are absent)."""
     result = []
     for i, p in enumerate(ins):
+        if p in skip:
+            continue
         states = []
         others = [q for q in ins if q != p]
         for side in product((0, 1), repeat=len(others)):
-            b0 = list(side[:i]) + [0] + list(side[i:])
-            b1 = list(side[:i]) + [1] + list(side[i:])
-            y0, y1 = tt[tuple(b0)], tt[tuple(b1)]
+            b0 = tuple(list(side[:i]) + [0] + list(side[i:]))
+            b1 = tuple(list(side[:i]) + [1] + list(side[i:]))
+            if b0 not in tt or b1 not in tt:
+                continue
+            y0, y1 = tt[b0], tt[b1]
             if y0 != y1:
                 states.append(ArcState(p, out, tuple(zip(others, side)),
                                        "positive_unate" if y1 > y0 else "negative_unate"))
         if states:
             result.append(Arc(p, out, states))
-    return out, sop(ins, tt), result
+    return result
+
+
+def arcs(cell: Subckt) -> tuple[str, str, list]:
+    """(output pin, Liberty function, arcs) derived from the netlist."""
+    ins, out, tt = truth_table(cell)
+    return out, sop(ins, tt), arcs_from(ins, out, tt)
 
 
 def combinational_cells() -> list:

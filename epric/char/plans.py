@@ -11,6 +11,12 @@ def plan_module(kind: str):
     if kind == "combinational":
         from epric.char import combinational
         return combinational
+    if kind in ("tie", "keeper", "antenna", "physical"):
+        from epric.char import special
+        return special
+    if kind == "three_state":
+        from epric.char import tristate
+        return tristate
     raise EpricError(f"cells of kind '{kind}' are not characterised yet")
 
 

@@ -246,6 +246,19 @@ def pwl_param(shp: dict, start: str, slew: str, vdd: str, second: str) -> str:
     return "PWL(" + " ".join(pts) + ")"
 
 
+def pwl_edge_param(shp: dict, edge: str, start: str, slew: str, vdd: str) -> str:
+    """One edge only (a three-state enable pin's enabling or disabling edge): the level before,
+    then the `edge` ('rise' or 'fall') at `start`, its times parameters kr*/kf* as in pwl_param."""
+    rising = edge == "rise"
+    tag = "kr" if rising else "kf"
+    pts = [f"0 {0 if rising else vdd}"]
+    for n, (_k, lev) in enumerate(shp[edge]):
+        level = lev if rising else 1 - lev
+        pts.append(f"'{start}+{slew}*{tag}{n}' '{vdd}*{level:.6g}'")
+    pts.append(f"'{start}+{slew}*{tag}end' '{vdd if rising else 0}'")
+    return "PWL(" + " ".join(pts) + ")"
+
+
 def _rail_k(edge) -> float:
     """Time from an edge's first level to where its PWL reaches the rail, in units of the
     20-80 % transition (5 % past its last level, plus 0.01)."""

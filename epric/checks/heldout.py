@@ -21,7 +21,6 @@ from epric import kit
 
 from epric.liberty import read as libread
 
-from epric.char import logic
 
 from epric.char import waveform
 from epric.spice.run import fmt, fill, template
@@ -69,7 +68,7 @@ def parse_meas(stdout: str) -> dict:
     return out
 
 
-def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=None, wf=None):
+def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=None, wf=None, load_offset=0.0):
     """One ngspice job per point (plain .tran + .meas); `pts` maps a tag to a Point."""
     from epric.spice.run import Job
     sub = kit.get_cell(cell, netlist)
@@ -80,7 +79,7 @@ def sim_jobs(cell, state, pts, corner, header, workdir, netlist=None, maxcap=Non
     side = "\n".join(f"Vside_{p} {p} 0 {'{vdd}' if v else '0'}" for p, v in state.side) or "* (none)"
     jobs = []
     for n, p in pts.items():
-        slew, cl = p.slew * tu, p.load * cu
+        slew, cl = p.slew * tu, p.load * cu + load_offset
         shp = waveform.shape(wf, slew)
         ramp = slew * waveform.span(shp)
         hold = ramp + 4e-9 + 20e-9 * cl / (maxcap * cu)
@@ -185,10 +184,12 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
     stu, scu = time_unit(info["header"]["time_unit"]), cap_unit(info["header"]["capacitive_load_unit"])
     cellnames = sorted({k[0] for k in lib["arcs"]})
     plan = {}
+    offsets = {}
     for c in cellnames:
-        sub = kit.get_cell(c)
-        out, _, arcs = logic.arcs(sub)
-        i1, i2, maxcap = kit.cell_grid(info, c, out)
+        from epric.char.plans import make_plan
+        cp = make_plan(c, corner, Path(workdir), netlist, Path(workdir) / "cache")
+        arcs, i1, i2, maxcap = cp.arcs, cp.i1, cp.i2, cp.maxcap
+        offsets[c] = cp.load_offset       # a three-state output's own capacitance (tables: net total)
         for a in arcs:
             pts = heldout_points(i1, i2, salt=f"{c}/{a.pin}")
             plan[(c, a.pin)] = (a, pts, maxcap, i1, i2)
@@ -198,12 +199,15 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
         for (c, _), (a, pts, maxcap, i1, i2) in plan.items():
             allp = {f"h{n}": p for n, p in enumerate(pts)} | node_points(i1, i2, pts)
             for st in a.states:
-                jobs += sim_jobs(c, st, allp, corner, info["header"], workdir, netlist, maxcap, wf)
+                jobs += sim_jobs(c, st, allp, corner, info["header"], workdir, netlist, maxcap, wf,
+                                 load_offset=offsets[c])
         sims = run_sims(jobs, workers, corner.vdd)
     rows = []
     for key, tabs in sorted(lib["arcs"].items()):
         c, out, rel, when = key
         base = {"cell": c, "pin": out, "related_pin": rel, "when": when}
+        if ":" in rel:      # three_state_enable/disable: their own check (tests/test_library.py)
+            continue
         if (c, rel) not in plan:
             rows.append({**base, "table": "arc", "ok": False, "worst": float("inf"), "median": float("inf"),
                          "detail": "arc not derived from the netlist"})

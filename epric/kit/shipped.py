@@ -144,7 +144,14 @@ def cell_grid(info: dict, cell: str, out_pin: str) -> tuple[list, list, float]:
         for t in tabs.values():
             grids.add((tuple(t["index_1"]), tuple(t["index_2"])))
     if len(grids) != 1:
-        raise EpricError(f"cell {cell} pin {out_pin}: shipped tables use {len(grids)} grids; "
-                         "per-arc grids are not supported yet")
+        # three-state outputs: the kit's rise and fall tables have index_2 shifted by the output's
+        # own rise resp. fall capacitance; one grid serves both (that of cell_rise, the first
+        # combinational arc's), the other side's tables are compared by interpolation
+        rises = [(tuple(t["index_1"]), tuple(t["index_2"])) for rel, tabs in cg[out_pin].items()
+                 if not rel.startswith("__") for k, t in tabs.items() if k.endswith("|cell_rise")]
+        if len({g[0] for g in grids}) != 1 or not rises:
+            raise EpricError(f"cell {cell} pin {out_pin}: shipped tables use {len(grids)} grids "
+                             "with different input transitions; per-arc grids are not supported")
+        grids = {rises[0]}
     i1, i2 = grids.pop()
     return list(i1), list(i2), cg[out_pin]["__max_capacitance"]

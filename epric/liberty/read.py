@@ -22,6 +22,19 @@ def norm_when(w: str | None) -> str:
     return "&".join(sorted(lits, key=lambda x: x.lstrip("!")))
 
 
+def related_key(related: str, timing_type) -> str:
+    """The related pin, with the timing type after a colon unless it is combinational (so that a
+    three-state pin's enable and disable groups, or a clock's setup and hold, stay apart).  The
+    kit's three_state_enable_rise/_fall are the rise/fall halves of three_state_enable."""
+    tt = str(timing_type).strip('"') if timing_type is not None else "combinational"
+    if tt == "combinational":
+        return related
+    for half in ("_rise", "_fall"):
+        if tt.startswith("three_state_") and tt.endswith(half):
+            tt = tt[: -len(half)]
+    return f"{related}:{tt}"
+
+
 def read(path: Path, cells=None) -> dict:
     from liberty.parser import parse_liberty
 
@@ -46,7 +59,7 @@ def read(path: Path, cells=None) -> dict:
             if pin["function"] is not None:
                 out["function"][(cname, pname)] = str(pin["function"]).strip('"')
             for t in pin.get_groups("timing"):
-                rel = str(t["related_pin"]).strip('"')
+                rel = related_key(str(t["related_pin"]).strip('"'), t["timing_type"])
                 key = (cname, pname, rel, norm_when(t["when"]))
                 out["sense"][key] = str(t["timing_sense"])
                 tabs = {}

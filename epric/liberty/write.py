@@ -38,17 +38,59 @@ def _table(name, template, i1, i2, arr, scale, ind):
     return "\n".join(lines)
 
 
+def _cell_head(m, ind):
+    from epric.kit import lef
+    out = [f"{ind}cell ({m.cell}) {{", f"{ind}  /* epric key: {m.key} */"]
+    a = lef.area(m.cell)
+    if a is not None:                        # the kit's layout: LEF SIZE w x h (um^2)
+        out += [f"{ind}  area : {g(a)};", f'{ind}  cell_footprint : "{lef.footprint(m.cell)}";']
+    return out
+
+
+def _timing(p, related, sense, ttype, when, sdf, tabs, tmpl, i1, i2, tu):
+    out = [f"{p}timing () {{"]
+    q = p + "  "
+    out.append(f'{q}related_pin : "{related}";')
+    if when:
+        out.append(f'{q}sdf_cond : "{sdf}";')
+    out.append(f"{q}timing_sense : {sense};")
+    out.append(f"{q}timing_type : {ttype};")
+    if when:
+        out.append(f'{q}when : "{when}";')
+    for t in TABLES:
+        if t in tabs:
+            out.append(_table(t, tmpl, i1, i2, tabs[t], tu, q))
+    out.append(f"{p}}}")
+    return out
+
+
+def _cap_attrs(p, c, cu):
+    return [f"{p}capacitance : {g((c['rise'] + c['fall']) / 2 / cu)};",
+            f"{p}rise_capacitance : {g(c['rise'] / cu)};",
+            f"{p}rise_capacitance_range ({g(c['rise_range'][0] / cu)}, {g(c['rise_range'][1] / cu)});",
+            f"{p}fall_capacitance : {g(c['fall'] / cu)};",
+            f"{p}fall_capacitance_range ({g(c['fall_range'][0] / cu)}, {g(c['fall_range'][1] / cu)});"]
+
+
 def cell_text(m, info) -> str:
-    """Liberty `cell` group for a CellModel."""
+    """Liberty `cell` group for a CellModel (combinational or three-state)."""
+    if getattr(m, "kind", "combinational") not in ("combinational", "three_state"):
+        return special_cell_text(m, info)
+    from epric.char.tristate import sense_of
     h = info["header"]
     tu, cu = time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
     tmpl = _template_name(info)
     ind = "  "
-    out = [f"{ind}cell ({m.cell}) {{", f"{ind}  /* epric key: {m.key} */"]
+    out = _cell_head(m, ind)
     out.append(f"{ind}  pin ({m.out}) {{")
     p = ind + "    "
-    out += [f'{p}direction : "output";', f'{p}function : "{m.function}";',
-            f"{p}max_capacitance : {g(m.max_capacitance)};"]
+    out += [f'{p}direction : "output";', f'{p}function : "{m.function}";']
+    if getattr(m, "three_state", None):
+        out.append(f'{p}three_state : "{m.three_state}";')
+        if m.hiz_cap:
+            out += _cap_attrs(p, m.hiz_cap, cu)
+    # the load range the tables cover
+    out += [f"{p}min_capacitance : {g(m.index_2[0])};", f"{p}max_capacitance : {g(m.max_capacitance)};"]
     for am in m.arcs:
         groups = []
         if am.arc.conditional:
@@ -58,28 +100,32 @@ def cell_text(m, info) -> str:
         else:
             groups.append((am.arc.sense, "", "", am.states[0].tables))
         for sense, when, sdf, tabs in groups:
-            out.append(f"{p}timing () {{")
-            q = p + "  "
-            out.append(f'{q}related_pin : "{am.arc.pin}";')
-            if when:
-                out.append(f'{q}sdf_cond : "{sdf}";')
-            out.append(f"{q}timing_sense : {sense};")
-            out.append(f"{q}timing_type : combinational;")
-            if when:
-                out.append(f'{q}when : "{when}";')
-            for t in TABLES:
-                out.append(_table(t, tmpl, m.index_1, m.index_2, tabs[t], tu, q))
-            out.append(f"{p}}}")
+            out += _timing(p, am.arc.pin, sense, "combinational", when, sdf, tabs, tmpl, m.index_1, m.index_2, tu)
+    for (pin, kind), tabs in sorted(getattr(m, "en_arcs", {}).items()):
+        on = m.enable_on[pin]
+        out += _timing(p, pin, sense_of(on, kind), f"three_state_{kind}", "", "", tabs, tmpl,
+                       m.index_1, m.index_2, tu)
     out.append(f"{ind}  }}")
     for pin in m.inputs:
-        c = m.pincap[pin]
         out += [f"{ind}  pin ({pin}) {{", f'{p}direction : "input";',
-                f"{p}capacitance : {g((c['rise'] + c['fall']) / 2 / cu)};",
-                f"{p}rise_capacitance : {g(c['rise'] / cu)};",
-                f"{p}rise_capacitance_range ({g(c['rise_range'][0] / cu)}, {g(c['rise_range'][1] / cu)});",
-                f"{p}fall_capacitance : {g(c['fall'] / cu)};",
-                f"{p}fall_capacitance_range ({g(c['fall_range'][0] / cu)}, {g(c['fall_range'][1] / cu)});",
-                f"{ind}  }}"]
+                f"{p}max_transition : {g(m.index_1[-1])};"] + _cap_attrs(p, m.pincap[pin], cu) + [f"{ind}  }}"]
+    out.append(f"{ind}}}")
+    return "\n".join(out) + "\n"
+
+
+def special_cell_text(m, info) -> str:
+    """Tie, keeper, antenna and physical cells (char/special.py): pins and capacitances only."""
+    cu = cap_unit(info["header"]["capacitive_load_unit"])
+    ind, p = "  ", "    "
+    out = _cell_head(m, ind)
+    for k, v in m.cell_attrs:
+        out.append(f"{ind}  {k} : {v};")
+    for name, attrs, cap in m.pins:
+        out.append(f"{ind}  pin ({name}) {{")
+        out += [f"{ind}{p}{k} : {v};" for k, v in attrs]
+        if cap:
+            out += _cap_attrs(ind + p, cap, cu)
+        out.append(f"{ind}  }}")
     out.append(f"{ind}}}")
     return "\n".join(out) + "\n"
 

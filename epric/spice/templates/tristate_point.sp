@@ -1,0 +1,12 @@
+* ---- point @ID@: input transition @SLEW@ s, load @CL@ F
+alterparam slew=@SLEW@
+alterparam cl=@CL@
+@KALTER@
+reset
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+let epm_d=-1
+let epm_s=-1
+let epm_v=-1
+let epm_i0=-1
+@MEAS@
+echo "EPRIC @ID@ $&epm_d $&epm_s $&epm_v $&epm_i0"
