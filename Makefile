@@ -46,6 +46,16 @@ bench:
 step-reference:
 	$(EPRIC) step-reference --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER)
 
+# ---- the whole library (issue 15): all 84 kit cells at one PVT (CORNER=...) or at every PVT, one pool
+LIBRARY_CELLS ?= all
+LIBOUT ?= build/library
+.PHONY: library library-corners
+library:
+	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner $(CORNER) --out $(LIBOUT) --merge
+
+library-corners:
+	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner $(subst $(space),$(comma),$(PVTS)) --out $(LIBOUT) --merge
+
 # the whole combinational set (52 cells incl. mux4_1 and the delay cells) from scratch at one PVT
 bench-library:
 	python3 scripts/bench_char.py --cells combinational --corner $(CORNER)

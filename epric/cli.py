@@ -14,8 +14,9 @@ from pathlib import Path
 from epric import EpricError
 from epric.char.run import DEFAULT_CELLS, libname, parse_cells  # noqa: F401  (libname: used by tests)
 
-CELLS_HELP = ("comma-separated kit cell names, or 'combinational' (all 52 single-output combinational "
-              "cells); default: the eight (" + ",".join(c.replace("sg13g2_", "") for c in DEFAULT_CELLS) + ")")
+CELLS_HELP = ("comma-separated kit cell names and/or kinds: all (the kit's 84 cells), combinational (52), "
+              "three_state, sequential, tie, keeper, antenna, physical; default: the eight ("
+              + ",".join(c.replace("sg13g2_", "") for c in DEFAULT_CELLS) + ")")
 JOBS_HELP = "ngspice processes, >= 1 (default: EPRIC_JOBS, else the CPUs this process may use)"
 
 

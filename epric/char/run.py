@@ -20,11 +20,19 @@ def libname(corner: str) -> str:
 
 
 def parse_cells(spec: str) -> list:
-    """A comma list of kit cell names, or 'combinational' (every single-output combinational cell)."""
-    if spec.strip() == "combinational":
-        from epric.char.logic import combinational_cells
-        return combinational_cells()
-    cells = [c.strip() for c in spec.split(",") if c.strip()]
+    """A comma list of kit cell names and/or kinds: 'all' (the kit's 84 cells), 'combinational',
+    'three_state', 'sequential', 'tie', 'keeper', 'antenna', 'physical' (char/kinds.py)."""
+    from epric.char import kinds
+    cells = []
+    for c in (c.strip() for c in spec.split(",")):
+        if not c:
+            continue
+        if c == "all" or c in kinds.KINDS:
+            cells += [n for n, sub in sorted(kit.read_subckts().items())
+                      if c == "all" or kinds.classify(sub).kind == c]
+        else:
+            cells.append(c)
+    cells = list(dict.fromkeys(cells))
     if not cells:
         raise EpricError(f"--cells names no cell ({spec!r})")
     return cells
