@@ -34,3 +34,16 @@ def build():
 @pytest.fixture(scope="session")
 def merged(build):
     return build / "lib" / "sg13g2_epric_tt.lib"
+
+
+LIB_SAMPLE = ["sg13g2_ebufn_2", "sg13g2_nand2b_1", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_sighold",
+              "sg13g2_antennanp", "sg13g2_fill_1", "sg13g2_decap_4"]
+
+
+@pytest.fixture(scope="session")
+def library_sample():
+    """CI's share of the whole library: one three-state, one inverted-input and every special kind."""
+    b = ROOT / os.environ.get("EPRIC_TEST_BUILD", "build/test")
+    run_epric("char", "--cells", ",".join(LIB_SAMPLE), "--corner", "tt", "--out", str(b / "libsample"),
+              "--work", str(b), "--merge")
+    return b / "libsample" / "sg13g2_epric_tt.lib"

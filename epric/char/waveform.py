@@ -282,17 +282,20 @@ def offsets(wf, edge: str, level: float) -> float:
 def pwl(wf, start: str, slew: str, vdd: str, second: str | None = None) -> str:
     """PWL source text (SPICE expressions) of a rising edge at `start` and, if given, a falling
     edge at `second`, each stretched so that its 20-80 % time is `slew`."""
-    pts = ["0 0"]
-
-    def edge(at, shape, rising):
-        k0 = shape[0][0]
-        for k, lev in shape:
-            level = lev if rising else 1 - lev
-            pts.append(f"'{at}+{slew}*{k - k0:.6g}' '{vdd}*{level:.6g}'")
-        rail = vdd if rising else "0"
-        pts.append(f"'{at}+{slew}*{_rail_k(shape):.6g}' '{rail}'")
-
-    edge(start, wf["rise"], True)
+    pts = ["0 0"] + edge_points(wf, "rise", start, slew, vdd)
     if second:
-        edge(second, wf["fall"], False)
+        pts += edge_points(wf, "fall", second, slew, vdd)
     return "PWL(" + " ".join(pts) + ")"
+
+
+def edge_points(wf, edge: str, at: str, slew: str, vdd: str) -> list:
+    """PWL point pairs (SPICE expressions) of one edge ('rise' or 'fall') starting at `at`,
+    stretched so that its 20-80 % time is `slew`; ends at the rail."""
+    shape, rising = wf[edge], edge == "rise"
+    k0 = shape[0][0]
+    pts = []
+    for k, lev in shape:
+        level = lev if rising else 1 - lev
+        pts.append(f"'{at}+{slew}*{k - k0:.6g}' '{vdd}*{level:.6g}'")
+    pts.append(f"'{at}+{slew}*{_rail_k(shape):.6g}' '{vdd if rising else 0}'")
+    return pts

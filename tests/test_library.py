@@ -1,0 +1,124 @@
+"""The whole library (issue 15): kinds from the netlist, three-state, tie, keeper, antenna and
+physical cells, area, and the default-group policy."""
+import re
+import subprocess
+from collections import Counter
+
+import numpy as np
+import pytest
+
+from conftest import LIB_SAMPLE, ROOT
+from epric import kit
+from epric.char import kinds
+from epric.checks import tristate
+from epric.kit import lef
+from epric.liberty import read as libread
+
+
+def test_every_kit_cell_has_a_kind():
+    c = Counter(kinds.classify(s).kind for s in kit.read_subckts().values())
+    assert c == {"combinational": 52, "sequential": 16, "physical": 6, "three_state": 6, "tie": 2,
+                 "antenna": 1, "keeper": 1}
+    eb = kinds.classify(kit.get_cell("sg13g2_ebufn_2"))
+    assert eb.kind == "three_state" and eb.outputs == ["Z"]
+    # a latch's output is undecided (stored), not high-impedance
+    assert kinds.classify(kit.get_cell("sg13g2_dlhq_1")).kind == "sequential"
+
+
+def _sta(lib, tcl_body, tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {lib}\n{tcl_body}\n")
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                          text=True).stdout
+
+
+def test_opensta_reads_the_sample_and_sees_the_tristate(library_sample, tmp_path):
+    out = _sta(library_sample, "report_lib_cell sg13g2_ebufn_2", tmp_path)
+    assert not re.search(r"^(Warning|Error)\b", out, re.M), out
+    assert "tristate enable=!TE_B function=A" in out
+    assert "tristate disable" in out and "tristate enable" in out
+
+
+def test_cells_have_area_footprint_and_limits(library_sample):
+    text = library_sample.read_text()
+    for cell in LIB_SAMPLE:
+        body = text[text.index(f"cell ({cell})"):]
+        w, h = lef.sizes()[cell]
+        assert f"area : {w * h:.6g};" in body[:400], cell
+    nb = text[text.index("cell (sg13g2_nand2b_1)"):]
+    assert 'cell_footprint : "nand2b";' in nb[:400]
+    assert re.search(r"max_transition : [\d.]+;", nb) and re.search(r"min_capacitance : [\d.]+;", nb)
+
+
+def test_yosys_stat_shows_area(library_sample, tmp_path):
+    v = tmp_path / "t.v"
+    v.write_text("module t(input a, b, en, output y, output hi);\n"
+                 "wire n;\nsg13g2_nand2b_1 u1 (.Y(n), .A_N(a), .B(b));\n"
+                 "sg13g2_ebufn_2 u2 (.Z(y), .A(n), .TE_B(en));\nsg13g2_tiehi u3 (.L_HI(hi));\nendmodule\n")
+    p = subprocess.run(["yosys", "-p", f"read_liberty -lib {library_sample}; read_verilog {v}; "
+                        f"hierarchy -top t; stat -liberty {library_sample}"], capture_output=True, text=True,
+                       env={**__import__('os').environ, "TMPDIR": "/tmp"})
+    assert p.returncode == 0, p.stderr
+    area = sum(w * h for c in ("sg13g2_nand2b_1", "sg13g2_ebufn_2", "sg13g2_tiehi")
+               for w, h in [lef.sizes()[c]])
+    m = re.search(r"Chip area for module '\\?t': ([\d.]+)", p.stdout)
+    assert m and float(m.group(1)) == pytest.approx(area, rel=1e-4), p.stdout[-800:]
+
+
+def test_special_cells(library_sample):
+    text = library_sample.read_text()
+    body = lambda c: text[text.index(f"cell ({c})"):text.index("cell (", text.index(f"cell ({c})") + 5)
+                          if text.find("cell (", text.index(f"cell ({c})") + 5) > 0 else len(text)]
+    assert 'function : "1";' in body("sg13g2_tiehi") and 'function : "0";' in body("sg13g2_tielo")
+    sh = body("sg13g2_sighold")
+    assert 'direction : "inout";' in sh and "driver_type : bus_hold;" in sh
+    # the keeper fights a rising edge harder than a falling one (its weak PMOS holds a 0 through
+    # the long NMOS): rise capacitance well above fall, as a bus-hold cell must show
+    r = float(re.search(r"rise_capacitance : ([\d.e-]+);", sh).group(1))
+    f = float(re.search(r"fall_capacitance : ([\d.e-]+);", sh).group(1))
+    assert r > 1.5 * f > 0
+    ant = float(re.search(r" capacitance : ([\d.e-]+);", body("sg13g2_antennanp")).group(1))
+    assert 0.5e-3 < ant < 5e-3           # pF: two small junctions, not a gate
+    assert "is_filler_cell : true;" in body("sg13g2_fill_1") and "pin (" not in body("sg13g2_fill_1")
+    assert "pin (" not in body("sg13g2_decap_4") and "dont_use : true;" in body("sg13g2_decap_4")
+
+
+POINTS = [(0.05, 0.08), (0.4, 0.15), (1.2, 0.06)]   # (TE_B transition ns, load pF), off-grid
+
+
+def test_enable_arcs_against_an_independent_bus_enable(library_sample, tmp_path):
+    rows = tristate.check("sg13g2_ebufn_2", library_sample, "tt", POINTS, tmp_path,
+                          cache=ROOT / "build" / "test" / "cache")
+    assert len(rows) == 6
+    bad = [(r["edge"], r["slew"], r["load"], round(r["delay_err"], 3), round(r["tran_err"], 3))
+           for r in rows if not r["ok"]]
+    assert not bad
+
+
+def test_enable_disable_swapped_is_caught(library_sample, tmp_path):
+    """Planted: the enable group's tables replaced by the disable group's; caught on that arc."""
+    text = library_sample.read_text()
+    cell = text[text.index("cell (sg13g2_ebufn_2)"):]
+    dis = re.search(r"timing_type : three_state_disable;(.*?)\n      \}", cell, re.S).group(1)
+    en = re.search(r"timing_type : three_state_enable;(.*?)\n      \}", cell, re.S).group(1)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace(en, dis, 1))
+    rows = tristate.check("sg13g2_ebufn_2", bad, "tt", POINTS[:1], tmp_path, cache=ROOT / "build" / "test" / "cache")
+    assert all(not r["ok"] and abs(r["delay_err"]) > 0.2 for r in rows)
+
+
+def test_default_group_never_faster_than_a_state(merged):
+    lib = libread.read(merged)
+    groups = {}
+    for (c, pin, rel, when), tabs in lib["arcs"].items():
+        groups.setdefault((c, pin, rel), {})[when] = tabs
+    checked = 0
+    for g, ws in groups.items():
+        if len(ws) < 2:
+            continue
+        for t, (_, _, v) in ws[""].items():
+            for w, tabs in ws.items():
+                if w:
+                    assert np.all(v >= tabs[t][2] * (1 - 1e-6)), (g, w, t)
+                    checked += 1
+    assert checked >= 40
