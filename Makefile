@@ -56,6 +56,12 @@ library:
 library-corners:
 	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner $(subst $(space),$(comma),$(PVTS)) --out $(LIBOUT) --merge
 
+# random whole paths through the library's cells, OpenSTA vs ngspice, the kit's Liberty beside
+.PHONY: chains
+chains:
+	$(EPRIC) chains --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	  --md reports/chains_$(CORNER).md --json reports/chains_$(CORNER).json
+
 # the whole combinational set (52 cells incl. mux4_1 and the delay cells) from scratch at one PVT
 bench-library:
 	python3 scripts/bench_char.py --cells combinational --corner $(CORNER)

@@ -103,6 +103,15 @@ def cmd_dcalc_report(a):
               f"elmore {c['results']['elmore']['loop_error']:+.1%}")
 
 
+def cmd_chains(a):
+    from epric.checks import chains
+    data = chains.run(Path(a.lib), a.corner, a.n, Path(a.work) / "chains", a.seed, not a.no_kit, a.jobs)
+    chains.report(data, Path(a.md), Path(a.json) if a.json else None)
+    print(f"chains: {data['chains']} chains, median {data['median']:+.1%}, worst {data['worst']:+.1%}, "
+          f"{data['over']} launches over {data['bound']:.0%}" +
+          (f"; kit Liberty median {data['kit_median']:+.1%}, worst {data['kit_worst']:+.1%}" if "kit_median" in data else ""))
+
+
 def cmd_corners_report(a):
     from epric.reports import corners
     names = [c.strip() for c in a.corners.split(",") if c.strip()]
@@ -341,6 +350,18 @@ def build_parser():
     dr.add_argument("--md", default="reports/dcalc_tt.md", help="report (default: reports/dcalc_tt.md)")
     _work_jobs(dr, jobs=False)
     dr.set_defaults(func=cmd_dcalc_report)
+
+    ch = sub.add_parser("chains", help="random 10-stage chains of the library's cells: OpenSTA vs ngspice "
+                        "(reports/chains_<pvt>.md)")
+    ch.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
+    ch.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
+    ch.add_argument("--n", type=int, default=20, help="chains (default: 20)")
+    ch.add_argument("--seed", type=int, default=20261216, help="random seed (default: 20261216)")
+    ch.add_argument("--no-kit", action="store_true", help="leave the kit's Liberty out (default: time it beside)")
+    ch.add_argument("--md", default="reports/chains_tt.md", help="report (default: reports/chains_tt.md)")
+    ch.add_argument("--json", default="reports/chains_tt.json", help="data (default: reports/chains_tt.json)")
+    _work_jobs(ch)
+    ch.set_defaults(func=cmd_chains)
 
     cr = sub.add_parser("corners-report", help="every PVT vs the kit and held-out, ff<tt<ss ordering (reports/corners.md)")
     cr.add_argument("--corners", default="tt,tt_1p50V_25C,ss,ss_1p35V_125C,ff,ff_1p65V_m40C,sf,fs",

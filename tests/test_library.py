@@ -122,3 +122,12 @@ def test_default_group_never_faster_than_a_state(merged):
                     assert np.all(v >= tabs[t][2] * (1 - 1e-6)), (g, w, t)
                     checked += 1
     assert checked >= 40
+
+
+def test_random_chains_against_ngspice(merged, tmp_path):
+    """Two random 10-stage chains of the eight cells with 1-40 fF of wire per net: OpenSTA with our
+    library within the path bound of transistor-level ngspice, both launch edges."""
+    from epric.checks import chains
+    d = chains.run(merged, "tt", 2, tmp_path, seed=7, kit_lib=False)
+    assert len(d["rows"]) == 4
+    assert d["over"] == 0, [(x["path"], x["launch"], round(x["error"], 3)) for x in d["rows"]]

@@ -17,18 +17,19 @@ from epric.units import cap_unit, time_unit
 from epric.checks.heldout import parse_meas
 from epric.char.waveform import pwl
 
-TCL = Path(__file__).parent / "tcl" / "path.tcl"
+TCL = Path(__file__).resolve().parents[1] / "tcl" / "path.tcl"
 BOUND = 0.10
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
 
 
-def sta_path(lib, vfile, top, inp, out, slew, load, one=(), zero=(), spef=None):
+def sta_path(lib, vfile, top, inp, out, slew, load, one=(), zero=(), spef=None, net_loads=None):
     """{'rise': s, 'fall': s} arrival at `out` for a rise/fall launch at `inp` (SI in/out)."""
     hdr_tu, hdr_cu = _units(lib)
     env = {**os.environ, "EPRIC_LIB": str(lib), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
            "EPRIC_IN": inp, "EPRIC_OUT": out, "EPRIC_SLEW": fmt(slew / hdr_tu),
            "EPRIC_LOAD": fmt(load / hdr_cu), "EPRIC_ONE": " ".join(one), "EPRIC_ZERO": " ".join(zero),
-           "EPRIC_SPEF": str(spef or "")}
+           "EPRIC_SPEF": str(spef or ""),
+           "EPRIC_NETLOADS": " ".join(f"{n} {fmt(c / hdr_cu)}" for n, c in (net_loads or {}).items())}
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], capture_output=True,
                        text=True, env=env)
     text = p.stdout + p.stderr
@@ -53,7 +54,7 @@ def _units(lib):
     return time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
 
 
-def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None):
+def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None, net_loads=None):
     """ngspice delays {'rise': s, 'fall': s} of the transistor-level path (rise/fall launch)."""
     top, _, _ = verilog.read(vfile)
     ties = "\n".join([f"Vtie_{p} {p} 0 {{vdd}}" for p in one] + [f"Vtie_{p} {p} 0 0" for p in zero])
@@ -68,7 +69,9 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
                 LO=fmt(float(h["slew_lower_threshold_pct_rise"]) / 100),
                 MID=fmt(float(h["input_threshold_pct_rise"]) / 100),
                 VIN=pwl(shape(wf, slew), fmt(100e-12), fmt(slew), fmt(corner.vdd), fmt(100e-12 + hold)),
-                IN=inp, OUT=out, TIES=ties, INSTANCES=verilog.to_spice(vfile), LOAD=fmt(load),
+                IN=inp, OUT=out, TIES=ties,
+                INSTANCES=verilog.to_spice(vfile) + "".join(f"\nCw_{n} {n} 0 {fmt(c)}" for n, c in (net_loads or {}).items()),
+                LOAD=fmt(load),
                 TSTOP=fmt(100e-12 + 2 * hold))
     d = prepare_rundir(Path(workdir))
     f = d / f"path_{top}.sp"
@@ -81,10 +84,11 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     return {"rise": m["d_rise"], "fall": m["d_fall"]}
 
 
-def check_path(lib, vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None):
+def check_path(lib, vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None, net_loads=None):
+    """net_loads: {net: F} of wire capacitance (set_load on the net in OpenSTA, a capacitor in ngspice)."""
     top, _, _ = verilog.read(vfile)
-    s = sta_path(lib, vfile, top, inp, out, slew, load, one, zero)
-    n = spice_path(vfile, inp, out, slew, load, corner, workdir, one, zero, header)
+    s = sta_path(lib, vfile, top, inp, out, slew, load, one, zero, net_loads=net_loads)
+    n = spice_path(vfile, inp, out, slew, load, corner, workdir, one, zero, header, net_loads)
     rows = []
     for edge in ("rise", "fall"):
         e = s[edge] / n[edge] - 1

@@ -1,6 +1,7 @@
 # epric: time one input->output path of a structural netlist with a Liberty (and optional SPEF).
 # env: EPRIC_LIB, EPRIC_V, EPRIC_TOP, EPRIC_IN, EPRIC_OUT, EPRIC_SLEW (lib time units),
-#      EPRIC_LOAD (lib cap units), EPRIC_ONE, EPRIC_ZERO (space-separated ports), EPRIC_SPEF (opt)
+#      EPRIC_LOAD (lib cap units), EPRIC_ONE, EPRIC_ZERO (space-separated ports), EPRIC_SPEF (opt),
+#      EPRIC_NETLOADS (opt: 'net cap net cap ...', wire capacitance per net, lib cap units)
 read_liberty $::env(EPRIC_LIB)
 read_verilog $::env(EPRIC_V)
 link_design $::env(EPRIC_TOP)
@@ -12,6 +13,9 @@ set_input_delay 0 -clock vclk [get_ports $::env(EPRIC_IN)]
 set_output_delay 0 -clock vclk [get_ports $::env(EPRIC_OUT)]
 set_input_transition $::env(EPRIC_SLEW) [get_ports $::env(EPRIC_IN)]
 set_load $::env(EPRIC_LOAD) [get_ports $::env(EPRIC_OUT)]
+if {[info exists ::env(EPRIC_NETLOADS)]} {
+  foreach {net c} $::env(EPRIC_NETLOADS) { set_load $c [get_nets $net] }
+}
 foreach edge {rise fall} {
   puts "EPRIC_EDGE $edge"
   report_checks -${edge}_from [get_ports $::env(EPRIC_IN)] -to [get_ports $::env(EPRIC_OUT)] \
