@@ -56,6 +56,11 @@ library:
 library-corners:
 	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner $(subst $(space),$(comma),$(PVTS)) --out $(LIBOUT) --merge
 
+.PHONY: library-report
+library-report:
+	$(EPRIC) library-report --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	  --md reports/library_$(CORNER).md --json reports/library_$(CORNER).json
+
 # random whole paths through the library's cells, OpenSTA vs ngspice, the kit's Liberty beside
 .PHONY: chains
 chains:

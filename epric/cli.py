@@ -103,6 +103,12 @@ def cmd_dcalc_report(a):
               f"elmore {c['results']['elmore']['loop_error']:+.1%}")
 
 
+def cmd_library_report(a):
+    from epric.reports import library
+    library.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None, not a.no_heldout,
+                 Path(a.work), a.jobs)
+
+
 def cmd_chains(a):
     from epric.checks import chains
     data = chains.run(Path(a.lib), a.corner, a.n, Path(a.work) / "chains", a.seed, not a.no_kit, a.jobs)
@@ -350,6 +356,16 @@ def build_parser():
     dr.add_argument("--md", default="reports/dcalc_tt.md", help="report (default: reports/dcalc_tt.md)")
     _work_jobs(dr, jobs=False)
     dr.set_defaults(func=cmd_dcalc_report)
+
+    lr = sub.add_parser("library-report", help="the whole library vs the kit per cell and timing_type, "
+                        "held-out worst (reports/library_<pvt>.md)")
+    lr.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
+    lr.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
+    lr.add_argument("--no-heldout", action="store_true", help="leave the held-out ngspice points out (default: run them)")
+    lr.add_argument("--md", default="reports/library_tt.md", help="report (default: reports/library_tt.md)")
+    lr.add_argument("--json", default="reports/library_tt.json", help="data (default: reports/library_tt.json)")
+    _work_jobs(lr)
+    lr.set_defaults(func=cmd_library_report)
 
     ch = sub.add_parser("chains", help="random 10-stage chains of the library's cells: OpenSTA vs ngspice "
                         "(reports/chains_<pvt>.md)")

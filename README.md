@@ -162,6 +162,66 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
   (all four tables of that cell), a wrong `timing_sense` (sense check against ngspice's edge
   direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.5×).
 
+## The whole library (`make library`, `make library-corners`, `make chains`)
+
+    epric char --cells all|combinational|three_state|tie|keeper|antenna|physical|<cells> --corner tt --out build/library --merge
+
+**Kinds from the netlist alone** (`epric/char/kinds.py`, no name table): switch-level evaluation
+tells a driven output, a high-impedance one (no conducting-or-undecided path to any source) and
+one that is undecided because it hangs on a stored node. Of the kit's 84 cells: 52 combinational
+(incl. the three delay cells), 6 three-state (ebufn, einvn), 2 tie, 1 keeper (sighold), 1 antenna,
+6 physical (fill, decap) and 16 sequential (the sequential issue's). Every cell gets `area` (the
+kit's LEF `SIZE`, so Yosys `stat -liberty` shows it), `cell_footprint` (its family name), every
+input `max_transition` (the last index_1) and every output `min_capacitance`/`max_capacitance`
+(the first/last index_2).
+
+**Three-state cells** (`epric/char/tristate.py`, templates `tristate.sp`, `tristate_point.sp`):
+`function` from the driven states (Hi-Z states as don't-cares), `three_state` from the Hi-Z states
+(`TE_B` for ebufn/einvn). Data arcs as for a combinational cell with the enable on.
+- *three_state_enable* (Hi-Z → driven), per driven value: the output is held at the opposite rail
+  through an ideal switch that opens 20 ps before the enabling edge; delay 50 %→50 %, transition
+  20–80 %, 7×7 like a delay table.
+- *three_state_disable* (driven → Hi-Z): the output is held at VDD/2 by a source; delay from the
+  enable pin's 50 % to the driver current's fall to 10 % of its driven value, transition the
+  current's fall from 80 % to 20 %. The load plays no part, so every column is equal (the kit's
+  disable tables are load-independent too; the kit writes transition = delay).
+- The Hi-Z output's own capacitance (the charge method, the output driven like an input in every
+  Hi-Z state) is written as the output's `capacitance`, and every table load is the net's total:
+  the decks load the output with index_2 minus that capacitance, because OpenSTA adds the driver
+  pin's capacitance to the net (`report_net` lists it; measured on ebufn_2: without the subtraction
+  the smallest-load delays were +19 % against the kit's, with it −8 %).
+- Checked against an independent bus enable (`epric/checks/tristate.py`, `templates/tristate_check.sp`:
+  the cell drives the opposite level, is disabled, its data switches while the output floats, then
+  the enable edge): ebufn_2 and einvn_2 enable delays within −1.2 … −3.6 %, transitions within
+  +2.2 %, at loads ≥ 60 fF. At 30 fF the floating output is kicked past its rail by the data
+  switch (1.31 V at tt) and the independent run is 8–10 % slower; that is the bus's doing, not
+  the table's, so the check uses loads ≥ 60 fF. A planted enable/disable swap is caught on that arc.
+- einvn: the kit writes `three_state_enable_rise`/`_disable_rise` with rise tables only; epric
+  writes `three_state_enable`/`_disable` with both edges (the comparison engine treats the kit's
+  `_rise` groups as halves of these).
+
+**Tie, keeper, antenna, physical** (`epric/char/special.py`): tiehi/tielo from DC operating points
+(`templates/tie.sp`: the unloaded level gives `function : "1"`/`"0"`; pulled towards the other rail
+through 100 kΩ and 10 kΩ for the drive check); sighold as an `inout` pin with `driver_type :
+bus_hold` and its charge-method capacitance (the keeper fights the edge: rise 16.9 fF, fall 6.6 fF
+at tt; the kit 26.8/9.6 fF); antennanp's input capacitance from small-signal AC at 9 biases over
+the swing (`templates/antenna.sp`; a transient of the same charge ran into ~0.01 ps steps on the
+diode models): 1.66 fF (kit 1.08 fF); fill/decap with area only (`is_filler_cell` on fill), and
+`dont_touch`/`dont_use` on keeper, antenna and physical cells.
+
+**Default groups** (measured on the kit's own tables): in 13 of 16 state-dependent arcs examined
+(a21oi, o21ai, xor2, a22oi, a221oi B/C, …) the kit's default group equals its slowest state's
+tables to 0.0 % median; in mux2_1 `S` and mux4_1 `S0`/`S1` it equals one state that is up to
+5–7 % faster than another. epric keeps the point-wise maximum over the sensitising states: the
+kit's rule where the kit is consistent, and never faster than any state it covers (a test reads
+every written default back and checks it against every state).
+
+**Inverted inputs' capacitance** (nand2b `A_N`, ebufn `A`: +32/+33 % against the kit): the pin drives
+an internal inverter whose output switches inside the input edge, so its Miller charge lands between
+50 % and 80 % of the swing (nand2b_1 `A_N`: dQ/dV 2.0–2.2 fF below 50 %, 4.5 fF between 50 and 80 %,
+1.9 fF above). The 80 % window that serves the ring and path delays (README "Pin capacitance")
+counts it; the kit's value sits near the 50 %-window value (2.1 fF). Kept, on UNMET.md.
+
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
     epric ring --stages 11 --cell sg13g2_inv_1 --load npass --wire met2:150um [--out DIR]
