@@ -140,3 +140,16 @@ peer: peer-install
 
 peer-report:
 	$(EPRIC) peer-report --corner $(CORNER) --md reports/peer_$(CORNER).md
+
+# ---- release gate (issue 21): no release while UNMET.md holds a row.
+#   make release VERSION=x.y.z   bumps pyproject, tags, writes CHANGELOG from the reports
+.PHONY: release release-check
+release-check:
+	@ids=$$(grep -oE '^\| [a-z0-9][a-z0-9-]* \|' UNMET.md | tr -d '| ' | grep -vx id | paste -sd, -); \
+	if [ -n "$$ids" ]; then echo "release refused: UNMET.md holds unmet figures: $$ids"; exit 1; fi
+
+release: release-check
+	@test -n "$(VERSION)" || { echo "release: give VERSION=x.y.z"; exit 1; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	{ echo "## $(VERSION)"; for f in reports/*.md; do echo "- $$f: $$(sed -n 3p $$f | cut -c1-160)"; done; echo; cat CHANGELOG.md 2>/dev/null; } > CHANGELOG.md.tmp && mv CHANGELOG.md.tmp CHANGELOG.md
+	git add pyproject.toml CHANGELOG.md && git commit -m "release $(VERSION)" && git tag v$(VERSION)

@@ -48,6 +48,13 @@ index grids, corner, V, T and the measurement version); a rerun skips cells whos
 and recomputes the rest. `--netlist FILE` characterises another netlist of the same cell. Decks,
 ngspice logs and the shipped-header cache go under `build/work` and `build/cache`.
 
+## Unmet figures and the release gate
+
+`UNMET.md` is the one list of figures epric does not meet yet (figure, bound, measured value,
+where, the measured reason, the plan). `.ci/run` prints it at the end of every run; `make release
+VERSION=x.y.z` refuses while it holds a row (`make release-check` says which); tests never skip or
+xfail except by naming a row (`UNMET:<id>` on the line; `tests/test_release_gate.py` enforces it).
+
 ## Map of the code
 
 The package reads as the flow: kit → decks and runs → measurements → models → checks → reports.
