@@ -65,10 +65,10 @@ def cmd_ring(a):
     from epric.ring import build as ring, run
     corner = Corner.get(a.corner)
     o = ring.Options(npass_w=a.npass_w * 1e-6, npass_l=a.npass_l * 1e-9, ppass_w=a.ppass_w * 1e-6,
-                     ppass_l=a.ppass_l * 1e-9, rich=a.rich)
-    loads = [x.strip() for x in a.load.split(",")]
-    if loads == ["all"]:
-        loads = list(ring.LOADS)
+                     ppass_l=a.ppass_l * 1e-9, moscap_type=a.moscap_type, moscap_w=a.moscap_w * 1e-6,
+                     moscap_l=a.moscap_l * 1e-9, tgate_nw=a.tgate_nw * 1e-6, tgate_nl=a.tgate_nl * 1e-9,
+                     tgate_pw=a.tgate_pw * 1e-6, tgate_pl=a.tgate_pl * 1e-9)
+    loads = ring.load_list(a.load, _rich_factors(a.rich))
     rows, lines = run.make(a.stages, a.cell, loads, [w.strip() for w in a.wire.split(",")], Path(a.out),
                            Path(a.work), corner, o, a.segments, a.jobs, not a.no_sim)
     print("\n".join(lines))
@@ -140,12 +140,30 @@ def _setup_from(a):
 def _rings(text):
     from epric.ring import build as ring
     loads = [x.strip() for x in text.split(",") if x.strip()]
-    bad = [x for x in loads if x not in ring.LOADS]
+    bad = []
+    for x in loads:
+        try:
+            if x not in ("all", "paper"):
+                ring.parse_load(x)
+        except EpricError:
+            bad.append(x)
     if bad:
-        raise EpricError(f"unknown ring(s) {', '.join(bad)} (known: {', '.join(ring.LOADS)})")
-    if len(set(loads)) != len(loads):
-        raise EpricError(f"--rings lists a ring twice: {text}")
-    return loads
+        raise EpricError(f"unknown ring(s) {', '.join(bad)} (known: {', '.join(ring.LOADS)}, nrich<F>, "
+                         "prich<F>, paper)")
+    try:
+        return ring.load_list(text)
+    except EpricError as e:
+        raise EpricError(f"--rings: {e}")
+
+
+def _rich_factors(text):
+    try:
+        f = [int(x) for x in text.split(",") if x.strip()] if text else []
+    except ValueError:
+        raise EpricError(f"--rich '{text}': expected integer factors, e.g. 16 or 8,16")
+    if any(x < 2 for x in f):
+        raise EpricError(f"--rich '{text}': a factor must be >= 2")
+    return f
 
 
 def cmd_sens(a):
@@ -260,7 +278,8 @@ def _work_jobs(p, jobs=True):
 
 def _monitor_opts(p, rings_default):
     p.add_argument("--rings", default=rings_default,
-                   help="comma list of std,npass,ppass,nrich,prich (default: " + (rings_default or
+                   help="comma list of std,npass,ppass,nrich,prich,moscap,tgate,nrich<F>,prich<F>, or paper "
+                   "(the paper's nine) (default: " + (rings_default or
                                                                                 "every ring in the file") + ")")
     _work_jobs(p)
 
@@ -323,7 +342,8 @@ def build_parser():
     g = sub.add_parser("ring", help="ring oscillator: Verilog, SPEF, SPICE deck, derived cells' Liberty, frequency")
     g.add_argument("--stages", type=int, default=11, help="stages incl. the enable NAND (default: 11)")
     g.add_argument("--cell", default="sg13g2_inv_1", help="inverting single-input kit cell (default: sg13g2_inv_1)")
-    g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich, a comma list, or all (default: std)")
+    g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich|moscap|tgate|nrich<F>|prich<F>, a comma "
+                   "list, all (the seven kinds and the --rich rings) or paper (the paper's nine rings) (default: std)")
     g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net, comma list (default: met2:150um)")
     g.add_argument("--out", default="build/ring", help="output folder (default: build/ring)")
     g.add_argument("--corner", default="tt", help="corner or PVT label (default: tt)")
@@ -331,7 +351,16 @@ def build_parser():
     g.add_argument("--npass-l", type=float, default=130, help="pass NMOS length, nm (default: 130)")
     g.add_argument("--ppass-w", type=float, default=1.12, help="pass PMOS width, um (default: 1.12)")
     g.add_argument("--ppass-l", type=float, default=130, help="pass PMOS length, nm (default: 130)")
-    g.add_argument("--rich", type=int, default=4, help="strength factor of nrich/prich (default: 4)")
+    g.add_argument("--rich", default="", help="extra rich factors F: --load all adds nrichF, prichF beside the 4x "
+                   "nrich, prich; --rich 16 gives all nine rings of the paper (default: none)")
+    g.add_argument("--moscap-type", default="n", choices=("n", "p"), help="MOS capacitor device: n (s/d/b at VSS) "
+                   "or p (at VDD) (default: n)")
+    g.add_argument("--moscap-w", type=float, default=1.5, help="MOS capacitor width, um (default: 1.5)")
+    g.add_argument("--moscap-l", type=float, default=500, help="MOS capacitor length, nm (default: 500)")
+    g.add_argument("--tgate-nw", type=float, default=0.74, help="transmission gate NMOS width, um (default: 0.74)")
+    g.add_argument("--tgate-nl", type=float, default=130, help="transmission gate NMOS length, nm (default: 130)")
+    g.add_argument("--tgate-pw", type=float, default=1.12, help="transmission gate PMOS width, um (default: 1.12)")
+    g.add_argument("--tgate-pl", type=float, default=130, help="transmission gate PMOS length, nm (default: 130)")
     g.add_argument("--no-sim", action="store_true", help="write the files, do not run ngspice (default: off)")
     g.add_argument("--segments", type=int, default=None, help="pi segments per wire (default: 1 per 50 um, 3..50)")
     g.add_argument("--report", default=None, help="write a markdown table of the frequencies (default: none)")

@@ -13,7 +13,7 @@ from epric.ring import build as ring
 from epric.netlist import spef
 from conftest import ROOT, run_epric
 
-LOADS = ["std", "npass", "ppass", "nrich", "prich"]
+LOADS = ["std", "npass", "ppass", "nrich", "prich", "moscap", "tgate"]
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
 
 
@@ -110,9 +110,50 @@ def test_std_ring_oscillates_and_dead_ring_is_an_error(rings, tmp_path):
     (["--wire", "met2:150furlong"], "bad length unit"),
     (["--wire", "met2"], "bad --wire"),
     (["--load", "heavy"], "unknown load"),
+    (["--load", "nrich1"], "rich factor must be >= 2"),
+    (["--load", "all", "--rich", "x"], "expected integer factors"),
+    (["--load", "std,std"], "listed twice"),
 ])
 def test_bad_input_one_clear_error(tmp_path, args, msg):
     p = run_epric("ring", "--out", str(tmp_path / "r"), "--work", str(tmp_path), "--no-sim", *args, check=False)
     lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
     assert p.returncode != 0 and len(lines) == 1 and msg in lines[0], p.stderr
     assert not (tmp_path / "r" / "ring_std.v").exists()
+
+
+def test_nine_paper_rings_and_their_stage_cells(tmp_path):
+    """--rich 16 with --load all gives the paper's nine rings; each derived stage is the kit cell
+    plus exactly the devices of its kind (files only, no simulation)."""
+    names = ring.load_list("all", [16])
+    assert sorted(names) == sorted(ring.PAPER_RINGS) and len(names) == 9
+    assert ring.load_list("paper") == list(ring.PAPER_RINGS)
+    o = ring.Options()
+    inv = ring.check_stage_cell("sg13g2_inv_1")
+    for ld in ring.PAPER_RINGS:
+        name, txt = ring.derive(inv, ld, "A", o)
+        if ld == "std":
+            assert txt is None and name == "sg13g2_inv_1"
+            continue
+        lines = [t.split() for t in txt.splitlines() if t.startswith("X")]
+        devs = {t[0]: t for t in lines}
+        m = {t[0]: t[-1] for t in lines}
+        if ld.startswith(("nrich", "prich")):
+            f = int(ld[5:] or o.rich)
+            want = ("m=%d" % f, "m=1") if ld[0] == "n" else ("m=1", "m=%d" % f)
+            assert (m["XN0"], m["XP0"]) == want, (ld, m)
+        elif ld == "moscap":
+            # one NMOS, gate on the stage output, drain/source/bulk on VSS
+            d, g, s_, b = devs["XMOSCAP"][1:5]
+            assert (d, g, s_, b) == ("VSS", "Y", "VSS", "VSS") and devs["XMOSCAP"][5] == "sg13_lv_nmos"
+            assert "w=1.500u" in txt and "l=500.00n" in txt
+        elif ld == "tgate":
+            # NMOS (gate VDD) and PMOS (gate VSS) in parallel between the pin and the inverter gates
+            assert devs["XTGN"][1:5] == ["A", "VDD", "A_int", "VSS"]
+            assert devs["XTGP"][1:5] == ["A", "VSS", "A_int", "VDD"]
+            assert devs["XN0"][2] == "A_int" and devs["XP0"][2] == "A_int"
+        assert len(lines) == 2 + {"moscap": 1, "tgate": 2, "npass": 1, "ppass": 1}.get(ld, 0)
+    # a PMOS capacitor ties to VDD
+    _, txt = ring.derive(inv, "moscap", "A", ring.Options(moscap_type="p"))
+    assert "XMOSCAP VDD Y VDD VDD sg13_lv_pmos" in txt
+    r = ring.build(11, "sg13g2_inv_1", "nrich16", "met2:10um", tmp_path)
+    assert r.cells == ["epric_inv_1_nrich16", "epric_nand2_1_nrich16"]

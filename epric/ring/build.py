@@ -5,17 +5,26 @@ Table 1):
   std    plain stage (the kit cell)
   npass  an NMOS pass transistor, gate at VDD, in series in every stage net (Fig. 3)
   ppass  a PMOS pass transistor, gate at VSS (the PMOS counterpart the paper describes)
-  nrich  the stage's NMOS strength multiplied (parallel devices, m = factor) ("NMOS RICH")
-  prich  the stage's PMOS strength multiplied (Fig. 4 enlarges the PMOS 4x)
+  nrich  the stage's NMOS strength multiplied (parallel devices, m = factor) ("NMOS RICH");
+         nrich<F> names the factor F explicitly (nrich16: the paper's 16x), plain nrich is
+         Options.rich (4, the paper's 4x)
+  prich  the stage's PMOS strength multiplied (Fig. 4 enlarges the PMOS 4x); prich<F> likewise
+  moscap every stage net loaded by a MOS capacitor (Fig. 2, "容量"): one sg13_lv_nmos (or
+         sg13_lv_pmos) with its gate on the net and source, drain and bulk tied to VSS (VDD)
+  tgate  a CMOS transmission gate (NMOS gate at VDD and PMOS gate at VSS, in parallel) in series
+         in every stage net ("CMOS Passgate")
 A stage that contains more than a kit cell is a cell of its own (epric_<cell>_<load>): one
-flattened subcircuit whose pass transistor sits at the stage *input*, in front of the kit cell's
+flattened subcircuit whose pass transistor(s) sit at the stage *input*, in front of the kit cell's
 devices.  Around a ring the order inverter -> pass -> inverter -> pass is the same as with the
 pass gate at each output, but so every cell output is restored rail to rail and NLDM's 20-80 %
-transitions exist (behind an NMOS pass gate the high level stops near VDD - Vtn).
+transitions exist (behind an NMOS pass gate the high level stops near VDD - Vtn).  The MOS
+capacitor sits on the stage *output* inside the cell, so the cell's own tables carry its
+voltage-dependent charge exactly (as a pin capacitance it would be one number for a C(V)).
 """
 from __future__ import annotations
 
 import math
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -34,7 +43,10 @@ from epric.kit import wires
 from epric.kit import atomic_write, prepare_rundir, sim_env
 from epric.spice.run import fmt, fill, template
 
-LOADS = ("std", "npass", "ppass", "nrich", "prich")
+LOADS = ("std", "npass", "ppass", "nrich", "prich", "moscap", "tgate")
+RICH_RE = re.compile(r"^(nrich|prich)([1-9][0-9]*)$")
+#: the nine rings of the paper's Table 1, in its row order (nrich/prich are the 4x rings)
+PAPER_RINGS = ("nrich16", "prich16", "nrich", "prich", "std", "npass", "ppass", "moscap", "tgate")
 ENABLE_CELL = "sg13g2_nand2_1"
 SEG_LENGTH = 50e-6     # one pi segment per 50 um, at least MIN_SEG (README: segment study)
 MIN_SEG, MAX_SEG = 3, 50
@@ -48,7 +60,50 @@ class Options:
     npass_l: float = 0.13e-6
     ppass_w: float = 1.12e-6   # pass PMOS: the width of inv_1's PMOS
     ppass_l: float = 0.13e-6
-    rich: int = 4              # strength factor of nrich/prich (the paper's 4x)
+    rich: int = 4              # strength factor of plain nrich/prich (the paper's 4x)
+    moscap_type: str = "n"     # MOS capacitor: sg13_lv_nmos (s/d/b at VSS) or sg13_lv_pmos (at VDD)
+    moscap_w: float = 1.5e-6   # gate area 0.75 um^2: about the stage's own load (see README)
+    moscap_l: float = 0.5e-6
+    tgate_nw: float = 0.74e-6  # transmission gate: inv_1's NMOS and PMOS widths
+    tgate_nl: float = 0.13e-6
+    tgate_pw: float = 1.12e-6
+    tgate_pl: float = 0.13e-6
+
+
+def parse_load(load: str, o: Options | None = None):
+    """'nrich16' -> ('nrich', 16); 'nrich' -> ('nrich', o.rich); 'std' -> ('std', 1).
+    An unknown name is an error listing the known ones."""
+    o = o or Options()
+    m = RICH_RE.match(load)
+    if m:
+        f = int(m.group(2))
+        if f < 2:
+            raise EpricError(f"load '{load}': a rich factor must be >= 2")
+        return m.group(1), f
+    if load not in LOADS:
+        raise EpricError(f"unknown load '{load}' (known: {', '.join(LOADS)}, nrich<F>, prich<F>)")
+    return load, (o.rich if load in ("nrich", "prich") else 1)
+
+
+def load_list(text: str, rich=()) -> list:
+    """--load / --rings text -> ring names.  'all' = the seven kinds plus nrich<F>/prich<F> for
+    every extra factor F; 'paper' = the paper's nine rings (PAPER_RINGS)."""
+    out = []
+    for x in (t.strip() for t in text.split(",")):
+        if not x:
+            continue
+        if x == "all":
+            out += list(LOADS) + [f"{k}{f}" for f in rich if f != Options.rich for k in ("nrich", "prich")]
+        elif x == "paper":
+            out += list(PAPER_RINGS)
+        else:
+            parse_load(x)
+            out.append(x)
+    if not out:
+        raise EpricError(f"no ring named in '{text}'")
+    if len(set(out)) != len(out):
+        raise EpricError(f"a ring is listed twice: {text}")
+    return out
 
 
 def check_stage_cell(name: str) -> kit.Subckt:
@@ -69,10 +124,9 @@ def _devline(name, kind, d, g, s, b, w, l):
 def derive(sub: kit.Subckt, load: str, ring_pin: str, o: Options):
     """(cell name, subckt text or None) of a stage of kind `load` built on kit cell `sub`;
     ring_pin is the input the ring drives (the pass transistor goes there)."""
-    if load == "std":
+    kind, factor = parse_load(load, o)
+    if kind == "std":
         return sub.name, None
-    if load not in LOADS:
-        raise EpricError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
     name = f"epric_{sub.name.replace('sg13g2_', '')}_{load}"
     ins, outs = logic.pins(sub)
     info = " ".join([f"{p}:I" for p in ins] + [f"{p}:O" for p in outs] + ["VDD:P", "VSS:G"])
@@ -80,16 +134,26 @@ def derive(sub: kit.Subckt, load: str, ring_pin: str, o: Options):
              f"* epric ring stage: {sub.name} with load '{load}' (generated by epric ring)"]
     inner = f"{ring_pin}_int"
     for m in sub.devices:
-        d, g, s = (inner if x == ring_pin and load in ("npass", "ppass") else x for x in (m.d, m.g, m.s))
+        d, g, s = (inner if x == ring_pin and kind in ("npass", "ppass", "tgate") else x
+                   for x in (m.d, m.g, m.s))
         params = dict(m.params)
-        if (load == "nrich" and m.kind == "n") or (load == "prich" and m.kind == "p"):
-            params["m"] = str(int(float(params.get("m", 1)) * o.rich))
+        if (kind == "nrich" and m.kind == "n") or (kind == "prich" and m.kind == "p"):
+            params["m"] = str(int(float(params.get("m", 1)) * factor))
         ptxt = " ".join(f"{k}={v}" for k, v in params.items())
         lines.append(f"{m.name} {d} {g} {s} {m.b} sg13_lv_{m.kind}mos {ptxt}")
-    if load == "npass":
+    if kind == "npass":
         lines.append(_devline("XPASS", "n", ring_pin, "VDD", inner, "VSS", o.npass_w, o.npass_l))
-    elif load == "ppass":
+    elif kind == "ppass":
         lines.append(_devline("XPASS", "p", ring_pin, "VSS", inner, "VDD", o.ppass_w, o.ppass_l))
+    elif kind == "tgate":
+        lines.append(_devline("XTGN", "n", ring_pin, "VDD", inner, "VSS", o.tgate_nw, o.tgate_nl))
+        lines.append(_devline("XTGP", "p", ring_pin, "VSS", inner, "VDD", o.tgate_pw, o.tgate_pl))
+    elif kind == "moscap":
+        if o.moscap_type not in ("n", "p"):
+            raise EpricError(f"MOS capacitor type '{o.moscap_type}': n or p")
+        rail = "VSS" if o.moscap_type == "n" else "VDD"
+        out = logic.pins(sub)[1][0]
+        lines.append(_devline("XMOSCAP", o.moscap_type, rail, out, rail, rail, o.moscap_w, o.moscap_l))
     lines.append(".ends")
     return name, "\n".join(lines) + "\n"
 
@@ -131,8 +195,7 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     o = o or Options()
     if stages < 3 or stages % 2 == 0:
         raise EpricError(f"--stages {stages}: a ring needs an odd number of stages >= 3")
-    if load not in LOADS:
-        raise EpricError(f"unknown load '{load}' (known: {', '.join(LOADS)})")
+    kind, factor = parse_load(load, o)
     inv = check_stage_cell(cell)
     nand = kit.get_cell(ENABLE_CELL)
     layer, length = wires.parse_wire(wire)
@@ -210,7 +273,8 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
                 cross.append(f".meas tran xr_{node}_{k} when v({node})='vdd/2' rise={k}")
                 cross.append(f".meas tran xf_{node}_{k} when v({node})='vdd/2' fall={k}")
     # generous run length: 17 periods of a pessimistic stage delay (checked by the measures)
-    t_stage = 150e-12 * (1 + (o.rich if load in ("nrich", "prich") else 1)) + 3 * R * C + 10e3 * C
+    t_stage = 150e-12 * (1 + (factor if kind in ("nrich", "prich") else 1)
+                         + (4 if kind in ("moscap", "tgate") else 0)) + 3 * R * C + 10e3 * C
     k1, k2 = 5, 15
     tstop = (k2 + 2) * 2 * stages * t_stage + 200e-12
     deck = fill(template("ring.sp"), STAGES=stages, DESIGN=design, LOAD=load, WIRE=wire,

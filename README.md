@@ -243,10 +243,18 @@ A ring that does not oscillate (no periodic crossings, or a swing under 80 % VDD
 | std | the kit inverter | standard RO |
 | npass | NMOS pass transistor (gate VDD) in series on every stage net, w 0.74 µm l 130 nm | Fig. 3, NMOS pass gate |
 | ppass | PMOS pass transistor (gate VSS), w 1.12 µm l 130 nm | the PMOS counterpart of Fig. 3 |
-| nrich | the stage's NMOS ×4 (`m`) | "NMOS RICH" of Table 1 |
-| prich | the stage's PMOS ×4 (`m`) | Fig. 4 (PMOS 4×) |
+| nrich | the stage's NMOS ×4 (`m`); `nrich16` ×16 (any `nrich<F>`) | "NMOS RICH" ×4, ×16 of Table 1 |
+| prich | the stage's PMOS ×4 (`m`); `prich16` ×16 | Fig. 4 (PMOS 4×), "PMOS RICH" ×16 |
+| moscap | a MOS capacitor on every stage net: one sg13_lv_nmos w 1.5 µm l 500 nm, gate on the net, s/d/b at VSS (`--moscap-type p`: PMOS at VDD), inside the stage cell at its output | Fig. 2, "容量" |
+| tgate | a CMOS transmission gate (NMOS gate VDD ∥ PMOS gate VSS, w 0.74/1.12 µm, l 130 nm) in series on every stage net | "CMOS Passgate" |
 
-Sizes are options (`--npass-w/-l`, `--ppass-w/-l`, `--rich`). One stage is the enable NAND
+Sizes are options (`--npass-w/-l`, `--ppass-w/-l`, `--moscap-type/-w/-l`, `--tgate-nw/-nl/-pw/-pl`).
+`--load all` builds the seven kinds; `--rich 16` adds `nrich16`, `prich16` to it, so
+`--load all --rich 16` (or `--load paper`) gives the paper's nine rings. The MOS capacitor's size
+makes the ring 0.49× the std frequency (624 vs 1270 MHz at met2:10um; the paper's 588/1231 = 0.48);
+it sits inside the stage cell on the output, so the cell's tables carry its C(V) exactly (as a pin
+capacitance it would be one number). At met2:150um, awe2 / OpenSTA `dmp_ceff_two_pole` loop delay vs
+ngspice: moscap +3.1 % / +1.1 %, tgate +0.8 % / +0.1 %. One stage is the enable NAND
 (nand2_1, or its derived twin) so STA breaks the loop at `u0` A→Y by `set_disable_timing`. A
 derived stage is one flattened subcircuit with the pass transistor at the stage *input* (same ring,
 cell boundary on the restored node, so every cell output swings rail to rail and NLDM's 20–80 %
