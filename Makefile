@@ -1,6 +1,6 @@
 # epric: per-cell Liberty from ngspice, merged into one library.
 #   make lib        eight cells at tt -> build/lib/sg13g2_epric_tt.lib   (make -j is fine)
-#   make sample     refresh samples/sg13g2_epric_tt.lib from build/
+#   make sample     samples/sg13g2_epric_tt.lib: SAMPLE_CELLS from the whole library (build/library)
 #   make report     reports/char_tt.md + .json (vs the kit's shipped tables)
 #   make test       the test suite (what CI runs)
 CORNER ?= tt
@@ -32,8 +32,15 @@ $(OUT)/$(CORNER)/.all: FORCE
 $(MERGED): $(OUT)/$(CORNER)/.all
 	$(EPRIC) merge --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER) --out $(OUT)
 
-sample: lib
-	cp $(MERGED) samples/sg13g2_epric_$(CORNER).lib
+# the committed sample: a representative subset of the whole library (make library first);
+# extend by adding cells to SAMPLE_CELLS (power and sequential cells come with their issues)
+SAMPLE_CELLS ?= sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_2 sg13g2_a21oi_1 sg13g2_o21ai_1 sg13g2_mux2_1 \
+  sg13g2_xor2_1 sg13g2_buf_8 sg13g2_mux4_1 sg13g2_a221oi_1 sg13g2_nand2b_1 sg13g2_dlygate4sd3_1 \
+  sg13g2_ebufn_2 sg13g2_einvn_2 sg13g2_tiehi sg13g2_fill_1
+sample:
+	$(EPRIC) char --cells $(subst $(space),$(comma),$(SAMPLE_CELLS)) --corner $(CORNER) --out $(LIBOUT)
+	$(EPRIC) merge --cells $(subst $(space),$(comma),$(SAMPLE_CELLS)) --corner $(CORNER) --out $(LIBOUT) \
+	  --dest samples/sg13g2_epric_$(CORNER).lib
 
 report: lib
 	$(EPRIC) report --lib $(MERGED) --corner $(CORNER)
@@ -46,8 +53,10 @@ bench:
 step-reference:
 	$(EPRIC) step-reference --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER)
 
-# ---- the whole library (issue 15): all 84 kit cells at one PVT (CORNER=...) or at every PVT, one pool
-LIBRARY_CELLS ?= all
+# ---- the whole library (issue 15): every kit cell at one PVT (CORNER=...) or at every PVT, one pool.
+# Kinds as char/kinds.py tells them from the netlist; add `sequential` here when those cells land
+# (`epric char --cells all` refuses a kind that has no plan yet, naming the cell).
+LIBRARY_CELLS ?= combinational,three_state,tie,keeper,antenna,physical
 LIBOUT ?= build/library
 .PHONY: library library-corners
 library:
@@ -56,10 +65,16 @@ library:
 library-corners:
 	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner $(subst $(space),$(comma),$(PVTS)) --out $(LIBOUT) --merge
 
-.PHONY: library-report
+# the same cells from Magic-extracted netlists (tt; coupling + ground C), reported beside at tt
+LIBEXT ?= build/library_ext
+.PHONY: library-extracted library-report
+library-extracted:
+	$(EPRIC) char --cells $(LIBRARY_CELLS) --corner tt --netlist extracted --out $(LIBEXT) --merge
+
 library-report:
 	$(EPRIC) library-report --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
-	  --md reports/library_$(CORNER).md --json reports/library_$(CORNER).json
+	  --md reports/library_$(CORNER).md --json reports/library_$(CORNER).json \
+	  $(if $(filter tt,$(CORNER)),$(if $(wildcard $(LIBEXT)/sg13g2_epric_tt.lib),--extracted-lib $(LIBEXT)/sg13g2_epric_tt.lib))
 
 # random whole paths through the library's cells, OpenSTA vs ngspice, the kit's Liberty beside
 .PHONY: chains

@@ -32,7 +32,7 @@ def cmd_char(a):
 
 def cmd_merge(a):
     from epric.char import run
-    run.merge(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work) / "cache")
+    run.merge(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work) / "cache", Path(a.dest) if a.dest else None)
 
 
 def cmd_step_reference(a):
@@ -106,7 +106,7 @@ def cmd_dcalc_report(a):
 def cmd_library_report(a):
     from epric.reports import library
     library.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None, not a.no_heldout,
-                 Path(a.work), a.jobs)
+                 Path(a.work), a.jobs, Path(a.extracted_lib) if a.extracted_lib else None)
 
 
 def cmd_chains(a):
@@ -309,6 +309,7 @@ def build_parser():
     m.add_argument("--cells", default=",".join(DEFAULT_CELLS), help=CELLS_HELP)
     m.add_argument("--corner", default="tt", help="PVT label of the files to merge (default: tt)")
     m.add_argument("--out", default="build/lib", help="folder holding <pvt>/<cell>.lib (default: build/lib)")
+    m.add_argument("--dest", default=None, help="merged file to write (default: OUT/sg13g2_epric_<pvt>.lib)")
     _work_jobs(m, jobs=False)
     m.set_defaults(func=cmd_merge)
 
@@ -344,7 +345,8 @@ def build_parser():
     g.add_argument("--cell", default="sg13g2_inv_1", help="inverting single-input kit cell (default: sg13g2_inv_1)")
     g.add_argument("--load", default="std", help="std|npass|ppass|nrich|prich|moscap|tgate|nrich<F>|prich<F>, a comma "
                    "list, all (the seven kinds and the --rich rings) or paper (the paper's nine rings) (default: std)")
-    g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net, comma list (default: met2:150um)")
+    g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net, comma list (default: met2:150um; "
+                   "`epric sens` defaults to met2:10um so that its rings measure the devices)")
     g.add_argument("--out", default="build/ring", help="output folder (default: build/ring)")
     g.add_argument("--corner", default="tt", help="corner or PVT label (default: tt)")
     g.add_argument("--npass-w", type=float, default=0.74, help="pass NMOS width, um (default: 0.74)")
@@ -391,6 +393,8 @@ def build_parser():
     lr.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
     lr.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
     lr.add_argument("--no-heldout", action="store_true", help="leave the held-out ngspice points out (default: run them)")
+    lr.add_argument("--extracted-lib", default=None, help="the same cells characterised from Magic-extracted "
+                    "netlists (make library-extracted), compared with the kit beside (default: none)")
     lr.add_argument("--md", default="reports/library_tt.md", help="report (default: reports/library_tt.md)")
     lr.add_argument("--json", default="reports/library_tt.json", help="data (default: reports/library_tt.json)")
     _work_jobs(lr)

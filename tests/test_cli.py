@@ -98,3 +98,17 @@ def test_empty_cells_and_missing_plant_folder_are_errors(tmp_path):
     p = run_epric("plant", "--shift", "1,1,1", "--out", str(tmp_path / "missing" / "x.csv"),
                   "--sens", str(tmp_path / "none.json"), check=False)
     assert "does not exist" in _one_error(p) and not (tmp_path / "missing").exists()
+
+
+def test_defaults_a_new_user_asked_about_are_said():
+    """Issue 21 (new user): EPRIC_JOBS and the default cell list undocumented; sens and ring default
+    to different wires without saying so."""
+    from epric.cli import build_parser
+    from epric.char.run import DEFAULT_CELLS
+    sub = next(a for a in build_parser()._actions if hasattr(a, "choices") and a.choices and "char" in a.choices)
+    helps = {n: {x.dest: x.help for x in p._actions} for n, p in sub.choices.items()}
+    assert "EPRIC_JOBS" in helps["char"]["jobs"]
+    assert all(c.replace("sg13g2_", "") in helps["char"]["cells"] for c in DEFAULT_CELLS)
+    assert "met2:150um" in helps["sens"]["wire"] and "met2:10um" in helps["ring"]["wire"]
+    readme = (ROOT / "README.md").read_text()
+    assert "EPRIC_JOBS" in readme and all(c.replace("sg13g2_", "") in readme for c in DEFAULT_CELLS)

@@ -131,3 +131,73 @@ def test_random_chains_against_ngspice(merged, tmp_path):
     d = chains.run(merged, "tt", 2, tmp_path, seed=7, kit_lib=False)
     assert len(d["rows"]) == 4
     assert d["over"] == 0, [(x["path"], x["launch"], round(x["error"], 3)) for x in d["rows"]]
+    # the tables along the path's own slews (every net probed in ngspice): within the bound too, and
+    # OpenSTA never below them (its per-pin worst transition only adds)
+    for x in d["rows"]:
+        assert abs(x["table_error"]) <= 0.10, (x["path"], x["launch"], x["table_error"])
+        assert x["sta_ps"] >= x["table_ps"] * (1 - 1e-3), (x["path"], x["launch"])
+
+
+YOSYS_ALU = """read_liberty -lib {lib}
+read_verilog {src}
+hierarchy -top alu_bus
+proc
+tribuf -merge
+synth -top alu_bus -flatten
+techmap -map {tbuf}
+abc -liberty {lib}
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean -purge
+check -mapped -assert
+stat -liberty {lib}
+write_verilog -noattr {out}
+"""
+
+STA_ALU = """read_liberty {lib}
+read_verilog {v}
+link_design alu_bus
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.01 [all_outputs]
+check_setup -verbose
+report_checks -path_delay max -digits 5 -from [get_ports oe_alu] -to [get_ports {{bus[0]}}] -fields {{input_pins}}
+report_checks -path_delay max -digits 5 -from [get_ports {{a[0]}}] -to [get_ports {{bus[0]}}] -fields {{input_pins}}
+"""
+
+
+def test_yosys_maps_an_alu_on_a_three_state_bus_and_opensta_times_it(build, library_sample, tmp_path):
+    """tests/cases/alu_bus.v (adder/logic slice, zero flag, result and operand on a three-state bus,
+    a constant field) onto epric's cells: ebufn_2 through tests/cases/tbuf_map.v, tie cells by
+    hilomap, the rest by abc; then OpenSTA with the same library times it with no warning."""
+    from conftest import CELLS
+    from epric.liberty import write
+    lib = tmp_path / "alu_lib.lib"
+    files = [build / "lib" / "tt" / f"{c}.lib" for c in CELLS] + \
+            [library_sample.parent / "tt" / f"{c}.lib" for c in LIB_SAMPLE]
+    write.merge(files, lib, "sg13g2_epric_tt", kit.shipped_info("tt", ROOT / "build" / "test" / "cache"))
+    mapped = tmp_path / "alu_mapped.v"
+    ys = tmp_path / "alu.ys"
+    ys.write_text(YOSYS_ALU.format(lib=lib, src=ROOT / "tests/cases/alu_bus.v",
+                                   tbuf=ROOT / "tests/cases/tbuf_map.v", out=mapped))
+    p = subprocess.run(["yosys", "-s", str(ys)], capture_output=True, text=True,
+                       env={**__import__('os').environ, "TMPDIR": "/tmp"})
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    used = Counter(re.findall(r"^\s*(sg13g2_\w+) ", mapped.read_text(), re.M))
+    assert used["sg13g2_ebufn_2"] == 4 and used["sg13g2_tiehi"] == 1 and used["sg13g2_tielo"] == 1, used
+    area = sum(n * np.prod(lef.sizes()[c]) for c, n in used.items())
+    m = re.search(r"Chip area for module '\\?alu_bus': ([\d.]+)", p.stdout)
+    assert m and float(m.group(1)) == pytest.approx(area, rel=1e-4)
+    tcl = tmp_path / "alu.tcl"
+    tcl.write_text(STA_ALU.format(lib=lib, v=mapped))
+    s = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    out = s.stdout + s.stderr
+    assert s.returncode == 0 and not re.search(r"^(Warning|Error)\b", out, re.M), out[-3000:]
+    paths = out.split("Startpoint:")[1:]
+    assert len(paths) == 2, out[-3000:]
+    # the enable input reaches the bus through an ebufn's TE_B arc, an operand through its A arc
+    assert re.search(r"[\^v] \S+/TE_B \(sg13g2_ebufn_2\)", paths[0]), paths[0]
+    assert re.search(r"[\^v] \S+/A \(sg13g2_ebufn_2\)", paths[1]), paths[1]
+    assert re.search(r"sg13g2_tiehi \S+ \(\s*\.L_HI\(id\[1\]\)", mapped.read_text())
+    assert re.search(r"sg13g2_tielo \S+ \(\s*\.L_LO\(id\[0\]\)", mapped.read_text())

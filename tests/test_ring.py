@@ -157,3 +157,14 @@ def test_nine_paper_rings_and_their_stage_cells(tmp_path):
     assert "XMOSCAP VDD Y VDD VDD sg13_lv_pmos" in txt
     r = ring.build(11, "sg13g2_inv_1", "nrich16", "met2:10um", tmp_path)
     assert r.cells == ["epric_inv_1_nrich16", "epric_nand2_1_nrich16"]
+
+
+def test_ring_verilog_comment_counts_its_stages(rings):
+    """Issue 21 (new user): the comment said '11 stages of inv plus enable stage' for 10 + 1."""
+    text = (rings / "ring_std.v").read_text()
+    insts = re.findall(r"^\s+(\S+) (u\d+) \(", text, re.M)
+    m = re.search(r"// epric ring: (\d+) stages: (\d+) x (\S+) and the enable stage (\S+) \(u0\)", text)
+    assert m, text.splitlines()[0]
+    assert int(m.group(1)) == len(insts) == 11
+    assert int(m.group(2)) == sum(c == m.group(3) for c, _ in insts) == 10
+    assert dict((i, c) for c, i in insts)["u0"] == m.group(4)

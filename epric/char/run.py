@@ -109,13 +109,13 @@ def characterise(cells, corners, out: Path, work: Path, netlist=None, jobs=None,
     return s
 
 
-def merge(cells, corner: str, out: Path, cache: Path) -> Path:
+def merge(cells, corner: str, out: Path, cache: Path, dst: Path | None = None) -> Path:
     info = kit.shipped_info(corner, cache)
     files = [Path(out) / corner / f"{c}.lib" for c in cells]
     missing = [str(f) for f in files if not f.is_file()]
     if missing:
         raise EpricError(f"cannot merge, per-cell Liberty missing: {', '.join(missing)}")
-    dst = Path(out) / f"{libname(corner)}.lib"
+    dst = Path(dst or Path(out) / f"{libname(corner)}.lib")
     liberty.merge(files, dst, libname(corner), info)
     print(f"[merge] wrote {dst} ({len(files)} cells)", file=sys.stderr)
     return dst

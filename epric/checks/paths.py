@@ -22,8 +22,12 @@ BOUND = 0.10
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
 
 
-def sta_path(lib, vfile, top, inp, out, slew, load, one=(), zero=(), spef=None, net_loads=None):
-    """{'rise': s, 'fall': s} arrival at `out` for a rise/fall launch at `inp` (SI in/out)."""
+STAGE = re.compile(r"^\s+([\d.]+)\s+([\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+[\^v]\s+(\S+)/(\S+)\s+\((\S+)\)")
+
+
+def sta_path(lib, vfile, top, inp, out, slew, load, one=(), zero=(), spef=None, net_loads=None, stages=None):
+    """{'rise': s, 'fall': s} arrival at `out` for a rise/fall launch at `inp` (SI in/out).
+    stages: a dict filled with {edge: [{inst, pin, cell, cap, slew, delay, time}]} per cell output."""
     hdr_tu, hdr_cu = _units(lib)
     env = {**os.environ, "EPRIC_LIB": str(lib), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
            "EPRIC_IN": inp, "EPRIC_OUT": out, "EPRIC_SLEW": fmt(slew / hdr_tu),
@@ -43,6 +47,12 @@ def sta_path(lib, vfile, top, inp, out, slew, load, one=(), zero=(), spef=None, 
         m = re.match(r"^\s*(-?[0-9.]+)\s+data arrival time", ln)
         if m and edge and edge not in res:
             res[edge] = float(m.group(1)) * hdr_tu
+        st = STAGE.match(ln)
+        if st and edge and edge not in res and stages is not None:
+            stages.setdefault(edge, []).append(
+                {"inst": st.group(5), "pin": st.group(6), "cell": st.group(7), "cap": float(st.group(1)) * hdr_cu,
+                 "slew": float(st.group(2)) * hdr_tu, "delay": float(st.group(3)) * hdr_tu,
+                 "time": float(st.group(4)) * hdr_tu})
     if set(res) != {"rise", "fall"}:
         raise EpricError(f"OpenSTA found no {inp}->{out} path for {set(('rise', 'fall')) - set(res)} in {vfile}")
     return res
@@ -54,8 +64,11 @@ def _units(lib):
     return time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
 
 
-def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None, net_loads=None):
-    """ngspice delays {'rise': s, 'fall': s} of the transistor-level path (rise/fall launch)."""
+def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None, net_loads=None,
+               probes=()):
+    """ngspice delays {'rise': s, 'fall': s} of the transistor-level path (rise/fall launch);
+    with probes (net names), also 'nets': {edge: {net: (50 % time, 20-80 % transition)}}, times from
+    the input's 50 % crossing."""
     top, _, _ = verilog.read(vfile)
     ties = "\n".join([f"Vtie_{p} {p} 0 {{vdd}}" for p in one] + [f"Vtie_{p} {p} 0 0" for p in zero])
     hold = 10e-9
@@ -71,7 +84,7 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
                 VIN=pwl(shape(wf, slew), fmt(100e-12), fmt(slew), fmt(corner.vdd), fmt(100e-12 + hold)),
                 IN=inp, OUT=out, TIES=ties,
                 INSTANCES=verilog.to_spice(vfile) + "".join(f"\nCw_{n} {n} 0 {fmt(c)}" for n, c in (net_loads or {}).items()),
-                LOAD=fmt(load),
+                LOAD=fmt(load), PROBES=_probes(probes, inp, h),
                 TSTOP=fmt(100e-12 + 2 * hold))
     d = prepare_rundir(Path(workdir))
     f = d / f"path_{top}.sp"
@@ -81,7 +94,33 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     m = parse_meas(p.stdout)
     if p.returncode or "d_rise" not in m or "d_fall" not in m:
         raise EpricError(f"ngspice path run failed or a measure failed; deck {f}")
-    return {"rise": m["d_rise"], "fall": m["d_fall"]}
+    res = {"rise": m["d_rise"], "fall": m["d_fall"]}
+    if probes:
+        res["nets"] = {}
+        for k, edge in ((1, "rise"), (2, "fall")):
+            t_in = m.get(f"epp_{inp}_50_{k}".lower())
+            got = {}
+            for n in probes:
+                vals = [m.get(f"epp_{n}_{lv}_{k}".lower()) for lv in (50, 20, 80)]
+                if t_in is None or None in vals:
+                    raise EpricError(f"ngspice path run: net {n} did not switch on the {edge} launch; deck {f}")
+                got[n] = (vals[0] - t_in, abs(vals[2] - vals[1]))
+            res["nets"][edge] = got
+    return res
+
+
+def _probes(nets, inp, h):
+    """.meas cards: 50 % and 20 %/80 % crossing times of every probed net (and the input's 50 %)."""
+    if not nets:
+        return "* (none)"
+    lv = {50: float(h["input_threshold_pct_rise"]), 20: float(h["slew_lower_threshold_pct_rise"]),
+          80: float(h["slew_upper_threshold_pct_rise"])}
+    L = []
+    for k in (1, 2):
+        L.append(f".meas tran epp_{inp}_50_{k} when v({inp})='{lv[50] / 100:g}*vdd' cross={k}")
+        for n in nets:
+            L += [f".meas tran epp_{n}_{x}_{k} when v({n})='{lv[x] / 100:g}*vdd' cross={k}" for x in (50, 20, 80)]
+    return "\n".join(L)
 
 
 def check_path(lib, vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), header=None, net_loads=None):

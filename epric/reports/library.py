@@ -19,8 +19,32 @@ def _ttype(related: str) -> str:
     return related.split(":", 1)[1] if ":" in related else "combinational"
 
 
+EXTRACTED_BOUND = 0.10    # the mission's per-table median bound for Magic-extracted netlists
+
+
+def by_cell(tables) -> dict:
+    """{cell: (median over its tables of the per-table median, largest table median)}."""
+    d = defaultdict(list)
+    for r in tables:
+        d[r["cell"]].append(r["median"])
+    return {c: (float(np.median(v)), float(max(v))) for c, v in d.items()}
+
+
+def extracted(lib: Path, plain: dict, corner: str = "tt") -> dict:
+    """The library characterised from Magic-extracted netlists against the kit: per cell the median
+    and worst table median beside the plain netlist's, and every table over the mission bound."""
+    p = compare.against_kit(lib, corner)
+    ext = by_cell(p["tables"])
+    over = [{k: r[k] for k in ("cell", "pin", "related_pin", "when", "table", "median", "bias")}
+            for r in p["tables"] if r["median"] > EXTRACTED_BOUND]
+    return {"lib": str(lib), "bound": EXTRACTED_BOUND, "tables": len(p["tables"]),
+            "cells": {c: {"median": m, "worst_median": w, "plain_median": plain.get(c, (None, None))[0],
+                          "plain_worst_median": plain.get(c, (None, None))[1]} for c, (m, w) in sorted(ext.items())},
+            "over": sorted(over, key=lambda r: -r["median"])}
+
+
 def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool = True, workdir=None,
-         workers=None) -> dict:
+         workers=None, extracted_lib: Path | None = None) -> dict:
     p = compare.against_kit(lib, corner)
     by = defaultdict(list)
     for r in p["tables"]:
@@ -47,6 +71,8 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool
     data = {"lib": str(lib), "corner": corner, "rows": rows, "heldout": ho, "caps": caps,
             "only_epric": p["only_a"], "only_kit": p["only_b"], "notes": p["notes"],
             "median_bound": MEDIAN_BOUND}
+    if extracted_lib:
+        data["extracted"] = extracted(Path(extracted_lib), by_cell(p["tables"]), corner)
     _write(data, Path(md))
     if js:
         atomic_write(Path(js), json.dumps(data, indent=1))
@@ -90,6 +116,21 @@ def _write(d: dict, md: Path):
     L += ["", "## Pin capacitance against the kit", "", "| cell | pin | epric fF | kit fF | difference |", "|---|---|---|---|---|"]
     for c in d["caps"]:
         L.append(f"| {c['cell']} | {c['pin']} | {c['a'] * 1e15:.3f} | {c['b'] * 1e15:.3f} | {c['rel']:+.1%} |")
+    ex = d.get("extracted")
+    if ex:
+        L += ["", f"## Magic-extracted netlists (`{ex['lib']}`)", "",
+              "Each cell characterised from its Magic extraction of the kit's GDS (coupling and ground C, no "
+              f"wire R; `epric char --netlist extracted`) against the kit; mission bound {ex['bound']:.0%} on "
+              f"every table's median. {len(ex['over'])} of {ex['tables']} tables over"
+              + (": " + "; ".join(f"{t['cell'].replace('sg13g2_', '')} {t['related_pin']} {t['when'] or '-'} "
+                                   f"{t['table']} {t['median']:.1%} (bias {t['bias']:+.1%})" for t in ex["over"])
+                 if ex["over"] else "") + ".", "",
+              "| cell | plain: median | worst table median | extracted: median | worst table median |",
+              "|---|---|---|---|---|"]
+        pct = lambda x: "n/a" if x is None else f"{x:.1%}"
+        for c, r in ex["cells"].items():
+            L.append(f"| {c} | {pct(r['plain_median'])} | {pct(r['plain_worst_median'])} | {pct(r['median'])} | "
+                     f"{pct(r['worst_median'])}{' **over**' if r['worst_median'] > ex['bound'] else ''} |")
     L += ["", "## Groups in one file only", ""]
     L += [f"- epric only: {x}" for x in d["only_epric"]] or ["- epric only: none"]
     L += [f"- kit only: {x}" for x in d["only_kit"]] or ["- kit only: none"]

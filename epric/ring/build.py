@@ -221,7 +221,7 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     insts = [(nand_name, "u0", {"A": nets[-1], "B": "en", "Y": nets[0]})]
     for k in range(1, stages):
         insts.append((inv_name, f"u{k}", {inv_in: nets[k - 1], inv_out: nets[k]}))
-    V = [f"// epric ring: {stages} stages of {inv_name} plus enable stage {nand_name}; "
+    V = [f"// epric ring: {stages} stages: {stages - 1} x {inv_name} and the enable stage {nand_name} (u0); "
          f"wire {wire} on every stage net", f"module {design} (input en);",
          "  wire " + ", ".join(nets) + ";"]
     for c, i, conns in insts:

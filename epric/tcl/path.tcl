@@ -19,5 +19,5 @@ if {[info exists ::env(EPRIC_NETLOADS)]} {
 foreach edge {rise fall} {
   puts "EPRIC_EDGE $edge"
   report_checks -${edge}_from [get_ports $::env(EPRIC_IN)] -to [get_ports $::env(EPRIC_OUT)] \
-    -path_delay max -digits 6
+    -path_delay max -digits 6 -fields {slew cap}
 }

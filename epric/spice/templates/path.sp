@@ -24,4 +24,7 @@ Cload @OUT@ 0 @LOAD@
 .meas tran vmid find v(@OUT@) at='t0+hold'
 .meas tran d_rise trig v(@IN@) val='@MID@*vdd' rise=1 targ v(@OUT@) val='@MID@*vdd' cross=1
 .meas tran d_fall trig v(@IN@) val='@MID@*vdd' fall=1 targ v(@OUT@) val='@MID@*vdd' cross=2
+* per-stage probes (optional): every named net's 50 % time and its 20 % / 80 % times, crossing 1
+* (rise launch) and 2 (fall launch); each net switches once per launch
+@PROBES@
 .end
