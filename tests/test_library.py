@@ -167,16 +167,23 @@ report_checks -path_delay max -digits 5 -from [get_ports {{a[0]}}] -to [get_port
 """
 
 
-def test_yosys_maps_an_alu_on_a_three_state_bus_and_opensta_times_it(build, library_sample, tmp_path):
-    """tests/cases/alu_bus.v (adder/logic slice, zero flag, result and operand on a three-state bus,
-    a constant field) onto epric's cells: ebufn_2 through tests/cases/tbuf_map.v, tie cells by
-    hilomap, the rest by abc; then OpenSTA with the same library times it with no warning."""
+@pytest.fixture(scope="module")
+def eight_and_sample(build, library_sample, tmp_path_factory):
+    """One library of the eight cells and CI's library sample (one name, so OpenSTA reads it once)."""
     from conftest import CELLS
     from epric.liberty import write
-    lib = tmp_path / "alu_lib.lib"
+    lib = tmp_path_factory.mktemp("lib16") / "sg13g2_epric_tt.lib"
     files = [build / "lib" / "tt" / f"{c}.lib" for c in CELLS] + \
             [library_sample.parent / "tt" / f"{c}.lib" for c in LIB_SAMPLE]
     write.merge(files, lib, "sg13g2_epric_tt", kit.shipped_info("tt", ROOT / "build" / "test" / "cache"))
+    return lib
+
+
+def test_yosys_maps_an_alu_on_a_three_state_bus_and_opensta_times_it(eight_and_sample, tmp_path):
+    """tests/cases/alu_bus.v (adder/logic slice, zero flag, result and operand on a three-state bus,
+    a constant field) onto epric's cells: ebufn_2 through tests/cases/tbuf_map.v, tie cells by
+    hilomap, the rest by abc; then OpenSTA with the same library times it with no warning."""
+    lib = eight_and_sample
     mapped = tmp_path / "alu_mapped.v"
     ys = tmp_path / "alu.ys"
     ys.write_text(YOSYS_ALU.format(lib=lib, src=ROOT / "tests/cases/alu_bus.v",
@@ -201,3 +208,44 @@ def test_yosys_maps_an_alu_on_a_three_state_bus_and_opensta_times_it(build, libr
     assert re.search(r"[\^v] \S+/A \(sg13g2_ebufn_2\)", paths[1]), paths[1]
     assert re.search(r"sg13g2_tiehi \S+ \(\s*\.L_HI\(id\[1\]\)", mapped.read_text())
     assert re.search(r"sg13g2_tielo \S+ \(\s*\.L_LO\(id\[0\]\)", mapped.read_text())
+
+
+INVERTED_PATH = """// inverted inputs on a path: nand2b_1 A_N and ebufn_2 A each drive an internal inverter
+module inv_inputs (input in, input one, input zero, output out);
+  wire n1, n2, n3;
+  sg13g2_inv_1 u0 (.A(in), .Y(n1));
+  sg13g2_nand2_1 u1 (.A(n1), .B(one), .Y(n2));
+  sg13g2_nand2b_1 u2 (.A_N(n2), .B(one), .Y(n3));
+  sg13g2_ebufn_2 u3 (.A(n3), .TE_B(zero), .Z(out));
+endmodule
+"""
+
+
+def test_inverted_input_capacitance_on_paths(eight_and_sample, tmp_path):
+    """UNMET:inverted-input-cap measured on paths.  The kit's A_N / A capacitance (near the charge to
+    the 50 % point, the delay-equivalent C) is 30-50 % below epric's (charge to 80 %); the internal
+    inverter's Miller charge after 50 % slows the driver's late transition, which the next stage
+    sees.  On a path through both inverted inputs, epric's capacitance is the closer one to
+    transistor-level ngspice at every launch; the kit's values planted into our library are not."""
+    from epric.checks import paths
+    from epric.liberty import compare, edit
+    corner = kit.Corner.get("tt")
+    hdr = kit.shipped_info("tt", ROOT / "build" / "test" / "cache")["header"]
+    v = tmp_path / "inv_inputs.v"
+    v.write_text(INVERTED_PATH)
+    kitpins = compare.load(kit.shipped_lib("tt"), {"sg13g2_nand2b_1", "sg13g2_ebufn_2"})["pins"]
+    ours = eight_and_sample.read_text()
+    planted = ours
+    for cell, pin in (("sg13g2_nand2b_1", "A_N"), ("sg13g2_ebufn_2", "A")):
+        k = kitpins[(cell, pin)]
+        planted = edit.set_pin_capacitance(planted, cell, pin, k["rise_capacitance"] * 1e12, k["fall_capacitance"] * 1e12)
+    bad = tmp_path / "kitcaps.lib"
+    bad.write_text(planted)
+    for wire in (0.0, 5e-15):
+        loads = {"n2": wire} if wire else {}
+        n = paths.spice_path(v, "in", "out", 50e-12, 10e-15, corner, tmp_path / "run", ("one",), ("zero",), hdr, loads)
+        a = paths.sta_path(eight_and_sample, v, "inv_inputs", "in", "out", 50e-12, 10e-15, ("one",), ("zero",), net_loads=loads)
+        b = paths.sta_path(bad, v, "inv_inputs", "in", "out", 50e-12, 10e-15, ("one",), ("zero",), net_loads=loads)
+        for e in ("rise", "fall"):
+            ea, eb = a[e] / n[e] - 1, b[e] / n[e] - 1
+            assert abs(ea) <= paths.BOUND and abs(ea) < abs(eb) and eb < 0, (wire, e, ea, eb)

@@ -62,3 +62,19 @@ def scale_table(body: str, table: str, factor: float) -> str:
 
 def set_sense(body: str, sense: str) -> str:
     return re.sub(r"timing_sense : \w+;", f"timing_sense : {sense};", body, count=1)
+
+
+def set_pin_capacitance(text: str, cell: str, pin: str, rise: float, fall: float) -> str:
+    """An input pin's rise/fall capacitance (library units), its ranges and `capacitance` (the mean)."""
+    c0, c1 = cell_span(text, cell)
+    m = re.search(r"pin \(\s*\"?%s\"?\s*\)" % re.escape(pin), text[c0:c1])
+    if not m:
+        raise EpricError(f"cell {cell}: no pin {pin}")
+    s = c0 + m.start()
+    e = _block_end(text, s)
+    b = text[s:e]
+    b = re.sub(r"(\n\s*)capacitance : [^;]+;", rf"\g<1>capacitance : {(rise + fall) / 2:.6g};", b, count=1)
+    for edge, v in (("rise", rise), ("fall", fall)):
+        b = re.sub(rf"{edge}_capacitance : [^;]+;", f"{edge}_capacitance : {v:.6g};", b, count=1)
+        b = re.sub(rf"{edge}_capacitance_range \([^)]*\)", f"{edge}_capacitance_range ({v:.6g}, {v:.6g})", b, count=1)
+    return text[:s] + b + text[e:]

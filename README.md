@@ -223,11 +223,16 @@ tables to 0.0 % median; in mux2_1 `S` and mux4_1 `S0`/`S1` it equals one state t
 kit's rule where the kit is consistent, and never faster than any state it covers (a test reads
 every written default back and checks it against every state).
 
-**Inverted inputs' capacitance** (nand2b `A_N`, ebufn `A`: +32/+33 % against the kit): the pin drives
-an internal inverter whose output switches inside the input edge, so its Miller charge lands between
-50 % and 80 % of the swing (nand2b_1 `A_N`: dQ/dV 2.0–2.2 fF below 50 %, 4.5 fF between 50 and 80 %,
-1.9 fF above). The 80 % window that serves the ring and path delays (README "Pin capacitance")
-counts it; the kit's value sits near the 50 %-window value (2.1 fF). Kept, on UNMET.md.
+**Inverted inputs' capacitance** (nand2b `A_N`, ebufn `A`: +32/+33 % against the kit): the pin drives an internal
+inverter whose output switches inside the input edge, so its Miller charge lands between 50 % and 80 % of the swing
+(nand2b_1 `A_N`: dQ/dV 2.0–2.2 fF below 50 %, 4.5 fF between 50 and 80 %, 1.9 fF above). Measured with a kit inv_1
+driving the pin (edges of 28–140 ps): the capacitor that gives the driver the same 50 % delay equals the charge to the
+50 % point to 0.01 fF (A_N 1.98–2.08 fF; inv_1 `A` 2.63–2.77 fF), the one that gives the same 20–80 % transition is
+near the 20–80 % charge (A_N 2.2–3.3 fF, growing with the edge's length). The kit's 2.27 fF sits at the first; epric's
+80 % window weighs both, and on paths it is the closer: inv_1 → nand2_1 → nand2b_1 `A_N` → ebufn_2 `A` with 0, 5 and
+20 fF of wire, OpenSTA with epric's library −0.7 … +0.7 % from ngspice, the same library with the kit's two values
+planted −1.7 … −4.0 % (every launch faster), the kit's own Liberty −2.1 … 0.0 % (test). Kept; the figure against the
+kit stays on UNMET.md with this reason.
 
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
