@@ -76,6 +76,20 @@ library-report:
 	  --md reports/library_$(CORNER).md --json reports/library_$(CORNER).json \
 	  $(if $(filter tt,$(CORNER)),$(if $(wildcard $(LIBEXT)/sg13g2_epric_tt.lib),--extracted-lib $(LIBEXT)/sg13g2_epric_tt.lib))
 
+# every PVT's report (sf/fs: held-out only, the kit ships no file for them)
+.PHONY: library-reports library-all
+library-reports:
+	set -e; for p in $(PVTS); do $(MAKE) --no-print-directory library-report CORNER=$$p; done
+
+# the whole library in one command, one step after the other (each step is one ngspice pool):
+# every PVT, the extracted netlists at tt, every report, the random chains at tt, the sample
+library-all:
+	$(MAKE) --no-print-directory library-corners
+	$(MAKE) --no-print-directory library-extracted
+	$(MAKE) --no-print-directory library-reports
+	$(MAKE) --no-print-directory chains CORNER=tt
+	$(MAKE) --no-print-directory sample CORNER=tt
+
 # random whole paths through the library's cells, OpenSTA vs ngspice, the kit's Liberty beside
 .PHONY: chains
 chains:

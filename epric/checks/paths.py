@@ -94,6 +94,9 @@ def spice_path(vfile, inp, out, slew, load, corner, workdir, one=(), zero=(), he
     m = parse_meas(p.stdout)
     if p.returncode or "d_rise" not in m or "d_fall" not in m:
         raise EpricError(f"ngspice path run failed or a measure failed; deck {f}")
+    if abs(m.get("vmid", 0.0) - m.get("vpre", 0.0)) < 0.98 * corner.vdd:
+        raise EpricError(f"ngspice path: the output has not settled at the opposite rail {hold * 1e9:g} ns after "
+                         f"the rise launch (v {m.get('vpre')} -> {m.get('vmid')}); deck {f}")
     res = {"rise": m["d_rise"], "fall": m["d_fall"]}
     if probes:
         res["nets"] = {}

@@ -45,7 +45,10 @@ def extracted(lib: Path, plain: dict, corner: str = "tt") -> dict:
 
 def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool = True, workdir=None,
          workers=None, extracted_lib: Path | None = None) -> dict:
-    p = compare.against_kit(lib, corner)
+    from epric import kit
+    # a PVT the kit ships no file for (sf, fs, other V/T): held-out ngspice only
+    p = compare.against_kit(lib, corner) if kit.shipped_lib(corner) else \
+        {"tables": [], "caps": [], "only_a": [], "only_b": [], "notes": [f"the kit ships no Liberty for {corner}"]}
     by = defaultdict(list)
     for r in p["tables"]:
         by[(r["cell"], _ttype(r["related_pin"]))].append(r)
@@ -85,6 +88,11 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool
 TABLES_HO = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def _ho(h: dict) -> str:
+    return (f"{h['worst']:+.1%}" + ("" if h["ok"] else " **fails**")
+            + (f" ({h['grid_explained']} grid)" if h["grid_explained"] else ""))
+
+
 def _write(d: dict, md: Path):
     rows = d["rows"]
     over = [r for r in rows if r["worst_median"] > d["median_bound"]]
@@ -95,8 +103,9 @@ def _write(d: dict, md: Path):
          "largest table median, and the signed worst point; groups matched by the meaning of `when` "
          "(liberty/compare.py). Held-out: the worst of `epric validate`'s off-grid ngspice points per cell "
          "(bound 5 %, or the grid-interpolation reason).", "",
-         f"- {len(rows)} cell/timing_type rows over {len({r['cell'] for r in rows})} cells; median of the "
-         f"per-row medians {np.median(allmed):.1%}; rows with a table median over {d['median_bound']:.0%}: {len(over)}"
+         (f"- {len(rows)} cell/timing_type rows over {len({r['cell'] for r in rows})} cells; median of the "
+          f"per-row medians {np.median(allmed):.1%}; rows with a table median over {d['median_bound']:.0%}: {len(over)}"
+          if rows else f"- {'; '.join(d['notes'])}: no comparison, held-out ngspice only")
          + (" (" + ", ".join(f"{r['cell'].replace('sg13g2_', '')} {r['timing_type']} {r['worst_median']:.0%}"
                              for r in over) + ")" if over else ""),
          f"- groups only in epric: {len(d['only_epric'])}; only in the kit: {len(d['only_kit'])}", ""]
@@ -105,12 +114,15 @@ def _write(d: dict, md: Path):
         L.append(f"- held-out: {len(d['heldout'])} cells, worst {max(abs(h['worst']) for h in d['heldout'].values() if np.isfinite(h['worst'])):.1%}; "
                  f"cells failing the bound (without the grid reason): {len(bad)}" + (f" ({', '.join(bad)})" if bad else ""))
         L.append("")
-    L += ["| cell | timing_type | tables | median | worst table median | worst point | held-out worst |",
-          "|---|---|---|---|---|---|---|"]
+        if not rows:     # no kit rows to hang the held-out column on: one row per cell
+            L += ["| cell | held-out worst |", "|---|---|"] + [
+                f"| {c} | {_ho(h)} |" for c, h in sorted(d["heldout"].items())]
+    if rows:
+        L += ["| cell | timing_type | tables | median | worst table median | worst point | held-out worst |",
+              "|---|---|---|---|---|---|---|"]
     for r in rows:
         h = d["heldout"].get(r["cell"])
-        hs = "" if h is None or r["timing_type"] != "combinational" else (
-            f"{h['worst']:+.1%}" + ("" if h["ok"] else " **fails**") + (f" ({h['grid_explained']} grid)" if h["grid_explained"] else ""))
+        hs = "" if h is None or r["timing_type"] != "combinational" else _ho(h)
         L.append(f"| {r['cell']} | {r['timing_type']} | {r['tables']} | {r['median_of_medians']:.1%} | "
                  f"{r['worst_median']:.1%} | {r['worst_point']:+.1%} | {hs} |")
     L += ["", "## Pin capacitance against the kit", "", "| cell | pin | epric fF | kit fF | difference |", "|---|---|---|---|---|"]
