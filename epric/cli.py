@@ -69,6 +69,7 @@ def cmd_ring(a):
                      moscap_l=a.moscap_l * 1e-9, tgate_nw=a.tgate_nw * 1e-6, tgate_nl=a.tgate_nl * 1e-9,
                      tgate_pw=a.tgate_pw * 1e-6, tgate_pl=a.tgate_pl * 1e-9)
     loads = ring.load_list(a.load, _rich_factors(a.rich))
+    print(f"epric ring: files in {Path(a.out).resolve()}", flush=True)
     rows, lines = run.make(a.stages, a.cell, loads, [w.strip() for w in a.wire.split(",")], Path(a.out),
                            Path(a.work), corner, o, a.segments, a.jobs, not a.no_sim)
     print("\n".join(lines))
@@ -77,22 +78,52 @@ def cmd_ring(a):
         report.ring_report(rows, Path(a.report), corner.name)
 
 
+def _case(text):
+    """'one=1,zero=0' -> {'one': 1, 'zero': 0}."""
+    out = {}
+    for item in filter(None, (x.strip() for x in (text or "").split(","))):
+        k, eq, v = item.partition("=")
+        if not eq or v.strip() not in ("0", "1") or not k.strip():
+            raise EpricError(f"--case '{item}': expected PORT=0 or PORT=1")
+        out[k.strip()] = int(v)
+    return out
+
+
 def cmd_dcalc(a):
-    from epric.dcalc import compare
+    from epric.dcalc import compare, design, engine
+    from epric.netlist import spef as spef_mod
     v = Path(a.verilog)
     spef = Path(a.spef or v.with_suffix(".spef"))
     libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
-    deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
-    for f in [v, spef, *libs] + ([deck] if deck else []):
+    for f in [v, spef, *libs]:
         if not f.is_file():
-            raise EpricError(f"file not found: {f}")
-    cmp = compare.run(v, spef, libs, deck, with_sta=not a.no_sta, check=not a.no_check)
-    cmp["primary"] = a.wire
+            raise EpricError(f"file not found: {f}" + ("  (give --lib)" if f in libs and not a.lib else ""))
+    nets = spef_mod.read(spef)["nets"]
+    if engine.is_ring(v, nets):                      # a ring keeps its loop report
+        deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
+        if deck and not deck.is_file():
+            raise EpricError(f"file not found: {deck}")
+        cmp = compare.run(v, spef, libs, deck, with_sta=not a.no_sta, check=not a.no_check)
+        cmp["primary"] = a.wire
+        if a.json:
+            print(compare.to_json(cmp))
+        else:
+            print(compare.table(cmp))
+            r = cmp["results"][a.wire]
+            print(f"(--wire {a.wire}: loop {r['loop'] * 1e12:.1f} ps" +
+                  (f", {r['loop_error']:+.1%} vs ngspice)" if "loop_error" in r else ")"))
+        return
+    cmp = design.run(v, spef, libs, _case(a.case), a.from_, a.slew * 1e-12, a.wire, not a.no_sta,
+                     not a.no_spice, workdir=Path(a.work) / "dcalc", check=not a.no_check)
+    if a.to:
+        cmp["path"] = design.path_table(cmp, a.to)
     if a.json:
-        print(compare.to_json(cmp))
+        print(design.to_json(cmp))
     else:
-        print(compare.table(cmp))
-        print(f"(--wire {a.wire}: loop {cmp['results'][a.wire]['loop'] * 1e12:.1f} ps)")
+        print(design.tables(cmp))
+        if a.to:
+            print()
+            print(design.path_text(cmp["path"]))
 
 
 def cmd_dcalc_report(a):
@@ -347,7 +378,8 @@ def build_parser():
                    "list, all (the seven kinds and the --rich rings) or paper (the paper's nine rings) (default: std)")
     g.add_argument("--wire", default="met2:150um", help="LAYER:LENGTH on every stage net, comma list (default: met2:150um; "
                    "`epric sens` defaults to met2:10um so that its rings measure the devices)")
-    g.add_argument("--out", default="build/ring", help="output folder (default: build/ring)")
+    g.add_argument("--out", default=".", help="output folder; every file is named ring_<load>_<wire>.* "
+                   "(default: the current folder)")
     g.add_argument("--corner", default="tt", help="corner or PVT label (default: tt)")
     g.add_argument("--npass-w", type=float, default=0.74, help="pass NMOS width, um (default: 0.74)")
     g.add_argument("--npass-l", type=float, default=130, help="pass NMOS length, nm (default: 130)")
@@ -369,16 +401,25 @@ def build_parser():
     _work_jobs(g)
     g.set_defaults(func=cmd_ring)
 
-    d = sub.add_parser("dcalc", help="stage and loop delay of a ring: epric vs OpenSTA vs ngspice")
-    d.add_argument("verilog", help="structural Verilog of the ring (from epric ring)")
+    d = sub.add_parser("dcalc", help="delays and slews of every net and stage (Verilog + SPEF + Liberty): "
+                                     "epric vs OpenSTA vs ngspice; rings get their loop report")
+    d.add_argument("verilog", help="structural Verilog of kit cells (as Yosys writes it, or from epric ring)")
     d.add_argument("--spef", default=None, help="parasitics (default: the Verilog's name with .spef)")
-    d.add_argument("--wire", default="awe2", choices=("elmore", "awe2"), help="wire model printed last (default: awe2)")
+    d.add_argument("--wire", default="awe3", choices=("elmore", "awe2", "awe3"),
+                   help="wire model whose arcs define the stages and whose path is printed (default: awe3)")
     d.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib)")
-    d.add_argument("--deck", default=None, help="ngspice deck (default: the Verilog's name with .sp)")
-    d.add_argument("--json", action="store_true", help="everything as JSON (default: a table)")
+    d.add_argument("--from", dest="from_", default=None,
+                   help="launch port (default: every input port not held by --case)")
+    d.add_argument("--to", default=None, help="pin (inst:pin or inst/pin) or port whose path is listed (default: none)")
+    d.add_argument("--case", default="", help="side inputs held constant, PORT=0|1,... "
+                   "(set_case_analysis-style; default: none, i.e. the worst side-input state)")
+    d.add_argument("--slew", type=float, default=100.0, help="launch transition, ps, 20-80 %% (default: 100)")
+    d.add_argument("--deck", default=None, help="rings: ngspice deck (default: the Verilog's name with .sp)")
+    d.add_argument("--json", action="store_true", help="everything as JSON (default: tables)")
     d.add_argument("--no-sta", action="store_true", help="leave OpenSTA out (default: run it)")
     d.add_argument("--no-spice", action="store_true", help="leave ngspice out (default: run it)")
     d.add_argument("--no-check", action="store_true", help="skip the SPEF plausibility check (default: check)")
+    _work_jobs(d, jobs=False)
     d.set_defaults(func=cmd_dcalc)
 
     dr = sub.add_parser("dcalc-report", help="five rings x wires through every calculator (reports/dcalc_tt.md)")

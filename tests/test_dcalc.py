@@ -8,6 +8,7 @@ from epric import EpricError
 
 from epric.netlist import spef
 from epric.dcalc import awe, compare, dmp, engine, rc
+from epric.ring import build as ring
 from conftest import run_epric
 
 # ---------------------------------------------------------------- closed forms
@@ -114,8 +115,9 @@ def ringdir(build):
 
 def _cmp(ringdir, load, wire, deck=None, spef_file=None, check=True):
     d = ringdir / wire.replace(":", "_")
-    return compare.run(d / f"ring_{load}.v", spef_file or d / f"ring_{load}.spef",
-                       [d / f"ring_{load}_tt.lib"], deck or d / f"ring_{load}.sp", check=check)
+    n = ring.design_name(load, wire)
+    return compare.run(d / f"{n}.v", spef_file or d / f"{n}.spef",
+                       [d / f"{n}_tt.lib"], deck or d / f"{n}.sp", check=check)
 
 
 NLDM_LIMITED = {("nrich", "met2:150um")}   # see reports/dcalc_tt.md: the Liberty, not the wire
@@ -141,7 +143,7 @@ def test_awe2_loop_within_10_percent_of_ngspice(ringdir, load, wire):
 
 def test_fault_long_pass_gate_caught_on_its_stage(ringdir, tmp_path):
     d = ringdir / "met2_150um"
-    bad = compare.plant_long_pass(d / "ring_npass.sp", tmp_path / "ring_npass.sp", "u5", 2.0)
+    bad = compare.plant_long_pass(d / "ring_npass_met2_150um.sp", tmp_path / "ring_npass_met2_150um.sp", "u5", 2.0)
     clean = _cmp(ringdir, "npass", "met2:150um")
     assert compare.flagged(clean) == (False, []), compare.table(clean)
     c = _cmp(ringdir, "npass", "met2:150um", deck=bad)
@@ -152,8 +154,8 @@ def test_fault_long_pass_gate_caught_on_its_stage(ringdir, tmp_path):
 
 def test_fault_spef_cap_unit_caught_as_values(ringdir, tmp_path):
     d = ringdir / "met2_150um"
-    t = (d / "ring_std.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
-    f = tmp_path / "ring_std.spef"
+    t = (d / "ring_std_met2_150um.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
+    f = tmp_path / "ring_std_met2_150um.spef"
     f.write_text(t)
     c = _cmp(ringdir, "std", "met2:150um", spef_file=f, check=False)
     loop, stages = compare.flagged(c)
@@ -162,12 +164,12 @@ def test_fault_spef_cap_unit_caught_as_values(ringdir, tmp_path):
     # and the plausibility check rejects that SPEF with a clear error naming the net
     with pytest.raises(EpricError, match="implausible"):
         engine.plausibility(spef.read(f)["nets"])
-    engine.plausibility(spef.read(d / "ring_std.spef")["nets"])   # the clean one passes
+    engine.plausibility(spef.read(d / "ring_std_met2_150um.spef")["nets"])   # the clean one passes
 
 
 def test_dcalc_cli_json(ringdir):
     import json
     d = ringdir / "met2_150um"
-    p = run_epric("dcalc", str(d / "ring_std.v"), "--wire", "awe2", "--json", "--no-spice", "--no-sta")
+    p = run_epric("dcalc", str(d / "ring_std_met2_150um.v"), "--wire", "awe2", "--json", "--no-spice", "--no-sta")
     j = json.loads(p.stdout)
     assert j["primary"] == "awe2" and len(j["results"]["awe2"]["stages"]) == 11

@@ -34,8 +34,8 @@ def kit_layer_c_r(layer):
 
 @pytest.mark.parametrize("load", LOADS)
 def test_sta_reads_ring_fully_annotated(rings, load):
-    env = {**os.environ, "EPRIC_LIB": str(rings / f"ring_{load}_tt.lib"), "EPRIC_V": str(rings / f"ring_{load}.v"),
-           "EPRIC_TOP": f"ring_{load}", "EPRIC_SPEF": str(rings / f"ring_{load}.spef")}
+    env = {**os.environ, "EPRIC_LIB": str(rings / f"ring_{load}_met2_150um_tt.lib"), "EPRIC_V": str(rings / f"ring_{load}_met2_150um.v"),
+           "EPRIC_TOP": f"ring_{load}_met2_150um", "EPRIC_SPEF": str(rings / f"ring_{load}_met2_150um.spef")}
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "epric/tcl/ring.tcl")],
                        capture_output=True, text=True, env=env)
     out = p.stdout + p.stderr
@@ -46,7 +46,7 @@ def test_sta_reads_ring_fully_annotated(rings, load):
 @pytest.mark.parametrize("load", ["std", "npass"])
 def test_spef_net_cap_is_layer_c_times_length(rings, load):
     c_um, r_um = kit_layer_c_r("Metal2")
-    s = spef.read(rings / f"ring_{load}.spef")
+    s = spef.read(rings / f"ring_{load}_met2_150um.spef")
     stage = [n for n in s["nets"].values() if n.name != "en"]
     assert len(stage) == 11
     for n in stage:
@@ -69,11 +69,11 @@ def _spice_rc(deck):
 
 @pytest.mark.parametrize("load", LOADS)
 def test_spice_rc_equals_spef(rings, load):
-    s = spef.read(rings / f"ring_{load}.spef")
+    s = spef.read(rings / f"ring_{load}_met2_150um.spef")
     R = sorted(((frozenset((spef.spice_node(a), spef.spice_node(b))), r) for n in s["nets"].values()
                 for a, b, r in n.res), key=lambda x: sorted(x[0]))
     C = sorted((spef.spice_node(a), c) for n in s["nets"].values() for a, c in n.caps)
-    r2, c2 = _spice_rc(rings / f"ring_{load}.sp")
+    r2, c2 = _spice_rc(rings / f"ring_{load}_met2_150um.sp")
     assert [x[0] for x in R] == [x[0] for x in r2]
     assert [x[0] for x in C] == [x[0] for x in c2]
     for (_, a), (_, b) in zip(R + C, r2 + c2):
@@ -82,19 +82,19 @@ def test_spice_rc_equals_spef(rings, load):
 
 def test_wrong_cap_unit_changes_the_numbers(rings, tmp_path):
     """SPEF reading honours *C_UNIT: the same numbers under PF are 1000x the capacitance."""
-    t = (rings / "ring_std.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
+    t = (rings / "ring_std_met2_150um.spef").read_text().replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
     f = tmp_path / "x.spef"
     f.write_text(t)
-    a, b = spef.read(rings / "ring_std.spef"), spef.read(f)
+    a, b = spef.read(rings / "ring_std_met2_150um.spef"), spef.read(f)
     assert b["nets"]["n3"].total_cap == pytest.approx(1000 * a["nets"]["n3"].total_cap)
 
 
 def test_std_ring_oscillates_and_dead_ring_is_an_error(rings, tmp_path):
-    f = ring.simulate(rings / "ring_std.sp")
+    f = ring.simulate(rings / "ring_std_met2_150um.sp")
     stage = f["period"] / 22
     assert 50e-12 < stage < 400e-12, f
     dead = rings / "ring_dead.sp"
-    dead.write_text((rings / "ring_std.sp").read_text().replace(
+    dead.write_text((rings / "ring_std_met2_150um.sp").read_text().replace(
         "Ven en 0 PWL(0 0 100p 0 150p {vdd})", "Ven en 0 0"))
     with pytest.raises(EpricError, match="does not oscillate"):
         ring.simulate(dead)
@@ -118,7 +118,7 @@ def test_bad_input_one_clear_error(tmp_path, args, msg):
     p = run_epric("ring", "--out", str(tmp_path / "r"), "--work", str(tmp_path), "--no-sim", *args, check=False)
     lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
     assert p.returncode != 0 and len(lines) == 1 and msg in lines[0], p.stderr
-    assert not (tmp_path / "r" / "ring_std.v").exists()
+    assert not list((tmp_path / "r").glob("ring_*.v")) if (tmp_path / "r").exists() else True
 
 
 def test_nine_paper_rings_and_their_stage_cells(tmp_path):
@@ -161,7 +161,7 @@ def test_nine_paper_rings_and_their_stage_cells(tmp_path):
 
 def test_ring_verilog_comment_counts_its_stages(rings):
     """Issue 21 (new user): the comment said '11 stages of inv plus enable stage' for 10 + 1."""
-    text = (rings / "ring_std.v").read_text()
+    text = (rings / "ring_std_met2_150um.v").read_text()
     insts = re.findall(r"^\s+(\S+) (u\d+) \(", text, re.M)
     m = re.search(r"// epric ring: (\d+) stages: (\d+) x (\S+) and the enable stage (\S+) \(u0\)", text)
     assert m, text.splitlines()[0]

@@ -1,4 +1,5 @@
-"""Side by side: epric elmore and awe2, OpenSTA's dmp_ceff_two_pole and arnoldi, ngspice."""
+"""Rings side by side: epric elmore, awe2 and awe3, OpenSTA's dmp_ceff_two_pole, arnoldi and prima,
+ngspice on the ring's transistor-level deck; per stage (rise and fall apart) and over the loop."""
 from __future__ import annotations
 
 import json
@@ -16,15 +17,16 @@ from epric.dcalc import engine, sta
 
 LOOP_BOUND = 0.10     # awe2 loop delay vs ngspice (the path bound of the dcalc issue)
 STAGE_BOUND = 0.10    # one stage's share of the period (rise + fall) vs ngspice: fault checks
+METHODS = ("elmore", "awe2", "awe3")
 
 
-def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1.2):
+def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1.2, playback=True):
     vfile, spef_file = Path(vfile), Path(spef_file)
     s = spef.read(spef_file)
     if check:
         engine.plausibility(s["nets"])
     stages = engine.ring_stages(vfile, s["nets"])
-    res = {m: engine.ring_delays(vfile, spef_file, lib_files, m, check=False) for m in ("elmore", "awe2")}
+    res = {m: engine.ring_delays(vfile, spef_file, lib_files, m, check=False) for m in METHODS}
     tu = time_unit(read_header(lib_files[0])["time_unit"])
     if with_sta:
         def one(c):
@@ -32,6 +34,7 @@ def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1
         with ThreadPoolExecutor(max_workers=len(sta.CALCULATORS)) as ex:
             for c, r in ex.map(one, sta.CALCULATORS):
                 res[f"sta_{c}"] = r
+    sim = None
     if deck:
         sim = ring.simulate(Path(deck), vdd)
         nodes = [(st.inst, spef.spice_node(f"{st.inst}:{st.in_pin}"), spef.spice_node(f"{st.inst}:{st.out_pin}"))
@@ -48,7 +51,38 @@ def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1
                 d["error_rise"] = d["rise"] / n["rise"] - 1
                 d["error_fall"] = d["fall"] / n["fall"] - 1
                 d["error_stage"] = (d["rise"] + d["fall"]) / (n["rise"] + n["fall"]) - 1
-    return {"design": vfile.stem, "stages": [st.inst for st in stages], "results": res}
+    out = {"design": vfile.stem, "stages": [st.inst for st in stages], "results": res,
+           "verilog": str(vfile), "spef": str(spef_file)}
+    if sim:
+        out["input_slews"] = ring.stage_input_slews(sim, [(st.inst, spef.spice_node(f"{st.inst}:{st.in_pin}"))
+                                                          for st in stages])
+        if playback:
+            from epric.dcalc import playback as pb
+            out["playback"] = pb.ring_playback(out, stages, lib_files, Path(deck).parent / "playback", vdd)
+    out["summary"] = summary(out)
+    return out
+
+
+def summary(cmp) -> dict:
+    """Worst per-stage error (rise and fall apart) of every calculator, and its loop error."""
+    out = {}
+    res = cmp["results"]
+    if "ngspice" not in res:
+        return out
+    for k, r in res.items():
+        if k == "ngspice":
+            continue
+        d = {"loop": r["loop_error"]}
+        for e in ("rise", "fall"):
+            w = max(r["stages"], key=lambda x: abs(x[f"error_{e}"]))
+            d[e] = {"worst": w[f"error_{e}"], "inst": w["inst"]}
+        out[k] = d
+    pb = cmp.get("playback")
+    if pb:
+        for e in ("rise", "fall"):
+            w = max(pb["stages"].values(), key=lambda x: abs(x[f"error_{e}"]))
+            out.setdefault("driver_only", {})[e] = {"worst": w[f"error_{e}"], "inst": w["inst"]}
+    return out
 
 
 def plant_long_pass(deck: Path, out: Path, inst: str = "u5", factor: float = 2.0) -> Path:
@@ -91,21 +125,46 @@ def flagged(cmp, method="awe2"):
     return loop, st
 
 
-ORDER = ("elmore", "awe2", "sta_dmp_ceff_two_pole", "sta_arnoldi", "ngspice")
+ORDER = ("elmore", "awe2", "awe3", "sta_dmp_ceff_two_pole", "sta_arnoldi", "sta_prima", "ngspice")
+SHORT = {"sta_dmp_ceff_two_pole": "sta dmp", "sta_arnoldi": "sta arnoldi", "sta_prima": "sta prima",
+         "driver_only": "driver-only"}
 
 
 def table(cmp) -> str:
+    """The per-stage table (rise / fall of every calculator; errors vs ngspice when it ran), the
+    loop, and the worst per-stage error of each calculator."""
     res = cmp["results"]
     cols = [k for k in ORDER if k in res]
-    head = "stage  " + "  ".join(f"{c[:22]:>22}" for c in cols)
-    L = [f"{cmp['design']}: stage delay (gate + wire) rise / fall, ps", head]
+    ref = "ngspice" in res
+    pb = cmp.get("playback", {}).get("stages", {})
+    L = [f"{cmp['design']}: stage delay (input pin 50 % -> next stage input 50 %, gate + wire)",
+         "columns: " + ("ngspice rise / fall in ps, every other calculator's error vs ngspice rise / fall in %"
+                        if ref else "rise / fall in ps")]
+    calc_cols = [c for c in cols if c != "ngspice"]
+    head = ["ngspice"] if ref else []
+    head += calc_cols + (["driver_only"] if pb else [])
+    L.append("stage  " + "".join(f"{SHORT.get(c, c):>17}" for c in head))
     for i, inst in enumerate(cmp["stages"]):
-        row = [f"{res[c]['stages'][i]['rise'] * 1e12:9.2f} /{res[c]['stages'][i]['fall'] * 1e12:9.2f}  " for c in cols]
-        L.append(f"{inst:6} " + " ".join(f"{x:>22}" for x in row))
-    L.append("loop   " + "  ".join(f"{res[c]['loop'] * 1e12:>20.1f}ps" for c in cols))
-    L.append("freq   " + "  ".join(f"{res[c]['freq'] / 1e6:>19.2f}MHz" for c in cols))
-    if "ngspice" in res:
-        L.append("error  " + "  ".join(f"{res[c].get('loop_error', 0) * 100:>21.1f}%" for c in cols))
+        cells = []
+        for c in head:
+            if c == "driver_only":
+                x = pb.get(inst)
+                cells.append(f"{x['error_rise'] * 100:+.1f}/{x['error_fall'] * 100:+.1f}" if x else "-")
+                continue
+            d = res[c]["stages"][i]
+            if c == "ngspice" or not ref:
+                cells.append(f"{d['rise'] * 1e12:.1f}/{d['fall'] * 1e12:.1f}")
+            else:
+                cells.append(f"{d['error_rise'] * 100:+.1f}/{d['error_fall'] * 100:+.1f}")
+        L.append(f"{inst:6} " + "".join(f"{x:>17}" for x in cells))
+    L.append("loop   " + "".join(f"{res[c]['loop'] * 1e12:>15.1f}ps" for c in ([c for c in head if c in res])))
+    if ref:
+        L.append("error  " + "".join(f"{(res[c].get('loop_error', 0) * 100):>16.1f}%" for c in head if c in res))
+    s = cmp.get("summary", {})
+    if s:
+        L.append("worst per-stage error vs ngspice (rise / fall): " + "; ".join(
+            f"{SHORT.get(c, c)} {v['rise']['worst'] * 100:+.1f}% ({v['rise']['inst']}) / "
+            f"{v['fall']['worst'] * 100:+.1f}% ({v['fall']['inst']})" for c, v in s.items()))
     return "\n".join(L)
 
 

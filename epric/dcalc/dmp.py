@@ -2,12 +2,18 @@
 precharacterized CMOS gates with RC loads", IEEE TCAD 15(5), 1996).
 
 The driver is a saturated ramp source (start t0, length dt) behind a resistance rd.  rd comes
-from the table's delay slope d(delay)/dC at the total load (rd = ln 2 x slope, the resistance
-whose RC step delay grows at that rate); dt and t0 are fitted so that the
+from the table's transition slope d(transition)/dC at the total load (rd = slope / ln 4, the
+resistance whose single-pole 20-80 % time grows at that rate); dt and t0 are fitted so that the
 source driving a lumped Ceff reproduces the table's 20-80 % transition and 50 % delay.  The same source
 then drives the pi (C_near, R, C_far) in closed form (two real poles), which gives the driver-
 node waveform with its resistive-shielding tail; Ceff is updated so that it takes the charge the
 pi takes up to the 50 % point, and the loop repeats until Ceff settles.
+
+rd from the transition slope, not from the delay slope (ln 2 x d(delay)/dC, used before): measured
+on tests/cases/branch_nets (buf_8 into a 1000 um Metal4 trunk), the source played back in ngspice
+into the whole RC tree (playback.py) moved from -4.2 % to -1.4 % of the transistor-level stage at
+the far sinks: with the smaller delay-slope rd the driver pin's tail, which the far sinks see
+through the wire, came out too fast (driver-pin transition 94 ps against 109 ps in ngspice).
 """
 from __future__ import annotations
 
@@ -51,12 +57,10 @@ def cross(level, pk, dt):
     return awe.crossing(level, pk, dt)
 
 
-def fit_driver(delay, slew, slope, c, lo=0.2, hi=0.8, mid=0.5):
-    """(t0, dt, rd) of the source: rd = ln(1/v50) x the table's delay slope d(delay)/dC (the
-    resistance whose RC step delay has that slope; `slope` is taken at the total load); dt makes the 20-80 transition into lumped c
-    equal the table's; t0 puts the 50 % crossing at the table's delay.  Where even an abrupt
-    source (dt -> 0) is slower than the table's transition, dt stays at its floor."""
-    rd = slope * math.log(1.0 / mid)
+def fit_driver(delay, slew, rd, c, lo=0.2, hi=0.8, mid=0.5):
+    """(t0, dt, rd) of the source behind rd: dt makes the lo-hi transition into lumped c equal the
+    table's; t0 puts the mid crossing at the table's delay.  Where even an abrupt source
+    (dt -> 0) is slower than the table's transition, dt stays at its floor."""
     pk = _pk_lumped(rd, c)
     s_of = lambda dt: cross(hi, pk, dt) - cross(lo, pk, dt)
     dmin, dmax = 1e-3 * slew, 20.0 * slew
@@ -75,11 +79,12 @@ def solve(c_near, r, c_far, delay_at, slew_at, lo=0.2, hi=0.8, mid=0.5):
     delay_at(C), slew_at(C): the library at the stage's input slew."""
     c = c_near + c_far
     dc = c * DC_FRAC
-    slope = (delay_at(c + dc) - delay_at(c)) / dc   # driver strength at the total load
+    slope = (slew_at(c + dc) - slew_at(c)) / dc     # driver strength at the total load
     if slope <= 0:
-        raise EpricError(f"library delay does not grow with load at C = {c:.3g} F")
+        raise EpricError(f"library transition does not grow with load at C = {c:.3g} F")
+    rd = slope / math.log((1 - lo) / (1 - hi))      # single pole: lo-hi time = ln(0.8/0.2) R C
     for _ in range(MAX_ITER):
-        t0, dt, rd = fit_driver(delay_at(c), slew_at(c), slope, c, lo, hi, mid)
+        t0, dt, rd = fit_driver(delay_at(c), slew_at(c), rd, c, lo, hi, mid)
         pk1, pk2 = _pk_pi(rd, c_near, r, c_far)
         t50 = cross(mid, pk1, dt)
         new = c_near + c_far * resp(t50, pk2, dt) / resp(t50, pk1, dt)
@@ -89,7 +94,7 @@ def solve(c_near, r, c_far, delay_at, slew_at, lo=0.2, hi=0.8, mid=0.5):
             break
     else:
         raise EpricError(f"DMP Ceff did not converge (pi {c_near:.3g}, {r:.3g}, {c_far:.3g})")
-    t0, dt, rd = fit_driver(delay_at(c), slew_at(c), slope, c, lo, hi, mid)
+    t0, dt, rd = fit_driver(delay_at(c), slew_at(c), rd, c, lo, hi, mid)
     pk1, _ = _pk_pi(rd, c_near, r, c_far)
     return {"ceff": c, "delay": t0 + cross(mid, pk1, dt),
-            "slew": cross(hi, pk1, dt) - cross(lo, pk1, dt), "rd": rd, "dt": dt}
+            "slew": cross(hi, pk1, dt) - cross(lo, pk1, dt), "rd": rd, "dt": dt, "t0": t0}

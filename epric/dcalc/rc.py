@@ -66,6 +66,19 @@ def from_edges(root: str, res: list, caps: list, extra_caps: dict | None = None,
     return t
 
 
+SOURCE = "__source__"
+
+
+def with_source(t: Tree, rd: float) -> Tree:
+    """The tree behind a source resistance rd: a new root SOURCE joined to the old root by rd
+    (the Thevenin driver of dmp.py in front of the whole RC tree)."""
+    n = Tree(SOURCE, dict(t.parent), dict(t.cap), {k: list(v) for k, v in t.children.items()})
+    n.parent[t.root] = (SOURCE, rd)
+    n.children[SOURCE] = [t.root]
+    n.cap[SOURCE] = 0.0
+    return n
+
+
 def moments(t: Tree, order: int = 3) -> dict:
     """{node: [m0, m1, ..., m_order]} voltage moments for a unit step at the root."""
     nodes = t.order()

@@ -11,7 +11,7 @@ from epric import EpricError
 
 TCL = Path(__file__).resolve().parents[1] / "tcl" / "ring_dcalc.tcl"
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
-CALCULATORS = ("dmp_ceff_two_pole", "arnoldi")
+CALCULATORS = ("dmp_ceff_two_pole", "arnoldi", "prima")
 
 
 def ring_delays(vfile, spef_file, lib_files, stages, calc, tu=1e-9, en_slew=100e-12, top=None):
@@ -54,3 +54,47 @@ def ring_delays(vfile, spef_file, lib_files, stages, calc, tu=1e-9, en_slew=100e
         raise EpricError(f"OpenSTA ({calc}): {len(out)} of {len(stages)} stages reported")
     period = sum(d["rise"] + d["fall"] for d in out)
     return {"method": f"sta {calc}", "stages": out, "period": period, "loop": period / 2, "freq": 1 / period}
+
+
+DESIGN_TCL = Path(__file__).resolve().parents[1] / "tcl" / "dcalc.tcl"
+DESIGN_CALCULATORS = ("dmp_ceff_two_pole", "arnoldi", "prima")
+
+
+def design_arrivals(vfile, spef_file, lib_files, top, pins, launch, case, slew, calc, tu=1e-9, cu=1e-12,
+                    port_loads=None, open_outputs=()) -> dict:
+    """{pin: {'rise'|'fall': {'t', 'slew'}}} from OpenSTA with calculator `calc` (pins in SPEF
+    form inst:pin or port; every Warning or Error line is an error; an unannotated driver is an
+    error unless it is an output the Verilog leaves open, `open_outputs` as inst:pin)."""
+    names = {p: p.replace(":", "/") for p in pins}
+    env = {**os.environ, "EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile),
+           "EPRIC_TOP": top, "EPRIC_SPEF": str(spef_file), "EPRIC_CALC": calc,
+           "EPRIC_LAUNCH": " ".join(launch), "EPRIC_SLEW": f"{slew / tu:.6g}",
+           "EPRIC_ONE": " ".join(p for p, v in case.items() if v),
+           "EPRIC_ZERO": " ".join(p for p, v in case.items() if not v),
+           "EPRIC_PINS": " ".join(names.values()),
+           "EPRIC_LOADS": " ".join(f"{p} {c / cu:.6g}" for p, c in (port_loads or {}).items())}
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(DESIGN_TCL)], capture_output=True,
+                       text=True, env=env)
+    text = p.stdout + p.stderr
+    bad = [ln for ln in text.splitlines() if BAD.match(ln)]
+    if p.returncode or bad:
+        raise EpricError(f"OpenSTA ({calc}) on {vfile}: exit {p.returncode}; " + "; ".join(bad)[:800])
+    m = re.search(r"^Found (\d+) unannotated drivers\.\n((?: \S+\n)*)", text, re.M)
+    if not m:
+        raise EpricError(f"OpenSTA ({calc}): no parasitic annotation report")
+    left = {x.strip().replace("/", ":") for x in m.group(2).splitlines()} - set(open_outputs)
+    if left:
+        raise EpricError(f"OpenSTA ({calc}): drivers left unannotated by {spef_file}: {', '.join(sorted(left))}")
+    back = {v: k for k, v in names.items()}
+    out = {}
+    for ln in text.splitlines():
+        if ln.startswith("EPRIC_PIN "):
+            _, name, ar, af, sr, sf = ln.split()
+            got = {}
+            for e, a, s in (("rise", ar, sr), ("fall", af, sf)):
+                if "INF" not in a:
+                    got[e] = {"t": float(a) * tu, "slew": float(s) * tu}
+            out[back[name]] = got
+    if len(out) != len(pins):
+        raise EpricError(f"OpenSTA ({calc}): {len(out)} of {len(pins)} pins reported")
+    return out

@@ -158,6 +158,17 @@ def derive(sub: kit.Subckt, load: str, ring_pin: str, o: Options):
     return name, "\n".join(lines) + "\n"
 
 
+def wire_tag(wire: str) -> str:
+    """'met2:150um' -> 'met2_150um' (file and module names)."""
+    import re
+    return re.sub(r"[^\w]", "_", wire.strip().replace(".", "p"))
+
+
+def design_name(load: str, wire: str) -> str:
+    """ring_<load>_<wire>: the Verilog module and the stem of every file of one ring."""
+    return f"ring_{load}_{wire_tag(wire)}"
+
+
 def segments(length: float) -> int:
     return max(MIN_SEG, min(MAX_SEG, math.ceil(length / SEG_LENGTH - 1e-9)))
 
@@ -202,7 +213,7 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     from epric.kit import Corner
     corner = corner or Corner.get("tt")
     out = Path(out)
-    design = f"ring_{load}"
+    design = design_name(load, wire)
     inv_name, inv_text = derive(inv, load, logic.pins(inv)[0][0], o)
     nand_name, nand_text = derive(nand, load, "A", o)
     derived = [t for t in (inv_text, nand_text) if t]
@@ -272,6 +283,10 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
             for k in CROSS_EDGES:
                 cross.append(f".meas tran xr_{node}_{k} when v({node})='vdd/2' rise={k}")
                 cross.append(f".meas tran xf_{node}_{k} when v({node})='vdd/2' fall={k}")
+        # 20 % and 80 % crossings of one rising and one falling edge at each stage input: its slews
+        k = CROSS_EDGES[0]
+        for tag, lev, kind in (("lr", 0.2, "rise"), ("hr", 0.8, "rise"), ("lf", 0.2, "fall"), ("hf", 0.8, "fall")):
+            cross.append(f".meas tran {tag}_{a}_{k} when v({a})='{lev}*vdd' {kind}={k}")
     # generous run length: 17 periods of a pessimistic stage delay (checked by the measures)
     t_stage = 150e-12 * (1 + (factor if kind in ("nrich", "prich") else 1)
                          + (4 if kind in ("moscap", "tgate") else 0)) + 3 * R * C + 10e3 * C
@@ -308,7 +323,22 @@ def simulate(deck: Path, vdd=1.2) -> dict:
         raise EpricError(f"ring {deck.name}: swing {m['vmax'] - m['vmin']:.3f} V < 80 % of VDD: "
                          "not a full oscillation")
     return {"freq": m["freq"], "period": m["period"], "cross": {k: v for k, v in m.items()
-                                                                if k.startswith(("xr_", "xf_"))}}
+                                                                if k.startswith(("xr_", "xf_"))},
+            "levels": {k: v for k, v in m.items() if k.startswith(("lr_", "hr_", "lf_", "hf_"))}}
+
+
+def stage_input_slews(sim: dict, stages: list) -> dict:
+    """{instance: {'rise': s, 'fall': s}}: the 20-80 % time of the rising and falling edge at each
+    stage's input pin (stages: [(instance, input node)])."""
+    x, k = sim["levels"], CROSS_EDGES[0]
+    out = {}
+    for inst, node in stages:
+        n = node.lower()
+        try:
+            out[inst] = {"rise": x[f"hr_{n}_{k}"] - x[f"lr_{n}_{k}"], "fall": x[f"lf_{n}_{k}"] - x[f"hf_{n}_{k}"]}
+        except KeyError:
+            raise EpricError(f"ring deck: 20/80 % crossings missing at {node}")
+    return out
 
 
 def stage_delays(sim: dict, stages: list) -> list:

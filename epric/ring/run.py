@@ -12,7 +12,7 @@ def make(stages, cell, loads, wires, out: Path, work: Path, corner, o=None, segm
     """Returns (rows of frequencies, one printable line per ring)."""
     rows, lines = [], []
     for wire in wires:
-        dst = Path(out) / wire.replace(":", "_") if len(wires) > 1 else Path(out)
+        dst = Path(out)      # the wire is in every file name (ring_<load>_<wire>.*)
         for load in loads:
             r = ring.build(stages, cell, load, wire, dst, o, corner, segments)
             lib = ring.characterise_cells(r, Path(work) / "lib", corner, Path(work), jobs)
