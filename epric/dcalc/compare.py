@@ -20,7 +20,8 @@ STAGE_BOUND = 0.10    # one stage's share of the period (rise + fall) vs ngspice
 METHODS = ("elmore", "awe2", "awe3")
 
 
-def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1.2, playback=True):
+def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1.2, playback=True,
+        primary="awe3", corner=None):
     vfile, spef_file = Path(vfile), Path(spef_file)
     s = spef.read(spef_file)
     if check:
@@ -57,8 +58,24 @@ def run(vfile, spef_file, lib_files, deck=None, with_sta=True, check=True, vdd=1
         out["input_slews"] = ring.stage_input_slews(sim, [(st.inst, spef.spice_node(f"{st.inst}:{st.in_pin}"))
                                                           for st in stages])
         if playback:
+            from epric.dcalc import decompose, design
             from epric.dcalc import playback as pb
-            out["playback"] = pb.ring_playback(out, stages, lib_files, Path(deck).parent / "playback", vdd)
+            from epric.kit import Corner
+            work = Path(deck).parent / "playback"
+            out["playback"] = pb.ring_playback(out, stages, lib_files, work, vdd)
+            lib = engine.load_libs(lib_files)
+            cells = Path(deck).with_name(Path(deck).stem + "_cells.spice")
+            dec = decompose.run(decompose.ring_specs(stages, lib, out["input_slews"]), corner or Corner.get("tt"),
+                                work, vfile.stem, cells if cells.is_file() and ".subckt" in cells.read_text() else None)
+            out["stages_deck"] = dec["deck"]
+            for st in stages:
+                p = out["playback"]["stages"][st.inst]
+                x = dec["stages"][st.inst]
+                sink = f"{st.load_inst}:{st.load_pin}"
+                for e in ("rise", "fall"):
+                    ref = next(d for d in res["ngspice"]["stages"] if d["inst"] == st.inst)[e]
+                    model = next(d for d in res[primary]["stages"] if d["inst"] == st.inst)[e]
+                    p[f"split_{e}"] = design.split(ref, x["tuned"][(sink, e)], x["lumped"][(sink, e)], p[e], model)
     out["summary"] = summary(out)
     return out
 
@@ -175,31 +192,46 @@ def to_json(cmp) -> str:
 def report(rows, md: Path):
     """reports/dcalc_tt.md from [(load, wire, cmp)]."""
     from epric.kit import atomic_write
-    L = ["# epric dcalc at tt: ring loop delay, epric vs OpenSTA vs ngspice", "",
+    pc = lambda x: f"{x * 100:+.1f}"
+    L = ["# epric dcalc at tt: rings, epric vs OpenSTA vs ngspice", "",
          "11-stage rings (enable nand2 + 10 inverting stages), every stage net an RC pi ladder "
-         "(SPEF from `epric ring`). Loop delay = period / 2. Error = method / ngspice - 1. "
-         f"Bound: awe2 within {LOOP_BOUND:.0%} of ngspice on every ring; Elmore is reported, not bound.", "",
-         "| load | wire | elmore | awe2 | OpenSTA dmp_ceff_two_pole | OpenSTA arnoldi | ngspice | awe2 error | elmore error | worst awe2 stage (rise+fall) |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+         "(SPEF from `epric ring`). Loop delay = period / 2; a stage = its input pin to the next stage's "
+         "input pin (gate + wire), rise and fall of its output apart. Error = method / ngspice - 1. "
+         f"Bound: awe2 and awe3 loop within {LOOP_BOUND:.0%} of ngspice on every ring; Elmore is reported, not bound.", "",
+         "## Loop delay", "",
+         "| load | wire | elmore | awe2 | awe3 | OpenSTA dmp_ceff_two_pole | OpenSTA arnoldi | OpenSTA prima | ngspice |",
+         "|---|---|---|---|---|---|---|---|---|"]
     for load, wire, c in rows:
         r = c["results"]
         ps = lambda k: f"{r[k]['loop'] * 1e12:.1f} ps ({r[k].get('loop_error', 0):+.1%})" if k != "ngspice" else f"{r[k]['loop'] * 1e12:.1f} ps"
-        ws = max(r["awe2"]["stages"], key=lambda d: abs(d["error_stage"]))
-        L.append(f"| {load} | {wire} | {ps('elmore')} | {ps('awe2')} | {ps('sta_dmp_ceff_two_pole')} | "
-                 f"{ps('sta_arnoldi')} | {ps('ngspice')} | {r['awe2']['loop_error']:+.1%} | "
-                 f"{r['elmore']['loop_error']:+.1%} | {ws['inst']} {ws['error_stage']:+.1%} |")
-    over = [(l, w, c["results"]) for l, w, c in rows if abs(c["results"]["awe2"]["loop_error"]) > LOOP_BOUND]
-    if over:
-        L += ["", f"**Over the {LOOP_BOUND:.0%} bound** ({len(over)} of {len(rows)} rings). Measured reason: on the "
-              "same Liberty and SPEF, OpenSTA's own DMP calculator is off in the same direction "
-              "(" + "; ".join(f"{l} {w}: awe2 {r['awe2']['loop_error']:+.1%}, OpenSTA dmp "
-                               f"{r['sta_dmp_ceff_two_pole']['loop_error']:+.1%}" for l, w, r in over) +
-              "), so the stage's NLDM model is the limit there, not the wire reduction: these derived "
-              "stages (pass gate, 4x device) are driven in the ring by edges whose shape differs from "
-              "the tuned inverter edges their tables were characterised with (epric/waveform.py)."]
-    pess = [c["results"]["elmore"]["loop"] / c["results"]["awe2"]["loop"] - 1 for _, _, c in rows]
-    L += ["", f"Elmore's pessimism over awe2 (same gate model, wire by Elmore at the total cap): "
+        L.append(f"| {load} | {wire} | " + " | ".join(ps(k) for k in ORDER) + " |")
+    L += ["", "## Worst stage, rise and fall apart, and where its error comes from", "",
+          "Worst per-stage error of each calculator (rise / fall, %), the driver model alone played back in "
+          "ngspice (Thevenin ramp + rd fitted at ngspice's own input slew, into the stage's RC tree and Liberty "
+          "pin capacitance: `epric/dcalc/playback.py`), and the split of awe3's error at its worst stage into "
+          "four measured factors (`epric/dcalc/decompose.py`): **shape** = the stage driven by the tuned "
+          "characterisation edge / the real ring edge, **receiver** = Liberty pin capacitance / transistor "
+          "receiver, **driver** = the Thevenin playback / that, **rest** = awe3 (own slew, moment matching) / "
+          "the playback.", "",
+          "| load | wire | elmore | awe2 | awe3 | sta dmp | sta prima | driver-only | awe3 worst rise: shape / receiver / driver / rest | awe3 worst fall: shape / receiver / driver / rest |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for load, wire, c in rows:
+        sm = c["summary"]
+        w = lambda k: f"{pc(sm[k]['rise']['worst'])} / {pc(sm[k]['fall']['worst'])}"
+        pb = c["playback"]["stages"]
+
+        def split(e):
+            inst = sm["awe3"][e]["inst"]
+            x = pb[inst][f"split_{e}"]
+            return f"{inst}: {pc(x['shape'])} / {pc(x['receiver'])} / {pc(x['driver'])} / {pc(x['rest'])}"
+        L.append(f"| {load} | {wire} | {w('elmore')} | {w('awe2')} | {w('awe3')} | {w('sta_dmp_ceff_two_pole')} | "
+                 f"{w('sta_prima')} | {w('driver_only')} | {split('rise')} | {split('fall')} |")
+    pess = [c["results"]["elmore"]["loop"] / c["results"]["awe3"]["loop"] - 1 for _, _, c in rows]
+    L += ["", f"Elmore's pessimism over awe3 (same gate tables, wire by Elmore at the total cap): "
           f"{min(pess):+.1%} to {max(pess):+.1%}; it grows with the wire's resistive shielding.",
+          "", "OpenSTA's stage u1 (the stage after the enable NAND) is off by up to -34 % on the pass-gate rings: "
+          "the loop is broken at u0 A->Y on purpose (`set_disable_timing`), so OpenSTA gives u0's output the "
+          "transition of its B (enable) arc, not of the ring edge, and u1 sees that slew.",
           "", "Regenerate: `make dcalc-report`."]
     atomic_write(md, "\n".join(L) + "\n")
 
@@ -219,7 +251,7 @@ def rings_report(wires, out: Path, work: Path, md: Path):
 
     def one(x):
         load, wire, r, lib = x
-        return load, wire, run(r.verilog, r.spef, [lib], r.deck)
+        return load, wire, run(r.verilog, r.spef, [lib], r.deck, corner=corner)
 
     with ThreadPoolExecutor(max_workers=default_jobs()) as ex:
         rows = list(ex.map(one, built))

@@ -54,7 +54,7 @@ def run(vfile, spef_file, lib_files, case=None, launch=None, slew=100e-12, prima
     main = res[primary]
     rows = rows_of(main)
     calcs = {m: res[m]["arrivals"] for m in METHODS}
-    pins = sorted({r[k] for r in rows for k in ("in_pin", "drv", "sink")})
+    pins = sorted({r[k] for r in rows for k in ("in_pin", "drv", "sink")} | set(main["launch"]))
     lib = engine.load_libs(lib_files)
     top = main["design"]
     from epric.netlist import verilog
@@ -106,8 +106,25 @@ def run(vfile, spef_file, lib_files, case=None, launch=None, slew=100e-12, prima
             if p and row["sink"] in p["sinks"]:
                 row["driver_only"] = {"stage": p["sinks"][row["sink"]],
                                       "error": p["sinks"][row["sink"]] / row["ngspice"]["stage"] - 1}
+    if with_spice and playback:
+        from epric.dcalc import decompose
+        dec = decompose.run(decompose.design_specs(out, lib_files), corner, workdir, top, cells_spice)
+        out["stages_deck"] = dec["deck"]
+        for row in table:
+            x = dec["stages"][(row["inst"], row["drv"].split(":")[1])]
+            tuned, lumped = x["tuned"].get((row["sink"], row["edge"])), x["lumped"].get((row["sink"], row["edge"]))
+            if tuned is None or lumped is None or "driver_only" not in row:
+                continue
+            row["split"] = split(row["ngspice"]["stage"], tuned, lumped, row["driver_only"]["stage"],
+                                 row[primary]["stage"])
     out["summary"] = summary(out)
     return out
+
+
+def split(ref, tuned, lumped, playback, model) -> dict:
+    """The four factors of the model's error (decompose.py): each a ratio minus one."""
+    return {"shape": tuned / ref - 1, "receiver": lumped / tuned - 1, "driver": playback / lumped - 1,
+            "rest": model / playback - 1, "tuned": tuned, "lumped": lumped}
 
 
 def summary(cmp) -> dict:

@@ -50,6 +50,7 @@ class Lib:
     cu: float
     sense: dict = field(default_factory=dict)
     function: dict = field(default_factory=dict)
+    sdf_cond: dict = field(default_factory=dict)
     lo: float = 0.2
     hi: float = 0.8
     mid: float = 0.5
@@ -98,7 +99,7 @@ class Lib:
 
 
 def load_libs(paths) -> Lib:
-    arcs, pins, units, sense, func = {}, {}, set(), {}, {}
+    arcs, pins, units, sense, func, cond = {}, {}, set(), {}, {}, {}
     for p in paths:
         d = libread.read(p)
         h = libread.read_header(p)
@@ -107,10 +108,11 @@ def load_libs(paths) -> Lib:
         pins.update(d["pins"])
         sense.update(d["sense"])
         func.update(d["function"])
+        cond.update(d["sdf_cond"])
     if len(units) != 1:
         raise EpricError(f"Liberty files disagree on units: {units}")
     tu, cu = units.pop()
-    return Lib(arcs, pins, tu, cu, sense, func)
+    return Lib(arcs, pins, tu, cu, sense, func, cond)
 
 
 def plausibility(nets: dict, margin: float = 3.0):
@@ -412,6 +414,33 @@ def design_timing(vfile, spef_file, lib_files, method="awe3", case=None, launch=
             "arrivals": {k: {e: {"t": v["t"], "slew": v["slew"]} for e, v in x.items()} for k, x in arr.items()},
             "trace": {k: {e: v["from"] for e, v in x.items()} for k, x in arr.items()},
             "stages": stages, "nets": nets_out}
+
+
+def arc_delays(vfile, spef_file, lib_files, method, res, check=False, port_loads=None) -> list:
+    """Every timing group of every instance at the input slews of `res` (design_timing without
+    constants: every arc switching): [{'inst', 'cell', 'in_pin', 'out_pin', 'when', 'sdf_cond',
+    'rise', 'fall'}], rise/fall = the output edge's delay (the latest over the input edges)."""
+    d, lib, _s, nets = read(vfile, spef_file, lib_files, check)
+    cache = {"cell": {i.name: i.cell for i in d.insts}}
+    out = []
+    for i in d.insts:
+        for o in lib.outputs(i.cell):
+            n = i.conns.get(o)
+            ni = nets.get(n) if n else None
+            if ni is None:
+                ni = NetInfo(f"{i.name}:{o}", None, f"{i.name}:{o}", [])
+            for p in lib.inputs(i.cell):
+                a = res["arrivals"].get(f"{i.name}:{p}", {})
+                for w, sense in lib.groups(i.cell, o, p):
+                    row = {"inst": i.name, "cell": i.cell, "in_pin": p, "out_pin": o, "when": w,
+                           "sdf_cond": lib.sdf_cond.get((i.cell, o, p, w), ""), "rise": None, "fall": None}
+                    for e_in, e_out in edge_pairs(sense):
+                        s_in = a.get(e_in, {}).get("slew", INITIAL_SLEW)
+                        r = _net_calc(method, lib, ni, lib.driver(i.cell, o, p, w, e_out, s_in), e_out,
+                                      port_loads or {}, cache)
+                        row[e_out] = max(row[e_out] or 0.0, r["gate"])
+                    out.append(row)
+    return out
 
 
 def path(res: dict, to: str, edge: str) -> list:

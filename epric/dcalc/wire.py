@@ -125,4 +125,8 @@ METHODS = {"elmore": elmore, "awe2": awe2, "awe3": awe3}
 def net_timing(method: str, tree, sinks, drv: Driver, th: Thresholds) -> dict:
     if method not in METHODS:
         raise EpricError(f"unknown wire method '{method}' (known: {', '.join(METHODS)})")
+    if tree.total_cap <= 0 and not drv.is_port:     # an output left open: the table at no load
+        if sinks:
+            raise EpricError(f"net at {tree.root}: sinks but no capacitance")
+        return {"gate": drv.delay_at(0.0), "slew": drv.slew_at(0.0), "sinks": {}, "detail": {"C": 0.0}}
     return METHODS[method](tree, sinks, drv, th)

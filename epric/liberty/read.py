@@ -43,7 +43,7 @@ def read(path: Path, cells=None) -> dict:
         lib = parse_liberty(path.read_text())
     except Exception as e:  # the parser's own errors carry no file name
         raise EpricError(f"{path}: not readable as Liberty ({e})")
-    out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}}
+    out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         if cells and cname not in cells:
@@ -62,6 +62,8 @@ def read(path: Path, cells=None) -> dict:
                 rel = related_key(str(t["related_pin"]).strip('"'), t["timing_type"])
                 key = (cname, pname, rel, norm_when(t["when"]))
                 out["sense"][key] = str(t["timing_sense"])
+                if t["sdf_cond"] is not None:
+                    out["sdf_cond"][key] = str(t["sdf_cond"]).strip('"')
                 tabs = {}
                 for tn in TABLES:
                     gs = t.get_groups(tn)

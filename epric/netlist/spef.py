@@ -51,9 +51,16 @@ class Net:
         return [n for k, n, d in self.conns if (k == "I" and d == "I") or (k == "P" and d == "O")]
 
 
+def _escape(name: str) -> str:
+    """SPEF identifier: characters other than letters, digits, _, the bus brackets and the
+    delimiter get a backslash (Yosys names such as $abc$12$n5)."""
+    return re.sub(r"([^\w\[\]:])", r"\\\1", name)
+
+
 def write(path: Path, design: str, ports: list, nets: list, c_unit="FF", r_unit="OHM", comment=""):
     from epric.kit import atomic_write
     cu, ru = _C[c_unit], _R[r_unit]
+    e = _escape
     L = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "epric"', '*VENDOR "epric"',
          '*PROGRAM "epric"', '*VERSION "0.1"', '*DESIGN_FLOW "PIN_CAP NONE"',
          "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
@@ -61,12 +68,12 @@ def write(path: Path, design: str, ports: list, nets: list, c_unit="FF", r_unit=
     if comment:
         L = [f"// {ln}" for ln in comment.splitlines()] + L
     if ports:
-        L += ["*PORTS"] + [f"{p} {d}" for p, d in ports] + [""]
+        L += ["*PORTS"] + [f"{e(p)} {d}" for p, d in ports] + [""]
     for n in nets:
-        L += [f"*D_NET {n.name} {n.total_cap / cu:.6g}", "*CONN"]
-        L += [f"*{k} {node} {d}" for k, node, d in n.conns]
-        L += ["*CAP"] + [f"{i} {node} {c / cu:.6g}" for i, (node, c) in enumerate(n.caps, 1)]
-        L += ["*RES"] + [f"{i} {a} {b} {r / ru:.6g}" for i, (a, b, r) in enumerate(n.res, 1)]
+        L += [f"*D_NET {e(n.name)} {n.total_cap / cu:.6g}", "*CONN"]
+        L += [f"*{k} {e(node)} {d}" for k, node, d in n.conns]
+        L += ["*CAP"] + [f"{i} {e(node)} {c / cu:.6g}" for i, (node, c) in enumerate(n.caps, 1)]
+        L += ["*RES"] + [f"{i} {e(a)} {e(b)} {r / ru:.6g}" for i, (a, b, r) in enumerate(n.res, 1)]
         L += ["*END", ""]
     atomic_write(Path(path), "\n".join(L) + "\n")
 
@@ -311,3 +318,33 @@ def tree_net(name: str, driver: tuple, edges: list, sinks: dict, seg_length=50e-
 def spice_node(node: str) -> str:
     """SPEF node name (inst:pin or net:k) as a SPICE node name."""
     return re.sub(r"[^\w]", "__", node)
+
+
+def synthetic(design, outputs, layer="met2", trunk=50e-6, stub=10e-6) -> list:
+    """A plausible RC net for every net of a Verilog design (verilog.Design) with a driver and a
+    load: a `trunk` from the driver to one branch point and a `stub` from there to each sink, on
+    `layer` (kit RC per um).  outputs(cell) -> the cell's output pins.  For tests and examples of
+    netlists that have no extracted parasitics (e.g. Yosys output)."""
+    drivers, sinks = {}, {}
+    for i in design.insts:
+        outs = set(outputs(i.cell))
+        for p, n in i.conns.items():
+            if n is None or n.startswith("1'b"):
+                continue
+            if p in outs:
+                drivers[n] = ("I", f"{i.name}:{p}")
+            else:
+                sinks.setdefault(n, []).append(("I", f"{i.name}:{p}"))
+    for p, d in design.ports.items():
+        n = design.net(p)
+        if d == "input":
+            drivers[n] = ("P", p)
+        elif d == "output":
+            sinks.setdefault(n, []).append(("P", p))
+    nets = []
+    for n, drv in drivers.items():
+        if n not in sinks:
+            continue
+        edges = [("root", "hub", layer, trunk)] + [("hub", f"s{k}", layer, stub) for k in range(len(sinks[n]))]
+        nets.append(tree_net(n, drv, edges, {f"s{k}": x for k, x in enumerate(sinks[n])}))
+    return nets

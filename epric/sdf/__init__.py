@@ -1,0 +1,1 @@
+"""SDF from epric's delay calculator (write), its OpenSTA and Icarus checks (check, icarus)."""

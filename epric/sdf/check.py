@@ -1,0 +1,78 @@
+"""OpenSTA on the SDF epric writes: read with no warning, every arc annotated, and each arc and
+arrival against OpenSTA's own calculation from the same Liberty + SPEF."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from epric import EpricError
+
+TCL = Path(__file__).resolve().parents[1] / "tcl" / "sdf_check.tcl"
+BAD = re.compile(r"^(Warning|Error)\b", re.M)
+OWN_CALC = "prima"        # OpenSTA's own reference: its most exact wire reduction
+REL_TOL = 0.10            # an arc flagged when SDF and OpenSTA's own differ by more than this ...
+ABS_TOL = 2e-12           # ... and by more than this (wire arcs of a few ps)
+
+
+def arcs_of(sdf) -> list:
+    out = [(f"{inst}/{i}", f"{inst}/{o}") for _cell, inst, paths in sdf.cells for i, o, _c, _r, _f in paths]
+    out += [(a.replace(":", "/"), b.replace(":", "/")) for a, b, _r, _f in sdf.interconnects]
+    return list(dict.fromkeys(out))
+
+
+def run(vfile, lib_files, top, arcs, pins=(), launch=(), slew=100e-12, tu=1e-9, sdf=None, spef=None,
+        calc=None, disable=None) -> dict:
+    env = {**os.environ, "EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
+           "EPRIC_SDF": str(sdf or ""), "EPRIC_SPEF": str(spef or ""), "EPRIC_CALC": calc or "",
+           "EPRIC_ARCS": ";".join(f"{a} {b}" for a, b in arcs), "EPRIC_PINS": " ".join(pins),
+           "EPRIC_LAUNCH": " ".join(launch), "EPRIC_SLEW": f"{slew / tu:.6g}",
+           "EPRIC_DISABLE": " ".join(disable or ())}
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], capture_output=True, text=True, env=env)
+    text = p.stdout + p.stderr
+    bad = [ln for ln in text.splitlines() if BAD.match(ln)]
+    if p.returncode or bad:
+        raise EpricError(f"OpenSTA on {vfile} with {sdf or spef}: exit {p.returncode}; " + "; ".join(bad)[:800])
+    out = {"arcs": {}, "arrivals": {}, "annotation": None, "log": text}
+    for ln in text.splitlines():
+        if ln.startswith("EPRIC_ARC "):
+            _, a, b, r, f = ln.split()
+            out["arcs"][(a, b)] = {"rise": float(r) * tu, "fall": float(f) * tu}
+        elif ln.startswith("EPRIC_PIN "):
+            _, n, r, f = ln.split()
+            out["arrivals"][n] = {e: float(v) * tu for e, v in (("rise", r), ("fall", f)) if "INF" not in v}
+    if sdf:
+        blk = text.split("EPRIC_ANNOTATION_BEGIN", 1)[1].split("EPRIC_ANNOTATION_END", 1)[0]
+        tot = re.findall(r"^\s+(\d+)\s+(\d+)\s+(\d+)\s*$", blk, re.M)
+        if len(tot) != 2:
+            raise EpricError(f"OpenSTA: no annotation totals for {sdf}")
+        out["annotation"] = {"delay": tuple(map(int, tot[0])), "check": tuple(map(int, tot[1]))}
+        lines = [ln.strip() for ln in blk.splitlines()]
+        out["unannotated"] = [ln for ln in lines if ln and not ln.startswith(("-", "Delay type", "Check type",
+                                                                                 "Not", "Unannotated", "cell", "internal",
+                                                                                 "net arcs", "Total")) and not ln[0].isdigit()]
+    return out
+
+
+def compare(vfile, lib_files, top, sdf_obj, sdf_path, spef, launch=(), pins=(), slew=100e-12, disable=None,
+            calc=OWN_CALC) -> dict:
+    """OpenSTA with our SDF against OpenSTA's own `calc` on our SPEF: per arc and per pin."""
+    arcs = arcs_of(sdf_obj)
+    a = run(vfile, lib_files, top, arcs, pins, launch, slew, sdf_obj.tu, sdf=sdf_path, disable=disable)
+    b = run(vfile, lib_files, top, arcs, pins, launch, slew, sdf_obj.tu, spef=spef, calc=calc, disable=disable)
+    rows, flagged = [], []
+    for k in arcs:
+        for e in ("rise", "fall"):
+            x, y = a["arcs"][k][e], b["arcs"][k][e]
+            bad = abs(x - y) > max(ABS_TOL, REL_TOL * abs(y))
+            rows.append({"from": k[0], "to": k[1], "edge": e, "sdf": x, "own": y, "flagged": bad})
+            if bad:
+                flagged.append((k[0], k[1], e))
+    arr = []
+    for n in pins:
+        for e in ("rise", "fall"):
+            if e in a["arrivals"].get(n, {}) and e in b["arrivals"].get(n, {}):
+                arr.append({"pin": n, "edge": e, "sdf": a["arrivals"][n][e], "own": b["arrivals"][n][e]})
+    return {"annotation": a["annotation"], "unannotated": a["unannotated"], "arcs": rows, "flagged": flagged,
+            "arrivals": arr, "own_calc": calc}
