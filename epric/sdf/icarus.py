@@ -27,12 +27,14 @@ def kit_verilog_source() -> Path:
 
 
 def kit_verilog(out_dir: Path) -> Path:
-    """build/.../sg13g2_stdcell_icarus.v: the kit's Verilog without its `ifnone` paths (each
-    `ifnone` line and the path it guards) and with one timescale of 1ns/1fs."""
+    """build/.../sg13g2_stdcell_icarus.v: the kit's Verilog (cells and its UDP file) without the
+    `ifnone` paths (each `ifnone` line and the path it guards) and with one timescale, 1ns/1fs."""
     src = kit_verilog_source()
-    if not src.is_file():
-        raise EpricError(f"kit file missing: {src}")
-    lines, out, skip = src.read_text().splitlines(), [TIMESCALE], False
+    udp = src.with_name("sg13g2_udp.v")
+    for f in (src, udp):
+        if not f.is_file():
+            raise EpricError(f"kit file missing: {f}")
+    lines, out, skip = udp.read_text().splitlines() + src.read_text().splitlines(), [TIMESCALE], False
     for ln in lines:
         if skip:
             skip = not ln.rstrip().endswith(";")
@@ -94,7 +96,7 @@ def run_ring(vfile: Path, sdf_path: Path, cells_v: list, workdir: Path, loop_s: 
                        capture_output=True, text=True)
     if p.returncode:
         raise EpricError(f"iverilog failed on {design}: {(p.stdout + p.stderr)[-800:]}")
-    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
+    p = subprocess.run(["vvp", "-n", str(exe.resolve())], capture_output=True, text=True, cwd=workdir)
     text = p.stdout + p.stderr
     atomic_write(workdir / f"{design}_icarus.log", text)
     if "EPRIC_NO_OSCILLATION" in text or "EPRIC_PERIOD" not in text:
