@@ -113,9 +113,19 @@ accuracy: lib
 ring-report:
 	$(EPRIC) ring --stages 11 --cell sg13g2_inv_1 --load all --wire met2:150um,met2:10um --out build/ring --report reports/ring_tt.md
 
-.PHONY: dcalc-report
-dcalc-report:
-	$(EPRIC) dcalc-report --md reports/dcalc_tt.md
+.PHONY: dcalc-report sdf-report
+# rings (reports/dcalc_tt.md), the branched nets of tests/cases (dcalc_nets_tt.md) and the driver
+# model played back in ngspice (dcalc_playback_tt.md)
+dcalc-report: lib
+	$(EPRIC) dcalc-report --md reports/dcalc_tt.md --lib $(MERGED)
+
+# SDF of every ring at met2:150um (Icarus replay beside ngspice) and of the branched nets
+SDF_RINGS ?= std npass ppass nrich prich moscap tgate
+sdf-report: lib
+	$(EPRIC) ring --load $(subst $(space),$(comma),$(SDF_RINGS)) --wire met2:150um --out build/sdf/rings --no-sim
+	for r in $(SDF_RINGS); do d=build/sdf/rings/ring_$${r}_met2_150um; \
+	  $(EPRIC) sdf $$d.v --deck $$d.sp -o $$d.sdf --report reports/sdf_ring_$${r}_met2_150um.md || exit 1; done
+	$(EPRIC) sdf tests/cases/branch_nets.v --lib $(MERGED) -o build/sdf/branch_nets.sdf --report reports/sdf_branch_nets.md
 
 .PHONY: monitor-report fixtures
 monitor-report:

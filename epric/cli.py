@@ -126,9 +126,49 @@ def cmd_dcalc(a):
             print(design.path_text(cmp["path"]))
 
 
+def cmd_sdf(a):
+    from epric.kit import Corner
+    from epric.sdf import flow
+    v = Path(a.verilog)
+    spef = Path(a.spef or v.with_suffix(".spef"))
+    libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
+    for f in [v, spef, *libs]:
+        if not f.is_file():
+            raise EpricError(f"file not found: {f}" + ("  (give --lib)" if f in libs and not a.lib else ""))
+    deck = Path(a.deck) if a.deck else None
+    if deck and not deck.is_file():
+        raise EpricError(f"file not found: {deck}")
+    out = Path(a.o or v.with_suffix(".sdf"))
+    if not out.parent.is_dir():
+        raise EpricError(f"-o {out}: folder {out.parent} does not exist")
+    r = flow.make(v, spef, libs, a.wire, out, a.slew * 1e-12, not a.no_check, deck, Path(a.work) / "sdf",
+                  Corner.get(a.corner))
+    print(f"{out}: {r['cells']} cells, {r['iopaths']} IOPATH ({r['conds']} COND), {r['interconnects']} "
+          f"INTERCONNECT, TIMESCALE {r['timescale']}")
+    if "opensta" in r:
+        o = r["opensta"]
+        print(f"OpenSTA: {o['annotation']['delay'][1]}/{o['annotation']['delay'][0]} arcs annotated, read back "
+              f"{len(r['readback']['differ'])} differ; vs its own {o['own_calc']}: {len(o['flagged'])} arcs over "
+              f"{flow.check.REL_TOL:.0%}")
+    if "icarus_period" in r:
+        print(f"Icarus period {r['icarus_period'] * 1e12:.3f} ps, SDF loop {r['sdf_period'] * 1e12:.3f} ps"
+              + (f", ngspice {r['ngspice_period'] * 1e12:.1f} ps" if "ngspice_period" in r else ""))
+    if a.report:
+        flow.report(r, Path(a.report))
+    bad = r.get("readback", {}).get("differ") or (r.get("opensta", {}).get("flagged") if a.strict else None)
+    if bad:
+        raise EpricError(f"{len(bad)} arcs of {out} disagree (first: {bad[0]})")
+    if "icarus_period" in r and abs(r["icarus_period"] - r["sdf_period"]) > 1e-12 * r["stages"]:
+        raise EpricError(f"Icarus period {r['icarus_period'] * 1e12:.3f} ps differs from the SDF loop "
+                         f"{r['sdf_period'] * 1e12:.3f} ps by more than 1 ps per stage")
+
+
 def cmd_dcalc_report(a):
     from epric.dcalc import compare
-    rows = compare.rings_report(a.wires.split(","), Path(a.out), Path(a.work), Path(a.md))
+    root = Path(__file__).resolve().parents[1] / "tests" / "cases"
+    nets = (root / "branch_nets.v", root / "branch_nets.spef", {"one": 1, "zero": 0}) if a.lib else None
+    rows = compare.rings_report(a.wires.split(","), Path(a.out), Path(a.work), Path(a.md), nets,
+                                Path(a.lib) if a.lib else None)
     for load, wire, c in rows:
         print(f"{load:6} {wire:12} awe2 {c['results']['awe2']['loop_error']:+.1%} "
               f"elmore {c['results']['elmore']['loop_error']:+.1%}")
@@ -422,10 +462,29 @@ def build_parser():
     _work_jobs(d, jobs=False)
     d.set_defaults(func=cmd_dcalc)
 
+    sd = sub.add_parser("sdf", help="SDF 3.0 from epric's delay calculator, checked in OpenSTA (and Icarus for rings)")
+    sd.add_argument("verilog", help="structural Verilog of kit cells (as Yosys writes it, or from epric ring)")
+    sd.add_argument("--spef", default=None, help="parasitics (default: the Verilog's name with .spef)")
+    sd.add_argument("--wire", default="awe3", choices=("awe2", "awe3"), help="wire model (default: awe3)")
+    sd.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib)")
+    sd.add_argument("-o", default=None, help="SDF file to write (default: the Verilog's name with .sdf)")
+    sd.add_argument("--slew", type=float, default=100.0, help="input ports' transition, ps (default: 100)")
+    sd.add_argument("--corner", default="tt", help="PVT label written as VOLTAGE/TEMPERATURE/PROCESS (default: tt)")
+    sd.add_argument("--deck", default=None, help="rings: ngspice deck whose period goes beside Icarus' (default: none)")
+    sd.add_argument("--report", default=None, help="markdown report, e.g. reports/sdf_<design>.md (default: none)")
+    sd.add_argument("--no-check", action="store_true", help="write only; no OpenSTA / Icarus (default: check)")
+    sd.add_argument("--strict", action="store_true",
+                    help="also fail on arcs that differ from OpenSTA's own calculation by more than the tolerance (default: off)")
+    _work_jobs(sd, jobs=False)
+    sd.set_defaults(func=cmd_sdf)
+
     dr = sub.add_parser("dcalc-report", help="five rings x wires through every calculator (reports/dcalc_tt.md)")
     dr.add_argument("--wires", default="met2:10um,met2:150um,met2:1000um", help="comma list (default: met2:10um,met2:150um,met2:1000um)")
     dr.add_argument("--out", default="build/dcalc", help="ring folders (default: build/dcalc)")
-    dr.add_argument("--md", default="reports/dcalc_tt.md", help="report (default: reports/dcalc_tt.md)")
+    dr.add_argument("--md", default="reports/dcalc_tt.md", help="report (default: reports/dcalc_tt.md; "
+                    "dcalc_nets_tt.md and dcalc_playback_tt.md are written beside it)")
+    dr.add_argument("--lib", default=None, help="Liberty of the eight cells for tests/cases/branch_nets "
+                    "(default: none, rings only)")
     _work_jobs(dr, jobs=False)
     dr.set_defaults(func=cmd_dcalc_report)
 

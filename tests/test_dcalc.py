@@ -113,32 +113,63 @@ def ringdir(build):
     return out
 
 
+_DONE = {}
+
+
 def _cmp(ringdir, load, wire, deck=None, spef_file=None, check=True):
+    """compare.run on a ring; the clean run of each ring once per module (with the driver playback
+    and the split), the planted ones without them."""
+    clean = deck is None and spef_file is None and check
+    if clean and (load, wire) in _DONE:
+        return _DONE[(load, wire)]
     d = ringdir / wire.replace(":", "_")
     n = ring.design_name(load, wire)
-    return compare.run(d / f"{n}.v", spef_file or d / f"{n}.spef",
-                       [d / f"{n}_tt.lib"], deck or d / f"{n}.sp", check=check)
-
-
-NLDM_LIMITED = {("nrich", "met2:150um")}   # see reports/dcalc_tt.md: the Liberty, not the wire
+    c = compare.run(d / f"{n}.v", spef_file or d / f"{n}.spef", [d / f"{n}_tt.lib"], deck or d / f"{n}.sp",
+                    check=check, playback=clean)
+    if clean:
+        _DONE[(load, wire)] = c
+    return c
 
 
 @pytest.mark.parametrize("load,wire", RINGS)
-def test_awe2_loop_within_10_percent_of_ngspice(ringdir, load, wire):
+def test_awe2_and_awe3_loop_within_10_percent_of_ngspice(ringdir, load, wire):
     c = _cmp(ringdir, load, wire)
     r = c["results"]
-    for k in ("elmore", "sta_dmp_ceff_two_pole", "sta_arnoldi"):
+    for k in ("elmore", "sta_dmp_ceff_two_pole", "sta_arnoldi", "sta_prima"):
         assert r[k]["loop"] > 0
     # Elmore ignores resistive shielding: never below awe2 on these nets
     assert r["elmore"]["loop"] >= r["awe2"]["loop"] * 0.999
-    if (load, wire) in NLDM_LIMITED:
-        # Not within 10 %: the measured reason is the stage's NLDM model, which every calculator
-        # shares -- OpenSTA's own dmp_ceff_two_pole is as far off (within 2 points of awe2) and
-        # the wire part is < 6 % of each stage.  This assertion fails if awe2 itself drifts.
-        assert abs(r["awe2"]["loop_error"] - r["sta_dmp_ceff_two_pole"]["loop_error"]) <= 0.02, compare.table(c)
-        assert all(abs(d["wire_rise"]) < 0.06 * d["rise"] for d in r["awe2"]["stages"])
-        return
     assert abs(r["awe2"]["loop_error"]) <= compare.LOOP_BOUND, compare.table(c)
+    assert abs(r["awe3"]["loop_error"]) <= compare.LOOP_BOUND, compare.table(c)
+
+
+# UNMET:ring-stage-rise-fall -- the driver model alone beyond 10 % on a ring stage: prich's stage
+# input edges are not shaped like the characterisation's inverter edges (split: shape +8 %);
+# UNMET:nldm-first-load-interval -- std at met2:10um loads each stage with ~5 fF, inside the
+# kit grid's first load interval (1 -> 23.4 fF) where bilinear interpolation is ~10 % short
+PLAYBACK_LIMITED = {("prich", "met2:150um"): "shape", ("std", "met2:10um"): "driver"}
+
+
+@pytest.mark.parametrize("load,wire", RINGS)
+def test_ring_stages_split_and_driver_playback(ringdir, load, wire):
+    """Per stage, rise and fall apart: the table shows every calculator's error and the worst per
+    stage; the four measured factors multiply to awe3's error; the pi playback reproduces DMP's
+    closed form (tests/test_dcalc_nets.py); the driver model alone is within compare.PLAYBACK_BOUND of the transistor-level
+    stage (issue 21), or the split names the factor that is not."""
+    c = _cmp(ringdir, load, wire)
+    text = compare.table(c)
+    assert "worst per-stage error vs ngspice" in text and "driver-only" in text and "sta prima" in text
+    a3 = {d["inst"]: d for d in c["results"]["awe3"]["stages"]}
+    for inst, p in c["playback"]["stages"].items():
+        for e in ("rise", "fall"):
+            sp = p[f"split_{e}"]
+            prod = (1 + sp["shape"]) * (1 + sp["receiver"]) * (1 + sp["driver"]) * (1 + sp["rest"]) - 1
+            assert prod == pytest.approx(a3[inst][f"error_{e}"], abs=1e-6)
+            if (load, wire) in PLAYBACK_LIMITED and abs(p[f"error_{e}"]) > compare.PLAYBACK_BOUND:
+                part = PLAYBACK_LIMITED[(load, wire)]
+                assert abs(sp[part]) >= max(abs(sp[k]) for k in ("shape", "receiver", "driver")), (inst, e, sp)
+                continue
+            assert abs(p[f"error_{e}"]) <= compare.PLAYBACK_BOUND, (inst, e, p[f"error_{e}"], sp)
 
 
 def test_fault_long_pass_gate_caught_on_its_stage(ringdir, tmp_path):

@@ -325,3 +325,18 @@ def test_verilog_faults(merged, tmp_path):
     v.write_text("module m (input a;\n")
     with pytest.raises(EpricError, match=r"x\.v:\d+:"):
         verilog.read_design(v)
+
+
+def test_ring_then_dcalc_in_the_users_folder(build, tmp_path):
+    """The user's two commands in sequence, in a folder of their own: `epric ring` names the folder
+    first and writes ring_<load>_<wire>.*, `epric dcalc ring_std_met2_150um.v` finds them there."""
+    env = {**os.environ, "PYTHONPATH": str(ROOT), "EPRIC_CACHE": str(ROOT / "build" / "cache")}
+    run = lambda *a: subprocess.run([sys.executable, "-m", "epric.cli", *a], cwd=tmp_path, env=env,
+                                    capture_output=True, text=True)
+    p = run("ring", "--load", "std", "--wire", "met2:150um", "--work", str(build), "--no-sim")
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert p.stdout.splitlines()[0] == f"epric ring: files in {tmp_path.resolve()}"
+    for ext in (".v", ".spef", ".sp", "_tt.lib", "_cells.v"):
+        assert (tmp_path / f"ring_std_met2_150um{ext}").is_file(), ext
+    p = run("dcalc", "ring_std_met2_150um.v", "--no-spice", "--no-sta")
+    assert p.returncode == 0 and "ring_std_met2_150um: stage delay" in p.stdout, p.stderr[-2000:]

@@ -236,8 +236,54 @@ def report(rows, md: Path):
     atomic_write(md, "\n".join(L) + "\n")
 
 
-def rings_report(wires, out: Path, work: Path, md: Path):
-    """The five rings x wires through every calculator and ngspice -> md; returns the rows."""
+PLAYBACK_BOUND = 0.10     # the driver model alone vs the transistor-level stage (issue 21)
+
+
+def playback_report(rows, nets_cmp, md: Path):
+    """reports/dcalc_playback_tt.md: the driver model played back, every ring and branched-net stage."""
+    from epric.kit import atomic_write
+    pc = lambda x: f"{x * 100:+.1f}"
+    L = ["# Playback of epric dcalc's driver model in ngspice (tt)", "",
+         "The reduced model no tool reads -- the Thevenin ramp + resistor that `epric/dcalc/dmp.py` fits to the "
+         "driver's NLDM tables (at the input slew ngspice itself measured at the stage input), driving the "
+         "O'Brien-Savarino pi and the net's whole RC tree with Liberty pin capacitances -- run in ngspice "
+         "(`epric/dcalc/playback.py`, `templates/dcalc_playback.sp`, no transistor) against the "
+         "transistor-level stage (input pin 50 % to the sink's 50 %). This is the error the driver model "
+         f"alone makes. Bound: {PLAYBACK_BOUND:.0%} per stage and edge (`tests/test_dcalc.py`, "
+         "`tests/test_dcalc_nets.py`); the pi run reproduces DMP's closed form to 0.5 %.", "",
+         "| ring | wire | worst rise | worst fall | split at the worst rise: shape / receiver / driver / rest |",
+         "|---|---|---|---|---|"]
+    for load, wire, c in rows:
+        pb = c["playback"]["stages"]
+        wr = max(pb.values(), key=lambda x: abs(x["error_rise"]))
+        wf = max(pb.values(), key=lambda x: abs(x["error_fall"]))
+        sp = wr["split_rise"]
+        L.append(f"| {load} | {wire} | {pc(wr['error_rise'])} ({wr['inst']}) | {pc(wf['error_fall'])} ({wf['inst']}) | "
+                 f"{pc(sp['shape'])} / {pc(sp['receiver'])} / {pc(sp['driver'])} / {pc(sp['rest'])} |")
+    if nets_cmp:
+        L += ["", f"Branched nets (`{nets_cmp['verilog'].split('/')[-1]}`), per stage, worst sink:", "",
+              "| stage | cell | worst rise | worst fall |", "|---|---|---|---|"]
+        st = {}
+        for r in nets_cmp["rows"]:
+            st.setdefault(r["inst"], []).append(r)
+        for inst, rs in st.items():
+            w = {e: max((r for r in rs if r["edge"] == e), key=lambda r: abs(r["driver_only"]["error"])) for e in ("rise", "fall")}
+            L.append(f"| {inst} | {rs[0]['cell']} | {pc(w['rise']['driver_only']['error'])} ({w['rise']['sink']}) | "
+                     f"{pc(w['fall']['driver_only']['error'])} ({w['fall']['sink']}) |")
+    over = [(l, w) for l, w, c in rows for x in c["playback"]["stages"].values()
+            if max(abs(x["error_rise"]), abs(x["error_fall"])) > PLAYBACK_BOUND]
+    L += ["", "Over the bound: " + (", ".join(sorted({f"{l} {w}" for l, w in over})) if over else "no ring stage") +
+          (". Branched nets: u6 (inv_1 into 3.4 fF at 770-960 ps input slew) is -13.6 / -14.8 %: its load lies in "
+           "the kit grid's first load interval (1 -> 23.4 fF) where bilinear interpolation of the delay is that "
+           "short (the split puts it all in `driver`); UNMET.md `nldm-first-load-interval`." if nets_cmp else ""),
+          "", "Regenerate: `make dcalc-report`."]
+    atomic_write(Path(md), "\n".join(L) + "\n")
+
+
+def rings_report(wires, out: Path, work: Path, md: Path, nets=None, lib=None):
+    """The rings x wires through every calculator and ngspice -> md; with `nets` (Verilog, SPEF,
+    case) and `lib`, the branched nets too (reports/dcalc_nets_tt.md) and the playback summary
+    (reports/dcalc_playback_tt.md) beside md; returns the rows."""
     from epric.kit import Corner
     from epric.spice.run import default_jobs
     corner = Corner.get("tt")
@@ -256,4 +302,11 @@ def rings_report(wires, out: Path, work: Path, md: Path):
     with ThreadPoolExecutor(max_workers=default_jobs()) as ex:
         rows = list(ex.map(one, built))
     report(rows, Path(md))
+    ncmp = None
+    if nets:
+        from epric.dcalc import design
+        v, sp, case = nets
+        ncmp = design.run(v, sp, [lib], case, workdir=Path(work) / "dcalc_nets", corner=corner)
+        design.report(ncmp, Path(md).with_name("dcalc_nets_tt.md"), "epric dcalc at tt: branched nets")
+    playback_report(rows, ncmp, Path(md).with_name("dcalc_playback_tt.md"))
     return rows

@@ -251,3 +251,42 @@ def to_json(cmp) -> str:
             return [keys(v) for v in o]
         return o
     return json.dumps(keys(cmp), indent=1, default=conv)
+
+
+def report(cmp, md: Path, title=None):
+    """reports/dcalc_nets_tt.md: one table per stage (every calculator's error per sink and edge, the
+    driver model played back, and the split of awe3's error), the worst per calculator."""
+    from epric.kit import atomic_write
+    pc = lambda x: f"{x * 100:+.1f}"
+    calcs = [c for c in cmp["calculators"] if c != "ngspice"]
+    L = [f"# {title or 'epric dcalc on ' + cmp['design']}", "",
+         f"`{cmp['verilog']}` + `{cmp['spef']}`, launch {', '.join(cmp['launch'])} with a {cmp['slew'] * 1e12:.0f} ps "
+         f"real edge, side inputs: {cmp['side']}. A stage = the input pin's 50 % to a sink pin's 50 % "
+         "(gate + wire); every calculator gives arrivals at the same pins. Errors in % against the "
+         "transistor-level ngspice run of the same Verilog + SPEF. **driver-only**: the Thevenin ramp + rd "
+         "fitted at ngspice's own input slew, into the net's whole RC tree and Liberty pin capacitances, "
+         "in ngspice (`epric/dcalc/playback.py`). **split** of awe3's error into measured factors "
+         "(`epric/dcalc/decompose.py`): shape (the tuned characterisation edge / the real one), receiver "
+         "(Liberty pin capacitance / transistor receivers), driver (the Thevenin playback / that), rest "
+         "(awe3 with its own propagated slew and moment matching / the playback).", ""]
+    s = cmp["summary"]
+    L += ["Worst per-stage error (rise / fall): " + "; ".join(
+        f"{_short(c)} {pc(v['rise']['worst'])} ({v['rise']['inst']}) / {pc(v['fall']['worst'])} ({v['fall']['inst']})"
+        for c, v in s.items() if "rise" in v and "fall" in v), ""]
+    stages = {}
+    for r in cmp["rows"]:
+        stages.setdefault(r["inst"], []).append(r)
+    for inst, rs in stages.items():
+        L += [f"## {inst} ({rs[0]['cell']} {rs[0]['in_pin'].split(':')[1]}->{rs[0]['drv'].split(':')[1]}), net "
+              f"{rs[0]['net']}, {len({r['sink'] for r in rs})} sinks", "",
+              "| sink | edge | ngspice ps | " + " | ".join(_short(c) for c in calcs) +
+              " | driver-only | shape | receiver | driver | rest |",
+              "|---|---|---|" + "---|" * (len(calcs) + 5)]
+        for r in sorted(rs, key=lambda r: (r["sink"], r["edge"])):
+            sp = r.get("split", {})
+            L.append(f"| {r['sink']} | {r['edge']} | {r['ngspice']['stage'] * 1e12:.1f} | " +
+                     " | ".join(pc(r[c]["error"]) if r.get(c) else "-" for c in calcs) + " | " +
+                     (pc(r["driver_only"]["error"]) if "driver_only" in r else "-") + " | " +
+                     " | ".join(pc(sp[k]) if k in sp else "-" for k in ("shape", "receiver", "driver", "rest")) + " |")
+        L.append("")
+    atomic_write(Path(md), "\n".join(L) + "\n")

@@ -3,7 +3,8 @@ precharacterized CMOS gates with RC loads", IEEE TCAD 15(5), 1996).
 
 The driver is a saturated ramp source (start t0, length dt) behind a resistance rd.  rd comes
 from the table's transition slope d(transition)/dC at the total load (rd = slope / ln 4, the
-resistance whose single-pole 20-80 % time grows at that rate); dt and t0 are fitted so that the
+resistance whose single-pole 20-80 % time grows at that rate; where the transition table is flat
+or falling there, far outside its grid, ln 2 x the delay slope); dt and t0 are fitted so that the
 source driving a lumped Ceff reproduces the table's 20-80 % transition and 50 % delay.  The same source
 then drives the pi (C_near, R, C_far) in closed form (two real poles), which gives the driver-
 node waveform with its resistive-shielding tail; Ceff is updated so that it takes the charge the
@@ -80,9 +81,11 @@ def solve(c_near, r, c_far, delay_at, slew_at, lo=0.2, hi=0.8, mid=0.5):
     c = c_near + c_far
     dc = c * DC_FRAC
     slope = (slew_at(c + dc) - slew_at(c)) / dc     # driver strength at the total load
-    if slope <= 0:
-        raise EpricError(f"library transition does not grow with load at C = {c:.3g} F")
     rd = slope / math.log((1 - lo) / (1 - hi))      # single pole: lo-hi time = ln(0.8/0.2) R C
+    if not rd > 0:   # a transition table flat or falling there (far outside its grid): the delay slope
+        rd = (delay_at(c + dc) - delay_at(c)) / dc * math.log(1.0 / mid)
+    if not rd > 0:
+        raise EpricError(f"library delay and transition do not grow with load at C = {c:.3g} F")
     for _ in range(MAX_ITER):
         t0, dt, rd = fit_driver(delay_at(c), slew_at(c), rd, c, lo, hi, mid)
         pk1, pk2 = _pk_pi(rd, c_near, r, c_far)

@@ -224,9 +224,12 @@ def build(stages: int, cell: str, load: str, wire: str, out: Path, o: Options | 
     for sub in (kit.read_subckts(cells_spice).values() if derived else []):
         ins, outp, tt = logic.truth_table(sub)
         func = logic.sop(ins, tt).replace("*", " & ").replace("+", " | ").replace("!", "~")
+        # a specify path per input, so that an SDF (epric sdf) annotates every arc in a simulator
+        paths = "".join(f"    ({p} => {outp}) = (0, 0);\n" for p in ins)
         vmods.append(f"module {sub.name} ({', '.join(f'input {p}' for p in ins)}, output {outp});\n"
-                     f"  assign {outp} = {func};\nendmodule\n")
-    atomic_write(out / f"{design}_cells.v", "// epric ring: derived stage cells (generated)\n" + "\n".join(vmods))
+                     f"  assign {outp} = {func};\n  specify\n{paths}  endspecify\nendmodule\n")
+    atomic_write(out / f"{design}_cells.v", "// epric ring: derived stage cells (generated), each with a specify "
+                 "block for SDF back-annotation\n" + "\n".join(vmods))
     nets = ["n0"] + [f"n{k}" for k in range(1, stages)]
     inv_in, inv_out = logic.pins(inv)[0][0], logic.pins(inv)[1][0]
     insts = [(nand_name, "u0", {"A": nets[-1], "B": "en", "Y": nets[0]})]

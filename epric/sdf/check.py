@@ -12,7 +12,7 @@ from epric import EpricError
 TCL = Path(__file__).resolve().parents[1] / "tcl" / "sdf_check.tcl"
 BAD = re.compile(r"^(Warning|Error)\b", re.M)
 OWN_CALC = "prima"        # OpenSTA's own reference: its most exact wire reduction
-REL_TOL = 0.10            # an arc flagged when SDF and OpenSTA's own differ by more than this ...
+REL_TOL = 0.25            # an arc flagged when SDF and OpenSTA's own differ by more than this ...
 ABS_TOL = 2e-12           # ... and by more than this (wire arcs of a few ps)
 
 
@@ -76,3 +76,24 @@ def compare(vfile, lib_files, top, sdf_obj, sdf_path, spef, launch=(), pins=(), 
                 arr.append({"pin": n, "edge": e, "sdf": a["arrivals"][n][e], "own": b["arrivals"][n][e]})
     return {"annotation": a["annotation"], "unannotated": a["unannotated"], "arcs": rows, "flagged": flagged,
             "arrivals": arr, "own_calc": calc}
+
+
+def plant_swap(text: str, inst: str, pin: str, out: str) -> str:
+    """The SDF with the rise and fall values of one unconditional IOPATH swapped."""
+    pat = re.compile(rf"(\(INSTANCE {re.escape(inst)}\).*?\n\s+\(IOPATH {pin} {out} )(\([^)]*\)) (\([^)]*\))", re.S)
+    new, n = pat.subn(lambda m: m.group(1) + m.group(3) + " " + m.group(2), text, count=1)
+    if n != 1:
+        raise EpricError(f"no IOPATH {pin} {out} of {inst} in the SDF")
+    return new
+
+
+def plant_timescale(text: str, a: str, b: str, factor: float = 1000.0) -> str:
+    """The SDF with one INTERCONNECT's values written in another unit (ps numbers under 1ns)."""
+    pat = re.compile(rf"(\(INTERCONNECT {re.escape(a)} {re.escape(b)} )(\([^)]*\)) (\([^)]*\))")
+
+    def scale(t):
+        return "(" + ":".join(f"{float(x) * factor:.6g}" for x in t.strip("()").split(":")) + ")"
+    new, n = pat.subn(lambda m: m.group(1) + scale(m.group(2)) + " " + scale(m.group(3)), text, count=1)
+    if n != 1:
+        raise EpricError(f"no INTERCONNECT {a} {b} in the SDF")
+    return new

@@ -68,7 +68,8 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
 | `epric/liberty/` | models: write one cell and merge, read back, edit, compare (one engine, `when` by meaning) | `compare`, and every reader of a library |
 | `epric/netlist/` | Verilog and SPEF read and written | `ring`, `dcalc` |
 | `epric/ring/` | ring oscillators: netlists, derived stage cells, their Liberty | `ring` |
-| `epric/dcalc/` | delay calculation: RC trees and moments (rc), Elmore, AWE (awe), DMP driver + Ceff (dmp), the engine, the OpenSTA bridge (sta), the comparison with ngspice (compare) | `dcalc`, `dcalc-report` |
+| `epric/dcalc/` | delay calculation: RC trees and moments (rc), AWE (awe), DMP driver + Ceff (dmp), the wire models by name (wire), the netlist walk (engine), the OpenSTA bridge (sta), the transistor-level reference (ngspice), rings (compare) and netlists (design) side by side, the driver model played back (playback), an error split into measured factors (decompose) | `dcalc`, `dcalc-report` |
+| `epric/sdf/` | SDF from the delay calculator (write), OpenSTA read-back and comparison (check), Icarus replay (icarus), the command (flow) | `sdf` |
 | `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit | `sens`, `angles`, `invert`, `plant`, `alpha` |
 | `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy | `validate` |
 | `epric/peer/` | CharLib as a peer | `peer` |
@@ -237,10 +238,12 @@ kit stays on UNMET.md with this reason.
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
     epric ring --stages 11 --cell sg13g2_inv_1 --load npass --wire met2:150um [--out DIR]
+    epric dcalc ring_npass_met2_150um.v          # in the same folder: the files are found by name
 
-Writes `ring_<load>.v`, `ring_<load>.spef`, `ring_<load>.sp`, the derived stage cells
-(`ring_<load>_cells.spice`, `ring_<load>_cells.v`) and `ring_<load>_tt.lib` (Liberty of every
-cell in the ring, characterised by `epric char`), then runs ngspice and prints the frequency.
+Writes, in the current folder (or `--out`; the first line printed names it), `ring_<load>_<wire>.v`,
+`.spef`, `.sp`, the derived stage cells (`_cells.spice`, and `_cells.v` with a specify path per
+input for SDF back-annotation) and `ring_<load>_<wire>_tt.lib` (Liberty of every cell in the ring,
+characterised by `epric char`), then runs ngspice and prints the frequency.
 A ring that does not oscillate (no periodic crossings, or a swing under 80 % VDD) is an error.
 
 | load | circuit | paper (refs/000, Fig. 2–4, Table 1) |
@@ -269,32 +272,90 @@ Metal1 (setRC's Metal1 C is a 1e-10 placeholder) and TopMetal1/2 (not in setRC).
 is a π ladder, one segment per 50 µm (3 to 50): measured on the std ring at met2:1000um, 3 vs 20
 segments changed the frequency by 0.2 %.
 
-## Delay calculation (`epric dcalc`, `make dcalc-report` → `reports/dcalc_tt.md`)
+## Delay calculation (`epric dcalc`, `make dcalc-report` → `reports/dcalc_tt.md`, `dcalc_nets_tt.md`, `dcalc_playback_tt.md`)
 
-    epric dcalc build/ring/ring_npass.v --spef build/ring/ring_npass.spef --wire elmore|awe2 [--lib L] [--json]
+    epric dcalc DESIGN.v --spef DESIGN.spef --lib L [--wire elmore|awe2|awe3] [--from PORT] [--to PIN]
+                [--case one=1,zero=0] [--slew 100] [--json] [--no-sta] [--no-spice]
 
-Reads the structural Verilog, the SPEF (its `*C_UNIT`/`*R_UNIT` honoured) and epric's Liberty,
-builds each net's RC tree and its moments (`epric/dcalc/rc.py`, path tracing), and walks the
-ring from its enable stage for four laps so every stage sees self-consistent slews.
-- `elmore`: gate at the total net capacitance; wire = Elmore delay; load slew
-  sqrt(s_drv² + (ln4·T_elmore)²) (PERI with the 20–80 % single-pole slew).
-- `awe2`: O'Brien–Savarino π from y1..y3; the driver as a Thevenin ramp source (Dartu–Menezes–
-  Pileggi, `dcalc/dmp.py`; Rd = ln2 × the table's delay slope at the total load, ramp length and
-  start fitted to the table's transition and delay at Ceff) drives the π in closed form; Ceff is
-  the charge the π takes to the driver's 50 % point; the load's response to the driver ramp comes
-  from a two-pole Padé of the transfer moments (`dcalc/awe.py`, one pole at −1/Elmore if the two
-  poles are not both real and negative).
-- Beside them: OpenSTA `dmp_ceff_two_pole` and `arnoldi` (one `sta` process each, warnings are
-  errors; the enable arc is disabled on purpose and read with `report_dcalc`), and ngspice on the
-  ring's deck (per-stage delays from 50 % crossing times at every stage pin).
-- Results (15 rings): awe2 within ±10 % of ngspice on all 15 (−7.3 % … +4.9 %; OpenSTA's DMP on
-  the same files −6.9 % … +3.5 %). Before MEAS_VERSION 6 (one stretched fanout-of-4 input edge
-  for every table) three rings were over: ppass met2:10um +10.8 %, ppass met2:1000um +11.8 %,
-  nrich met2:150um +12.9 % (now +4.9 %, +2.5 %, +3.0 %). Elmore's pessimism over awe2 grows to
-  +24 % on met2:1000um.
-- A SPEF whose C/R ratio lies outside the kit's metal layers (×3 margin) is rejected with an
-  error naming the net (a wrong `*C_UNIT` gives 1000×); `--no-check` skips this, and the planted
-  fault test shows the numbers alone then flag every stage.
+Any structural Verilog of kit cells as Yosys writes it (buses bit-blasted, `assign` aliases,
+escaped names, `1'b0` constants, open outputs) with a SPEF (`*NAME_MAP`, escapes, units honoured,
+coupling C to ground as OpenSTA does). Every net: the driver's gate delay and transition at its
+pin and each sink's wire delay and transition; every stage (a cell output edge, the input arc
+that sets its arrival, one sink) for each calculator; `--to` lists the path's arrivals. Side
+inputs: `--case` constants are carried through the Liberty `function`s (an arc whose output no
+longer depends on its input is off, the edge pairs follow the sense under the constants, a
+`when` group is used when its pins are all constant and it holds), otherwise the default group
+(epric's point-wise worst over the states); the output says which. Rings (one enable stage, a
+loop) keep their loop report (4 laps, self-consistent slews), now per stage with rise and fall
+errors as columns. Sinks load the tree with `rise_capacitance`/`fall_capacitance` by edge.
+- `elmore`: gate at the total C, Elmore wire delay, PERI slew.
+- `awe2`: O'Brien–Savarino π, Thevenin ramp source (Dartu–Menezes–Pileggi, `dcalc/dmp.py`) with
+  Ceff by charge to 50 %, the driver pin as a ramp of the source's transition into each sink's
+  two-pole Padé (`dcalc/awe.py`).
+- `awe3`: the same source (start, length, rd) drives the **whole tree**: every node's transfer
+  from the source, rd included, reduced by three-pole moment matching (Pillage–Rohrer AWE,
+  [2/3] Padé of m1..m5, time scaled by the Elmore delay; `dcalc/wire.py`). A pole set that is not
+  real, negative and distinct (or a singular system) falls back to two poles, then one pole at
+  −1/Elmore, and the result says so (`model`); tested on a tree whose three-pole set has a
+  positive pole (two-pole fallback within 2 % of the exact 50 % delay) and against the exact
+  response of every branched net (within 1 %).
+- rd is the source resistance whose single-pole 20–80 % time grows with load as the table's
+  transition does (d transition/dC at the total load / ln 4). With ln 2 · d delay/dC (before) the
+  far sinks of the 1000 µm trunk came out −4.2 % in the played-back driver model, −1.4 % now.
+- Beside them: OpenSTA `dmp_ceff_two_pole`, `arnoldi`, `prima` (arrivals and slews at every pin,
+  one `sta` per calculator, warnings are errors) and ngspice on the transistor-level deck built
+  from the same Verilog + SPEF (`templates/dcalc_design.sp`: the launch port gets the
+  characterisation's real edge, constants are tied, every pin's 20/50/80 % crossings).
+- **Where an error comes from, measured** (`dcalc/decompose.py`, `templates/dcalc_stages.sp`):
+  each stage is rebuilt alone in ngspice four ways that differ in one thing — the tuned
+  characterisation edge at ngspice's own input slew instead of the real one (**shape**), Liberty
+  pin capacitance instead of transistor receivers (**receiver**), the Thevenin source played back
+  into the tree (**driver**, `dcalc/playback.py`), and awe3 itself (**rest**: propagated slew,
+  moment matching); the factors multiply to awe3's error.
+- **SPEF and Verilog checks**: negative or zero R or C, missing or unknown units, short lines, a
+  `*D_NET` without `*END`, a node neither a pin of its `*CONN` nor its own, unknown instances or
+  pins, pins the Verilog puts on another net, Verilog nets with a driver and a load missing from the
+  SPEF: one error naming the file and line (the Verilog's line for a missing net). The C/R
+  plausibility check (`--no-check` skips it) catches a wrong `*C_UNIT` as before.
+
+Results (tt; `tests/cases/branch_nets.v` + `.spef`, written by `scripts/branch_nets.py`: five
+branched nets, fanout 2–6, Metal1–5, a 1000 µm Metal4 trunk with stubs, a near and a far sink):
+awe3 within 5 % of ngspice on every sink and edge where the driver model alone is within 5 % (34
+of 42; worst −4.4 %); elsewhere the split names the cause: u2's input is the far end of the 1000 µm
+trunk (shape −4.5 … −6.4 %), u6 drives 3.4 fF at 770–960 ps input slew, inside the kit grid's
+first load interval (1 → 23.4 fF), where bilinear interpolation is −14 % (driver factor; OpenSTA's
+three calculators −12 … −16 % there too). awe3 is behind awe2 by more than one point on 5 of 42
+sink edges (1.2–1.5 points; awe3's own part < 1 % there, awe2's ramp at the driver pin cancels part
+of the shape/driver error): UNMET.md. Rings: see `reports/dcalc_tt.md`; the npass ring's
+per-stage −9 % rise / +6 % fall (the loop cancels them: +0.1 %) splits into shape −3.4 / +2.9 %,
+receiver −1.1 / +3.4 % (the pass transistor's input charge depends on the edge: conducting to
+VDD − Vt on a rising pin, off at first on a falling one, so one capacitance per edge measured to
+80 % of the swing is too small before 50 % rising and too large falling), driver −2.4 / −0.2 %,
+rest (slew propagation) −2.5 / −0.3 %.
+
+## SDF (`epric sdf`, `make sdf-report` → `reports/sdf_<design>.md`)
+
+    epric sdf DESIGN.v --spef DESIGN.spef --wire awe2|awe3 [--lib L] -o DESIGN.sdf [--deck RING.sp] [--report MD]
+
+SDF 3.0 from the delay calculator (`epric/sdf/`): TIMESCALE from the Liberty's time_unit, every
+value min:typ:max with all three written; per instance an IOPATH per timing group (the default
+group unconditional, which Icarus uses; each `when` group as `COND <its sdf_cond>`), rise and fall
+at the input slew epric propagated (every input launching, no constants); an INTERCONNECT per
+driver–sink pair (ports included). Rings are written from the ring walk (self-consistent slews)
+plus the enable arc at the port's slew. Checks, every run: OpenSTA `read_sdf` with no warning,
+`report_annotated_delay`/`report_annotated_check` with nothing unannotated, every arc read back
+equal to the value written (1e-4), and each arc and arrival against OpenSTA's own `prima` on
+the same Liberty + SPEF (reported; `--strict` fails beyond 25 %). A ring is replayed in Icarus
+(`iverilog -g2012 -gspecify -ginterconnect -Tmax`, `$sdf_annotate`) with the derived cells'
+Verilog (specify per input) and a run-time copy of the kit's Verilog made under `build/` (its UDP
+file included, `ifnone` paths removed, `timescale 1ns/1fs; never committed); its period is
+compared with the SDF's loop delay and ngspice's period. Planted faults — rise/fall swapped on one
+IOPATH, one INTERCONNECT in ps under `TIMESCALE 1ns` — are caught on that arc alone, by the
+read-back and by the comparison with OpenSTA's own calculation.
+Measured: branch_nets 79 of 79 arcs annotated (3 COND), read back exact; OpenSTA's arrivals at
+`out` with our SDF within 0.6 % of its own prima; largest arc difference +18 % (the far sinks of
+the 1000 µm trunk, where awe3 is within 0.2 % of ngspice and prima is not). Rings: the Icarus
+period equals the SDF loop to 0.004 ps (bound 1 ps per stage); see `reports/sdf_ring_*.md`.
 
 ## Corners, PVTs and extracted netlists (`make corners`, `make corners-report`, `make check-corners`)
 

@@ -10,3 +10,6 @@ asserts it. Tests never skip or xfail except by naming a row's id here.
 | extracted-mux2-s | per-table median vs the kit, Magic-extracted netlists, tt | ≤ 10 % | 4 of 108 tables over: mux2_1 `S` cell_rise 14.6 %, cell_fall 17.5 %, `A0&!A1` 11.8 % / 13.6 % | reports/corners.md | the extracted coupling/ground C on mux2_1's S net (devices alone within −2.2 … +4.5 %) | issue 15 (extracted netlists for the whole library) |
 | inverted-input-cap | pin capacitance of inputs that drive an internal inverter vs the kit (nand2b `A_N`, nor2b `B_N`, ebufn `A`) | ≤ 25 % (the eight cells' bound) | +32 %, +31 %, +33 % | `epric report` on the library; README "Inverted inputs' capacitance" | measured with a kit inv_1 driving the pin (tt): the C that gives the driver the same 50 % delay equals the charge to the 50 % point (nand2b_1 `A_N` 1.98–2.08 fF, to 0.01 fF), the C that gives the same 20–80 % transition ≈ the 20–80 % charge (2.2–3.3 fF, the internal inverter's Miller charge lands after 50 %); the kit (2.27 fF) sits near the first, epric's 80 % window between. On a path through both inverted inputs (inv_1 → nand2_1 → nand2b_1 `A_N` → ebufn_2 `A`, 0/5/20 fF wire) OpenSTA with epric's values is −0.7 … +0.7 % from ngspice, with the kit's values planted into the same library −1.7 … −4.0 % (every launch faster and farther; tests/test_library.py): the kit's value is the less accurate one for timing, so epric keeps its own | the figure compares with a reference that is measured to be off on paths; the lead to decide whether the path figure (met, tested) replaces it |
 | tristate-heldout | held-out (off-grid, independent deck) check of three_state_disable tables | ≤ 5 % | not measured (the enable tables are checked against an independent bus enable, −1.2 … −3.6 %) | tests/test_library.py | a disable has no output edge to measure independently; the held-output current method is the only measurement made | an independent disable check with a bus keeper or a second driver taking the net over |
+| awe3-vs-awe2 | `epric dcalc --wire awe3` never worse than awe2 by more than 1 point, per sink and edge, vs ngspice (issue 19) | ≤ 1 point | 5 of 42 sink edges of tests/cases/branch_nets 1.2–1.5 points behind awe2: u1→l11 fall (−4.4 % vs −3.2 %), u5→l51…l54 rise (+2.1…+2.3 % vs +0.6…+1.0 %) | tests/test_dcalc_nets.py, reports/dcalc_nets_tt.md | measured split: awe3's own part (`rest`: propagated slew, moment matching) is under 1 % on each; the error is the Thevenin source's waveform near the driver (l11: `driver` −4.5 %) or the input edge's shape (u5: `shape` +2.3…+2.5 %), and awe2's ramp at the driver pin happens to cancel part of it | a driver-pin waveform from a nonlinear driver model (current-source output tables) instead of the linear Thevenin source |
+| nldm-first-load-interval | the driver model alone (NLDM + Thevenin, played back in ngspice) vs the transistor-level stage (issue 21 playback) | ≤ 10 % | branch_nets u6 (inv_1 into 3.4 fF at 770–960 ps input): −13.6 % / −14.8 %; std ring met2:10um (~5 fF per stage): −10.5 % / −9.5 % | tests/test_dcalc_nets.py, tests/test_dcalc.py, reports/dcalc_playback_tt.md | the load lies inside the kit grid's first load interval (1 → 23.4 fF) where cell_rise is concave in load at slow input: bilinear gives 100 ps, ngspice 123 ps (inv_1, 3.4 fF, 772 ps); the split puts it all in `driver`; OpenSTA's three calculators are −12 … −16 % there too | an extra index_2 point near 5 fF in the ring and dcalc Liberty (epric's own grid, not the kit's) |
+| ring-stage-rise-fall | ring stage delay per edge (rise and fall apart) vs ngspice, awe3 | ≤ 5 % (the branched nets' bound) | over on 10 of 15 rings in reports/dcalc_tt.md, worst npass met2:10um −26.8 % / +14.4 %, ppass met2:10um +24.1 % / −16.8 %, npass met2:150um −9.1 % / +6.0 %; loops within 10 % on all 15 (rise and fall errors cancel) | reports/dcalc_tt.md, tests/test_dcalc.py | measured split per stage (`epric/dcalc/decompose.py`): npass met2:150um rise = shape −3.5 × receiver −1.2 × driver −1.6 × rest −3.1 %, fall = +3.2 / +3.4 / −0.3 / −0.4 %: the ring's own stage edges are not the characterisation's inverter edges, and a pass-gate input's charge depends on the edge (conducting up to VDD − Vt on a rising pin, off at first on a falling one) so one capacitance per edge (charge to 80 %) is off before the 50 % point; at met2:10um the first-load-interval error adds | characterise ring stage cells with their own stage's output edge as the input waveform, and a receiver capacitance before/after the delay threshold (CCS receiver_capacitance1/2) |
