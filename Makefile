@@ -192,3 +192,26 @@ release: release-check
 	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
 	{ echo "## $(VERSION)"; for f in reports/*.md; do echo "- $$f: $$(sed -n 3p $$f | cut -c1-160)"; done; echo; cat CHANGELOG.md 2>/dev/null; } > CHANGELOG.md.tmp && mv CHANGELOG.md.tmp CHANGELOG.md
 	git add pyproject.toml CHANGELOG.md && git commit -m "release $(VERSION)" && git tag v$(VERSION)
+
+# ---- power (issue 17): internal_power and leakage come with every `epric char` run (the arc decks'
+# own transients, input-energy and leakage decks), so `make library` / `make library-corners` build
+# them for the whole library at every PVT.  power-report: vs the kit per family, held-out energy and
+# leakage against independent decks, planted faults, and the whole-design energy of adder4 (OpenSTA
+# report_power with read_vcd of an Icarus run vs ngspice, the kit's Liberty beside).
+# POWER_HELDOUT: cells whose tables get held-out points ('' = all of the library).
+POWER_HELDOUT ?=
+.PHONY: power-report power-reports design-energy
+design-energy:
+	$(EPRIC) design-energy --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	  --json reports/power_design_$(CORNER).json
+
+power-report: design-energy
+	$(EPRIC) power-report --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	  $(if $(POWER_HELDOUT),--heldout-cells $(POWER_HELDOUT)) --design-json reports/power_design_$(CORNER).json \
+	  --md reports/power_$(CORNER).md --json build/power_$(CORNER).json
+
+# every PVT of PVTS; held-out points on the CI cells and the three-state/inverted sample (the whole
+# library's held-out run is `make power-report` at tt)
+POWER_SAMPLE := $(subst $(space),$(comma),$(CELLS)),sg13g2_ebufn_2,sg13g2_nand2b_1,sg13g2_einvn_2,sg13g2_mux4_1
+power-reports:
+	set -e; for p in $(PVTS); do $(MAKE) --no-print-directory power-report CORNER=$$p POWER_HELDOUT=$(POWER_SAMPLE); done

@@ -189,6 +189,34 @@ def cmd_chains(a):
           (f"; kit Liberty median {data['kit_median']:+.1%}, worst {data['kit_worst']:+.1%}" if "kit_median" in data else ""))
 
 
+def cmd_power_report(a):
+    from epric.reports import power
+    cells = parse_cells(a.heldout_cells) if a.heldout_cells else None
+    d = power.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None, cells, Path(a.work),
+                   a.jobs, Path(a.design_json) if a.design_json else None, not a.no_faults)
+    bad = [r for r in d["heldout"] + d["leakage_check"] if r["ok"] is False]
+    missed = [f["fault"] for f in d.get("faults", []) if not f["caught"]]
+    print(f"power-report {a.corner}: {len(d['heldout'])} held-out tables, {len(d['leakage_check'])} leakage rows, "
+          f"{len(bad)} failing; faults not caught: {len(missed)} -> {a.md}")
+    if bad or missed:
+        raise EpricError(f"{len(bad)} power checks failed, {len(missed)} planted faults not caught; see {a.md}")
+
+
+def cmd_design_energy(a):
+    from epric.checks import energy
+    from epric.kit import atomic_write
+    rec = energy.run(Path(a.lib), a.corner, Path(a.work) / f"energy_{a.corner}", Path(a.design), a.top,
+                     not a.no_kit, a.vectors)
+    if a.json:
+        atomic_write(Path(a.json), json.dumps(rec, indent=1))
+    print(f"design-energy {a.top} ({rec['cells']} cells, {rec['vectors']} vectors): ngspice "
+          f"{rec['ngspice_j'] * 1e12:.4f} pJ; " + "; ".join(
+              f"{n} {e['total_j'] * 1e12:.4f} pJ ({e['error']:+.1%})" for n, e in rec["libs"].items()))
+    if not rec["ok"]:
+        raise EpricError(f"OpenSTA with {a.lib} is {rec['libs']['epric']['error']:+.1%} off ngspice "
+                         f"(bound {rec['bound']:.0%})")
+
+
 def cmd_corners_report(a):
     from epric.reports import corners
     names = [c.strip() for c in a.corners.split(",") if c.strip()]
@@ -511,6 +539,31 @@ def build_parser():
     ch.add_argument("--json", default="reports/chains_tt.json", help="data (default: reports/chains_tt.json)")
     _work_jobs(ch)
     ch.set_defaults(func=cmd_chains)
+
+    pw = sub.add_parser("power-report", help="power vs the kit per family, held-out energy and leakage "
+                        "against independent decks, planted faults (reports/power_<pvt>.md)")
+    pw.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
+    pw.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
+    pw.add_argument("--heldout-cells", default=None, help="cells whose energy tables get held-out points "
+                    "(same syntax as --cells of char; default: every cell of the library)")
+    pw.add_argument("--design-json", default=None, help="record of `epric design-energy` to include (default: none)")
+    pw.add_argument("--no-faults", action="store_true", help="leave the planted faults out (default: plant them)")
+    pw.add_argument("--md", default="reports/power_tt.md", help="report (default: reports/power_tt.md)")
+    pw.add_argument("--json", default=None, help="data (default: none)")
+    _work_jobs(pw)
+    pw.set_defaults(func=cmd_power_report)
+
+    de = sub.add_parser("design-energy", help="a design mapped onto the library: ngspice energy vs OpenSTA "
+                        "report_power with read_vcd of an Icarus run of the same vectors")
+    de.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
+    de.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
+    de.add_argument("--design", default="tests/cases/adder4.v", help="RTL Verilog (default: tests/cases/adder4.v)")
+    de.add_argument("--top", default="adder4", help="top module (default: adder4)")
+    de.add_argument("--vectors", type=int, default=48, help="random input vectors, fixed seed (default: 48)")
+    de.add_argument("--no-kit", action="store_true", help="leave the kit's Liberty out (default: run it beside)")
+    de.add_argument("--json", default=None, help="record (default: none)")
+    _work_jobs(de, jobs=False)
+    de.set_defaults(func=cmd_design_energy)
 
     cr = sub.add_parser("corners-report", help="every PVT vs the kit and held-out, ff<tt<ss ordering (reports/corners.md)")
     cr.add_argument("--corners", default="tt,tt_1p50V_25C,ss,ss_1p35V_125C,ff,ff_1p65V_m40C,sf,fs",

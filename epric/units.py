@@ -24,6 +24,28 @@ def cap_unit(text: str) -> float:
     return float(m.group(1)) * _PREFIX[m.group(2)]
 
 
+def voltage_unit(text: str) -> float:
+    """'1V' or '1mV' -> 1.0 / 1e-3."""
+    m = re.fullmatch(r'"?\s*(\d+(?:\.\d*)?)\s*([fpnumk]?)v\s*"?', str(text).strip().lower())
+    if not m:
+        raise EpricError(f"unreadable voltage_unit '{text}'")
+    return float(m.group(1)) * _PREFIX[m.group(2)]
+
+
+def power_unit(text: str) -> float:
+    """leakage_power_unit: '1pW' -> 1e-12, '1nW' -> 1e-9."""
+    m = re.fullmatch(r'"?\s*(\d+(?:\.\d*)?)\s*([fpnum]?)w\s*"?', str(text).strip().lower())
+    if not m:
+        raise EpricError(f"unreadable leakage_power_unit '{text}'")
+    return float(m.group(1)) * _PREFIX[m.group(2)]
+
+
+def energy_unit(header: dict) -> float:
+    """The unit of internal_power tables: capacitive_load_unit x voltage_unit^2 (1 pF x 1 V^2 =
+    1 pJ in the kit's header)."""
+    return cap_unit(header["capacitive_load_unit"]) * voltage_unit(header["voltage_unit"]) ** 2
+
+
 _NUM = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 

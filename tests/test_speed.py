@@ -40,7 +40,8 @@ def test_no_measurement_name_is_a_node_name():
     assert len(subs) == 84
     nodes = node_names()
     assert {"s1", "d", "q", "a", "y"} <= nodes          # the names that bit or could bite
-    for name in ("arc_point.sp", "pincap_state.sp", "arbiter.sp", "monitor_point.sp", "driver_waveform.sp"):
+    for name in ("arc_point.sp", "pincap_state.sp", "arbiter.sp", "monitor_point.sp", "driver_waveform.sp",
+                 "inpower_point.sp", "leakage_state.sp"):
         vecs = control_vectors((TEMPLATES / name).read_text())
         assert vecs, name
         assert not (vecs & nodes), (name, vecs & nodes)

@@ -25,11 +25,12 @@ from epric import EpricError
 from epric import kit
 from epric.kit import Corner  # noqa: F401  (char.Corner: the corner a cell is characterised at)
 from epric.char import logic
+from epric.char import power
 from epric.char import waveform
 from epric.spice.run import Job, fmt, fill, run_jobs, template
 from epric.units import cap_unit, time_unit
 
-MEAS_VERSION = "8"   # bump when the measurement method or the Liberty written changes: invalidates the cache
+MEAS_VERSION = "9"   # bump when the measurement method or the Liberty written changes: invalidates the cache
 CHUNK_MAX = 49       # points per ngspice process at most (one arc state's 7x7 table)
 CHUNK_MIN = 10       # ... and at least, when a small run splits its tables to fill the pool
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
@@ -42,6 +43,7 @@ T0 = 50e-12
 # Measured against a 0.25 ps / reltol 1e-5 reference (make step-reference): README "Time step".
 ARC_TSTEP, ARC_TMAX = 10e-12, 1e-9
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 @dataclass
@@ -70,6 +72,9 @@ class CellModel:
     pincap: dict   # pin -> dict(rise, fall, rise_range, fall_range) in F
     key: str
     stats: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)     # [(when, W drawn from VDD)] per input state
+    cell_leakage: float | None = None              # W, the mean over the states
+    inpower: dict = field(default_factory=dict)    # pin -> [(power.InState, {rise_power, fall_power: J per index_1})]
 
 
 def _thresholds(header):
@@ -97,7 +102,7 @@ def cell_key(sub, corner, i1, i2, wf, extra_templates=()) -> str:
     parts = [sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
              repr(i1), repr(i2), MEAS_VERSION, json.dumps(wf),
              template("arc.sp"), template("arc_point.sp"), template("pincap.sp"),
-             template("pincap_state.sp")] + [template(t) for t in extra_templates]
+             template("pincap_state.sp")] + [template(t) for t in power.TEMPLATES + tuple(extra_templates)]
     return kit.sha("\x00".join(parts))
 
 
@@ -135,6 +140,7 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
     pts = list(points) if points is not None else [(a, b) for a in range(len(i1)) for b in range(len(i2))]
     tstep, tmax = (REF_TMAX, REF_TMAX) if reference else (ARC_TSTEP, ARC_TMAX)
     jobs = []
+    times = {}                              # per point: the input's 50 % crossings and windows (power)
     shp0 = waveform.shape(wf, i1[0] * tu)   # .param defaults; every point sets its own
     ptext = template("arc_point.sp")
     nd = -(-len(pts) // max(1, chunk))
@@ -154,6 +160,7 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
             tstop = tend + 100e-12
             pid = f"{a}_{b}"
             ids.append(pid)
+            times[pid] = power.arc_times(shp, slew, T0, hold, tend)
             blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TH=fmt(hold), CL=fmt(cl),
                                TSTEP=fmt(tstep), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(tmax),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
@@ -173,8 +180,9 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
         name = f"{prefix}{state.tag()}_{c0 // size}.sp"
         jobs.append(Job(deck, workdir / name,
                         f"cell {sub.name} arc {state.pin}->{state.out} when '{state.when() or '-'}' "
-                        f"points {ids[0]}..{ids[-1]} (index_1 i, index_2 j)", ids, 6))
+                        f"points {ids[0]}..{ids[-1]} (index_1 i, index_2 j)", ids, 6 + power.ENERGY_VALUES))
         jobs[-1].meta = (state, part, neg)
+        jobs[-1].times = {pid: times[pid] for pid in ids}
         jobs[-1].weight = len(part) * max(1, len(sub.devices))   # CPU goes with points x devices
     return jobs
 
@@ -241,7 +249,7 @@ def _collect_arc(results, i1, i2, corner, cellname):
         state, chunk, neg = r.job.meta
         t = per_state.setdefault(state, {k: np.full((len(i1), len(i2)), np.nan) for k in TABLES})
         for a, b in chunk:
-            d1, s1, d2, s2, v1, v2 = r.rows[f"{a}_{b}"]
+            d1, s1, d2, s2, v1, v2 = r.rows[f"{a}_{b}"][:6]
             # rail expected after each edge
             after1, after2 = (0.0, v) if neg else (v, 0.0)
             for val, rail, when in ((v1, after1, "before the second edge"), (v2, after2, "at the end")):
@@ -260,6 +268,21 @@ def _collect_arc(results, i1, i2, corner, cellname):
                 t["cell_rise"][a, b], t["rise_transition"][a, b] = d1, s1
                 t["cell_fall"][a, b], t["fall_transition"][a, b] = d2, s2
     return per_state
+
+
+def _collect_energy(results, i1, i2, v, leak, ins, c_own):
+    """{arc state: {'rise_power': 7x7, 'fall_power': 7x7}} in J from the arc decks' charges; the
+    rise table holds the output's rising edge (window 1 of a positive-unate state, 2 otherwise)."""
+    out = {}
+    for r in results:
+        state, chunk, neg = r.job.meta
+        t = out.setdefault(state, {k: np.full((len(i1), len(i2)), np.nan) for k in POWER_TABLES})
+        for a, b in chunk:
+            pid = f"{a}_{b}"
+            e1, e2 = power.arc_energies(r.rows[pid], r.job.times[pid], v, leak, state, ins, c_own)
+            rise, fall = (e2, e1) if neg else (e1, e2)
+            t["rise_power"][a, b], t["fall_power"][a, b] = rise, fall
+    return out
 
 
 class Plan:
@@ -288,6 +311,7 @@ class Plan:
             by_pin.setdefault(st.pin, []).append(st)
         self.cap_jobs = [cap_jobs(sub, corner, header, sts, i1, i2, self.workdir, self.netlist, self.wf)
                          for sts in by_pin.values()]
+        self.power_jobs = self.make_power_jobs()
         self.extra_jobs = self.more_jobs()
 
     extra_templates = ()
@@ -298,8 +322,25 @@ class Plan:
         return logic.arcs(sub)
 
     def more_jobs(self) -> list:
-        """Jobs beyond the arc and pin-capacitance decks (none for a combinational cell)."""
+        """Jobs beyond the arc, pin-capacitance and power decks (none for a combinational cell)."""
         return []
+
+    def output_table(self):
+        """(inputs, {input vector: output value, or None where the output is Hi-Z})."""
+        ins, _, tt = logic.truth_table(self.sub)
+        return ins, tt
+
+    def make_power_jobs(self) -> list:
+        """The leakage deck (every input state) and one input-energy deck per pin that can switch
+        without the output following (char/power.py)."""
+        ins, table = self.output_table()
+        self.power_ins = ins
+        self.in_states = power.masked_states(ins, table)
+        cu = cap_unit(self.info["header"]["capacitive_load_unit"])
+        cl = self.i2[CAP_POINT[1]] * cu + self.load_offset
+        return ([power.leakage_job(self.sub, self.corner, ins, self.workdir, self.netlist)]
+                + power.inpower_jobs(self.sub, self.corner, self.info["header"], self.in_states, self.out,
+                                     self.i1, cl, self.workdir, self.netlist, self.wf, ins))
 
     @property
     def points(self) -> int:
@@ -316,7 +357,7 @@ class Plan:
 
     @property
     def jobs(self):
-        return self.arc_jobs + self.cap_jobs + self.extra_jobs
+        return self.arc_jobs + self.cap_jobs + self.power_jobs + self.extra_jobs
 
     def write(self, dst, model, libname: str):
         from epric.liberty import write as liberty
@@ -324,13 +365,20 @@ class Plan:
 
     def finish(self, res) -> CellModel:
         corner, cell_name = self.corner, self.cell
-        na, nc = len(self.arc_jobs), len(self.cap_jobs)
-        ares, cres, self.extra_results = res[:na], res[na:na + nc], res[na + nc:]
+        na, nc, npw = len(self.arc_jobs), len(self.cap_jobs), len(self.power_jobs)
+        ares, cres, pres = res[:na], res[na:na + nc], res[na + nc:na + nc + npw]
+        self.extra_results = res[na + nc + npw:]
         per_state = _collect_arc(ares, self.i1, self.i2, corner, cell_name)
+        self.leak = power.leakage_from(pres[0], corner.vdd, cell_name)
+        for st, tabs in _collect_energy(ares, self.i1, self.i2, corner.vdd, self.leak, self.power_ins,
+                                        -self.load_offset).items():
+            per_state[st].update(tabs)
         models = []
         for arc in self.arcs:
             sts = [StateTables(s, per_state[s]) for s in arc.states]
             default = {k: np.max([s.tables[k] for s in sts], axis=0) for k in TABLES}
+            # energy is summed, not bounded: the default group holds the mean over the states
+            default.update({k: np.mean([s.tables[k] for s in sts], axis=0) for k in POWER_TABLES})
             models.append(ArcModel(arc, sts, default))
         pincap = {}
         for r in cres:
@@ -350,8 +398,11 @@ class Plan:
         ins, _ = logic.pins(self.sub)
         stats = {"points": sum(len(j.expect) for j in self.jobs),
                  "decks": len(res), "cpu": sum(r.cpu for r in res)}
-        return CellModel(cell_name, self.out, self.func, ins, self.i1, self.i2, self.maxcap, models,
-                         caps, self.key, stats)
+        m = CellModel(cell_name, self.out, self.func, ins, self.i1, self.i2, self.maxcap, models,
+                      caps, self.key, stats)
+        m.leakage, m.cell_leakage = power.leakage_groups(self.power_ins, self.leak)
+        m.inpower = power.inpower_from(pres[1:], corner.vdd, self.leak, self.power_ins, cell_name, len(self.i1))
+        return m
 
 
 def pool_chunk(points: int, workers: int) -> int:

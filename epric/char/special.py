@@ -8,7 +8,9 @@ physical-only (fill, decap).  What is measured, all in ngspice:
   written as an `inout` pin with `driver_type : bus_hold`;
 - antenna: the input's capacitance by the same charge method (the diodes' junction charge);
 - physical: area only (fill: `is_filler_cell`), `dont_touch` and `dont_use` as for the keeper
-  and antenna cells, which no synthesis should pick.
+  and antenna cells, which no synthesis should pick;
+- leakage (every kind with a device; char/power.py): a DC operating point per state of the pin
+  (keeper, antenna) or one (tie, decap); a fill cell has no device line and leaks nothing.
 """
 from __future__ import annotations
 
@@ -17,7 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from epric import EpricError, kit
-from epric.char import combinational as comb, kinds, logic, waveform
+from epric.char import combinational as comb, kinds, logic, power, waveform
 from epric.spice.run import Job, fill, fmt, template
 
 TIE_LOADS = (100e3, 10e3)     # ohm, towards the opposite rail
@@ -34,6 +36,8 @@ class SpecialModel:
     pins: list = field(default_factory=list)         # [(name, [(attr, value text)], cap dict or None)]
     checks: dict = field(default_factory=dict)       # report-only figures (tie drive)
     stats: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)      # [(when, W)] per state of the pin
+    cell_leakage: float | None = None
 
 
 class Plan:
@@ -67,6 +71,15 @@ class Plan:
             j.meta = [st]
             self.jobs.append(j)
             parts += [template("pincap.sp"), template("pincap_state.sp"), json.dumps(self.wf), repr(i1)]
+        self.leak_pins = []
+        self.has_devices = any(ln.strip() and ln.split()[0][0].upper() in "MXDRC"
+                               for ln in self.sub.text.splitlines()[1:] if not ln.startswith(("*", ".")))
+        if self.has_devices:                # MOS or diodes (antennanp's are subcircuit diodes)
+            if k in ("keeper", "antenna"):
+                self.leak_pins = [(self.kind.outputs or self.kind.inputs)[0]]
+            self.jobs.append(power.leakage_job(self.sub, corner, self.leak_pins, self.workdir, self.netlist,
+                                               ".include diodes.lib" if k == "antenna" else ""))
+            parts += [template(t) for t in power.TEMPLATES[:2]]
         self.key = kit.sha("\x00".join(parts))
 
     def _grid_i1(self):
@@ -126,6 +139,12 @@ class Plan:
         m = SpecialModel(self.cell, k, self.key)
         m.stats = {"points": sum(len(j.expect) for j in self.jobs), "decks": len(res), "cpu": sum(r.cpu for r in res)}
         v = self.corner.vdd
+        if self.has_devices:
+            leak = power.leakage_from(res[-1], v, self.cell)
+            m.leakage, m.cell_leakage = power.leakage_groups(self.leak_pins, leak)
+            res = res[:-1]
+        else:
+            m.cell_leakage = 0.0           # no device: nothing conducts
         if k == "physical":
             m.cell_attrs = [("dont_touch", "true"), ("dont_use", "true")]
             if not self.sub.devices:

@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from epric import EpricError
-from epric.char import combinational as comb, kinds, logic, waveform
+from epric.char import combinational as comb, kinds, logic, power, waveform
 from epric.spice.run import Job, fill, fmt, template
 from epric.units import cap_unit, time_unit
 
@@ -72,6 +72,11 @@ class Plan(comb.Plan):
                     if vec(on) in driven and vec(1 - on) in floats:
                         self.en_states.append(EnState(e, out, tuple(zip(others, side)), on, driven[vec(on)]))
         return out, logic.sop(ins, driven, dc=floats), logic.arcs_from(ins, out, driven, skip=self.enables)
+
+    def output_table(self):
+        """(inputs, {vector: driven value, None where Hi-Z}) for the power decks."""
+        floats, driven, _ = logic.output_states(self.sub, self.ins, self.out)
+        return self.ins, {**driven, **{v: None for v in floats}}
 
     def more_jobs(self) -> list:
         jobs = []
@@ -127,13 +132,14 @@ class Plan(comb.Plan):
         pts = ([(a, b) for a in range(len(self.i1)) for b in range(len(self.i2))] if kind == "enable"
                else [(a, 0) for a in range(len(self.i1))])
         shp0 = waveform.shape(self.wf, self.i1[0] * tu)
-        blocks = []
+        blocks, times = [], {}
         for a, b in pts:
             slew, cl = self.i1[a] * tu, self.i2[b] * cu + self.load_offset
             shp = waveform.shape(self.wf, slew)
             span = slew * waveform.span(shp)
             t0 = 100e-12 + PRE_OPEN
             tend = t0 + span + EN_SETTLE + 15e-9 * cl / (self.maxcap * cu)
+            times[f"{a}_{b}"] = (t0 + slew * waveform.offsets(shp, en_edge, 0.5), tend)
             if kind == "enable":
                 lo, hi = fmt(th["lo_r"] * v), fmt(th["hi_r"] * v)
                 s_a, s_b = (lo, hi) if out_edge == "rise" else (hi, lo)
@@ -141,7 +147,10 @@ class Plan(comb.Plan):
                     f"meas tran epm_d trig v({st.pin}) val={vmid} {en_edge}=1 targ v({self.out}) val={vmid} {out_edge}=1",
                     f"meas tran epm_s trig v({self.out}) val={s_a} {out_edge}=1 targ v({self.out}) val={s_b} {out_edge}=1",
                     f"meas tran epm_v find v({self.out}) at={fmt(tend)}",
-                    "let epm_i0=0"])
+                    "let epm_i0=0",
+                    f"meas tran epm_qd integ i(Vdd) from=0 to={fmt(tend)}",
+                    f"meas tran epm_qs integ i(Vss) from=0 to={fmt(tend)}",
+                    f"meas tran epm_ql integ i(Vload) from=0 to={fmt(tend)}"])
             else:
                 meas = "\n".join([
                     f"meas tran epm_i0 find i(Vz) at={fmt(t0 / 2)}",
@@ -150,13 +159,14 @@ class Plan(comb.Plan):
                     "let epm_i2 = 0.2*epm_i0",
                     f"meas tran epm_d trig v({st.pin}) val={vmid} {en_edge}=1 targ i(Vz) val=$&epm_ix cross=1",
                     "meas tran epm_s trig i(Vz) val=$&epm_i8 cross=1 targ i(Vz) val=$&epm_i2 cross=1",
-                    f"meas tran epm_v find i(Vz) at={fmt(tend)}"])
+                    f"meas tran epm_v find i(Vz) at={fmt(tend)}",
+                    "let epm_qd=0", "let epm_qs=0", "let epm_ql=0"])
             blocks.append(fill(template("tristate_point.sp"), ID=f"{a}_{b}", SLEW=fmt(slew), CL=fmt(cl),
                                KALTER="\n".join(f"alterparam {x}" for x in waveform.kparams(shp)),
                                TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tend + 100e-12), TMAX=fmt(comb.ARC_TMAX),
                                MEAS=meas))
         if kind == "enable":
-            load = "\n".join([f"Cl {self.out} 0 {{cl}}",
+            load = "\n".join([f"Vload {self.out} epric_load 0", "Cl epric_load 0 {cl}",
                               f"Vpre zpre 0 {fmt(v if not st.value else 0)}",
                               f"Spre {self.out} zpre sctl 0 swpre",
                               f"Vsctl sctl 0 PWL(0 1 't0-{fmt(PRE_OPEN)}' 1 't0-{fmt(PRE_OPEN / 2)}' 0)",
@@ -174,8 +184,9 @@ class Plan(comb.Plan):
             raise EpricError(f"templates/tristate.sp: options line is not '{comb.ARC_OPTIONS}'")
         j = Job(deck, self.workdir / f"{st.tag(kind)}.sp",
                 f"cell {self.sub.name} {kind} {st.pin}->{self.out} when '{st.when() or '-'}'",
-                [f"{a}_{b}" for a, b in pts], 4)
+                [f"{a}_{b}" for a, b in pts], 7)
         j.meta = (st, kind, pts, out_edge)
+        j.times = times
         j.kind = kind
         j.weight = len(pts) * max(1, len(self.sub.devices))
         return [j]
@@ -192,14 +203,30 @@ class Plan(comb.Plan):
         m.three_state = self.three_state
         m.enable_on = {st.pin: st.on for st in self.en_states}
         m.en_arcs = {}
+        m.en_power = {}          # enable pin -> {rise_power, fall_power}: the enabling event's energy (J)
         m.hiz_cap = self.hiz_cap
+        c_own = -self.load_offset
+        npow = {}
         for r in self.extra_results:
             st, kind, pts, out_edge = r.job.meta
             tabs = m.en_arcs.setdefault((st.pin, kind), {})
             d = np.full((len(self.i1), len(self.i2)), np.nan)
             s = np.full_like(d, np.nan)
             for a, b in pts:
-                dd, ss, vv, i0 = r.rows[f"{a}_{b}"]
+                dd, ss, vv, i0, qd, qs, ql = r.rows[f"{a}_{b}"]
+                if kind == "enable":      # Hi-Z state before the input's 50 % crossing, driven after
+                    ts, tend = r.job.times[f"{a}_{b}"]
+                    side = dict(st.side)
+                    vec = lambda x: tuple(x if p == st.pin else side[p] for p in self.power_ins)
+                    e = power.edge_energy(v, qd, qs, ql, c_own, power.window_leak(
+                        self.leak[vec(1 - st.on)][1], self.leak[vec(st.on)][1], 0.0, ts, tend))
+                    pt = m.en_power.setdefault(st.pin, {})
+                    name = f"{out_edge}_power"
+                    if name not in pt:
+                        pt[name] = np.zeros((len(self.i1), len(self.i2)))
+                        npow[(st.pin, name)] = set()
+                    pt[name][a, b] += e
+                    npow[(st.pin, name)].add(st)
                 if kind == "enable":
                     rail = v if st.value else 0.0
                     if abs(vv - rail) > comb.SETTLE_TOL * v:
@@ -224,6 +251,8 @@ class Plan(comb.Plan):
                 tabs[key[1]] = np.maximum(tabs[key[1]], s)
             else:
                 tabs[key[0]], tabs[key[1]] = d, s
+        for (pin, name), sts in npow.items():   # several side states with the same edge: their mean
+            m.en_power[pin][name] /= len(sts)
         return m
 
     def write(self, dst, model, libname: str):

@@ -65,10 +65,12 @@ def _parse_header_and_grids(libpath: Path) -> dict:
     for g in lib.get_groups("operating_conditions"):
         opcond = {"name": str(g.args[0]).strip('"'),
                   **{a.name: _attr_text(a.value) for a in g.attributes}}
-    templates = {}
+    templates, power_templates = {}, {}
     for g in lib.groups:
         if g.group_name == "lu_table_template":
             templates[str(g.args[0])] = {a.name: _attr_text(a.value) for a in g.attributes}
+        if g.group_name == "power_lut_template":
+            power_templates[str(g.args[0])] = {a.name: _attr_text(a.value) for a in g.attributes}
     grids = {}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
@@ -91,7 +93,7 @@ def _parse_header_and_grids(libpath: Path) -> dict:
                 cg.setdefault(pname, {})["__max_capacitance"] = float(mc)
         grids[cname] = cg
     return {"library": str(lib.args[0]), "header": header, "operating_conditions": opcond,
-            "templates": templates, "grids": grids,
+            "templates": templates, "power_templates": power_templates, "grids": grids,
             "default_operating_conditions": _attr_text(lib["default_operating_conditions"])}
 
 
@@ -109,7 +111,7 @@ def shipped_info(corner: str, cache_dir: Path | None = None) -> dict:
     if not libpath.is_file():
         raise EpricError(f"shipped Liberty not found: {libpath}")
     st = libpath.stat()
-    key = sha(f"{libpath}|{st.st_size}|{st.st_mtime_ns}|v2")
+    key = sha(f"{libpath}|{st.st_size}|{st.st_mtime_ns}|v3")
     cache_dir = Path(cache_dir or Path("build/cache"))
     cpath = cache_dir / f"shipped_{libpath.stem}_{key}.json"
     if cpath.is_file():

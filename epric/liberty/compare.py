@@ -19,7 +19,7 @@ import numpy as np
 from epric import EpricError
 
 from epric.liberty import read as libread
-from epric.units import cap_unit, time_unit
+from epric.units import cap_unit, energy_unit, power_unit, time_unit
 
 TABLES = libread.TABLES
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
@@ -38,7 +38,15 @@ def load(path: Path, cells=None) -> dict:
         arcs[key] = {tn: (i1 * tu, i2 * cu, v * tu) for tn, (i1, i2, v) in tabs.items()}
     pins = {k: {a: x * cu for a, x in d.items()} for k, d in lib["pins"].items()}
     sense = {k: (None if s in ("None", "", None) else s) for k, s in lib["sense"].items()}
-    return {"path": str(path), "arcs": arcs, "pins": pins, "sense": sense}
+    out = {"path": str(path), "arcs": arcs, "pins": pins, "sense": sense}
+    if "voltage_unit" in hdr and "leakage_power_unit" in hdr:   # power in J and W
+        eu = energy_unit(hdr)
+        pu = power_unit(hdr["leakage_power_unit"])
+        out["power"] = {k: {tn: (i1 * tu if i1 is not None else None, i2 * cu if i2 is not None else None, v * eu)
+                            for tn, (i1, i2, v) in tabs.items()} for k, tabs in lib["power"].items()}
+        out["leakage"] = {k: v * pu for k, v in lib["leakage"].items()}
+        out["cell_leakage"] = {k: v * pu for k, v in lib["cell_leakage"].items()}
+    return out
 
 
 def _key_str(k) -> str:
@@ -234,3 +242,124 @@ def print_table(res: dict, f) -> None:
         for x in p["notes"]:
             print(f"note: {x}", file=f)
         print(file=f)
+
+
+POWER_FLOOR = 0.1   # energies near zero: relative to a tenth of the table's largest |value|
+
+
+def power_diff(va, vb):
+    """(a - b) / max(|b|, POWER_FLOOR * max|b| of the table): internal energies cross zero (an
+    input edge whose gate charge flows back to a rail), where a plain ratio means nothing."""
+    den = np.maximum(np.abs(vb), POWER_FLOOR * max(float(np.max(np.abs(vb))), 1e-30))
+    return (va - vb) / den
+
+
+def _strip_when(norm: str, keep: set) -> str:
+    """A normalised `when` without the literals of pins outside `keep` (the kit names the
+    output in its leakage states: A&!Y; for a combinational cell that is implied)."""
+    return "&".join(x for x in norm.split("&") if x and x.lstrip("!") in keep) if norm else ""
+
+
+def _input_default(P, cell, pin, i1):
+    """rise+fall of the input-pin internal_power group without `when` of (cell, pin) at index_1
+    values i1, or None: energy a library books on the input for every toggle of the pin."""
+    g = P.get((cell, pin, "", ""))
+    if not g or any(t not in g or g[t][0] is None for t in libread.POWER_TABLES):
+        return None
+    return sum(np.interp(i1, g[t][0], g[t][2].reshape(-1)) for t in libread.POWER_TABLES)
+
+
+def pair_power(A: dict, B: dict, name_a: str, name_b: str) -> dict:
+    """internal_power tables and leakage of A against B (SI): rows per table as in pair(),
+    matched per (cell, pin, related_pin) by the meaning of `when`; leakage per state (B's output
+    literals dropped where A's states do not name them) and cell_leakage_power.  For every output
+    group a `cycle` row compares rise+fall (what a rise and a fall of the output cost together,
+    the split between the two being a convention), B's with B's input-pin default group of the
+    related pin added where B has one (the kit books an input's own stage there, for every
+    toggle, and leaves it out of the output arcs)."""
+    rows, only_a, only_b, notes, leak = [], [], [], [], []
+    PA, PB = A.get("power", {}), B.get("power", {})
+    cells = {k[0] for k in PA} | set(A.get("cell_leakage", {}))
+    groups = {}
+    for side, D in (("a", PA), ("b", PB)):
+        for k in D:
+            if k[0] in cells:
+                groups.setdefault(k[:3], {"a": [], "b": []})[side].append(k[3])
+    for g in sorted(groups):
+        wa, wb = sorted(groups[g]["a"]), sorted(groups[g]["b"])
+        matched, rest_a, rest_b = match_groups(wa, wb)
+        only_a += [_key_str((*g, w)) + " internal_power" for w in rest_a]
+        only_b += [_key_str((*g, w)) + " internal_power" for w in rest_b]
+        for w_a, w_b, rel in sorted(matched):
+            for tn in libread.POWER_TABLES:
+                ta, tb = PA[(*g, w_a)].get(tn), PB[(*g, w_b)].get(tn)
+                if ta is None or tb is None or tb[0] is None:
+                    if ta is not None and (tb is None or tb[0] is None):
+                        notes.append(f"{_key_str((*g, w_a))} {tn}: {name_b} has "
+                                     + ("none" if tb is None else "a scalar"))
+                    continue
+                i1, i2, va = ta
+                if i2 is None:
+                    va = va.reshape(1, -1)[0]
+                    vb = np.interp(i1, tb[0], tb[2].reshape(1, -1)[0])
+                    same = np.allclose(i1, tb[0], rtol=1e-6)
+                else:
+                    same = (va.shape == tb[2].shape and np.allclose(i1, tb[0], rtol=1e-6)
+                            and np.allclose(i2, tb[1], rtol=1e-6))
+                    vb = tb[2] if same else np.array([[libread.interp(tb, x1, x2) for x2 in i2] for x1 in i1])
+                rows.append(_prow(g, w_a, w_b, rel, tn, va, vb, same, name_a, name_b))
+            ta, tb = PA[(*g, w_a)], PB[(*g, w_b)]
+            if g[2] and all(t in ta and t in tb and tb[t][0] is not None and tb[t][1] is not None
+                            for t in libread.POWER_TABLES):
+                i1, i2 = ta["rise_power"][0], ta["rise_power"][1]
+                va = ta["rise_power"][2] + ta["fall_power"][2]
+                vb = sum(np.array([[libread.interp(tb[t], x1, x2) for x2 in i2] for x1 in i1])
+                         for t in libread.POWER_TABLES)
+                extra = _input_default(PB, g[0], g[2], i1)
+                if extra is not None:
+                    vb = vb + extra[:, None]
+                r = _prow(g, w_a, w_b, rel, "cycle", va, vb, True, name_a, name_b)
+                r["b_input_booked"] = extra is not None
+                rows.append(r)
+    LA, LB = A.get("leakage", {}), B.get("leakage", {})
+    for c in sorted(cells):
+        sa = {w: v for (cc, w), v in LA.items() if cc == c}
+        keep = {x.lstrip("!") for w in sa for x in w.split("&") if x}
+        sb = {}
+        for (cc, w), v in LB.items():
+            if cc == c:
+                sb[_strip_when(w, keep)] = v
+        matched, rest_a, rest_b = match_groups(sorted(sa), sorted(sb))
+        only_a += [f"{c} leakage_power when {w}" for w in rest_a]
+        only_b += [f"{c} leakage_power when {w}" for w in rest_b]
+        for w_a, w_b, rel in matched:
+            leak.append({"cell": c, "when": w_a, "a": sa[w_a], "b": sb[w_b], "rel": sa[w_a] / sb[w_b] - 1
+                         if sb[w_b] else float("inf")})
+        ca, cb = A.get("cell_leakage", {}).get(c), B.get("cell_leakage", {}).get(c)
+        if ca is not None and cb is not None:
+            leak.append({"cell": c, "when": "cell_leakage_power", "a": ca, "b": cb,
+                         "rel": ca / cb - 1 if cb else (0.0 if ca == 0 else float("inf"))})
+    return {"a": name_a, "b": name_b, "tables": rows, "leakage": leak, "only_a": only_a, "only_b": only_b,
+            "notes": notes}
+
+
+def _prow(g, w_a, w_b, rel, tn, va, vb, same, name_a, name_b):
+    d = power_diff(va, vb)
+    w = np.unravel_index(np.argmax(np.abs(d)), d.shape)
+    return {"cell": g[0], "pin": g[1], "related_pin": g[2], "when": w_a, "when_b": w_b,
+            "match": rel, "table": tn, "n": int(d.size),
+            "median": float(np.median(np.abs(d))), "bias": float(np.median(d)),
+            "worst": float(d[w]), "worst_at": [int(x) for x in w],
+            "a_max": float(np.max(np.abs(va))), "b_max": float(np.max(np.abs(vb))),
+            "grid": "same" if same else f"{name_b} interpolated at {name_a}'s grid"}
+
+
+def power_against_kit(ours: Path, corner: str) -> dict:
+    """Power of a written library against the kit's file of the same PVT (a reference only)."""
+    from epric import kit
+    shipped = kit.shipped_lib(corner)
+    if shipped is None:
+        raise EpricError(f"corner {corner}: the kit ships no Liberty for this PVT; nothing to compare with")
+    A = load(ours)
+    cells = set(A.get("cell_leakage", {})) | {k[0] for k in A.get("power", {})}
+    return pair_power(A, load(shipped, cells), "epric", "kit")

@@ -1,7 +1,9 @@
 """Read NLDM tables back from a Liberty file (ours or the kit's) into plain dicts.
 
 Keys: (cell, out_pin, related_pin, when) with `when` normalised to a sorted literal string
-("" for the default group).  Values in library units as written.
+("" for the default group).  Values in library units as written.  Power: out["power"] keyed
+alike (an input pin's own groups: related_pin ""), tables (index_1, index_2 or None, values);
+out["leakage"] {(cell, when): value}, out["cell_leakage"] {cell: value}.
 """
 from __future__ import annotations
 
@@ -13,6 +15,7 @@ import numpy as np
 from epric import EpricError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
 
 
 def norm_when(w: str | None) -> str:
@@ -43,14 +46,29 @@ def read(path: Path, cells=None) -> dict:
         lib = parse_liberty(path.read_text())
     except Exception as e:  # the parser's own errors carry no file name
         raise EpricError(f"{path}: not readable as Liberty ({e})")
-    out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}}
+    out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}, "power": {}, "leakage": {},
+           "cell_leakage": {}}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         if cells and cname not in cells:
             continue
+        if cell["cell_leakage_power"] is not None:
+            out["cell_leakage"][cname] = float(cell["cell_leakage_power"])
+        for lk in cell.get_groups("leakage_power"):
+            out["leakage"][(cname, norm_when(lk["when"]))] = float(lk["value"])
         for pin in cell.get_groups("pin"):
             pname = str(pin.args[0]).strip('"')
             d = str(pin["direction"]).strip('"')
+            for ip in pin.get_groups("internal_power"):
+                rel = ip["related_pin"]
+                key = (cname, pname, str(rel).strip('"') if rel is not None else "", norm_when(ip["when"]))
+                tabs = {}
+                for tn in POWER_TABLES:
+                    for g in ip.get_groups(tn):        # a `scalar` table has no index
+                        ix = [np.array(g.get_array(k)[0], float) if g[k] is not None else None
+                              for k in ("index_1", "index_2")]
+                        tabs[tn] = (ix[0], ix[1], np.array(g.get_array("values"), float))
+                out["power"][key] = tabs
             if d == "input":
                 out["pins"][(cname, pname)] = {k: float(pin[k]) for k in
                                                ("capacitance", "rise_capacitance", "fall_capacitance")
@@ -77,13 +95,19 @@ def read(path: Path, cells=None) -> dict:
 
 
 def read_header(path: Path) -> dict:
-    """time_unit and capacitive_load_unit as written in a Liberty file (quick text scan)."""
+    """time_unit, capacitive_load_unit (and voltage_unit, leakage_power_unit where written) as in
+    a Liberty file (quick text scan)."""
     text = Path(path).read_text()[:20000]
     tm = re.search(r"time_unit\s*:\s*\"?([^;\"]+)\"?\s*;", text)
     cm = re.search(r"capacitive_load_unit\s*(\([^)]*\))", text)
     if not tm or not cm:
         raise EpricError(f"{path}: time_unit or capacitive_load_unit missing")
-    return {"time_unit": tm.group(1), "capacitive_load_unit": cm.group(1)}
+    out = {"time_unit": tm.group(1), "capacitive_load_unit": cm.group(1)}
+    for k in ("voltage_unit", "leakage_power_unit"):      # power's units (absent: not needed)
+        m = re.search(k + r"\s*:\s*\"?([^;\"]+)\"?\s*;", text)
+        if m:
+            out[k] = m.group(1)
+    return out
 
 
 def interp(tab, x1, x2):

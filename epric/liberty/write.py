@@ -1,7 +1,8 @@
 """Write one cell's Liberty (NLDM), merge per-cell files into a library, read tables back.
 
-The header (units, thresholds, derate, PVT, operating_conditions, table template) is the shipped
-file's; values are ours.  Numbers are written with %.6g in library units.
+The header (units, thresholds, derate, PVT, operating_conditions, table and power templates) is
+the shipped file's; values are ours.  Numbers are written with %.6g in library units (energy:
+capacitive_load_unit x voltage_unit^2; leakage: leakage_power_unit).
 """
 from __future__ import annotations
 
@@ -12,7 +13,7 @@ import numpy as np
 
 from epric import EpricError
 from epric.kit import atomic_write
-from epric.units import cap_unit, time_unit
+from epric.units import cap_unit, energy_unit, power_unit, time_unit
 
 KEY_RE = re.compile(r"/\* epric key: (\w+) \*/")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -38,12 +39,47 @@ def _table(name, template, i1, i2, arr, scale, ind):
     return "\n".join(lines)
 
 
-def _cell_head(m, ind):
+def _cell_head(m, ind, info=None):
     from epric.kit import lef
     out = [f"{ind}cell ({m.cell}) {{", f"{ind}  /* epric key: {m.key} */"]
     a = lef.area(m.cell)
     if a is not None:                        # the kit's layout: LEF SIZE w x h (um^2)
         out += [f"{ind}  area : {g(a)};", f'{ind}  cell_footprint : "{lef.footprint(m.cell)}";']
+    if info is not None and getattr(m, "cell_leakage", None) is not None:
+        pu = power_unit(info["header"]["leakage_power_unit"])
+        out.append(f"{ind}  cell_leakage_power : {g(m.cell_leakage / pu)};")
+        for when, w in getattr(m, "leakage", []):
+            if when:
+                out += [f"{ind}  leakage_power () {{", f"{ind}    value : {g(w / pu)};",
+                        f'{ind}    when : "{when}";', f"{ind}  }}"]
+    return out
+
+
+def _power_templates(info):
+    """(output pin template, input pin template): the shipped header's power_lut_templates over
+    (input transition, output load) and over the input transition alone."""
+    two = [n for n, t in info.get("power_templates", {}).items() if "variable_2" in t]
+    one = [n for n, t in info.get("power_templates", {}).items() if "variable_2" not in t]
+    if len(two) != 1 or len(one) != 1:
+        raise EpricError(f"shipped Liberty: expected one 2-D and one 1-D power_lut_template, found {two} and {one}")
+    return two[0], one[0]
+
+
+def _power(p, related, when, tabs, tmpl, i1, i2, eu):
+    """An internal_power group: rise_power/fall_power (J in, energy units out); `i2` None: 1-D."""
+    out = [f"{p}internal_power () {{"]
+    q = p + "  "
+    if related:
+        out.append(f'{q}related_pin : "{related}";')
+    if when:
+        out.append(f'{q}when : "{when}";')
+    for t in ("rise_power", "fall_power"):
+        if i2 is None:
+            out += [f"{q}{t} ({tmpl}) {{", f'{q}  index_1 ("{_row(i1)}");',
+                    f'{q}  values ("{_row(np.asarray(tabs[t]) / eu)}");', f"{q}}}"]
+        else:
+            out.append(_table(t, tmpl, i1, i2, tabs[t], eu, q))
+    out.append(f"{p}}}")
     return out
 
 
@@ -80,8 +116,10 @@ def cell_text(m, info) -> str:
     h = info["header"]
     tu, cu = time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
     tmpl = _template_name(info)
+    ptmpl, itmpl = _power_templates(info)
+    eu = energy_unit(h)
     ind = "  "
-    out = _cell_head(m, ind)
+    out = _cell_head(m, ind, info)
     out.append(f"{ind}  pin ({m.out}) {{")
     p = ind + "    "
     out += [f'{p}direction : "output";', f'{p}function : "{m.function}";']
@@ -105,10 +143,23 @@ def cell_text(m, info) -> str:
         on = m.enable_on[pin]
         out += _timing(p, pin, sense_of(on, kind), f"three_state_{kind}", "", "", tabs, tmpl,
                        m.index_1, m.index_2, tu)
+    for am in m.arcs:              # internal energy of the output's edges, per `when` like the timing
+        if "rise_power" not in am.default:
+            continue
+        if am.arc.conditional:
+            for st in am.states:
+                out += _power(p, am.arc.pin, st.state.when(), st.tables, ptmpl, m.index_1, m.index_2, eu)
+        out += _power(p, am.arc.pin, "", am.default if am.arc.conditional else am.states[0].tables, ptmpl,
+                      m.index_1, m.index_2, eu)
+    for pin, tabs in sorted(getattr(m, "en_power", {}).items()):
+        out += _power(p, pin, "", tabs, ptmpl, m.index_1, m.index_2, eu)
     out.append(f"{ind}  }}")
     for pin in m.inputs:
         out += [f"{ind}  pin ({pin}) {{", f'{p}direction : "input";',
-                f"{p}max_transition : {g(m.index_1[-1])};"] + _cap_attrs(p, m.pincap[pin], cu) + [f"{ind}  }}"]
+                f"{p}max_transition : {g(m.index_1[-1])};"] + _cap_attrs(p, m.pincap[pin], cu)
+        for st, tabs in getattr(m, "inpower", {}).get(pin, []):     # edges the output does not follow
+            out += _power(p, "", st.when(), tabs, itmpl, m.index_1, None, eu)
+        out.append(f"{ind}  }}")
     out.append(f"{ind}}}")
     return "\n".join(out) + "\n"
 
@@ -117,7 +168,7 @@ def special_cell_text(m, info) -> str:
     """Tie, keeper, antenna and physical cells (char/special.py): pins and capacitances only."""
     cu = cap_unit(info["header"]["capacitive_load_unit"])
     ind, p = "  ", "    "
-    out = _cell_head(m, ind)
+    out = _cell_head(m, ind, info)
     for k, v in m.cell_attrs:
         out.append(f"{ind}  {k} : {v};")
     for name, attrs, cap in m.pins:
@@ -170,6 +221,12 @@ def header_text(name: str, info) -> str:
         if k in t:
             lines.append(f"    {k} {t[k]};")
     lines.append("  }")
+    for name in _power_templates(info):
+        pt = info["power_templates"][name]
+        lines.append(f"  power_lut_template ({name}) {{")
+        lines += [f"    {k} : {pt[k]};" for k in ("variable_1", "variable_2") if k in pt]
+        lines += [f"    {k} {pt[k]};" for k in ("index_1", "index_2") if k in pt]
+        lines.append("  }")
     return "\n".join(lines) + "\n"
 
 

@@ -5,6 +5,10 @@
 * that its 20 %-80 % time is the table's input transition (index_1).  It rises at t0, falls at t0+th.
 * Side inputs sit at the sensitising state of this arc.  The output drives a lumped load cl
 * (index_2).  Delays are 50 % input to 50 % output, transitions 20 %-80 % of the output edge.
+* Energy from the same transient (internal_power): the charge through Vdd, Vss and the load's 0 V
+* source Vload, integrated over each edge's window (the first from 0 to the start of the second
+* input edge, the second from there to the end); epric/char/power.py makes the internal energy
+* vdd*(Q_VDD + Q_VSS)/2 - vdd*|Q_load|/2 - leakage x time of it (README "Power").
 * Each point below is one transient in the .control loop; every value is echoed on a line
 * starting with EPRIC.  A failed measure keeps its sentinel -1 and the caller stops there.
 * Measurement vectors are named epm_* so that no pin or node name (ngspice matches names without
@@ -31,7 +35,8 @@ Vss VSS 0 0
 Vin @PIN@ 0 @VIN@
 @SIDE@
 Xdut @PORTS@ @CELL@
-Cl @OUT@ 0 {cl}
+Vload @OUT@ epric_load 0
+Cl epric_load 0 {cl}
 
 .control
 set noaskquit

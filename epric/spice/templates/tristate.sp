@@ -5,7 +5,9 @@
 * (Vpre through the ideal switch Spre) while the cell is disabled; the switch opens 20 ps before
 * the enabling edge of @PIN@ (a real-gate edge tuned to the table's input transition, as in arc.sp)
 * so @OUT@ starts from that rail with nothing but the load cl on it.  Delay: @PIN@ 50 % to @OUT@
-* 50 %; transition 20 %-80 % of @OUT@.
+* 50 %; transition 20 %-80 % of @OUT@.  Energy of the enabling event (internal_power of @PIN@ on
+* @OUT@): charges through Vdd, Vss and the load's 0 V source Vload integrated over the whole
+* transient, made internal energy as in arc.sp (README "Power").
 * Disable (driven -> Hi-Z): @OUT@ is held at vdd/2 by the source Vz, so the driven cell pushes a
 * steady current into it; after the disabling edge that current dies.  Delay: @PIN@ 50 % to the
 * current's fall to @IFRAC@ of its driven value; transition: its fall from 80 % to 20 %.  The load

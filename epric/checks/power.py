@@ -1,0 +1,437 @@
+"""Power checks: held-out internal energies against an independent deck, leakage against an
+independent DC sweep, and planted faults caught on their own arc.
+
+- held-out (templates/power_check.sp): points strictly inside grid intervals (the same draw as the
+  timing check), every state of every internal_power group; plain .tran + .meas integ, numeric
+  PWL input; the leakage taken off each window from the independent DC points below, not the
+  library's (a transient's current in a quiet stretch is numerical noise at the nA level).
+  The written table, interpolated as OpenSTA does, against the simulated energy: |error| <= 5 %,
+  the error taken relative to max(|ngspice|, a tenth of the table's largest |value|) (an input
+  edge's energy crosses zero where its gate charge flows back to a rail: no ratio there).
+- leakage (templates/leakage_check.sp): every leakage_power state and cell_leakage_power (the
+  mean of the states) against a plain `.dc` point with `.meas dc`: |error| <= 5 %.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from epric import EpricError, kit
+from epric.char import kinds, power as P, waveform
+from epric.checks import heldout as H
+from epric.liberty import compare, edit as libedit, read as libread
+from epric.spice.run import Job, fill, fmt, run_jobs, template
+from epric.units import cap_unit, energy_unit, power_unit, time_unit
+
+BOUND = 0.05
+CHGTOL = 1e-17          # C: the decks' charge tolerance (templates/arc.sp .option chgtol)
+N_POINTS = 4            # held-out points per output arc (shared by its states) and per input group
+LEAK_BOUND = 0.05
+T0 = 100e-12
+
+
+def _plans(lib, corner, workdir, cells):
+    from epric.char.plans import make_plan
+    out = {}
+    for c in cells:
+        out[c] = make_plan(c, corner, Path(workdir), None, Path(workdir) / "cache")
+    return out
+
+
+def _job(plan, pin, side, out, slew, cl, wf, workdir, tag, level=None, c_own=0.0, settle=None):
+    """One independent deck: `pin` rises at T0 and falls at T0+hold, side inputs at `side`.  The
+    windows are those the quantity is defined over (README "Power"): after an output edge 3 ns +
+    15 ns x load / max_capacitance; after an input edge the output does not follow, `settle`
+    (char/power.py INP_SETTLE: the energy of such an edge drifts with the window, slowly settling
+    internal nodes: mux2_1 A0 rising at S=1, A1=0 moves from -0.390 to -0.341 fJ between 6.3
+    and 25 ns)."""
+    corner, sub = plan.corner, plan.sub
+    shp = waveform.shape(wf, slew)
+    cu = cap_unit(plan.info["header"]["capacitive_load_unit"])
+    hold = slew * waveform.span(shp) + (3e-9 + 15e-9 * cl / (plan.maxcap * cu) if settle is None else settle)
+    t2, tend = T0 + hold, T0 + 2 * hold
+    floating = level is not None
+    deck = fill(template("power_check.sp"), CELL=sub.name, PIN=pin, OUT=out, CORNER=corner.name,
+                STATE=" * ".join(p if v else f"!{p}" for p, v in side) or "-", SLEW=fmt(slew), CL=fmt(cl),
+                SECTION=corner.section, NETLIST=plan.netlist, TEMP=fmt(corner.temp), VDD=fmt(corner.vdd),
+                VIN=waveform.pwl(shp, fmt(T0), fmt(slew), fmt(corner.vdd), fmt(t2)),
+                SIDE="\n".join(f"Vside_{p} {p} 0 {fmt(corner.vdd) if v else 0}" for p, v in side) or "* (none)",
+                PORTS=" ".join(sub.ports),
+                IC=f".ic v({out})={fmt(corner.vdd * level)}" if floating else "* (output driven)",
+                TSTOP=fmt(tend + 50e-12), TMAX=fmt(min(slew / 12, H.TMAX)), T0=fmt(T0), T2=fmt(t2),
+                TEND=fmt(tend))
+    j = Job(deck, Path(workdir) / sub.name / f"pw_{tag}.sp", f"power held-out {tag} of cell {sub.name}", [], 0)
+    d = dict(side)
+    j.meta = {"times": P.arc_times(shp, slew, T0, hold, tend), "c_own": c_own, "vdd": corner.vdd,
+              "states": [libread.norm_when(P.when_of(plan.power_ins, tuple(x if p == pin else d[p]
+                                                                            for p in plan.power_ins)))
+                         for x in (0, 1)]}
+    return j
+
+
+def _enable_job(plan, st, slew, cl, workdir, tag):
+    """One independent deck of a three-state cell's enabling edge (templates/power_enable_check.sp),
+    the output precharged to the opposite rail as in the characterisation's enable decks."""
+    from epric.char import tristate
+    corner, sub, v = plan.corner, plan.sub, plan.corner.vdd
+    shp = waveform.shape(plan.wf, slew)
+    cu = plan_cu(plan)
+    t0 = T0 + tristate.PRE_OPEN
+    tend = t0 + slew * waveform.span(shp) + tristate.EN_SETTLE + 15e-9 * cl / (plan.maxcap * cu)
+    edge = "rise" if st.on else "fall"
+    vin = "PWL(" + " ".join([f"0 {fmt(0 if st.on else v)}"] + waveform.edge_points(shp, edge, fmt(t0), fmt(slew), fmt(v))) + ")"
+    deck = fill(template("power_enable_check.sp"), CELL=sub.name, PIN=st.pin, OUT=plan.out, STATE=st.when() or "-",
+                CORNER=corner.name, SLEW=fmt(slew), CL=fmt(cl), SECTION=corner.section, NETLIST=plan.netlist,
+                TEMP=fmt(corner.temp), VDD=fmt(v), VIN=vin, PORTS=" ".join(sub.ports),
+                SIDE="\n".join(f"Vside_{p} {p} 0 {fmt(v) if x else 0}" for p, x in st.side) or "* (none)",
+                VPRE=fmt(0 if st.value else v), TOPEN0=fmt(t0 - tristate.PRE_OPEN),
+                TOPEN1=fmt(t0 - tristate.PRE_OPEN / 2), TSTOP=fmt(tend + 50e-12), TMAX=fmt(min(slew / 12, H.TMAX)),
+                TEND=fmt(tend))
+    j = Job(deck, Path(workdir) / sub.name / f"pw_{tag}.sp", f"power held-out {tag} of cell {sub.name}", [], 0)
+    side = dict(st.side)
+    vec = lambda x: libread.norm_when(P.when_of(plan.power_ins, tuple(x if p == st.pin else side[p]
+                                                                      for p in plan.power_ins)))
+    j.meta = {"enable": True, "times": (t0 + slew * waveform.offsets(shp, edge, 0.5), tend), "c_own": -plan.load_offset,
+              "vdd": v, "states": [vec(1 - st.on), vec(st.on)], "value": st.value}
+    return j
+
+
+def _charges(j):
+    """The deck's measured charges and output levels, with what evaluating them needs."""
+    m = H.parse_meas(j.path.with_suffix(".log").read_text())
+    need = (("v1", "qd1", "qs1", "ql1") if j.meta.get("enable") else
+            ("v0", "v1", "v2", "qd1", "qs1", "ql1", "qd2", "qs2", "ql2"))
+    miss = [k for k in need if k not in m]
+    if miss:
+        raise EpricError(f"{j.context}: measure(s) {miss} failed; deck {j.path}")
+    return {**{k: m[k] for k in need}, **j.meta}
+
+
+def _energies(s, cell, leak):
+    """(window-1 energy, window-2 energy, output rose in window 1?); leakage of the states (pin
+    low, pin high) from the independent DC points."""
+    v = s["vdd"]
+    p_lo, p_hi = (leak[(cell, w)][1] for w in s["states"])
+    if s.get("enable"):        # one window: Hi-Z before the enable pin's 50 % crossing, driven after
+        ts, tend = s["times"]
+        e = P.edge_energy(v, s["qd1"], s["qs1"], s["ql1"], s["c_own"], P.window_leak(p_lo, p_hi, 0.0, ts, tend))
+        rail = v * s["value"]
+        if abs(s["v1"] - rail) > 0.02 * v:
+            raise EpricError(f"enable held-out of {cell}: output {s['v1']:.3f} V, not at {rail} V at the end")
+        return e, e, bool(s["value"])
+    ts1, t2, ts2, tend = s["times"]
+    e1 = P.edge_energy(v, s["qd1"], s["qs1"], s["ql1"], s["c_own"], P.window_leak(p_lo, p_hi, 0.0, ts1, t2))
+    e2 = P.edge_energy(v, s["qd2"], s["qs2"], s["ql2"], s["c_own"], P.window_leak(p_hi, p_lo, t2, ts2, tend))
+    return e1, e2, s["v1"] > s["v0"]
+
+
+def _input_points(i1, n, salt):
+    rng = np.random.default_rng([H.SEED, *map(ord, salt)])
+    ks = rng.permutation(len(i1) - 1)[:n]
+    return [i1[k] + rng.uniform(*H.U_RANGE) * (i1[k + 1] - i1[k]) for k in sorted(ks)]
+
+
+def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power"), cells=None, sims=None,
+                workers=None, n=N_POINTS):
+    """Every internal_power group of `lib_path` (optionally only `cells`) against held-out
+    independent runs.  Returns (rows, sims); sims can be handed back to check a planted copy."""
+    corner = kit.Corner.get(corner_name)
+    n = sims["n"] if sims else n                      # a planted copy is judged at the same points
+    lib = compare.load(lib_path, cells)
+    if "power" not in lib:
+        raise EpricError(f"{lib_path}: no voltage_unit/leakage_power_unit in the header: no power to check")
+    hdr = libread.read_header(lib_path)
+    tu, cu, eu = time_unit(hdr["time_unit"]), cap_unit(hdr["capacitive_load_unit"]), energy_unit(hdr)
+    names = sorted({k[0] for k in lib["power"]})
+    plans = _plans(lib_path, corner, workdir, names)
+    arcs, ins, enables = {}, {}, {}   # (cell, out, related) -> (arc, points); (cell, pin, when) -> (InState, slews)
+    specs = {}            # (cell, tag) -> arguments of one independent deck
+    for c, plan in plans.items():
+        i1, i2 = plan.i1, plan.i2
+        tu_, cu_ = plan_tu(plan), plan_cu(plan)
+        for arc in plan.arcs:
+            pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{arc.pin}/power")
+            at = {f"h{k}": pt for k, pt in enumerate(pts)} | H.node_points(i1, i2, pts)
+            for t, pt in at.items():
+                for st in arc.states:
+                    specs[(c, f"{st.tag()}_{t}")] = (plan, st.pin, st.side, arc.out, pt.slew * tu_,
+                                                     pt.load * cu_ + plan.load_offset, None, -plan.load_offset, None)
+            arcs[(c, arc.out, arc.pin)] = (arc, pts)
+        from epric.char.combinational import CAP_POINT
+        cl_in = i2[CAP_POINT[1]] * cu_ + plan.load_offset       # the input decks' load
+        for st in plan.in_states:
+            xs = _input_points(i1, n, f"{c}/{st.tag()}/power")
+            floating = st.level is None or any(st.hiz_end)
+            at = {f"h{k}": x for k, x in enumerate(xs)}
+            for x in xs:                       # the grid nodes around each point
+                k = int(np.searchsorted(i1, x)) - 1
+                at |= {f"n{k}": i1[k], f"n{k + 1}": i1[k + 1]}
+            for t, x in at.items():
+                specs[(c, f"in_{st.tag()}_{t}")] = (plan, st.pin, st.side, plan.out, x * tu_, cl_in,
+                                                    (st.level or 0) if floating else None, 0.0, P.INP_SETTLE)
+            ins[(c, st.pin, libread.norm_when(st.when()))] = (st, xs)
+        for en in sorted({st.pin for st in getattr(plan, "en_states", [])}):     # three-state enabling
+            pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{en}/enable_power")
+            at = {f"h{k}": pt for k, pt in enumerate(pts)} | H.node_points(i1, i2, pts)
+            sts = [st for st in plan.en_states if st.pin == en]
+            for t, pt in at.items():
+                for st in sts:
+                    specs[(c, f"en_{st.tag('power')}_{t}")] = ("enable", plan, st, pt.slew * tu_,
+                                                               pt.load * cu_ + plan.load_offset)
+            enables[(c, plan.out, en)] = (sts, pts)
+    if sims is None:
+        js = {key: (_enable_job(*a[1:], workdir, key[1]) if a[0] == "enable" else
+                    _job(a[0], a[1], a[2], a[3], a[4], a[5], a[0].wf, workdir, key[1], *a[6:]))
+              for key, a in specs.items()}
+        run_jobs(list(js.values()), workers, label="power held-out")
+        states = {(k[0], w) for k, j in js.items() for w in j.meta["states"]}
+        sims = {"n": n, "charges": {k: _charges(j) for k, j in js.items()},
+                "leak": dc_leakage(states, corner, workdir, workers)}
+        print(f"[power] {len(js)} held-out decks, {len(states)} DC leakage points", file=sys.stderr)
+    sims_e = {k: _energies(s, k[0], sims["leak"]) for k, s in sims["charges"].items()}
+    e_res = corner.vdd * CHGTOL / H.TABLE_BOUND
+    rows = []
+    for key, tabs in sorted(lib["power"].items()):
+        c, pin, rel, when = key
+        base = {"cell": c, "pin": pin, "related_pin": rel, "when": when}
+        if rel and (c, pin, rel) in arcs:
+            arc, pts = arcs[(c, pin, rel)]
+            states = [s for s in arc.states if libread.norm_when(s.when()) == when] if when else arc.states
+            i1, i2 = plans[c].i1, plans[c].i2
+            for tn, edge in (("rise_power", True), ("fall_power", False)):
+                if tn not in tabs:
+                    continue
+
+                def val(t):   # the edge's energy at one simulated point, mean over the group's states
+                    e = [sims_e[(c, f"{s.tag()}_{t}")] for s in states]
+                    return float(np.mean([x[0] if x[2] == edge else x[1] for x in e]))
+                nodes = np.array([[val(f"n{a}_{b}") if (c, f"{states[0].tag()}_n{a}_{b}") in sims_e else np.nan
+                                   for b in range(len(i2))] for a in range(len(i1))])
+                model = [libread.interp((tabs[tn][0] / tu, tabs[tn][1] / cu, tabs[tn][2] / eu),
+                                        p.slew, p.load) * eu for p in pts]
+                ref = [val(f"h{k}") for k in range(len(pts))]
+                node = [libread.interp((np.array(i1), np.array(i2), nodes), p.slew, p.load) for p in pts]
+                rows.append(_row(base, tn, model, ref, node, tabs[tn][2], [(p.slew, p.load) for p in pts], e_res))
+        elif rel and (c, pin, rel) in enables:
+            sts, pts = enables[(c, pin, rel)]
+            i1, i2 = plans[c].i1, plans[c].i2
+            for tn, value in (("rise_power", 1), ("fall_power", 0)):
+                group = [st for st in sts if st.value == value]
+
+                def val(t):
+                    return float(np.mean([sims_e[(c, f"en_{st.tag('power')}_{t}")][0] for st in group]))
+                nodes = np.array([[val(f"n{a}_{b}") if (c, f"en_{group[0].tag('power')}_n{a}_{b}") in sims_e
+                                   else np.nan for b in range(len(i2))] for a in range(len(i1))])
+                model = [libread.interp((tabs[tn][0] / tu, tabs[tn][1] / cu, tabs[tn][2] / eu),
+                                        p.slew, p.load) * eu for p in pts]
+                ref = [val(f"h{k}") for k in range(len(pts))]
+                node = [libread.interp((np.array(i1), np.array(i2), nodes), p.slew, p.load) for p in pts]
+                rows.append(_row(base, tn, model, ref, node, tabs[tn][2], [(p.slew, p.load) for p in pts], e_res))
+        elif not rel:
+            if (c, pin, when) not in ins:
+                rows.append({**base, "table": "when", "ok": False, "worst": float("inf"), "median": float("inf"),
+                             "detail": "no input state of the netlist matches this when"})
+                continue
+            st, xs = ins[(c, pin, when)]
+            i1 = plans[c].i1
+            for tn, w in (("rise_power", 0), ("fall_power", 1)):
+                i1t, _, v = tabs[tn]
+                model = [float(np.interp(x, i1t / tu, v.reshape(-1))) for x in xs]
+                ref = [sims_e[(c, f"in_{st.tag()}_h{k}")][w] for k in range(len(xs))]
+                node = []
+                for x in xs:
+                    k = int(np.searchsorted(i1, x)) - 1
+                    u = (x - i1[k]) / (i1[k + 1] - i1[k])
+                    node.append((1 - u) * sims_e[(c, f"in_{st.tag()}_n{k}")][w]
+                                + u * sims_e[(c, f"in_{st.tag()}_n{k + 1}")][w])
+                rows.append(_row(base, tn, model, ref, node, v, [(x, None) for x in xs], e_res))
+        else:
+            rows.append({**base, "table": "arc", "ok": False, "worst": float("inf"), "median": float("inf"),
+                         "detail": "no arc of the netlist has this related pin"})
+    return rows, sims
+
+
+def plan_tu(plan):
+    return time_unit(plan.info["header"]["time_unit"])
+
+
+def plan_cu(plan):
+    return cap_unit(plan.info["header"]["capacitive_load_unit"])
+
+
+def _row(base, tn, model, ref, node, table, where, e_res):
+    """One table's verdict, as the timing check's (checks/heldout.py): error = (liberty - ngspice),
+    grid error = (the same interpolation of independent runs at the grid nodes - ngspice), table
+    error = (liberty - that node interpolation), each over max(|ngspice|, a tenth of the table's
+    largest |value|, e_res = vdd * CHGTOL / TABLE_BOUND: below that the decks' own charge
+    tolerance is more than a 1 % table check can resolve).  Passes when |error| <= BOUND, or when the excess is the grid's own:
+    |table error| <= TABLE_BOUND and |error| <= |grid error| + TABLE_BOUND at every point."""
+    model, ref, node = np.array(model), np.array(ref), np.array(node)
+    den = np.maximum(np.maximum(np.abs(ref), compare.POWER_FLOOR * float(np.max(np.abs(table)))), e_res)
+    err, grid, tab = (model - ref) / den, (node - ref) / den, (model - node) / den
+    k = int(np.argmax(np.abs(err)))
+    s, l = where[k]
+    at = f"slew {s:.4g}" + (f", load {l:.4g}" if l is not None else "")
+    plain = bool(np.max(np.abs(err)) <= BOUND)
+    explained = bool(np.max(np.abs(tab)) <= H.TABLE_BOUND and np.all(np.abs(err) <= np.abs(grid) + H.TABLE_BOUND))
+    return {**base, "table": tn, "worst": float(err[k]), "median": float(np.median(np.abs(err))),
+            "worst_grid": float(grid[np.argmax(np.abs(grid))]), "worst_table": float(tab[np.argmax(np.abs(tab))]),
+            "ok": plain or explained, "grid_explained": (not plain) and explained,
+            "detail": f"worst at {at} (library units): liberty {model[k] * 1e15:.3f} fJ, "
+                      f"ngspice {ref[k] * 1e15:.3f} fJ, grid error {grid[k]:+.1%}"}
+
+
+def flagged(rows):
+    return [(r["cell"], r["pin"], r["related_pin"], r["when"], r["table"]) for r in rows if r["ok"] is False]
+
+
+# ---- leakage -----------------------------------------------------------------------------------
+
+def dc_leakage(states, corner, workdir, workers=None) -> dict:
+    """{(cell, normalised when): (power the sources deliver, rail mean vdd*(I_VDD+I_VSS)/2)} in W
+    from one plain DC deck per state (templates/leakage_check.sp)."""
+    jobs = {}
+    for c, w in sorted(states):
+        sub = kit.get_cell(c)
+        lits = [x for x in w.split("&") if x]
+        side = [(x.lstrip("!"), 0 if x.startswith("!") else 1) for x in lits]
+        hi = [p for p, v in side if v]
+        deck = fill(template("leakage_check.sp"), CELL=c, STATE=w or "-", CORNER=corner.name,
+                    VDD=fmt(corner.vdd), TEMP=fmt(corner.temp), SECTION=corner.section,
+                    NETLIST=kit.stdcell_spice(),
+                    INCLUDES=".include diodes.lib" if kinds.classify(sub).kind == "antenna" else "* (no other models)",
+                    PINSOURCES="\n".join(f"Vpin_{p} {p} 0 {fmt(corner.vdd) if v else 0}" for p, v in side)
+                    or "* (no pins)", PORTS=" ".join(sub.ports),
+                    PINMEAS="\n".join(f".meas dc ip_{p.lower()} find i(Vpin_{p}) at=0"
+                                      for p in hi) or "* (no pin held high)")
+        j = Job(deck, Path(workdir) / c / f"lk_{w.replace('&', '_').replace('!', 'n') or 'all'}.sp",
+                f"leakage check of cell {c} state '{w or '-'}'", [], 0)
+        j.meta = (c, w, hi)
+        jobs[(c, w)] = j
+    run_jobs(list(jobs.values()), workers, label="leakage check")
+    out = {}
+    for k, j in jobs.items():
+        m = H.parse_meas(j.path.with_suffix(".log").read_text())
+        c, w, hi = j.meta
+        if "idd" not in m or "iss" not in m or any(f"ip_{p.lower()}" not in m for p in hi):
+            raise EpricError(f"{j.context}: a measure failed; deck {j.path}")
+        out[k] = (-corner.vdd * m["idd"] - sum(corner.vdd * m[f"ip_{p.lower()}"] for p in hi),
+                  corner.vdd * (m["iss"] - m["idd"]) / 2)
+    return out
+
+
+def check_leakage(lib_path, corner_name="tt", workdir=Path("build/validate_power"), cells=None, sims=None,
+                  workers=None):
+    """Every leakage_power state (and cell_leakage_power) of `lib_path` against a plain DC point."""
+    corner = kit.Corner.get(corner_name)
+    lib = libread.read(lib_path, cells)
+    hdr = libread.read_header(lib_path)
+    pu = power_unit(hdr["leakage_power_unit"])
+    names = sorted(set(lib["cell_leakage"]))
+    if sims is None:
+        sims = dc_leakage({(c, w) for c in names for w in ([w for (cc, w) in lib["leakage"] if cc == c] or [""])},
+                          corner, workdir, workers)
+    rows = []
+    for c in names:
+        states = [w for (cc, w) in lib["leakage"] if cc == c]
+        for w in states:
+            a, b = lib["leakage"][(c, w)] * pu, sims[(c, w)][0]
+            rows.append(_lrow(c, w, "leakage_power", a, b))
+        ref = np.mean([sims[(c, w)][0] for w in states]) if states else sims[(c, "")][0]
+        rows.append(_lrow(c, "", "cell_leakage_power", lib["cell_leakage"][c] * pu, ref))
+    return rows, sims
+
+
+def _lrow(c, w, table, a, b):
+    floor = 1e-15                                    # 1 fW: a state that leaks nothing (fill)
+    err = (a - b) / max(abs(b), floor)
+    return {"cell": c, "pin": "", "related_pin": "", "when": w, "table": table, "worst": float(err),
+            "median": float(abs(err)), "ok": bool(abs(err) <= LEAK_BOUND),
+            "detail": f"liberty {a * 1e12:.4g} pW, ngspice {b * 1e12:.4g} pW"}
+
+
+# ---- planted faults --------------------------------------------------------------------------
+
+def power_span(text, cell, pin, related, when):
+    """(start, end) of one internal_power group in the text of a Liberty file."""
+    import re
+    c0, c1 = libedit.cell_span(text, cell)
+    m = re.search(r"\n\s*pin \(\s*\"?%s\"?\s*\)" % re.escape(pin), text[c0:c1])
+    if not m:
+        raise EpricError(f"cell {cell}: no pin {pin}")
+    p0 = c0 + m.start() + 1
+    p1 = libedit._block_end(text, p0)
+    for g in re.finditer(r"internal_power \(\s*\)\s*\{", text[p0:p1]):
+        s = p0 + g.start()
+        e = libedit._block_end(text, s)
+        body = text[s:e]
+        rp = re.search(r'related_pin : "([^"]+)"', body)
+        w = re.search(r'when : "([^"]+)"', body)
+        if (rp.group(1) if rp else "") == related and libread.norm_when(w.group(1) if w else "") == libread.norm_when(when):
+            return s, e
+    raise EpricError(f"cell {cell} pin {pin}: no internal_power related_pin '{related}' when '{when}'")
+
+
+def scale_leakage(text, cell, factor):
+    import re
+    c0, c1 = libedit.cell_span(text, cell)
+    body = text[c0:c1]
+    body = re.sub(r"(cell_leakage_power : )([-0-9.eE+]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}", body)
+    body = re.sub(r"(leakage_power \(\) \{\s*value : )([-0-9.eE+]+)",
+                  lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}", body)
+    return text[:c0] + body + text[c1:]
+
+
+def pick_swap(rows, lib_path):
+    """The internal_power group whose rise and fall tables differ most (the smallest relative gap
+    over the table is largest): there a swap is a real fault beyond the bound."""
+    lib = libread.read(lib_path)
+    best = None
+    for key, tabs in lib["power"].items():
+        if not {"rise_power", "fall_power"} <= set(tabs):
+            continue
+        r, f = tabs["rise_power"][2], tabs["fall_power"][2]
+        gap = float(np.min(np.abs(r - f) / np.maximum(np.abs(f), 0.1 * np.max(np.abs(f)))))
+        mine = [x for x in rows if (x["cell"], x["pin"], x["related_pin"], x["when"]) == key]
+        if not mine or any(x["ok"] is not True for x in mine):
+            continue                           # only a group the clean check judged and passed
+        if best is None or gap > best[0]:
+            best = (gap, key)
+    if best is None:
+        raise EpricError("no internal_power group with rise and fall to swap")
+    return best[1]
+
+
+def plant_faults(lib_path, rows, sims, lrows, lsims, corner, workdir):
+    """Plant (1) rise_power/fall_power swapped on the group where they differ most, (2) one cell's
+    leakage x1000 (a pW library read as nW); each must be flagged on its own group only."""
+    text = Path(lib_path).read_text()
+    workdir = Path(workdir)
+    out = []
+    cells = sorted({r["cell"] for r in rows})
+    key = pick_swap(rows, lib_path)
+    s, e = power_span(text, *key)
+    f = workdir / "fault_power_swap.lib"
+    kit.atomic_write(f, text[:s] + libedit.swap_tables(text[s:e], "rise_power", "fall_power") + text[e:])
+    r2, _ = check_power(f, corner, workdir, cells=cells, sims=sims)
+    exp = [(*key, t) for t in ("rise_power", "fall_power")]
+    out.append(_record("rise_power/fall_power swapped", " ".join(x or "-" for x in key), exp, r2))
+    c = sorted({r["cell"] for r in lrows if r["table"] == "leakage_power"})[0]
+    f = workdir / "fault_leak_x1000.lib"
+    kit.atomic_write(f, scale_leakage(text, c, 1000.0))
+    r3, _ = check_leakage(f, corner, workdir, cells=sorted({r["cell"] for r in lrows}), sims=lsims)
+    exp = [(c, "", "", r["when"], r["table"]) for r in lrows if r["cell"] == c]
+    out.append(_record("leakage x1000 (leakage_power_unit 1pW, values in fW)", c, exp, r3))
+    return out
+
+
+def _record(name, target, expected, rows):
+    fl = flagged(rows)
+    bad = [x for x in rows if x["ok"] is False]
+    return {"fault": name, "target": target, "flagged": [list(x) for x in fl], "expected": [list(x) for x in expected],
+            "caught": bool(fl) and set(fl) == set(expected),
+            "exceeds_bound_x": max((abs(x["worst"]) / BOUND for x in bad), default=None),
+            "details": [f"{x['cell']} {x['pin']} {x['related_pin'] or '-'} {x['when'] or '-'} {x['table']}: {x['detail']}"
+                        for x in bad][:6]}

@@ -235,6 +235,84 @@ near the 20–80 % charge (A_N 2.2–3.3 fF, growing with the edge's length). Th
 planted −1.7 … −4.0 % (every launch faster), the kit's own Liberty −2.1 … 0.0 % (test). Kept; the figure against the
 kit stays on UNMET.md with this reason.
 
+## Power (`epric char` writes it; `make power-report` → `reports/power_<pvt>.md`)
+
+    epric power-report --lib L --corner tt [--heldout-cells ...]      # vs the kit, held-out, faults
+    epric design-energy --lib L --corner tt [--design tests/cases/adder4.v --top adder4]
+    make library-corners; make power-report CORNER=tt; make power-reports   # every PVT of PVTS
+
+Every `epric char` run writes `internal_power` and `leakage_power` (`epric/char/power.py`); no run
+is added for what the timing already simulates.
+- **Output edges**: the arc decks integrate the charge through `Vdd`, `Vss` and a 0 V source `Vload`
+  in series with the load over each edge's window (from the start of the input edge to the start of
+  the next one), in the same transient as the delays. `rise_power`/`fall_power` of each timing
+  group's related pin, per `when` state, on the delay table's own grid, template `POWER_7x7ds1`
+  from the shipped header; the default group holds the mean over the states (energy adds up over
+  events; the timing default is the worst). Three-state cells: the data arcs likewise, and the
+  enable pin's group holds the enabling edge (output from the opposite rail to its driven level),
+  from the enable decks' own transients.
+- **Input edges the output does not follow** (`templates/inpower.sp`, one deck per pin, 7
+  transitions per state): a pin in a side state where the output keeps its level (nand2 `A` with
+  `B`=0, mux2 `S` with `A0`=`A1`, a three-state data pin while Hi-Z, the enable pin with the output
+  keeping its level), mid-grid load, window input edge + 2 ns. One `internal_power` group per such
+  state with its `when`, template `passive_POWER_7x1ds1`; no group without `when` (below).
+- **Convention** (the kit's, measured): E = vdd·(Q_VDD + Q_VSS)/2 − vdd·|Q_load|/2 − ½·C_own·vdd²
+  − leakage × time. Q_VDD is the charge drawn from VDD over the window, Q_VSS the charge returned to
+  VSS, Q_load the charge into the load. Over a rise+fall cycle every node returns, so ΣQ_VDD = ΣQ_VSS
+  and the two first terms add up to vdd·Q_VDD, the energy drawn from VDD. The load's charge C_L·vdd
+  passes VDD on the rise and VSS on the fall: each edge carries half of it, so vdd·|Q_load|/2 =
+  ½C_L·vdd² comes off each edge, which is what OpenSTA adds per transition as switching power
+  (0.5·C·V²·rate). Hence rise + fall + 2·½C_L·vdd² + leakage·T = energy drawn from VDD per cycle
+  (`tests/test_power.py`: inv_1 at 300 fF against an independent run, within 0.5 %; both edges
+  positive, each under 5 % of ½C_L·vdd²). C_own is a three-state output's own Hi-Z capacitance
+  (written as the pin's `capacitance`, which OpenSTA adds to the net: measured, ebufn_2 with 10 fF
+  on Z switches 15.5 fF in `report_power`). Q_load is integrated, not taken as C_L·vdd: the same
+  integration rule on both sides cancels its discretisation error (inv_1 at 300 fF: 8 % of the
+  internal energy with the nominal value, 0.05 % with the integrated one, against a 0.25 ps /
+  reltol 1e-5 reference). Units from the header: capacitive_load_unit × voltage_unit² = 1 pJ;
+  leakage in leakage_power_unit (1 pW).
+- **Which convention the kit uses** (inv_1, typ 1.20 V, all 49 points): with the VDD energy alone
+  (rise = E_VDD − C_L·vdd², fall = E_VDD) rise comes out 2.56× the kit's (median) and fall negative
+  (−0.7 … −1.3 fJ at fast inputs: the rising input pushes charge back into VDD through the PMOS's
+  gate overlap); with the rail mean above 1.06× (rise) and 0.99× (fall); with the input source's
+  energy added 1.47× / 1.31×.
+- **Leakage** per state: DC operating points (`templates/leakage.sp`) of every input state (a
+  keeper's or antenna's pin; none for tie and decap cells), `when` over the inputs; the power every
+  source delivers to the cell (vdd·I_VDD plus each pin held high times its current).
+  `cell_leakage_power` is the mean over the states (as the kit's: inv_1 63.00 = (82.47 + 43.54)/2).
+  The transient windows subtract the states' vdd·(I_VDD + I_VSS)/2 before and after the input's 50 %
+  crossing. A fill cell has no device line: 0.
+- **OpenSTA 3.1.0 adds every input-pin group of a pin**, one without `when` too (measured: nand2b_1
+  `A_N` toggling with `B`=0 costs 6.37 fJ per toggle with the kit's Liberty, its `!B` group plus its
+  identical default group, against (4.07 + 2.31)/2 = 3.19 fJ in the tables; 2.97 fJ with ours, as
+  written). So epric writes input groups only with their `when`, and the output arcs carry the whole
+  energy of an event where the output switches.
+
+**Checks** (`epric/checks/power.py`, `epric/checks/energy.py`):
+- *held-out*: points strictly inside grid intervals (4 per arc, every state; 4 per input group;
+  every enabling edge) against plain `.tran` + `.meas integ` decks (`templates/power_check.sp`,
+  `power_enable_check.sp`), the leakage taken off from independent `.dc` points; the same rule as
+  the timing check: |error| ≤ 5 %, or the excess is the kit grid's bilinear interpolation (table
+  values within 1 % of independent runs at the grid nodes, error within the grid error + 1 %). The
+  error is over max(|E|, a tenth of the table's largest, vdd·chgtol/1 % = 1.2 fJ at 1.2 V): measured
+  reasons, an input edge's energy crosses zero (its gate charge flows back to a rail), and below
+  ~1 fJ the decks' charge tolerance (chgtol 1e-17 C) is more than a 1 % table check resolves
+  (a21oi_1 `A1` with `A2`=`B1`=1: 0.10 fJ, table and independent node run 0.0012 fJ apart).
+  Windows follow the definition: after an input edge the output does not follow, its energy drifts
+  with the window (slowly settling internal nodes: mux2_1 `A0` rising with `S`=1, `A1`=0 moves from
+  −0.390 to −0.341 fJ between 6.3 and 25 ns), so the held-out deck uses the same 2 ns.
+- *leakage*: every state and cell_leakage_power against a plain `.dc` deck (`templates/leakage_check.sp`).
+- *planted faults*, each caught on its own group only: rise_power/fall_power swapped on the group
+  where they differ most, one cell's leakage ×1000.
+- *whole design*: a design mapped by Yosys onto the library, at transistor level in ngspice with a
+  fixed vector sequence (the first vector repeated at the end), against OpenSTA `report_power`
+  after `read_vcd` of an Icarus run of the same vectors on the mapped netlist (the kit's cell models
+  in a run-time copy without their `ifnone` lines, delays from OpenSTA's `write_sdf` of the same
+  library so glitches happen where the gates make them); the kit's Liberty on the same netlist and
+  VCD beside ours. Bound 15 %.
+
+Results: see `reports/power_tt.md` (and the other PVTs').
+
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
     epric ring --stages 11 --cell sg13g2_inv_1 --load npass --wire met2:150um [--out DIR]
