@@ -6,9 +6,9 @@ fixed vector sequence, against OpenSTA's `report_power` fed the same activity.
 - ngspice (templates/design_energy.sp): the kit's transistor netlists of the mapped cells, every
   input a PWL source replaying the vectors (the last vector is the first again, so every node ends
   where it started), every output loaded; energy = vdd * charge drawn from VDD over the run;
-- activity: Icarus on the mapped netlist with the kit's cell models (a run-time copy under the
-  work folder without the 68 `ifnone` lines Icarus rejects) and the delays of OpenSTA's SDF of
-  the same library (so glitches are replayed where the gates make them), dumping a VCD;
+- activity: Icarus on the mapped netlist with the kit's cell models (sdf/icarus.py's run-time copy
+  under the work folder, without the `ifnone` paths Icarus rejects) and the delays of OpenSTA's SDF
+  of the same library (so glitches are replayed where the gates make them), dumping a VCD;
 - OpenSTA: read_vcd of that VCD, report_power; energy = total power x the run's length; the same
   netlist, VCD, input slew and loads with the kit's Liberty beside ours.
 """
@@ -61,23 +61,6 @@ def vectors(inputs, n=NVEC, seed=SEED):
     rng = np.random.default_rng(seed)
     vs = [dict(zip(inputs, map(int, rng.integers(0, 2, len(inputs))))) for _ in range(n)]
     return vs + [dict(vs[0])]
-
-
-def kit_models(dst: Path) -> Path:
-    """A run-time copy of the kit's Verilog cell models that Icarus compiles: every `ifnone` line
-    and the path under it removed, `timescale 1ns/1ps` (../shared/KIT-FACTS.md).  Never committed."""
-    src = kit.kit_dir() / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
-    lines, out, skip = src.read_text().splitlines(), [], False
-    for ln in lines:
-        if skip:
-            skip = False
-            continue
-        if ln.strip().startswith("ifnone"):
-            skip = not ln.strip().endswith(";")      # the path is on the next line
-            continue
-        out.append(ln.replace("`timescale 1ns/10ps", "`timescale 1ns/1ps"))
-    atomic_write(Path(dst), "\n".join(out) + "\n")
-    return Path(dst)
 
 
 def spice_energy(mapped: Path, top: str, vecs, corner, workdir: Path, load=OUT_LOAD) -> dict:
@@ -149,11 +132,11 @@ def icarus(mapped: Path, top: str, vecs, sdf: Path, workdir: Path) -> Path:
               CONNS=", ".join(f".{p}({p})" for p in ins + outs), STEPS="\n".join(steps), TAIL=f"{tail * 1e9:.6g}")
     tbf = Path(workdir) / f"{top}_tb.v"
     atomic_write(tbf, tb)
-    models = kit_models(Path(workdir) / "sg13g2_stdcell_icarus.v")
-    udp = kit.kit_dir() / "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
+    from epric.sdf.icarus import kit_verilog
+    models = kit_verilog(Path(workdir))          # the kit's models and UDPs, Icarus-compilable copy
     exe = Path(workdir) / f"{top}.vvp"
     p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax", "-o", str(exe), str(tbf),
-                        str(mapped), str(models), str(udp)], capture_output=True, text=True)
+                        str(mapped), str(models)], capture_output=True, text=True)
     if p.returncode:
         raise EpricError(f"iverilog failed on {tbf}: {(p.stdout + p.stderr)[-800:]}")
     p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
