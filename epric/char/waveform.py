@@ -72,13 +72,19 @@ def _run_deck(d: Path, name: str, deck: str) -> str:
     return p.stdout
 
 
+COARSE_TMAX = 1e-9      # coarse sweep: truncation-error control, this maximum step (see the deck)
+
+
 def _deck(corner, s, driver, cxs, write=None, tfac=1.0):
     # (TMAX * 0.9731: a PWL corner at an exact multiple of the maximum step made ngspice stop
     #  with "Timestep too small" at ff, every cx)
     hold = 100e-12 + 2 * s / 0.6 + 12 * s + 2e-9
+    fine = write is not None          # the final run, whose waveform is the shape: fixed fine step
+    tmax = tfac * 0.9731 * (min(s / 40, 2e-12) if fine else COARSE_TMAX)
     return fill(template("driver_waveform.sp"), SECTION=corner.section, NETLIST=kit.stdcell_spice(),
                 TEMP=fmt(corner.temp), VDD=fmt(corner.vdd), RAMP=fmt(s / 0.6), HOLD=fmt(hold),
-                TSTOP=fmt(2 * hold), TMAX=fmt(tfac * 0.9731 * min(s / 40, 2e-12)), DRIVER=driver,
+                TSTOP=fmt(2 * hold), TMAX=fmt(tmax), DRIVER=driver,
+                STEPOPT="" if fine else "trtol=0.7 chgtol=1e-17",
                 CXS=" ".join(fmt(c) for c in cxs), WRITE="" if write else "*", OUTFILE=write or "none.txt",
                 LO=fmt(0.2 * corner.vdd), HI=fmt(0.8 * corner.vdd))
 

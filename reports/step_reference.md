@@ -4,7 +4,7 @@
 
 - worst |difference| 0.367 % (bound 0.5 %, worst point), median 0.051 %; points over the bound: 0
 - worst at sg13g2_inv_1 A when '-' point (6, 0)
-- ngspice CPU: 32.0 s as characterised, 877.2 s for the reference (27x), single-point decks (each pays the ~0.25 s model loading that a 49-point deck shares)
+- ngspice CPU: 27.2 s as characterised, 735.4 s for the reference (27x), single-point decks (each pays the ~0.25 s model loading that a 49-point deck shares)
 
 | cell | pin | when | point | cell_rise % | cell_fall % | rise_transition % | fall_transition % |
 |---|---|---|---|---|---|---|---|
