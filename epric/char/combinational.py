@@ -37,7 +37,7 @@ SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edg
 CAP_POINT = (3, 3)   # (index_1, index_2) positions used for pin capacitance (mid-grid)
 T0 = 50e-12
 # Arc decks: no fixed fine step.  The step follows the circuit through ngspice's local truncation
-# error (templates/arc.sp: gear, trtol 0.7, chgtol 1e-17 -- the default chgtol 1e-14 C is ten
+# error (templates/arc.sp: gear, reltol 1e-3, trtol 0.07, chgtol 1e-17 -- the default chgtol 1e-14 C is ten
 # times a femtofarad node's whole charge, so the error check never bit); the maximum step only keeps
 # the settled stretches from being crossed in one leap.  The edges of the input PWL are breakpoints.
 # Measured against a 0.25 ps / reltol 1e-5 reference (make step-reference): README "Time step".
@@ -114,7 +114,7 @@ def _ports(sub):
     return " ".join(sub.ports)
 
 
-ARC_OPTIONS = ".option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17"   # as written in arc.sp
+ARC_OPTIONS = ".option method=gear reltol=1e-3 trtol=0.07 chgtol=1e-17"   # as written in arc.sp
 REF_OPTIONS = ".option method=gear reltol=1e-5"     # the step reference (make step-reference)
 REF_TMAX = 0.25e-12
 
@@ -141,13 +141,12 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
     tstep, tmax = (REF_TMAX, REF_TMAX) if reference else (ARC_TSTEP, ARC_TMAX)
     jobs = []
     times = {}                              # per point: the input's 50 % crossings and windows (power)
-    shp0 = waveform.shape(wf, i1[0] * tu)   # .param defaults; every point sets its own
     ptext = template("arc_point.sp")
     nd = -(-len(pts) // max(1, chunk))
     size = -(-len(pts) // nd)                       # equal decks: 49 points in 2 decks are 25 + 24
     for c0 in range(0, len(pts), size):
         part = pts[c0:c0 + size]
-        blocks, ids = [], []
+        blocks, ids, first = [], [], None
         for a, b in part:
             slew, cl = i1[a] * tu, i2[b] * cu + load_offset
             if cl <= 0:
@@ -161,16 +160,16 @@ def arc_jobs(sub, corner, header, state, i1, i2, maxcap, workdir: Path, netlist:
             pid = f"{a}_{b}"
             ids.append(pid)
             times[pid] = power.arc_times(shp, slew, T0, hold, tend)
-            blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), TH=fmt(hold), CL=fmt(cl),
+            pwl = waveform.pwl_numbers(shp, T0, slew, v, T0 + hold)
+            first = first or (pwl, cl)
+            blocks.append(fill(ptext, ID=pid, SLEW=fmt(slew), CL=fmt(cl), PWL=pwl,
                                TSTEP=fmt(tstep), TSTOP=fmt(tstop), TEND=fmt(tend), TMAX=fmt(tmax),
                                PIN=state.pin, OUT=state.out, VMID=fmt(th["in_r"] * v),
                                E1=e1, E2=e2, T2=fmt(T0 + hold),
-                               VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1],
-                               KALTER="\n".join(f"alterparam {x}" for x in waveform.kparams(shp))))
+                               VS1A=s1[0], VS1B=s1[1], VS2A=s2[0], VS2B=s2[1]))
         deck = fill(template("arc.sp"), ARC=f"{state.pin}->{state.out} when '{state.when()}'",
                     CELL=sub.name, CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp),
-                    VIN=waveform.pwl_param(shp0, "t0", "slew", "vdd", "t0+th"),
-                    KPARAMS=" ".join(waveform.kparams(shp0)),
+                    VIN=first[0], CL0=fmt(first[1]),
                     SECTION=corner.section, NETLIST=netlist, PIN=state.pin, SIDE=_side_sources(state),
                     PORTS=_ports(sub), OUT=state.out, POINTS="\n".join(blocks))
         if ARC_OPTIONS not in deck:
@@ -223,7 +222,8 @@ def cap_jobs(sub, corner, header, states, i1, i2, workdir: Path, netlist: Path, 
     side, params = _side_params(states)
     stext = template("pincap_state.sp")
     blocks = [fill(stext, ID=st.tag(), STATE=st.when() or "-",
-                   SALTER="\n".join(f"alterparam vs_{p}={fmt(corner.vdd) if v else 0}" for p, v in st.side)
+                   SALTER="\n".join(f"alter @vside_{p.lower()}[dc] = {fmt(corner.vdd) if v else 0}"
+                                     for p, v in st.side)
                    or "* (no side inputs)",
                    TSTEP=fmt(ARC_TSTEP), TSTOP=fmt(tstop), TMAX=fmt(ARC_TMAX),
                    T0=fmt(T0), T1=fmt(T0 + slew * waveform.offsets(wf, "rise", th["hi_r"])),

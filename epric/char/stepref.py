@@ -79,7 +79,7 @@ def write_report(data: dict, md: Path, js: Path | None = None):
              f"`make step-reference`: {data['points']} table points of {len(data['cells'])} cells "
              f"(every arc state's smallest-slew x smallest-load point and two rotating mid/large points), "
              f"each run one point per deck as characterisation runs it (templates/arc.sp: truncation-error "
-             f"control, gear, reltol 1e-4, trtol 0.7, chgtol 1e-17, 1 ns maximum step) and with a 0.25 ps "
+             f"control, gear, reltol 1e-3, trtol 0.07, chgtol 1e-17, 1 ns maximum step, input and load set by alter) and with a 0.25 ps "
              f"maximum step and reltol 1e-5.", "",
              f"- worst |difference| {data['worst_pct']:.3f} % (bound {data['tol_pct']} %, worst point), "
              f"median {data['median_pct']:.3f} %; points over the bound: {data['over']}",

@@ -30,6 +30,7 @@ from epric.units import cap_unit, time_unit
 
 DISABLE_FRAC = 0.1     # the driver current has fallen to 10 % of its driven value
 PRE_OPEN = 20e-12      # the precharge switch opens this long before the enabling edge starts
+EDGE_T0 = 100e-12      # the enable pin's edge starts here (the deck's .param t0)
 EN_SETTLE = 3e-9       # window after the enabling edge: 3 ns + 15 ns * cl / max_cap (as arc decks)
 
 
@@ -131,15 +132,14 @@ class Plan(comb.Plan):
         vmid = fmt(th["in_r"] * v)
         pts = ([(a, b) for a in range(len(self.i1)) for b in range(len(self.i2))] if kind == "enable"
                else [(a, 0) for a in range(len(self.i1))])
-        shp0 = waveform.shape(self.wf, self.i1[0] * tu)
-        blocks, times = [], {}
+        blocks, times, first = [], {}, None
         for a, b in pts:
             slew, cl = self.i1[a] * tu, self.i2[b] * cu + self.load_offset
             shp = waveform.shape(self.wf, slew)
             span = slew * waveform.span(shp)
-            t0 = 100e-12 + PRE_OPEN
+            t0 = EDGE_T0 + PRE_OPEN
             tend = t0 + span + EN_SETTLE + 15e-9 * cl / (self.maxcap * cu)
-            times[f"{a}_{b}"] = (t0 + slew * waveform.offsets(shp, en_edge, 0.5), tend)
+            times[f"{a}_{b}"] = (EDGE_T0 + slew * waveform.offsets(shp, en_edge, 0.5), tend)
             if kind == "enable":
                 lo, hi = fmt(th["lo_r"] * v), fmt(th["hi_r"] * v)
                 s_a, s_b = (lo, hi) if out_edge == "rise" else (hi, lo)
@@ -161,8 +161,13 @@ class Plan(comb.Plan):
                     "meas tran epm_s trig i(Vz) val=$&epm_i8 cross=1 targ i(Vz) val=$&epm_i2 cross=1",
                     f"meas tran epm_v find i(Vz) at={fmt(tend)}",
                     "let epm_qd=0", "let epm_qs=0", "let epm_ql=0"])
+            pwl = waveform.pwl_numbers(shp, EDGE_T0 if en_edge == "rise" else None, slew, v,
+                                       EDGE_T0 if en_edge == "fall" else None)
+            first = first or (pwl, cl)
+            alter = ([f"alter @cl[capacitance] = {fmt(cl)}"] if kind == "enable" else []) + \
+                [f"alter @ven[pwl] = [ {pwl} ]"]
             blocks.append(fill(template("tristate_point.sp"), ID=f"{a}_{b}", SLEW=fmt(slew), CL=fmt(cl),
-                               KALTER="\n".join(f"alterparam {x}" for x in waveform.kparams(shp)),
+                               ALTER="\n".join(alter),
                                TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tend + 100e-12), TMAX=fmt(comb.ARC_TMAX),
                                MEAS=meas))
         if kind == "enable":
@@ -176,9 +181,9 @@ class Plan(comb.Plan):
         side = "\n".join(f"Vside_{p} {p} 0 {'{vdd}' if x else '0'}" for p, x in st.side) or "* (no side inputs)"
         deck = fill(template("tristate.sp"), KIND=kind, CELL=self.sub.name, PIN=st.pin, OUT=self.out,
                     STATE=st.when() or "-", CORNER=self.corner.name, VDD=fmt(v), TEMP=fmt(self.corner.temp),
-                    IFRAC=f"{DISABLE_FRAC:g}", ZMODE=0, KPARAMS=" ".join(waveform.kparams(shp0)),
+                    IFRAC=f"{DISABLE_FRAC:g}", ZMODE=0, T0=fmt(EDGE_T0), CL0=fmt(first[1]),
                     SECTION=self.corner.section, NETLIST=self.netlist,
-                    VIN=waveform.pwl_edge_param(shp0, en_edge, "t0", "slew", "vdd"), SIDE=side,
+                    VIN=first[0], SIDE=side,
                     PORTS=" ".join(self.sub.ports), LOAD=load, POINTS="\n".join(blocks))
         if comb.ARC_OPTIONS not in deck:
             raise EpricError(f"templates/tristate.sp: options line is not '{comb.ARC_OPTIONS}'")

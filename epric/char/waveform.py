@@ -265,6 +265,22 @@ def pwl_edge_param(shp: dict, edge: str, start: str, slew: str, vdd: str) -> str
     return "PWL(" + " ".join(pts) + ")"
 
 
+def pwl_numbers(shp: dict, t_rise: float | None, slew: float, vdd: float, t_fall: float | None = None) -> str:
+    """The same points as pwl_param / pwl_edge_param, as literal numbers (s, V): a rising edge at
+    t_rise and/or a falling edge at t_fall, each stretched so that its 20-80 % time is `slew`.
+    For `alter @vin[pwl] = [ ... ]` inside a .control loop, which changes the source without
+    `reset` (a reset re-builds every device: ~40 ms a point, a fifth of a mux2_1 point's CPU)."""
+    pts = [(0.0, 0.0 if t_rise is not None else vdd)]
+    for at, e, rising in ((t_rise, "rise", True), (t_fall, "fall", False)):
+        if at is None:
+            continue
+        k0 = shp[e][0][0]
+        for k, lev in shp[e]:
+            pts.append((at + slew * (k - k0), vdd * (lev if rising else 1 - lev)))
+        pts.append((at + slew * _rail_k(shp[e]), vdd if rising else 0.0))
+    return " ".join(f"{t:.10g} {v:.10g}" for t, v in pts)
+
+
 def _rail_k(edge) -> float:
     """Time from an edge's first level to where its PWL reaches the rail, in units of the
     20-80 % transition (5 % past its last level, plus 0.01)."""

@@ -1,9 +1,6 @@
 * ---- point @ID@: input transition @SLEW@ s, load @CL@ F
-alterparam slew=@SLEW@
-alterparam th=@TH@
-alterparam cl=@CL@
-@KALTER@
-reset
+alter @cl[capacitance] = @CL@
+alter @vin[pwl] = [ @PWL@ ]
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let epm_d1=-1
 let epm_s1=-1

@@ -6,7 +6,7 @@
 * cx can be tuned until w's transition is the table's index_1; the final run (WRITE) writes w
 * out, and Python normalises its two edges (time in units of the 20-80 % transition).
 * The coarse sweep only brackets cx (its 20-80 % times, to ~0.2 %): its step follows ngspice's
-* truncation-error control (trtol 0.7, chgtol 1e-17, as the arc decks), 35x less CPU than the
+* truncation-error control (trtol 0.7, chgtol 1e-17), 35x less CPU than the
 * fixed fine step; the final run, whose waveform becomes the shape, keeps the fixed fine step.
 *
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp

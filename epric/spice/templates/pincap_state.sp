@@ -1,6 +1,5 @@
 * ---- side-input state @ID@: @STATE@
 @SALTER@
-reset
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let epm_qr=-1
 let epm_qf=-1

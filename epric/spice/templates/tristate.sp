@@ -13,18 +13,20 @@
 * current's fall to @IFRAC@ of its driven value; transition: its fall from 80 % to 20 %.  The load
 * plays no part (the output is held), so every column of a disable table is the same.
 *
+* Each point sets its enable edge (alter @ven[pwl], literal times and volts) and, for enable
+* tables, its load (alter @cl[capacitance]) without `reset` (as arc.sp).
+*
 * Run by hand:  PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b thisfile.sp  (kit .spiceinit beside it)
 
-.param vdd=@VDD@ slew=100p t0=100p cl=10f vpre=0 zmode=@ZMODE@
-.param @KPARAMS@
+.param vdd=@VDD@ t0=@T0@ cl=@CL0@ vpre=0 zmode=@ZMODE@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17
+.option method=gear reltol=1e-3 trtol=0.07 chgtol=1e-17
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Ven @PIN@ 0 @VIN@
+Ven @PIN@ 0 PWL(@VIN@)
 @SIDE@
 Xdut @PORTS@ @CELL@
 @LOAD@

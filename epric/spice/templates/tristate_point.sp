@@ -1,8 +1,5 @@
 * ---- point @ID@: input transition @SLEW@ s, load @CL@ F
-alterparam slew=@SLEW@
-alterparam cl=@CL@
-@KALTER@
-reset
+@ALTER@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 let epm_d=-1
 let epm_s=-1
