@@ -64,7 +64,7 @@ def test_arc_deck_for_every_input_pin_of_every_cell():
             text = char.fill(char.template("arc_point.sp"), ID="0_0", SLEW="1e-11", TH="1e-9", CL="1e-15",
                              TSTEP="1e-11", TSTOP="2e-9", TEND="2e-9", TMAX="1e-9", PIN=pin, OUT=ports[0],
                              VMID="0.6", E1="rise", E2="fall", T2="1e-9", VS1A="0.24", VS1B="0.96",
-                             VS2A="0.96", VS2B="0.24", KALTER="")
+                             VS2A="0.96", VS2B="0.24", PWL="0 0 1e-10 1.2")
             assert not (control_vectors(text) & ns), (name, pin)
 
 
