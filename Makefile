@@ -46,7 +46,7 @@ report: lib
 	$(EPRIC) report --lib $(MERGED) --corner $(CORNER)
 
 bench:
-	python3 scripts/bench_char.py
+	python3 scripts/bench_char.py --max-ms 150
 
 # the arc decks' time step against a 0.25 ps / reltol 1e-5 reference, 78 points of the eight cells
 .PHONY: step-reference bench-library

@@ -3,7 +3,10 @@
 edges come from the shared cache, so tuning is timed only when they are not cached yet) and print
 wall time, points, ngspice CPU, CPU per point and the pool's efficiency (CPU / (pool wall x workers)).
 
-    python3 scripts/bench_char.py [--cells a,b,...] [--corner tt] [--jobs N]
+    python3 scripts/bench_char.py [--cells a,b,...] [--corner tt] [--jobs N] [--max-ms M]
+
+--max-ms: exit 1 when the ngspice CPU per point exceeds M ms (make bench: the eight cells at tt,
+150 ms, issue 13's figure).
 """
 import argparse
 import re
@@ -17,6 +20,7 @@ ap = argparse.ArgumentParser()
 ap.add_argument("--cells", default=None)
 ap.add_argument("--corner", default="tt")
 ap.add_argument("--jobs", default=None)
+ap.add_argument("--max-ms", type=float, default=None)
 a = ap.parse_args()
 work = tempfile.mkdtemp(prefix="epric_bench_", dir="/tmp")
 cmd = [sys.executable, "-m", "epric.cli", "char", "--out", f"{work}/lib", "--work", work,
@@ -39,3 +43,5 @@ npts, decks, cwall, pool, workers, cpu = int(m[1]), int(m[2]), float(m[3]), floa
 print(f"bench {a.corner}: wall {wall:.1f} s (char {cwall:.1f} s, pool {pool:.1f} s) on {workers} workers; "
       f"{npts} points in {decks} decks; ngspice CPU {cpu:.1f} s; CPU/point {cpu / npts * 1000:.0f} ms; "
       f"pool efficiency {cpu / (pool * workers):.2f}")
+if a.max_ms is not None and cpu / npts * 1000 > a.max_ms:
+    sys.exit(f"bench: {cpu / npts * 1000:.0f} ms ngspice CPU per point exceeds {a.max_ms:g} ms")
