@@ -89,15 +89,21 @@ def _case(text):
     return out
 
 
-def cmd_dcalc(a):
-    from epric.dcalc import compare, design, engine
-    from epric.netlist import spef as spef_mod
+def _design_files(a):
+    """(Verilog, SPEF, [Liberty]) of dcalc/sdf: the SPEF and Liberty default to the Verilog's name."""
     v = Path(a.verilog)
     spef = Path(a.spef or v.with_suffix(".spef"))
     libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
     for f in [v, spef, *libs]:
         if not f.is_file():
             raise EpricError(f"file not found: {f}" + ("  (give --lib)" if f in libs and not a.lib else ""))
+    return v, spef, libs
+
+
+def cmd_dcalc(a):
+    from epric.dcalc import compare, design, engine
+    from epric.netlist import spef as spef_mod
+    v, spef, libs = _design_files(a)
     nets = spef_mod.read(spef)["nets"]
     if engine.is_ring(v, nets):                      # a ring keeps its loop report
         deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
@@ -109,6 +115,8 @@ def cmd_dcalc(a):
             print(compare.to_json(cmp))
         else:
             print(compare.table(cmp))
+            print()
+            print(compare.split_text(cmp, a.wire))
             r = cmp["results"][a.wire]
             print(f"(--wire {a.wire}: loop {r['loop'] * 1e12:.1f} ps" +
                   (f", {r['loop_error']:+.1%} vs ngspice)" if "loop_error" in r else ")"))
@@ -121,6 +129,8 @@ def cmd_dcalc(a):
         print(design.to_json(cmp))
     else:
         print(design.tables(cmp))
+        print()
+        print(design.nets_text(cmp))
         if a.to:
             print()
             print(design.path_text(cmp["path"]))
@@ -129,12 +139,7 @@ def cmd_dcalc(a):
 def cmd_sdf(a):
     from epric.kit import Corner
     from epric.sdf import flow
-    v = Path(a.verilog)
-    spef = Path(a.spef or v.with_suffix(".spef"))
-    libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
-    for f in [v, spef, *libs]:
-        if not f.is_file():
-            raise EpricError(f"file not found: {f}" + ("  (give --lib)" if f in libs and not a.lib else ""))
+    v, spef, libs = _design_files(a)
     deck = Path(a.deck) if a.deck else None
     if deck and not deck.is_file():
         raise EpricError(f"file not found: {deck}")

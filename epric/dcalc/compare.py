@@ -185,6 +185,20 @@ def table(cmp) -> str:
     return "\n".join(L)
 
 
+def split_text(cmp, method="awe3") -> str:
+    """Per stage, the chosen model's gate and wire delays, load transition, Ceff and Rd, rise / fall."""
+    r = cmp["results"][method]
+    L = [f"{method} per stage: gate / wire delay, transition at the next input (ps), Ceff (fF), Rd (ohm); rise | fall"]
+    for d in r["stages"]:
+        cells = []
+        for e in ("rise", "fall"):
+            det = d[f"detail_{e}"]
+            c = f", Ceff {det['ceff'] * 1e15:.2f}, Rd {det['rd']:.0f}" if "ceff" in det else ""
+            cells.append(f"{d[f'gate_{e}'] * 1e12:7.1f} / {d[f'wire_{e}'] * 1e12:6.2f}, {d[f'slew_{e}'] * 1e12:6.1f}{c}")
+        L.append(f"{d['inst']:6} " + " | ".join(cells))
+    return "\n".join(L)
+
+
 def to_json(cmp) -> str:
     return json.dumps(cmp, indent=1, default=lambda o: o if not hasattr(o, "item") else o.item())
 

@@ -17,15 +17,13 @@ open; their side inputs and the stage's are tied to the constants the netlist gi
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 from epric import EpricError
 
 from epric import kit
-from epric.kit import atomic_write, prepare_rundir, sim_env
 from epric.netlist import spef
-from epric.spice.run import fmt, fill, template
+from epric.spice.run import fmt, fill, run_deck, template
 from epric.checks.heldout import parse_meas
 
 T0 = 100e-12
@@ -111,14 +109,8 @@ def run(specs: list, corner, workdir: Path, name: str, cells_spice=None, header=
                 NETLIST=kit.stdcell_spice(), CELLNET=cells_line, TEMP=fmt(corner.temp), VDD=fmt(corner.vdd),
                 T0=fmt(T0), HOLD=fmt(hold), CIRCUITS="\n".join(lines), TSTOP=fmt(T0 + 2 * hold),
                 TMAX=fmt(min(20e-12, hold / 200)), MEAS="\n".join(meas))
-    wd = prepare_rundir(Path(workdir))
-    f = wd / f"stages_{name}.sp"
-    atomic_write(f, deck)
-    p = subprocess.run(["ngspice", "-b", f.name], cwd=wd, env=sim_env(), capture_output=True, text=True)
-    atomic_write(f.with_suffix(".log"), p.stdout + p.stderr)
-    if p.returncode:
-        raise EpricError(f"ngspice failed on {f} (exit {p.returncode})")
-    m = parse_meas(p.stdout)
+    f, stdout = run_deck(Path(workdir), f"stages_{name}.sp", deck)
+    m = parse_meas(stdout)
     out = {}
     vdd = corner.vdd
     for k, sp in enumerate(specs):

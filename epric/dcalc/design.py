@@ -169,6 +169,21 @@ def path_table(cmp, to: str) -> list:
     return out
 
 
+def nets_text(cmp) -> str:
+    """Every net of the primary model: per output edge the driver pin's gate delay, transition,
+    Ceff and Rd, and each sink's wire delay and transition (ps, fF, ohm)."""
+    m = cmp["primary"]
+    L = [f"nets ({m}): driver pin gate delay / transition, Ceff, Rd; each sink wire delay / transition (ps)"]
+    for n in cmp["results"][m]["nets"]:
+        d = n["detail"]
+        extra = (f", Ceff {d['ceff'] * 1e15:.2f} fF of {d['C'] * 1e15:.2f} fF, Rd {d['rd']:.0f} ohm"
+                 if "ceff" in d else f", C {d.get('C', 0) * 1e15:.2f} fF")
+        L.append(f"  {n['net']:8} {n['edge']:4} {n['driver']:10} {n['gate'] * 1e12:8.1f} / {n['slew'] * 1e12:6.1f}{extra}")
+        for sk, x in n["sinks"].items():
+            L.append(f"  {'':8} {'':4}   -> {sk:10} {x['wire'] * 1e12:8.2f} / {x['slew'] * 1e12:6.1f}")
+    return "\n".join(L)
+
+
 def path_text(paths) -> str:
     def cell(x):
         return f"{x['t'] * 1e12:.1f}/{x['slew'] * 1e12:.1f}" if x else "-"

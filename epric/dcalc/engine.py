@@ -21,9 +21,10 @@ delays with self-consistent slews (loop delay = one lap).
 from __future__ import annotations
 
 import itertools
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from epric import EpricError
 
@@ -40,6 +41,7 @@ LAPS = 4
 INITIAL_SLEW = 100e-12
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
+SEQ_TYPES = ("rising_edge", "falling_edge", "clear", "preset")     # a sequential cell's delay arcs
 
 
 @dataclass
@@ -51,6 +53,7 @@ class Lib:
     sense: dict = field(default_factory=dict)
     function: dict = field(default_factory=dict)
     sdf_cond: dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)   # (cell, pin, related:type, table) -> table
     lo: float = 0.2
     hi: float = 0.8
     mid: float = 0.5
@@ -83,8 +86,25 @@ class Lib:
 
     def outputs(self, cell):
         outs = {o for c, o in self.function if c == cell}
-        outs |= {k[1] for k in self.arcs if k[0] == cell and ":" not in k[2]}
+        outs |= {k[1] for k in self.arcs if k[0] == cell and (":" not in k[2] or k[2].split(":")[1] in SEQ_TYPES)}
         return sorted(outs)
+
+    def seq_groups(self, cell, out):
+        """[(related pin, timing_type, when, timing_sense)] of a sequential output's delay arcs
+        (clock-to-output, clear, preset)."""
+        out_ = []
+        for k in self.arcs:
+            if k[0] == cell and k[1] == out and ":" in k[2]:
+                pin, tt = k[2].split(":", 1)
+                if tt in SEQ_TYPES:
+                    out_.append((pin, tt, k[3], self.sense.get(k, "").strip('"')))
+        return out_
+
+    def is_sequential(self, cell):
+        return any(self.seq_groups(cell, o) for o in self.outputs(cell))
+
+    def has_table(self, cell, out, pin, when, table):
+        return table in self.arcs.get((cell, out, pin, when), {})
 
     def groups(self, cell, out, pin):
         """[(when, timing_sense)] of the combinational groups pin -> out."""
@@ -99,7 +119,7 @@ class Lib:
 
 
 def load_libs(paths) -> Lib:
-    arcs, pins, units, sense, func, cond = {}, {}, set(), {}, {}, {}
+    arcs, pins, units, sense, func, cond, cons = {}, {}, set(), {}, {}, {}, {}
     for p in paths:
         d = libread.read(p)
         h = libread.read_header(p)
@@ -109,10 +129,11 @@ def load_libs(paths) -> Lib:
         sense.update(d["sense"])
         func.update(d["function"])
         cond.update(d["sdf_cond"])
+        cons.update(d.get("constraints", {}))
     if len(units) != 1:
         raise EpricError(f"Liberty files disagree on units: {units}")
     tu, cu = units.pop()
-    return Lib(arcs, pins, tu, cu, sense, func, cond)
+    return Lib(arcs, pins, tu, cu, sense, func, cond, cons)
 
 
 def plausibility(nets: dict, margin: float = 3.0):
@@ -182,6 +203,16 @@ def edge_pairs(sense):
     if sense == "negative_unate":
         return [("rise", "fall"), ("fall", "rise")]
     return [("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")]
+
+
+def seq_edge_pairs(ttype, sense):
+    """(input edge, output edge) of a sequential arc: a clock's active edge to either output edge;
+    clear/preset by their timing_sense."""
+    if ttype == "rising_edge":
+        return [("rise", "rise"), ("rise", "fall")]
+    if ttype == "falling_edge":
+        return [("fall", "rise"), ("fall", "fall")]
+    return edge_pairs(sense)
 
 
 def chosen_groups(lib, cell, out, pin, known):
@@ -277,6 +308,8 @@ def constants(d, lib, nets, case: dict):
     while changed:
         changed = False
         for i in d.insts:
+            if lib.is_sequential(i.cell):       # a stored state: never a constant here
+                continue
             known = {p: (0 if n == verilog.CONST0 else 1 if n == verilog.CONST1 else val.get(n))
                      for p, n in i.conns.items() if p in lib.inputs(i.cell)}
             for o in lib.outputs(i.cell):
@@ -293,7 +326,11 @@ def constants(d, lib, nets, case: dict):
 def _topo(d, lib, nets):
     """Instances in topological order, or None if there is a combinational loop."""
     drv = {ni.name: ni.driver.split(":")[0] for ni in nets.values() if ni.driver and ":" in ni.driver}
-    deps = {i.name: {drv[n] for p, n in i.conns.items() if p in lib.inputs(i.cell) and n in drv}
+    def timing_inputs(i):
+        if lib.is_sequential(i.cell):      # a flop's output waits for its clock and async pins only
+            return {pin for o in lib.outputs(i.cell) for pin, *_ in lib.seq_groups(i.cell, o)}
+        return set(lib.inputs(i.cell))
+    deps = {i.name: {drv[n] for p, n in i.conns.items() if p in timing_inputs(i) and n in drv}
             for i in d.insts}
     order, done = [], set()
     while len(order) < len(d.insts):
@@ -373,7 +410,21 @@ def design_timing(vfile, spef_file, lib_files, method="awe3", case=None, launch=
                 continue
             ni = nets[n]
             best = {}
-            for p in lib.inputs(i.cell):
+            for p, tt, w, sense in lib.seq_groups(i.cell, o):     # clock-to-output, clear, preset
+                src = f"{i.name}:{p}"
+                if src not in arr:
+                    continue
+                side.add("sequential")
+                for e_in, e_out in seq_edge_pairs(tt, sense):
+                    a = arr[src].get(e_in)
+                    if a is None or not lib.has_table(i.cell, o, f"{p}:{tt}", w, f"cell_{e_out}"):
+                        continue
+                    res = _net_calc(method, lib, ni, lib.driver(i.cell, o, f"{p}:{tt}", w, e_out, a["slew"]),
+                                    e_out, port_loads, cache)
+                    t = a["t"] + res["gate"]
+                    if e_out not in best or t > best[e_out][0]:
+                        best[e_out] = (t, res, p, e_in, w, f"{tt} {e_in} {p}", a)
+            for p in ([] if lib.is_sequential(i.cell) else lib.inputs(i.cell)):
                 src = f"{i.name}:{p}"
                 if src not in arr or known.get(p) is not None:
                     continue
@@ -429,7 +480,20 @@ def arc_delays(vfile, spef_file, lib_files, method, res, check=False, port_loads
             ni = nets.get(n) if n else None
             if ni is None:
                 ni = NetInfo(f"{i.name}:{o}", None, f"{i.name}:{o}", [])
-            for p in lib.inputs(i.cell):
+            for p, tt, w, sense in lib.seq_groups(i.cell, o):
+                a = res["arrivals"].get(f"{i.name}:{p}", {})
+                row = {"inst": i.name, "cell": i.cell, "in_pin": p, "out_pin": o, "when": w, "sdf_cond": "",
+                       "rise": None, "fall": None, "in_edge": None}
+                for e_in, e_out in seq_edge_pairs(tt, sense):
+                    if not lib.has_table(i.cell, o, f"{p}:{tt}", w, f"cell_{e_out}"):
+                        continue
+                    s_in = a.get(e_in, {}).get("slew", INITIAL_SLEW)
+                    r = _net_calc(method, lib, ni, lib.driver(i.cell, o, f"{p}:{tt}", w, e_out, s_in), e_out,
+                                  port_loads or {}, cache)
+                    row[e_out] = max(row[e_out] or 0.0, r["gate"])
+                    row["in_edge"] = e_in if row["in_edge"] in (None, e_in) else "both"
+                out.append(row)
+            for p in ([] if lib.is_sequential(i.cell) else lib.inputs(i.cell)):
                 a = res["arrivals"].get(f"{i.name}:{p}", {})
                 for w, sense in lib.groups(i.cell, o, p):
                     row = {"inst": i.name, "cell": i.cell, "in_pin": p, "out_pin": o, "when": w,
@@ -440,6 +504,43 @@ def arc_delays(vfile, spef_file, lib_files, method, res, check=False, port_loads
                                       port_loads or {}, cache)
                         row[e_out] = max(row[e_out] or 0.0, r["gate"])
                     out.append(row)
+    return out
+
+
+CHECK_KINDS = {"setup": "SETUP", "hold": "HOLD", "recovery": "RECOVERY", "removal": "REMOVAL"}
+
+
+def check_values(vfile, spef_file, lib_files, res, check=False) -> list:
+    """The timing checks of every sequential instance from the Liberty's constraint tables at the
+    transitions of `res`: [{'inst', 'cell', 'kind' (SETUP|HOLD|RECOVERY|REMOVAL|WIDTH), 'pin',
+    'pin_edge', 'related', 'related_edge', 'value'}].  setup/hold/recovery/removal_<rising|falling>:
+    rise_constraint for the constrained pin rising, fall_constraint falling; min_pulse_width:
+    rise_constraint for a high pulse (posedge), fall_constraint low (negedge).  non_seq_* checks
+    have no SDF check of their own and are left out."""
+    d = verilog.read_design(vfile)
+    lib = load_libs(lib_files)
+    out = []
+    for i in d.insts:
+        for (cell, pin, rel, table), tab in sorted(lib.constraints.items(), key=lambda x: x[0]):
+            if cell != i.cell or ":" not in rel:
+                continue
+            rpin, tt = rel.split(":", 1)
+            e_pin = "rise" if table == "rise_constraint" else "fall"
+            s_pin = res["arrivals"].get(f"{i.name}:{pin}", {}).get(e_pin, {}).get("slew", INITIAL_SLEW)
+            i1, i2, v = tab
+            if tt == "min_pulse_width":
+                val = float(np.interp(s_pin / lib.tu, i1, v)) * lib.tu
+                out.append({"inst": i.name, "cell": cell, "kind": "WIDTH", "pin": pin, "pin_edge": e_pin,
+                            "related": None, "related_edge": None, "value": val})
+                continue
+            kind = tt.split("_")[0]
+            if kind not in CHECK_KINDS or tt.startswith("non_seq"):
+                continue
+            e_rel = "rise" if tt.endswith("_rising") else "fall"
+            s_rel = res["arrivals"].get(f"{i.name}:{rpin}", {}).get(e_rel, {}).get("slew", INITIAL_SLEW)
+            val = libread.interp((i1, i2, v), s_pin / lib.tu, s_rel / lib.tu) * lib.tu
+            out.append({"inst": i.name, "cell": cell, "kind": CHECK_KINDS[kind], "pin": pin, "pin_edge": e_pin,
+                        "related": rpin, "related_edge": e_rel, "value": val})
     return out
 
 

@@ -3,15 +3,13 @@ with every SPEF net's R and C, one launch port driven by the characterisation's 
 the other ports tied to their constants; arrival and transition at every pin from ngspice."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 from epric import EpricError
 
 from epric import kit
-from epric.kit import atomic_write, prepare_rundir, sim_env
 from epric.netlist import spef, verilog
-from epric.spice.run import fmt, fill, template
+from epric.spice.run import fmt, fill, run_deck, template
 from epric.checks.heldout import parse_meas
 
 T0 = 100e-12
@@ -91,14 +89,8 @@ def simulate(vfile, spef_file, launch, case, slew, corner, workdir, hold, cells_
                 SLEW=fmt(slew), LAUNCHNODE=port_node[launch], VIN=vin, TIES="\n".join(ties),
                 INSTANCES=inst_txt, RC=rc_lines(nets), LOADS="\n".join(loads) or "* (none)",
                 TSTOP=fmt(tstop), TMAX=fmt(min(20e-12, hold / 200)), MEAS="\n".join(meas))
-    wd = prepare_rundir(Path(workdir))
-    f = wd / f"dcalc_{d.name}.sp"
-    atomic_write(f, deck)
-    p = subprocess.run(["ngspice", "-b", f.name], cwd=wd, env=sim_env(), capture_output=True, text=True)
-    atomic_write(f.with_suffix(".log"), p.stdout + p.stderr)
-    if p.returncode:
-        raise EpricError(f"ngspice failed on {f} (exit {p.returncode}); log {f.with_suffix('.log')}")
-    m = parse_meas(p.stdout)
+    f, stdout = run_deck(Path(workdir), f"dcalc_{d.name}.sp", deck)
+    m = parse_meas(stdout)
     vdd = corner.vdd
     ref = {}
     for h in (1, 2):

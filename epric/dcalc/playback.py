@@ -6,12 +6,11 @@ propagation: the source is fitted at the input slew ngspice itself measured at t
 """
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 from epric import EpricError
 
-from epric.kit import atomic_write, prepare_rundir, sim_env
+from epric.spice import run as spice_run
 from epric.spice.run import fmt, fill, template
 from epric.checks.heldout import parse_meas
 from epric.dcalc import dmp, engine, rc
@@ -55,14 +54,8 @@ def run_deck(circuits, meas_nodes, vdd, tstop, workdir: Path, name: str) -> dict
             meas.append(f".meas tran epm_{i}_{tag} when v({node})='{lev}*vdd' cross=1")
     deck = fill(template("dcalc_playback.sp"), VDD=fmt(vdd), TOFF=fmt(TOFF), CIRCUITS="\n".join(circuits),
                 TSTOP=fmt(TOFF + tstop), TMAX=fmt(max(1e-12, tstop / 2000)), MEAS="\n".join(meas))
-    wd = prepare_rundir(Path(workdir))
-    f = wd / f"{name}.sp"
-    atomic_write(f, deck)
-    p = subprocess.run(["ngspice", "-b", f.name], cwd=wd, env=sim_env(), capture_output=True, text=True)
-    atomic_write(f.with_suffix(".log"), p.stdout + p.stderr)
-    if p.returncode:
-        raise EpricError(f"ngspice failed on {f} (exit {p.returncode})")
-    m = parse_meas(p.stdout)
+    f, stdout = spice_run.run_deck(Path(workdir), f"{name}.sp", deck)
+    m = parse_meas(stdout)
     out = {}
     for i, (key, _node) in enumerate(meas_nodes):
         vals = [m.get(f"epm_{i}_{t}") for t in ("lo", "mid", "hi")]

@@ -14,18 +14,25 @@ BAD = re.compile(r"^(Warning|Error)\b", re.M)
 CALCULATORS = ("dmp_ceff_two_pole", "arnoldi", "prima")
 
 
-def ring_delays(vfile, spef_file, lib_files, stages, calc, tu=1e-9, en_slew=100e-12, top=None):
-    top = top or Path(vfile).stem
-    spec = ";".join(f"{s.inst} {s.in_pin} {s.out_pin} {s.load_inst} {s.load_pin}" for s in stages)
-    env = {**os.environ, "EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile),
-           "EPRIC_TOP": top, "EPRIC_SPEF": str(spef_file), "EPRIC_CALC": calc, "EPRIC_STAGES": spec,
-           "EPRIC_EN_SLEW": f"{en_slew / tu:.6g}"}
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], capture_output=True,
-                       text=True, env=env)
+def run_sta(tcl: Path, env: dict, what: str) -> str:
+    """One `sta` process on a Tcl script with EPRIC_* variables; its output.  Any Warning or Error
+    line (OpenSTA prints both on stdout) or a non-zero exit is an error naming `what`."""
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       env={**os.environ, **env})
     text = p.stdout + p.stderr
     bad = [ln for ln in text.splitlines() if BAD.match(ln)]
     if p.returncode or bad:
-        raise EpricError(f"OpenSTA ({calc}) on {vfile}: " + "; ".join(bad)[:800])
+        raise EpricError(f"OpenSTA ({what}): exit {p.returncode}; " + "; ".join(bad)[:800])
+    return text
+
+
+def ring_delays(vfile, spef_file, lib_files, stages, calc, tu=1e-9, en_slew=100e-12, top=None):
+    top = top or Path(vfile).stem
+    spec = ";".join(f"{s.inst} {s.in_pin} {s.out_pin} {s.load_inst} {s.load_pin}" for s in stages)
+    env = {"EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile),
+           "EPRIC_TOP": top, "EPRIC_SPEF": str(spef_file), "EPRIC_CALC": calc, "EPRIC_STAGES": spec,
+           "EPRIC_EN_SLEW": f"{en_slew / tu:.6g}"}
+    text = run_sta(TCL, env, f"{calc} on {vfile}")
     if "Found 0 unannotated drivers." not in text:
         raise EpricError(f"OpenSTA ({calc}): nets left unannotated by {spef_file}")
     # the disabled enable-stage arc: delays from report_dcalc ("A ^ -> Y v" ... "Delay = x")
@@ -66,19 +73,14 @@ def design_arrivals(vfile, spef_file, lib_files, top, pins, launch, case, slew, 
     form inst:pin or port; every Warning or Error line is an error; an unannotated driver is an
     error unless it is an output the Verilog leaves open, `open_outputs` as inst:pin)."""
     names = {p: p.replace(":", "/") for p in pins}
-    env = {**os.environ, "EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile),
+    env = {"EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile),
            "EPRIC_TOP": top, "EPRIC_SPEF": str(spef_file), "EPRIC_CALC": calc,
            "EPRIC_LAUNCH": " ".join(launch), "EPRIC_SLEW": f"{slew / tu:.6g}",
            "EPRIC_ONE": " ".join(p for p, v in case.items() if v),
            "EPRIC_ZERO": " ".join(p for p, v in case.items() if not v),
            "EPRIC_PINS": " ".join(names.values()),
            "EPRIC_LOADS": " ".join(f"{p} {c / cu:.6g}" for p, c in (port_loads or {}).items())}
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(DESIGN_TCL)], capture_output=True,
-                       text=True, env=env)
-    text = p.stdout + p.stderr
-    bad = [ln for ln in text.splitlines() if BAD.match(ln)]
-    if p.returncode or bad:
-        raise EpricError(f"OpenSTA ({calc}) on {vfile}: exit {p.returncode}; " + "; ".join(bad)[:800])
+    text = run_sta(DESIGN_TCL, env, f"{calc} on {vfile}")
     m = re.search(r"^Found (\d+) unannotated drivers\.\n((?: \S+\n)*)", text, re.M)
     if not m:
         raise EpricError(f"OpenSTA ({calc}): no parasitic annotation report")

@@ -2,38 +2,37 @@
 arrival against OpenSTA's own calculation from the same Liberty + SPEF."""
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from epric import EpricError
+from epric.dcalc.sta import run_sta
 
 TCL = Path(__file__).resolve().parents[1] / "tcl" / "sdf_check.tcl"
-BAD = re.compile(r"^(Warning|Error)\b", re.M)
 OWN_CALC = "prima"        # OpenSTA's own reference: its most exact wire reduction
 REL_TOL = 0.25            # an arc flagged when SDF and OpenSTA's own differ by more than this ...
 ABS_TOL = 2e-12           # ... and by more than this (wire arcs of a few ps)
 
 
+def pin_of(port: str) -> str:
+    """'(posedge CLK)' -> 'CLK'."""
+    return port.strip("()").split()[-1]
+
+
 def arcs_of(sdf) -> list:
-    out = [(f"{inst}/{i}", f"{inst}/{o}") for _cell, inst, paths in sdf.cells for i, o, _c, _r, _f in paths]
+    out = [(f"{inst}/{pin_of(i)}", f"{inst}/{o}") for _cell, inst, paths in sdf.cells for i, o, _c, _r, _f in paths]
     out += [(a.replace(":", "/"), b.replace(":", "/")) for a, b, _r, _f in sdf.interconnects]
     return list(dict.fromkeys(out))
 
 
 def run(vfile, lib_files, top, arcs, pins=(), launch=(), slew=100e-12, tu=1e-9, sdf=None, spef=None,
         calc=None, disable=None) -> dict:
-    env = {**os.environ, "EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
+    env = {"EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
            "EPRIC_SDF": str(sdf or ""), "EPRIC_SPEF": str(spef or ""), "EPRIC_CALC": calc or "",
            "EPRIC_ARCS": ";".join(f"{a} {b}" for a, b in arcs), "EPRIC_PINS": " ".join(pins),
            "EPRIC_LAUNCH": " ".join(launch), "EPRIC_SLEW": f"{slew / tu:.6g}",
            "EPRIC_DISABLE": " ".join(disable or ())}
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], capture_output=True, text=True, env=env)
-    text = p.stdout + p.stderr
-    bad = [ln for ln in text.splitlines() if BAD.match(ln)]
-    if p.returncode or bad:
-        raise EpricError(f"OpenSTA on {vfile} with {sdf or spef}: exit {p.returncode}; " + "; ".join(bad)[:800])
+    text = run_sta(TCL, env, f"{vfile} with {sdf or spef}")
     out = {"arcs": {}, "arrivals": {}, "annotation": None, "log": text}
     for ln in text.splitlines():
         if ln.startswith("EPRIC_ARC "):
@@ -65,6 +64,8 @@ def compare(vfile, lib_files, top, sdf_obj, sdf_path, spef, launch=(), pins=(), 
     for k in arcs:
         for e in ("rise", "fall"):
             x, y = a["arcs"][k][e], b["arcs"][k][e]
+            if x == 0 and y == 0:       # an edge the arc does not have (a clear's rise)
+                continue
             bad = abs(x - y) > max(ABS_TOL, REL_TOL * abs(y))
             rows.append({"from": k[0], "to": k[1], "edge": e, "sdf": x, "own": y, "flagged": bad})
             if bad:

@@ -70,7 +70,7 @@ def readback(sdf, cmp) -> dict:
     want = {}
     for _c, inst, paths in sdf.cells:
         for i, o, cond, r, f in paths:
-            k = (f"{inst}/{i}", f"{inst}/{o}")
+            k = (f"{inst}/{check.pin_of(i)}", f"{inst}/{o}")
             if cond is None:
                 want[k] = {"rise": r, "fall": f}
     for a, b, r, f in sdf.interconnects:
@@ -79,6 +79,8 @@ def readback(sdf, cmp) -> dict:
     for row in cmp["arcs"]:
         k = (row["from"], row["to"])
         w = want[k][row["edge"]]
+        if w is None:
+            continue
         if abs(row["sdf"] - w) > max(READBACK_ABS, READBACK_REL * abs(w)):
             bad.append({**row, "written": w})
     return {"arcs": len(cmp["arcs"]), "differ": bad}

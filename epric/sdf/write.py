@@ -35,9 +35,15 @@ class Sdf:
 
 def _iopaths(rows):
     """{inst: (cell, [(in, out, cond, rise, fall)])} from engine.arc_delays rows; the default group
-    first (unconditional), then the COND entries."""
+    first (unconditional), then the COND entries.  A sequential arc's input carries its edge
+    ('(posedge CLK)'); an output edge it has no table for (a clear's rise) is written empty."""
     out = {}
     for r in sorted(rows, key=lambda r: (r["inst"], r["in_pin"], r["out_pin"], r["when"] != "", r["when"])):
+        if r.get("in_edge") in ("rise", "fall"):
+            r = {**r, "in_pin": f"({'posedge' if r['in_edge'] == 'rise' else 'negedge'} {r['in_pin']})"}
+            if r["rise"] is not None or r["fall"] is not None:
+                out.setdefault(r["inst"], (r["cell"], []))[1].append((r["in_pin"], r["out_pin"], None, r["rise"], r["fall"]))
+                continue
         if r["rise"] is None or r["fall"] is None:
             raise EpricError(f"{r['inst']} {r['in_pin']}->{r['out_pin']} ({r['when'] or 'default'}): "
                              "no delay for one output edge")
@@ -56,6 +62,16 @@ def from_design(vfile, spef_file, lib_files, method="awe3", slew=100e-12, check=
     sdf = Sdf(res["design"], tu_text, time_unit(tu_text))
     for inst, (cell, paths) in _iopaths(rows).items():
         sdf.cells.append((cell, inst, paths))
+    checks = {}
+    for c in engine.check_values(vfile, spef_file, lib_files, res):
+        edge = lambda e, p: f"({'posedge' if e == 'rise' else 'negedge'} {p})"
+        v = _v(c["value"], sdf.tu)
+        if c["kind"] == "WIDTH":
+            txt = f"(WIDTH {edge(c['pin_edge'], c['pin'])} {v})"
+        else:
+            txt = f"({c['kind']} {edge(c['pin_edge'], c['pin'])} {edge(c['related_edge'], c['related'])} {v})"
+        checks.setdefault(c["inst"], (c["cell"], []))[1].append(txt)
+    sdf.checks = [(cell, inst, lst) for inst, (cell, lst) in checks.items()]
     wires = {}
     for n in res["nets"]:
         for sink, x in n["sinks"].items():
@@ -115,6 +131,8 @@ def _name(node: str) -> str:
 
 
 def _v(x, tu):
+    if x is None:
+        return "()"
     v = f"{x / tu:.6g}"
     return f"({v}:{v}:{v})"
 

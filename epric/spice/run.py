@@ -100,6 +100,19 @@ def _run(job: Job) -> Result:
     return Result(job, rows, cpu, wall)
 
 
+def run_deck(folder: Path, name: str, deck: str) -> tuple:
+    """Write one deck (kit .spiceinit beside it), run ngspice on it, keep its log; (deck path,
+    stdout).  A failed run is an error naming the deck and its log."""
+    wd = prepare_rundir(Path(folder))
+    f = wd / name
+    atomic_write(f, deck)
+    p = subprocess.run(["ngspice", "-b", f.name], cwd=wd, env=sim_env(), capture_output=True, text=True)
+    atomic_write(f.with_suffix(".log"), p.stdout + p.stderr)
+    if p.returncode:
+        raise SimError(f"ngspice failed on {f} (exit {p.returncode}); log {f.with_suffix('.log')}")
+    return f, p.stdout
+
+
 def _abort_reason(log: str) -> str:
     for ln in log.splitlines():
         if "Timestep too small" in ln or "aborted" in ln:

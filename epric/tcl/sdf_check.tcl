@@ -14,6 +14,8 @@ if {[info exists ::env(EPRIC_DISABLE)] && $::env(EPRIC_DISABLE) ne ""} {
   lassign $::env(EPRIC_DISABLE) inst from to
   set_disable_timing -from $from -to $to [get_cells $inst]
 }
+# clear/preset arcs carry delays too (OpenSTA leaves them out of timing by default)
+set sta_preset_clear_arcs_enabled 1
 create_clock -name vclk -period 1000
 foreach p $::env(EPRIC_LAUNCH) {
   set_input_delay 0 -clock vclk [get_ports $p]
