@@ -98,3 +98,21 @@ def plant_timescale(text: str, a: str, b: str, factor: float = 1000.0) -> str:
     if n != 1:
         raise EpricError(f"no INTERCONNECT {a} {b} in the SDF")
     return new
+
+
+PERIOD_TCL = Path(__file__).resolve().parents[1] / "tcl" / "sdf_period.tcl"
+
+
+def min_period(vfile, lib_files, top, sdf_path, clock, inputs, tu=1e-9, slew=100e-12, probe=10e-9) -> float:
+    """OpenSTA's minimum clock period (s) on the netlist with our SDF: register-to-register paths
+    need P >= D_rr, inputs that change 3/4 of a period after the rising edge need P >= 4 D_ir."""
+    env = {"EPRIC_LIBS": " ".join(map(str, lib_files)), "EPRIC_V": str(vfile), "EPRIC_TOP": top,
+           "EPRIC_SDF": str(sdf_path), "EPRIC_CLOCK": clock, "EPRIC_PERIOD": f"{probe / tu:.6g}",
+           "EPRIC_INPUTS": " ".join(inputs), "EPRIC_SLEW": f"{slew / tu:.6g}"}
+    text = run_sta(PERIOD_TCL, env, f"minimum period of {vfile} with {sdf_path}")
+    got = dict(re.findall(r"^EPRIC_SLACK_(\w+) (\S+)", text, re.M))
+    rr = probe - float(got["RR"]) * tu if float(got.get("RR", 1e30)) < 1e29 else 0.0
+    ir = 4 * (0.25 * probe - float(got["IR"]) * tu) if float(got.get("IR", 1e30)) < 1e29 else 0.0
+    if rr <= 0 and ir <= 0:
+        raise EpricError(f"OpenSTA found no register path in {vfile}")
+    return max(rr, ir)

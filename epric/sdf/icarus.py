@@ -104,3 +104,85 @@ def run_ring(vfile: Path, sdf_path: Path, cells_v: list, workdir: Path, loop_s: 
     if re.search(r"(?i)\b(warning|error)\b.*sdf", text):
         raise EpricError(f"Icarus: SDF messages for {sdf_path}: " + text[-800:])
     return float(re.search(r"EPRIC_PERIOD\s+(\S+)", text).group(1)) * 1e-9
+
+
+VECTOR_TB = """{ts}
+// epric sdf: {design} clocked at {period_ns} ns with seeded random vectors{sdf_note}
+module epric_tb;
+  reg {clock} = 1'b0;
+{regs}
+{wires}
+  {design} dut ({conns});
+  integer k;
+  initial begin
+{annotate}    {reset_init}
+    for (k = 0; k < {cycles}; k = k + 1) begin
+      #({half_ns}) {clock} = 1'b1;
+      #({half_ns}) {clock} = 1'b0;
+    end
+    $finish;
+  end
+  // new inputs a quarter period after each falling clock edge, outputs sampled just before each rise
+  always @(negedge {clock}) begin
+    #({quarter_ns});
+{drive}
+  end
+  always @(posedge {clock}) $display("EPRIC_OUT %0d{fmt}", k{outs});
+endmodule
+"""
+
+
+def run_vectors(vfile: Path, srcs: list, workdir: Path, clock: str, period: float, cycles=40, reset=None,
+                sdf_path=None, seed=1) -> list:
+    """Output lines (one per rising clock edge, the outputs just before it) of a clocked netlist
+    with seeded random inputs; with sdf_path the SDF is annotated (`-gspecify -ginterconnect`),
+    without it every cell is zero-delay.  reset: an active-low port held low for the first cycle."""
+    from epric.netlist import verilog
+    vfile, workdir = Path(vfile), Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    d = verilog.read_design(vfile)
+    ins = [p for p, v in d.ports.items() if v == "input" and p != clock]
+    outs = [p for p, v in d.ports.items() if v == "output"]
+    vec = lambda p: re.sub(r"\[(\d+)\]$", r"_\1", p)          # a bus bit as a testbench reg name
+    drive = "\n".join(f"    {vec(p)} = 1'b1;" if p == reset else f"    {vec(p)} = $random(seed) & 1;" for p in ins)
+    buses = {}
+    for p in d.ports:
+        m = re.match(r"(.+)\[(\d+)\]$", p)
+        buses.setdefault(m.group(1) if m else p, []).append(p)
+    conns = []
+    for base, bits in buses.items():
+        if base == clock:
+            conns.append(f".{base}({clock})")
+        elif len(bits) == 1 and bits[0] == base:
+            conns.append(f".{base}({vec(base)})")
+        else:
+            msb_first = sorted(bits, key=lambda x: -int(x.rsplit("[", 1)[1].rstrip("]")))
+            conns.append(f".{base}({{" + ", ".join(vec(b) for b in msb_first) + "})")
+    half, quarter = period / 2 * 1e9, period / 4 * 1e9
+    tb = VECTOR_TB.format(
+        ts=TIMESCALE, design=d.name, period_ns=f"{period * 1e9:.4f}", clock=clock,
+        sdf_note=f", SDF {Path(sdf_path).name}" if sdf_path else ", zero delay",
+        regs="\n".join(f"  reg {vec(p)} = 1'b0;" for p in ins) + f"\n  integer seed = {seed};",
+        wires="\n".join(f"  wire {vec(p)};" for p in outs), conns=", ".join(conns),
+        annotate=f'    $sdf_annotate("{Path(sdf_path).resolve()}", dut);\n' if sdf_path else "",
+        reset_init=(f"{vec(reset)} = 1'b0;" if reset else ""), cycles=cycles, half_ns=f"{half:.6f}",
+        quarter_ns=f"{quarter:.6f}", drive=drive, fmt=" %b" * len(outs), outs="".join(f", {vec(p)}" for p in outs))
+    tag = "sdf" if sdf_path else "zero"
+    tbf = workdir / f"{d.name}_{tag}_tb.v"
+    atomic_write(tbf, tb)
+    dut = workdir / f"{d.name}_icarus.v"
+    atomic_write(dut, TIMESCALE + "\n" + vfile.read_text())
+    exe = workdir / f"{d.name}_{tag}.vvp"
+    flags = ["-gspecify", "-ginterconnect", "-Tmax"] if sdf_path else []
+    p = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(exe), *map(str, srcs), str(dut), str(tbf)],
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise EpricError(f"iverilog failed on {d.name}: {(p.stdout + p.stderr)[-800:]}")
+    p = subprocess.run(["vvp", "-n", str(exe.resolve())], capture_output=True, text=True, cwd=workdir)
+    atomic_write(workdir / f"{d.name}_{tag}.log", p.stdout + p.stderr)
+    lines = [ln.split(None, 2)[2] if len(ln.split()) > 2 else "" for ln in p.stdout.splitlines()
+             if ln.startswith("EPRIC_OUT")]
+    if len(lines) != cycles:
+        raise EpricError(f"Icarus run of {d.name} ({tag}) printed {len(lines)} of {cycles} cycles; log "
+                         f"{workdir / (d.name + '_' + tag + '.log')}")
+    return lines
