@@ -243,9 +243,10 @@ def report(rows, md: Path):
     pess = [c["results"]["elmore"]["loop"] / c["results"]["awe3"]["loop"] - 1 for _, _, c in rows]
     L += ["", f"Elmore's pessimism over awe3 (same gate tables, wire by Elmore at the total cap): "
           f"{min(pess):+.1%} to {max(pess):+.1%}; it grows with the wire's resistive shielding.",
-          "", "OpenSTA's stage u1 (the stage after the enable NAND) is off by up to -34 % on the pass-gate rings: "
-          "the loop is broken at u0 A->Y on purpose (`set_disable_timing`), so OpenSTA gives u0's output the "
-          "transition of its B (enable) arc, not of the ring edge, and u1 sees that slew.",
+          "", "OpenSTA's stage u1 (the stage after the enable NAND) is off by up to "
+          f"{min(min(d['error_rise'], d['error_fall']) for _, _, c in rows for k in ('sta_dmp_ceff_two_pole', 'sta_prima') for d in c['results'][k]['stages'] if d['inst'] == 'u1'):+.0%} "
+          "on the pass-gate rings: the loop is broken at u0 A->Y on purpose (`set_disable_timing`), so OpenSTA "
+          "gives u0's output the transition of its B (enable) arc, not of the ring edge, and u1 sees that slew.",
           "", "Regenerate: `make dcalc-report`."]
     atomic_write(md, "\n".join(L) + "\n")
 
@@ -306,12 +307,12 @@ def rings_report(wires, out: Path, work: Path, md: Path, nets=None, lib=None):
         dst = Path(out) / wire.replace(":", "_")
         for load in ring.LOADS:
             r = ring.build(11, "sg13g2_inv_1", load, wire, dst, corner=corner)
-            lib = ring.characterise_cells(r, Path(work) / "lib", corner, Path(work))
-            built.append((load, wire, r, lib))
+            rlib = ring.characterise_cells(r, Path(work) / "lib", corner, Path(work))
+            built.append((load, wire, r, rlib))
 
     def one(x):
-        load, wire, r, lib = x
-        return load, wire, run(r.verilog, r.spef, [lib], r.deck, corner=corner)
+        load, wire, r, rlib = x
+        return load, wire, run(r.verilog, r.spef, [rlib], r.deck, corner=corner)
 
     with ThreadPoolExecutor(max_workers=default_jobs()) as ex:
         rows = list(ex.map(one, built))

@@ -66,6 +66,8 @@ def compare(vfile, lib_files, top, sdf_obj, sdf_path, spef, launch=(), pins=(), 
             x, y = a["arcs"][k][e], b["arcs"][k][e]
             if x == 0 and y == 0:       # an edge the arc does not have (a clear's rise)
                 continue
+            if y == 0 and disable and k == (f"{disable[0]}/{disable[1]}", f"{disable[0]}/{disable[2]}"):
+                continue                # the arc disabled on purpose has no delay of OpenSTA's own
             bad = abs(x - y) > max(ABS_TOL, REL_TOL * abs(y))
             rows.append({"from": k[0], "to": k[1], "edge": e, "sdf": x, "own": y, "flagged": bad})
             if bad:

@@ -106,7 +106,7 @@ def report(res: dict, md: Path):
         if res.get("ngspice_period"):
             L.append(f"- ngspice (transistor-level ring): period {res['ngspice_period'] * 1e12:.1f} ps; the SDF "
                      f"{res['sdf_period'] / res['ngspice_period'] - 1:+.2%}.")
-    big = [r for r in o["arcs"] if abs(r["sdf"] - r["own"]) > check.ABS_TOL]
+    big = [r for r in o["arcs"] if abs(r["sdf"] - r["own"]) > check.ABS_TOL and r["own"] > 0]
     worst = sorted(big, key=lambda r: -abs(r["sdf"] / r["own"] - 1))[:6]
     flag = ", ".join(f"{a} -> {b} {e}" for a, b, e in o["flagged"]) or "none"
     L += ["", f"OpenSTA with this SDF against its own `{o['own_calc']}` from the same Liberty + SPEF, the arcs "

@@ -430,10 +430,17 @@ file included, `ifnone` paths removed, `timescale 1ns/1fs; never committed); its
 compared with the SDF's loop delay and ngspice's period. Planted faults — rise/fall swapped on one
 IOPATH, one INTERCONNECT in ps under `TIMESCALE 1ns` — are caught on that arc alone, by the
 read-back and by the comparison with OpenSTA's own calculation.
-Measured: branch_nets 79 of 79 arcs annotated (3 COND), read back exact; OpenSTA's arrivals at
-`out` with our SDF within 0.6 % of its own prima; largest arc difference +18 % (the far sinks of
-the 1000 µm trunk, where awe3 is within 0.2 % of ngspice and prima is not). Rings: the Icarus
-period equals the SDF loop to 0.004 ps (bound 1 ps per stage); see `reports/sdf_ring_*.md`.
+Measured (`reports/sdf_*.md`): branch_nets 79 of 79 delay arcs annotated (12 COND), read back
+exact; OpenSTA's arrivals at `out` with our SDF +0.6 % / +1.2 % from its own prima; largest arc
+difference +18 % (the far sinks of the 1000 µm trunk, where awe3 is within 0.2 % of ngspice and
+prima is not). The seven rings at met2:150um: the Icarus period equals the SDF loop to 0.004 ps
+(bound 1 ps per stage, 11 ps); the SDF loop against ngspice's period: std +2.2 %, npass +0.1 %,
+ppass +2.7 %, nrich +3.3 %, prich +3.4 %, moscap +3.5 %, tgate +1.4 %. Sequential cells: clock-to-output,
+clear and preset arcs as `(IOPATH (posedge CLK) Q …)`, and `TIMINGCHECK` SETUP/HOLD (per data
+edge), RECOVERY/REMOVAL and WIDTH from the constraint tables at the computed transitions, ready for
+the sequential Liberty (checked by hand on the sequential branch's dfrbp_1: a mapped 4-bit counter,
+115/115 delay arcs and 24/24 checks annotated, Icarus with the SDF at 1.2 × OpenSTA's minimum
+period gives the zero-delay outputs, at 0.3 × it does not); its test waits for that Liberty on main.
 
 ## Corners, PVTs and extracted netlists (`make corners`, `make corners-report`, `make check-corners`)
 
