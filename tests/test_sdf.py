@@ -108,3 +108,60 @@ def test_icarus_replays_the_ring_to_a_picosecond_per_stage(sdf_rings, build, loa
     if load == "std":
         assert abs(r["sdf_period"] / r["ngspice_period"] - 1) <= RING_LOOP_BOUND, r
     print(f"{n}: Icarus {r['icarus_period'] * 1e12:.3f} ps, SDF {r['sdf_period'] * 1e12:.3f} ps")
+
+
+FLOP = "sg13g2_dfrbp_1"
+
+
+@pytest.fixture(scope="module")
+def flop_lib(build, merged):
+    """The eight cells and a flip-flop in one Liberty (build/sdf/sg13g2_epric_flop_tt.lib)."""
+    from conftest import CELLS
+    p = run_epric("char", "--cells", FLOP, "--corner", "tt", "--out", str(build / "lib"), "--work", str(build),
+                  check=False)
+    if p.returncode != 0 and "not characterised yet" in p.stderr:
+        pytest.skip("UNMET:sdf-flop-design: no sequential Liberty on this branch (issue 16)")
+    assert p.returncode == 0, p.stderr[-2000:]
+    dest = build / "sdf" / "sg13g2_epric_flop_tt.lib"
+    run_epric("merge", "--cells", ",".join(CELLS + [FLOP]), "--corner", "tt", "--out", str(build / "lib"),
+              "--dest", str(dest), "--work", str(build))
+    return dest
+
+
+def test_flop_design_sdf_in_opensta_and_icarus(flop_lib, build, tmp_path):
+    """A mapped counter with flops: every delay arc and timing check (SETUP/HOLD/RECOVERY/REMOVAL/
+    WIDTH from our constraint tables) annotated in OpenSTA and read back as written; Icarus with
+    our SDF gives the zero-delay outputs at 1.2 x OpenSTA's minimum period, and not at 0.3 x."""
+    import os
+    from epric.dcalc import engine
+    from epric.netlist import spef, verilog
+    net = tmp_path / "count4_mapped.v"
+    script = (f"read_liberty -lib {flop_lib}; read_verilog {CASES / 'count4.v'}; synth -top count4 -flatten; "
+              f"dfflibmap -liberty {flop_lib}; abc -liberty {flop_lib}; opt_clean -purge; check -assert; "
+              f"write_verilog -noattr {net}")
+    p = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                       env={**os.environ, "TMPDIR": "/tmp"}, timeout=600)
+    assert p.returncode == 0, p.stderr[-2000:]
+    d = verilog.read_design(net)
+    assert FLOP in {i.cell for i in d.insts}
+    lib = engine.load_libs([flop_lib])
+    sp = tmp_path / "count4_mapped.spef"
+    spef.write(sp, d.name, [(q, "I" if v == "input" else "O") for q, v in d.ports.items()],
+               spef.synthetic(d, lib.outputs, "met2", 30e-6, 10e-6))
+    out = tmp_path / "count4.sdf"
+    r = flow.make(net, sp, [flop_lib], "awe3", out, workdir=build / "sdf")
+    text = out.read_text()
+    for kw in ("(IOPATH (posedge CLK) Q", "(SETUP (posedge D) (posedge CLK)", "(HOLD (negedge D) (posedge CLK)",
+               "(RECOVERY (posedge RESET_B) (posedge CLK)", "(REMOVAL (posedge RESET_B)", "(WIDTH (posedge CLK)"):
+        assert kw in text, kw
+    total, annotated, missing = r["opensta"]["annotation"]["check"]
+    assert total == annotated > 0 and missing == 0
+    assert r["opensta"]["annotation"]["delay"][2] == 0 and not r["readback"]["differ"]
+    ins = [q for q, v in d.ports.items() if v == "input" and q not in ("clk", "rst_n")]
+    pmin = check.min_period(net, [flop_lib], d.name, out, "clk", ins)
+    kv = icarus.kit_verilog(build / "sdf")
+    zero = icarus.run_vectors(net, [kv], tmp_path, "clk", 1.2 * pmin, 40, "rst_n")
+    timed = icarus.run_vectors(net, [kv], tmp_path, "clk", 1.2 * pmin, 40, "rst_n", sdf_path=out)
+    assert len(set(zero)) > 4 and timed == zero
+    fast = icarus.run_vectors(net, [kv], tmp_path, "clk", 0.3 * pmin, 40, "rst_n", sdf_path=out)
+    assert fast != zero

@@ -404,7 +404,10 @@ trunk (shape −4.5 … −6.4 %), u6 drives 3.4 fF at 770–960 ps input slew, 
 first load interval (1 → 23.4 fF), where bilinear interpolation is −14 % (driver factor; OpenSTA's
 three calculators −12 … −16 % there too). awe3 is behind awe2 by more than one point on 5 of 42
 sink edges (1.2–1.5 points; awe3's own part < 1 % there, awe2's ramp at the driver pin cancels part
-of the shape/driver error): UNMET.md. Rings: see `reports/dcalc_tt.md`; the npass ring's
+of the shape/driver error): UNMET.md. Rings (`reports/dcalc_tt.md`, 7 loads × met2 10/150/1000 µm):
+awe3's loop within 10 % of ngspice on all 21 (−7.2 … +5.7 %); on the met2:1000um rich rings it closes
+awe2's −7.0 / −6.5 % to −1.6 / −1.1 %; per stage, rise and fall apart, 13 of 21 rings have a stage
+over 5 % (UNMET.md `ring-stage-rise-fall`; at met2:10um the first-load-interval error adds). The npass ring's
 per-stage −9 % rise / +6 % fall (the loop cancels them: +0.1 %) splits into shape −3.4 / +2.9 %,
 receiver −1.1 / +3.4 % (the pass transistor's input charge depends on the edge: conducting to
 VDD − Vt on a rising pin, off at first on a falling one, so one capacitance per edge measured to
