@@ -316,6 +316,7 @@ class Plan:
 
     extra_templates = ()
     load_offset = 0.0
+    power_jobs = ()          # a subclass building its own decks without make_power_jobs has none
 
     def logic(self, sub):
         """(output pin, function, arcs) of the cell."""
@@ -357,7 +358,7 @@ class Plan:
 
     @property
     def jobs(self):
-        return self.arc_jobs + self.cap_jobs + self.power_jobs + self.extra_jobs
+        return self.arc_jobs + self.cap_jobs + list(self.power_jobs) + self.extra_jobs
 
     def write(self, dst, model, libname: str):
         from epric.liberty import write as liberty
@@ -369,16 +370,18 @@ class Plan:
         ares, cres, pres = res[:na], res[na:na + nc], res[na + nc:na + nc + npw]
         self.extra_results = res[na + nc + npw:]
         per_state = _collect_arc(ares, self.i1, self.i2, corner, cell_name)
-        self.leak = power.leakage_from(pres[0], corner.vdd, cell_name)
-        for st, tabs in _collect_energy(ares, self.i1, self.i2, corner.vdd, self.leak, self.power_ins,
-                                        -self.load_offset).items():
-            per_state[st].update(tabs)
+        self.leak = power.leakage_from(pres[0], corner.vdd, cell_name) if pres else None
+        if self.leak is not None:
+            for st, tabs in _collect_energy(ares, self.i1, self.i2, corner.vdd, self.leak, self.power_ins,
+                                            -self.load_offset).items():
+                per_state[st].update(tabs)
         models = []
         for arc in self.arcs:
             sts = [StateTables(s, per_state[s]) for s in arc.states]
             default = {k: np.max([s.tables[k] for s in sts], axis=0) for k in TABLES}
             # energy is summed, not bounded: the default group holds the mean over the states
-            default.update({k: np.mean([s.tables[k] for s in sts], axis=0) for k in POWER_TABLES})
+            default.update({k: np.mean([s.tables[k] for s in sts], axis=0) for k in POWER_TABLES
+                            if k in sts[0].tables})
             models.append(ArcModel(arc, sts, default))
         pincap = {}
         for r in cres:
@@ -400,8 +403,10 @@ class Plan:
                  "decks": len(res), "cpu": sum(r.cpu for r in res)}
         m = CellModel(cell_name, self.out, self.func, ins, self.i1, self.i2, self.maxcap, models,
                       caps, self.key, stats)
-        m.leakage, m.cell_leakage = power.leakage_groups(self.power_ins, self.leak)
-        m.inpower = power.inpower_from(pres[1:], corner.vdd, self.leak, self.power_ins, cell_name, len(self.i1))
+        if self.leak is not None:
+            m.leakage, m.cell_leakage = power.leakage_groups(self.power_ins, self.leak)
+            m.inpower = power.inpower_from(pres[1:], corner.vdd, self.leak, self.power_ins, cell_name,
+                                           len(self.i1))
         return m
 
 
