@@ -198,20 +198,24 @@ release: release-check
 # them for the whole library at every PVT.  power-report: vs the kit per family, held-out energy and
 # leakage against independent decks, planted faults, and the whole-design energy of adder4 (OpenSTA
 # report_power with read_vcd of an Icarus run vs ngspice, the kit's Liberty beside).
-# POWER_HELDOUT: cells whose tables get held-out points ('' = all of the library).
-POWER_HELDOUT ?=
-.PHONY: power-report power-reports design-energy
+#   make power-report CORNER=tt                 the whole library (make library first)
+#   make power-sample; make power-reports       the power sample at every PVT of PVTS
+# POWER_LIB: folder of sg13g2_epric_<pvt>.lib; POWER_HELDOUT: cells given held-out points.
+POWER_CELLS := $(subst $(space),$(comma),$(CELLS)),sg13g2_ebufn_2,sg13g2_nand2b_1,sg13g2_einvn_2,sg13g2_tiehi,sg13g2_sighold,sg13g2_antennanp,sg13g2_decap_4,sg13g2_fill_1
+POWER_LIB ?= $(LIBOUT)
+POWER_HELDOUT ?= $(POWER_CELLS)
+.PHONY: power-report power-reports power-sample design-energy
 design-energy:
-	$(EPRIC) design-energy --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	$(EPRIC) design-energy --lib $(POWER_LIB)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
 	  --json reports/power_design_$(CORNER).json
 
 power-report: design-energy
-	$(EPRIC) power-report --lib $(LIBOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
-	  $(if $(POWER_HELDOUT),--heldout-cells $(POWER_HELDOUT)) --design-json reports/power_design_$(CORNER).json \
+	$(EPRIC) power-report --lib $(POWER_LIB)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) \
+	  --heldout-cells $(POWER_HELDOUT) --design-json reports/power_design_$(CORNER).json \
 	  --md reports/power_$(CORNER).md --json build/power_$(CORNER).json
 
-# every PVT of PVTS; held-out points on the CI cells and the three-state/inverted sample (the whole
-# library's held-out run is `make power-report` at tt)
-POWER_SAMPLE := $(subst $(space),$(comma),$(CELLS)),sg13g2_ebufn_2,sg13g2_nand2b_1,sg13g2_einvn_2,sg13g2_mux4_1
+power-sample:
+	$(EPRIC) char --cells $(POWER_CELLS) --corner $(subst $(space),$(comma),$(PVTS)) --out build/power_sample --merge
+
 power-reports:
-	set -e; for p in $(PVTS); do $(MAKE) --no-print-directory power-report CORNER=$$p POWER_HELDOUT=$(POWER_SAMPLE); done
+	set -e; for p in $(PVTS); do $(MAKE) --no-print-directory power-report CORNER=$$p POWER_LIB=build/power_sample; done

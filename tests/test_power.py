@@ -179,3 +179,19 @@ def test_power_report_refuses_a_library_without_power(tmp_path):
     bad.write_text((ROOT / "samples/sg13g2_epric_tt.lib").read_text().replace("leakage_power_unit", "dummy_unit"))
     with pytest.raises(EpricError, match="no power to check"):
         CP.check_power(bad, TT, tmp_path)
+
+
+def test_against_the_kit_where_it_books_energy_elsewhere(library_sample):
+    """The kit books an inverted input's own stage on the input pin (a group without `when`,
+    charged on every toggle) and leaves it out of the output arc: with that group added to the
+    kit's side, nand2b_1 Y<-A_N's rise+fall agree within 10 % (without: +70 % and more); per
+    state the leakage agrees within 15 %."""
+    p = compare.power_against_kit(library_sample, TT)
+    cyc = {(r["cell"], r["related_pin"], r["when"]): r for r in p["tables"] if r["table"] == "cycle"}
+    r = cyc[("sg13g2_nand2b_1", "A_N", "")]
+    assert r["b_input_booked"] and r["median"] <= 0.10, r
+    raw = [x for x in p["tables"] if (x["cell"], x["related_pin"], x["table"]) == ("sg13g2_nand2b_1", "A_N", "rise_power")]
+    assert raw and raw[0]["median"] > 0.7
+    assert cyc[("sg13g2_ebufn_2", "TE_B", "")]["enable"] and not cyc[("sg13g2_ebufn_2", "A", "")]["enable"]
+    leak = [x for x in p["leakage"] if x["cell"] in ("sg13g2_nand2b_1", "sg13g2_ebufn_2", "sg13g2_tiehi")]
+    assert leak and all(abs(x["rel"]) <= 0.15 for x in leak), leak

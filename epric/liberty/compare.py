@@ -12,6 +12,7 @@ are listed, never skipped silently.  With --ref, A and B are each compared with 
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ import numpy as np
 from epric import EpricError
 
 from epric.liberty import read as libread
-from epric.units import cap_unit, energy_unit, power_unit, time_unit
+from epric.units import cap_unit, energy_unit, power_unit, time_unit, voltage_unit
 
 TABLES = libread.TABLES
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
@@ -46,6 +47,9 @@ def load(path: Path, cells=None) -> dict:
                             for tn, (i1, i2, v) in tabs.items()} for k, tabs in lib["power"].items()}
         out["leakage"] = {k: v * pu for k, v in lib["leakage"].items()}
         out["cell_leakage"] = {k: v * pu for k, v in lib["cell_leakage"].items()}
+        out["three_state"] = lib["three_state"]
+        out["out_cap"] = {k: c * cu for k, c in lib["out_cap"].items()}
+        out["vdd"] = float(hdr["nom_voltage"]) * voltage_unit(hdr["voltage_unit"]) if "nom_voltage" in hdr else None
     return out
 
 
@@ -269,14 +273,16 @@ def _input_default(P, cell, pin, i1):
     return sum(np.interp(i1, g[t][0], g[t][2].reshape(-1)) for t in libread.POWER_TABLES)
 
 
-def pair_power(A: dict, B: dict, name_a: str, name_b: str) -> dict:
+def pair_power(A: dict, B: dict, name_a: str, name_b: str, add_own_cap: bool = False) -> dict:
     """internal_power tables and leakage of A against B (SI): rows per table as in pair(),
     matched per (cell, pin, related_pin) by the meaning of `when`; leakage per state (B's output
     literals dropped where A's states do not name them) and cell_leakage_power.  For every output
     group a `cycle` row compares rise+fall (what a rise and a fall of the output cost together,
     the split between the two being a convention), B's with B's input-pin default group of the
     related pin added where B has one (the kit books an input's own stage there, for every
-    toggle, and leaves it out of the output arcs)."""
+    toggle, and leaves it out of the output arcs).  add_own_cap: A's cycle gets C_own*vdd^2 of a
+    three-state output's own capacitance added (B's arcs include its charging, measured for the
+    kit: README "Power"; A takes it off because OpenSTA counts the pin's capacitance as switching)."""
     rows, only_a, only_b, notes, leak = [], [], [], [], []
     PA, PB = A.get("power", {}), B.get("power", {})
     cells = {k[0] for k in PA} | set(A.get("cell_leakage", {}))
@@ -318,8 +324,15 @@ def pair_power(A: dict, B: dict, name_a: str, name_b: str) -> dict:
                 extra = _input_default(PB, g[0], g[2], i1)
                 if extra is not None:
                     vb = vb + extra[:, None]
+                own = A.get("out_cap", {}).get(g[:2]) if add_own_cap else None
+                if own and A.get("vdd"):           # B's three-state arcs charge the output's own C too
+                    va = va + own * A["vdd"] ** 2
                 r = _prow(g, w_a, w_b, rel, "cycle", va, vb, True, name_a, name_b)
+                r["a_own_cap_added"] = own or 0.0
                 r["b_input_booked"] = extra is not None
+                ts = A.get("three_state", {}).get(g[:2], "")
+                r["enable"] = bool(ts) and g[2] in re.findall(r"\w+", ts)     # a three-state enable arc
+                r["conditional"] = bool(w_a) or any(k[:3] == g and k[3] for k in PA)
                 rows.append(r)
     LA, LB = A.get("leakage", {}), B.get("leakage", {})
     for c in sorted(cells):
@@ -362,4 +375,4 @@ def power_against_kit(ours: Path, corner: str) -> dict:
         raise EpricError(f"corner {corner}: the kit ships no Liberty for this PVT; nothing to compare with")
     A = load(ours)
     cells = set(A.get("cell_leakage", {})) | {k[0] for k in A.get("power", {})}
-    return pair_power(A, load(shipped, cells), "epric", "kit")
+    return pair_power(A, load(shipped, cells), "epric", "kit", add_own_cap=True)

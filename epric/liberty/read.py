@@ -47,7 +47,7 @@ def read(path: Path, cells=None) -> dict:
     except Exception as e:  # the parser's own errors carry no file name
         raise EpricError(f"{path}: not readable as Liberty ({e})")
     out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}, "power": {}, "leakage": {},
-           "cell_leakage": {}}
+           "cell_leakage": {}, "three_state": {}, "out_cap": {}}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         if cells and cname not in cells:
@@ -76,6 +76,10 @@ def read(path: Path, cells=None) -> dict:
                 continue
             if pin["function"] is not None:
                 out["function"][(cname, pname)] = str(pin["function"]).strip('"')
+            if pin["three_state"] is not None:
+                out["three_state"][(cname, pname)] = str(pin["three_state"]).strip('"')
+                if pin["capacitance"] is not None:          # a Hi-Z output's own capacitance
+                    out["out_cap"][(cname, pname)] = float(pin["capacitance"])
             for t in pin.get_groups("timing"):
                 rel = related_key(str(t["related_pin"]).strip('"'), t["timing_type"])
                 key = (cname, pname, rel, norm_when(t["when"]))
@@ -103,7 +107,7 @@ def read_header(path: Path) -> dict:
     if not tm or not cm:
         raise EpricError(f"{path}: time_unit or capacitive_load_unit missing")
     out = {"time_unit": tm.group(1), "capacitive_load_unit": cm.group(1)}
-    for k in ("voltage_unit", "leakage_power_unit"):      # power's units (absent: not needed)
+    for k in ("voltage_unit", "leakage_power_unit", "nom_voltage"):   # power's (absent: not needed)
         m = re.search(k + r"\s*:\s*\"?([^;\"]+)\"?\s*;", text)
         if m:
             out[k] = m.group(1)

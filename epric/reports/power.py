@@ -75,9 +75,11 @@ def _families(p: dict) -> dict:
             return {"n": len(v), "median": float(np.median(v)), "min": float(min(v)), "max": float(max(v))} if v else None
         worst = max(f["tables"], key=lambda r: abs(r["worst"]), default=None)
         lk = [r["rel"] for r in f["leak"] if np.isfinite(r["rel"])]
-        out[name] = {"cells": sorted(f["cells"]), "tables": stats(f["tables"]), "cycle": stats(f["cycle"]),
-                     "cycle_states": stats([r for r in f["cycle"] if r["when"]]),
-                     "cycle_default": stats([r for r in f["cycle"] if not r["when"]]),
+        data = [r for r in f["cycle"] if not r["enable"]]
+        out[name] = {"cells": sorted(f["cells"]), "tables": stats(f["tables"]), "cycle": stats(data),
+                     "cycle_states": stats([r for r in data if r["when"] or not r["conditional"]]),
+                     "cycle_default": stats([r for r in data if not r["when"] and r["conditional"]]),
+                     "cycle_enable": stats([r for r in f["cycle"] if r["enable"]]),
                      "input": stats(f["input"]),
                      "worst_point": None if worst is None else {k: worst[k] for k in ("cell", "related_pin", "when", "table", "worst")},
                      "leak": {"n": len(lk), "median": float(np.median(np.abs(lk))), "bias": float(np.median(lk)),
@@ -106,15 +108,19 @@ def _write(d: dict, md: Path):
               f"{d['cycle_target']:.0%}; every leakage state and cell_leakage_power within ±{d['leak_target']:.0%}. "
               "Differences are (epric − kit)/kit, over max(|kit|, a tenth of the table's largest) for energies. Where the "
               "kit books an input's own stage on the input pin for every toggle (an input-pin group without `when`), that "
-              "group is added to the kit's side of the cycle (column 'kit input booked').", "",
+              "group is added to the kit's side of the cycle (column 'kit input booked'); a three-state output's own "
+              "capacitance, which the kit's arcs charge and epric leaves to the switching term, is added to epric's side "
+              "(C_Z·vdd² per cycle). Enable arcs (three-state, Hi-Z → driven) are shown apart: not in the target.", "",
               f"- families over the cycle target: {len(over_c)}" + (f" ({', '.join(over_c)})" if over_c else ""),
               f"- families with a leakage state over ±{d['leak_target']:.0%}: {len(over_l)}" + (f" ({', '.join(over_l)})" if over_l else ""),
-              "", "| family | cells | cycle: states median (min–max) | cycle: default groups | rise/fall tables median (min–max) | "
-              "input tables median | leakage median (bias, worst) | kit input booked |", "|---|---|---|---|---|---|---|---|"]
+              "", "| family | cells | cycle: arcs and states median (min–max) | cycle: default groups | cycle: enable arcs | "
+              "rise/fall tables median (min–max) | input tables median | leakage median (bias, worst) | kit input booked |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for n, f in fam.items():
             cs, cd, t, i, lk = f["cycle_states"], f["cycle_default"], f["tables"], f["input"], f["leak"]
+            ce = f["cycle_enable"]
             L.append(f"| {n} | {len(f['cells'])} | " + (f"{cs['median']:.1%} ({cs['min']:.1%}–{cs['max']:.1%})" if cs else "–")
-                     + " | " + (f"{cd['median']:.1%}" if cd else "–") + " | "
+                     + " | " + (f"{cd['median']:.1%}" if cd else "–") + " | " + (f"{ce['median']:.1%}" if ce else "–") + " | "
                      + (f"{t['median']:.1%} ({t['min']:.1%}–{t['max']:.1%})" if t else "–") + " | "
                      + (f"{i['median']:.1%}" if i else "–") + " | "
                      + (f"{lk['median']:.1%} ({lk['bias']:+.1%}, {lk['worst']:+.1%})" if lk else "–") + " | "
