@@ -64,16 +64,16 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
 |---|---|---|
 | `epric/kit/` | the kit: PDK paths and run folders (pdk), corners and PVT labels (corners), cell netlists (cells), the shipped Liberty header and index grids (shipped), wire RC per layer (wires), Magic extraction (extract) | every command |
 | `epric/spice/` | decks and runs: the ngspice pool (run.py) and the deck templates (templates/*.sp) | every command that simulates |
-| `epric/char/` | measurements → tables: logic (function, arcs, states), waveform (input edges), combinational (arc and pin-capacitance decks), stepref, run | `char`, `merge`, `step-reference` |
+| `epric/char/` | measurements → tables: logic (function, arcs, states), waveform (input edges), combinational (arc and pin-capacitance decks), power (energy and leakage), stepref, run | `char`, `merge`, `step-reference` |
 | `epric/liberty/` | models: write one cell and merge, read back, edit, compare (one engine, `when` by meaning) | `compare`, and every reader of a library |
 | `epric/netlist/` | Verilog and SPEF read and written | `ring`, `dcalc` |
 | `epric/ring/` | ring oscillators: netlists, derived stage cells, their Liberty | `ring` |
 | `epric/dcalc/` | delay calculation: RC trees and moments (rc), AWE (awe), DMP driver + Ceff (dmp), the wire models by name (wire), the netlist walk (engine), the OpenSTA bridge (sta), the transistor-level reference (ngspice), rings (compare) and netlists (design) side by side, the driver model played back (playback), an error split into measured factors (decompose) | `dcalc`, `dcalc-report` |
 | `epric/sdf/` | SDF from the delay calculator (write), OpenSTA read-back and comparison (check), Icarus replay (icarus), the command (flow) | `sdf` |
 | `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit | `sens`, `angles`, `invert`, `plant`, `alpha` |
-| `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy | `validate` |
+| `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy, power (held-out energy, leakage, faults), energy (whole design) | `validate`, `power-report`, `design-energy` |
 | `epric/peer/` | CharLib as a peer | `peer` |
-| `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `peer-report` |
+| `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `peer-report`, `power-report` |
 | `epric/tcl/` | OpenSTA scripts | (used by checks and dcalc) |
 
 ## How the numbers are made
