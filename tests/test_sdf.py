@@ -115,7 +115,8 @@ FLOP = "sg13g2_dfrbp_1"
 
 @pytest.fixture(scope="module")
 def flop_lib(build, merged):
-    """The eight cells and a flip-flop in one Liberty (build/sdf/sg13g2_epric_flop_tt.lib)."""
+    """The eight cells and a flip-flop in one Liberty (build/sdf/sg13g2_epric_flop_tt.lib).  The flop's
+    file is shared with the sequential tests (same --out and --work): characterised once a session."""
     from conftest import CELLS
     p = run_epric("char", "--cells", FLOP, "--corner", "tt", "--out", str(build / "lib"), "--work", str(build),
                   check=False)
