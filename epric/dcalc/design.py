@@ -275,7 +275,7 @@ def report(cmp, md: Path, title=None):
     pc = lambda x: f"{x * 100:+.1f}"
     calcs = [c for c in cmp["calculators"] if c != "ngspice"]
     L = [f"# {title or 'epric dcalc on ' + cmp['design']}", "",
-         f"`{cmp['verilog']}` + `{cmp['spef']}`, launch {', '.join(cmp['launch'])} with a {cmp['slew'] * 1e12:.0f} ps "
+         f"`{Path(cmp['verilog']).name}` + `{Path(cmp['spef']).name}` (tests/cases), launch {', '.join(cmp['launch'])} with a {cmp['slew'] * 1e12:.0f} ps "
          f"real edge, side inputs: {cmp['side']}. A stage = the input pin's 50 % to a sink pin's 50 % "
          "(gate + wire); every calculator gives arrivals at the same pins. Errors in % against the "
          "transistor-level ngspice run of the same Verilog + SPEF. **driver-only**: the Thevenin ramp + rd "

@@ -412,7 +412,11 @@ per-stage −9 % rise / +6 % fall (the loop cancels them: +0.1 %) splits into sh
 receiver −1.1 / +3.4 % (the pass transistor's input charge depends on the edge: conducting to
 VDD − Vt on a rising pin, off at first on a falling one, so one capacitance per edge measured to
 80 % of the swing is too small before 50 % rising and too large falling), driver −2.4 / −0.2 %,
-rest (slew propagation) −2.5 / −0.3 %.
+rest (slew propagation) −2.5 / −0.3 %. The driver model alone, played back in ngspice
+(`reports/dcalc_playback_tt.md`): within 10 % of the transistor-level stage on 15 of 21 rings and on
+every branched-net stage but u6; over on std, npass, ppass, nrich and prich at met2:10um (their
+~5 fF loads sit in the first load interval; the pass gates' and rich devices' receivers) and on
+prich at met2:150um (input-edge shape) — UNMET.md `nldm-first-load-interval`, `ring-stage-rise-fall`.
 
 ## SDF (`epric sdf`, `make sdf-report` → `reports/sdf_<design>.md`)
 

@@ -9,16 +9,16 @@ OpenSTA with this SDF against its own `prima` from the same Liberty + SPEF, the 
 
 | arc | edge | SDF ps | OpenSTA own ps | diff |
 |---|---|---|---|---|
-| u1/X -> l14/A | rise | 63.06 | 53.57 | +17.7% |
-| u1/X -> l15/A1 | rise | 66.02 | 56.12 | +17.6% |
-| u1/X -> u2/A | rise | 66.04 | 56.13 | +17.6% |
-| u1/X -> l13/B | rise | 55.19 | 46.98 | +17.5% |
-| u1/X -> l11/A | fall | 16.94 | 20.29 | -16.5% |
-| u1/X -> l12/A | rise | 41.38 | 35.84 | +15.5% |
+| u1/X -> l14/A | rise | 63.03 | 53.57 | +17.7% |
+| u1/X -> u2/A | rise | 66.02 | 56.13 | +17.6% |
+| u1/X -> l15/A1 | rise | 66.00 | 56.12 | +17.6% |
+| u1/X -> l13/B | rise | 55.17 | 46.98 | +17.4% |
+| u1/X -> l11/A | fall | 16.92 | 20.29 | -16.6% |
+| u1/X -> l12/A | rise | 41.36 | 35.84 | +15.4% |
 
 | pin | edge | arrival with SDF ps | OpenSTA own ps | diff |
 |---|---|---|---|---|
 | out | rise | 2718.6 | 2702.6 | +0.6% |
-| out | fall | 2254.5 | 2227.3 | +1.2% |
+| out | fall | 2255.3 | 2227.4 | +1.3% |
 
 Regenerate: `make sdf-report`.
