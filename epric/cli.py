@@ -22,7 +22,7 @@ JOBS_HELP = "ngspice processes, >= 1 (default: EPRIC_JOBS, else the CPUs this pr
 
 def cmd_char(a):
     from epric.char import run
-    corners = run.parse_corners(a.corner, a.vdd, a.temp)
+    corners = run.parse_corners(a.corner, a.vdd, a.temp, a.shift)
     out = Path(a.out)
     if a.netlist == "extracted" and a.out == "build/lib":
         out = Path("build/lib_ext")
@@ -406,6 +406,8 @@ def build_parser():
                    "'extracted': Magic extraction of the kit's GDS (C only)")
     c.add_argument("--force", action="store_true", help="recompute even if up to date (default: off)")
     c.add_argument("--merge", action="store_true", help="also write OUT/sg13g2_epric_<pvt>.lib (default: off)")
+    c.add_argument("--shift", default=None, help="DVTHP,DVTHN,DL (mV, mV, nm): the monitor's shift hooks on every "
+                   "device of each cell; a library of its own label, e.g. tt_dvp30mV_dvnm20mV_dl3nm (default: none)")
     _work_jobs(c)
     c.set_defaults(func=cmd_char)
 

@@ -103,7 +103,8 @@ def cell_key(sub, corner, i1, i2, wf, extra_templates=()) -> str:
              repr(i1), repr(i2), MEAS_VERSION, json.dumps(wf),
              template("arc.sp"), template("arc_point.sp"), template("pincap.sp"),
              template("pincap_state.sp")] + [template(t) for t in power.TEMPLATES + tuple(extra_templates)]
-    return kit.sha("\x00".join(parts))
+    from epric.char import shift
+    return kit.sha("\x00".join(parts + shift.key_part(sub, corner)))
 
 
 def _side_sources(state: logic.ArcState):
@@ -305,6 +306,8 @@ class Plan:
         header = info["header"]
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
         self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
+        from epric.char import shift
+        self.netlist = shift.deck_netlist(sub, corner, self.netlist, self.workdir)   # a shifted corner
         self.split(CHUNK_MAX)
         by_pin = {}
         for st in cap_states(sub):

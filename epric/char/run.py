@@ -38,8 +38,22 @@ def parse_cells(spec: str) -> list:
     return cells
 
 
-def parse_corners(spec: str, vdd=None, temp=None) -> list:
-    """'tt', a PVT label, a comma list, 'shipped' (the six shipped PVTs) or 'all' (those + sf, fs)."""
+def parse_shift(spec: str | None):
+    """'30,-20,3' (mV, mV, nm) -> (0.030, -0.020, 3e-9) in V, V, m; None -> None."""
+    if spec is None:
+        return None
+    try:
+        vals = [float(x) for x in spec.split(",")]
+    except ValueError:
+        vals = []
+    if len(vals) != 3:
+        raise EpricError(f"--shift takes DVTHP,DVTHN,DL in mV,mV,nm (e.g. 30,-20,3), got {spec!r}")
+    return (vals[0] * 1e-3, vals[1] * 1e-3, vals[2] * 1e-9)
+
+
+def parse_corners(spec: str, vdd=None, temp=None, shift=None) -> list:
+    """'tt', a PVT label, a comma list, 'shipped' (the six shipped PVTs) or 'all' (those + sf, fs);
+    shift: 'DVTHP,DVTHN,DL' (mV, mV, nm) applied to each."""
     names = [c.strip() for c in spec.split(",") if c.strip()]
     if names == ["shipped"]:
         names = list(kit.SHIPPED_PVTS)
@@ -50,7 +64,8 @@ def parse_corners(spec: str, vdd=None, temp=None) -> list:
     if len(names) > 1 and (vdd is not None or temp is not None):
         raise EpricError("--vdd/--temp apply to one corner; name PVTs as labels instead "
                          "(e.g. --corner tt,tt_1p50V_25C)")
-    return [kit.Corner.get(n, vdd, temp) for n in names]
+    sh = parse_shift(shift)
+    return [kit.Corner.get(n, vdd, temp, sh) for n in names]
 
 
 @dataclass

@@ -51,9 +51,11 @@ class Plan:
         self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
         self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
+        from epric.char import shift
+        self.netlist = shift.deck_netlist(self.sub, corner, self.netlist, self.workdir)   # a shifted corner
         self.jobs = []
         parts = [self.sub.text, corner.name, corner.section, repr(corner.vdd), repr(corner.temp),
-                 comb.MEAS_VERSION, self.kind.kind]
+                 comb.MEAS_VERSION, self.kind.kind] + shift.key_part(self.sub, corner)
         k = self.kind.kind
         if k == "tie":
             self.jobs = self._tie_jobs()

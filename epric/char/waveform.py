@@ -139,6 +139,7 @@ def driver_waveform(corner, header, cache_dir: Path | None = None, slews=None) -
     Measured reason (reports/peer_tt.md): one fast edge stretched to every transition made slow
     input edges too slow in the middle; output transitions came out up to +33 % against a
     real-driver run and the kit's tables at 0.17-2.5 ns inputs.  Cached per corner and deck."""
+    corner = corner.base()     # a shifted process point gets its PVT's input edges (README "Variation")
     lo = float(header["slew_lower_threshold_pct_rise"]) / 100
     hi = float(header["slew_upper_threshold_pct_rise"]) / 100
     if (lo, hi) != (0.2, 0.8):
