@@ -219,3 +219,20 @@ power-sample:
 
 power-reports:
 	set -e; for p in $(PVTS); do $(MAKE) --no-print-directory power-report CORNER=$$p POWER_LIB=build/power_sample; done
+
+# ---- variation (issue 22): sensitivity tables, LVF from the kit's mismatch model, the POCV chain
+# check and the global model against the monitor.  sens-lib: the eight cells at tt and +-10 mV /
+# +-1 nm (shift hooks), checked against +-30 mV / +-3 nm; step study on three cells.
+# lvf: Monte Carlo (200 samples) at 16 grid points of every arc state + 3 held-out points.
+# variation-report: both, the whole-grid subset study on inv_1, the 10-stage chains' Monte Carlo
+# against OpenSTA POCV, 100 global draws of chain and rings -> reports/variation_tt.md (+ .png, .json).
+.PHONY: sens-lib lvf variation-report
+sens-lib:
+	$(EPRIC) sens-lib --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER) --out $(OUT) \
+	  --check 30,3 --step-study 2.5,5,20 --step-cells sg13g2_inv_1,sg13g2_nand2_1,sg13g2_xor2_1 --md reports/sens_$(CORNER).md
+
+lvf:
+	$(EPRIC) lvf --cells $(subst $(space),$(comma),$(CELLS)) --corner $(CORNER) --out $(OUT)
+
+variation-report:
+	$(EPRIC) variation-report --cells $(subst $(space),$(comma),$(CELLS)) --corner tt --out $(OUT) --md reports/variation_tt.md

@@ -374,6 +374,55 @@ def cmd_peer_report(a):
     peer_report.make(a.corner, Path(a.peer_dir), Path(a.md), a.jobs)
 
 
+# ---- variation (issue 22): sensitivity tables, LVF, variation checks
+def _steps(text):
+    """'2.5,5,20' (mV; the L step is a tenth, in nm) -> [{'p', 'n', 'l'}] in V, V, m."""
+    try:
+        return [{"p": float(x) * 1e-3, "n": float(x) * 1e-3, "l": float(x) * 1e-10} for x in text.split(",") if x.strip()]
+    except ValueError:
+        raise EpricError(f"--step-study takes a comma list of mV values, got {text!r}")
+
+
+def cmd_sens_lib(a):
+    from epric.char import variation
+    from epric.reports import variation as report
+    h = {"p": a.h_vth * 1e-3, "n": a.h_vth * 1e-3, "l": a.h_l * 1e-9}
+    chk = None
+    if a.check:
+        try:
+            x = [float(t) for t in a.check.split(",")]
+        except ValueError:
+            x = []
+        if len(x) != 2:
+            raise EpricError(f"--check takes VTH,L (mV, nm), got {a.check!r}")
+        chk = {"p": x[0] * 1e-3, "n": x[0] * 1e-3, "l": x[1] * 1e-9}
+    data, _ = variation.run(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work), a.jobs, h, chk,
+                            _steps(a.step_study) if a.step_study else None,
+                            parse_cells(a.step_cells) if a.step_cells else None)
+    print(report.sens_summary(data))
+    if a.md:
+        report.sens_report(data, Path(a.md))
+
+
+def cmd_lvf(a):
+    from epric.char import lvf
+    from epric.kit import atomic_write
+    data = lvf.run(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work), a.jobs, a.samples,
+                   heldout_cells=parse_cells(a.heldout_cells) if a.heldout_cells else None)
+    dst = Path(data["lib"]).with_suffix(".json")
+    atomic_write(dst, json.dumps(data, indent=1, default=str))
+    bad = [r for r in data["heldout"] if not r["ok"] and r["sigma"] == "std"]
+    worst = max((abs(r["error"]) for r in data["heldout"] if r["sigma"] == "std"), default=float("nan"))
+    print(f"lvf {data['corner']}: {len(data['cells'])} cells, {data['samples']} samples per point -> {data['lib']}; "
+          f"held-out sigma worst {worst:.1%} ({len(bad)} over {lvf.BOUND:.0%}); data {dst}")
+
+
+def cmd_variation_report(a):
+    from epric.reports import variation as report
+    report.make(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work), Path(a.md), a.jobs, a.samples,
+                a.draws, a.study_cell)
+
+
 def _work_jobs(p, jobs=True):
     p.add_argument("--work", default="build", help="decks, logs and caches go under WORK (default: build)")
     if jobs:
@@ -650,6 +699,46 @@ def build_parser():
     prr.add_argument("--md", default="reports/peer_tt.md", help="report (default: reports/peer_tt.md)")
     prr.add_argument("--jobs", type=int, default=None, help=JOBS_HELP)
     prr.set_defaults(func=cmd_peer_report)
+
+    # ---- variation (issue 22)
+    sl = sub.add_parser("sens-lib", help="per arc and table point: sensitivities of delay and transition to "
+                        "dVthp, dVthn, dL (OUT/<pvt>/<cell>.sens.csv/.json; reports/sens_<pvt>.md)")
+    sl.add_argument("--cells", default=",".join(DEFAULT_CELLS), help=CELLS_HELP)
+    sl.add_argument("--corner", default="tt", help="unshifted corner or PVT label (default: tt)")
+    sl.add_argument("--out", default="build/lib", help="Liberty folder, OUT/<label>/<cell>.lib (default: build/lib)")
+    sl.add_argument("--h-vth", type=float, default=10.0, help="central-difference half step, mV (default: 10)")
+    sl.add_argument("--h-l", type=float, default=1.0, help="central-difference half step, nm (default: 1)")
+    sl.add_argument("--check", default="30,3", help="VTH,L (mV, nm): libraries shifted directly by +- these, "
+                    "against the first-order prediction; '' for none (default: 30,3)")
+    sl.add_argument("--step-study", default=None, help="comma list of Vth half steps in mV (L: a tenth, nm) "
+                    "whose sensitivities are compared with the default step's (default: none)")
+    sl.add_argument("--step-cells", default=None, help="cells of the step study (default: all of --cells)")
+    sl.add_argument("--md", default=None, help="write the report here, JSON beside it (default: none)")
+    _work_jobs(sl)
+    sl.set_defaults(func=cmd_sens_lib)
+
+    lv = sub.add_parser("lvf", help="LVF sigma tables (ocv_sigma_*, early/late) by Monte Carlo of the kit's "
+                        "mismatch model: OUT/sg13g2_epric_<pvt>_lvf.lib")
+    lv.add_argument("--cells", default=",".join(DEFAULT_CELLS), help=CELLS_HELP + " (combinational only)")
+    lv.add_argument("--corner", default="tt", help="unshifted corner or PVT label (default: tt)")
+    lv.add_argument("--out", default="build/lib", help="Liberty folder (default: build/lib)")
+    lv.add_argument("--samples", type=int, default=200, help="Monte Carlo samples per grid point, seeds 1..N (default: 200)")
+    lv.add_argument("--heldout-cells", default=None, help="cells whose held-out points are run too (default: every cell)")
+    _work_jobs(lv)
+    lv.set_defaults(func=cmd_lvf)
+
+    vr = sub.add_parser("variation-report", help="LVF, the POCV chain check, the global model against the "
+                        "monitor (reports/variation_<pvt>.md + .png + .json)")
+    vr.add_argument("--cells", default=",".join(DEFAULT_CELLS), help=CELLS_HELP)
+    vr.add_argument("--corner", default="tt", help="corner (default: tt; needs the kit's mos_<corner>_stat: tt only)")
+    vr.add_argument("--out", default="build/lib", help="Liberty folder (default: build/lib)")
+    vr.add_argument("--samples", type=int, default=200, help="Monte Carlo samples per grid point and per chain (default: 200)")
+    vr.add_argument("--draws", type=int, default=100, help="global-model draws for the chain and the rings (default: 100)")
+    vr.add_argument("--study-cell", default="sg13g2_inv_1", help="cell whose whole grid is run by Monte Carlo to "
+                    "choose the subset; '' for none (default: sg13g2_inv_1)")
+    vr.add_argument("--md", default="reports/variation_tt.md", help="report (default: reports/variation_tt.md)")
+    _work_jobs(vr)
+    vr.set_defaults(func=cmd_variation_report)
     return ap
 
 

@@ -1,0 +1,200 @@
+"""Issue 22: shifted libraries, sensitivity tables, LVF from the kit's mismatch model, POCV.
+
+CI keeps a small sample (inv_1: one shifted library, its sensitivity tables checked against
++-30 mV / +-3 nm libraries, a shortened LVF Monte Carlo, the 10-inverter chain's Monte Carlo
+against OpenSTA's POCV); the whole set runs in `make sens-lib`, `make lvf`, `make variation-report`.
+"""
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_epric
+from epric import EpricError
+from epric.kit import Corner
+from epric.kit.corners import shift_label, split_shift
+
+INV = "sg13g2_inv_1"
+
+
+# ---------------------------------------------------------------------------------------------
+# labels, options, deck surgery, the sigma model (no simulation)
+def test_shift_labels_round_trip():
+    for lab, sh in (("tt_dvp30mV", (0.030, 0, 0)), ("tt_1p50V_25C_dvnm20mV_dl3nm", (0, -0.020, 3e-9)),
+                    ("ss_dl2p5nm", (0, 0, 2.5e-9)), ("tt_dvpm5mV_dvn5mV_dlm0p5nm", (-0.005, 0.005, -0.5e-9))):
+        c = Corner.get(lab)
+        assert c.name == lab and np.allclose(c.shift, sh)
+        base, s2 = split_shift(lab)
+        assert shift_label(base, s2) == lab and c.base().name == base and c.base().shift is None
+        assert Corner.get(base, shift=sh).name == lab
+    assert Corner.get("tt", shift=(0, 0, 0)).name == "tt"          # no shift: the PVT itself
+    assert repr(Corner.get("tt")) == repr(Corner.get("tt_dvp5mV").base())   # waveform cache key unchanged
+    with pytest.raises(EpricError):
+        Corner.get("tt_dvp5mV", shift=(0.001, 0, 0))
+
+
+@pytest.mark.parametrize("spec", ["30,0", "a,b,c", "30,0,0,1"])
+def test_bad_shift_option(spec):
+    p = run_epric("char", "--cells", INV, "--shift", spec, check=False)
+    assert p.returncode == 2 and "--shift takes DVTHP,DVTHN,DL" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_shift_netlist_hooks(tmp_path):
+    from epric import kit
+    from epric.char import shift
+    sub = kit.get_cell("sg13g2_nand2_1")
+    c = Corner.get("tt_dvp30mV_dvnm20mV_dl3nm")
+    f = shift.deck_netlist(sub, c, kit.stdcell_spice(), tmp_path)
+    text = f.read_text()
+    assert ".param dvp=0.03 dvn=-0.02 dl=3e-09" in text
+    assert text.count("{dvn}") == 2 and text.count("{dvp}") == 2 and text.count("+dl}") == 4
+    assert shift.deck_netlist(sub, Corner.get("tt"), kit.stdcell_spice(), tmp_path) == kit.stdcell_spice()
+    # a netlist with other elements than MOS devices is refused, not silently stripped
+    bad = kit.Subckt("x", ["A"], sub.devices, sub.text.replace(".ends", "C1 A 0 1f\n.ends"))
+    with pytest.raises(EpricError, match="MOS devices only"):
+        shift.shift_text(bad, (0.01, 0, 0))
+
+
+def test_replicate_puts_a_seed_before_each_reset():
+    from epric.char import lvf
+    from epric.spice.run import template
+    blk = template("arc_point.sp")
+    pts = ["0_0", "1_1"]
+    body = "\n".join(blk.replace("@ID@", p) for p in pts)
+    deck = "head\n.control\nset noaskquit\n" + body + "\nquit\n.endc\n.end\n"
+    out, ids = lvf.replicate(deck, pts, [3, 4])
+    assert ids == ["0_0_3", "0_0_4", "1_1_3", "1_1_4"]
+    assert re.findall(r"setseed (\d+)\nreset", out) == ["3", "4", "3", "4"]
+    assert out.count('"EPRIC 1_1_4 ') == 1 and out.rstrip().endswith(".end")
+    with pytest.raises(EpricError):
+        lvf.replicate(deck, ["0_0"], [1])
+
+
+def test_sigma_table_recovers_a_first_order_model():
+    """Monte Carlo sigmas that follow a_p s_p^2 + a_n s_n^2 + a_l s_l^2 exactly are recovered at
+    every grid point from the 16 subset points; a fault planted at one subset point moves the
+    table there and not at the far corner."""
+    from epric.char import lvf
+    i1 = np.array([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074])
+    i2 = np.array([0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3])
+    g1, g2 = np.meshgrid(i1, i2, indexing="ij")
+    sens = {"sp": 1e-12 * (1 + 40 * g2 + 3 * g1), "sn": 1e-12 * (0.2 + 10 * g2 * g1), "sl": 1e-13 * (1 + g2)}
+    true = np.sqrt(4 * sens["sp"] ** 2 + 1 * sens["sn"] ** 2 + 9 * sens["sl"] ** 2)
+    pos = lvf.positions(7)
+    assert pos == [0, 1, 3, 6]
+    mc = {(a, b): {"std": true[a, b], "early": 0.9 * true[a, b], "late": 1.1 * true[a, b]} for a in pos for b in pos}
+    tab = lvf.sigma_table(mc, sens, pos, i1, i2)
+    assert np.allclose(tab["std"], true, rtol=1e-6)
+    assert np.allclose(tab["late"], 1.1 * true, rtol=1e-6) and np.allclose(tab["early"], 0.9 * true, rtol=1e-6)
+    mc[(3, 3)] = {k: 2 * v for k, v in mc[(3, 3)].items()}
+    bad = lvf.sigma_table(mc, sens, pos, i1, i2)
+    assert bad["std"][3, 3] / true[3, 3] > 1.5 and abs(bad["std"][6, 6] / true[6, 6] - 1) < 0.05
+
+
+def test_lvf_annotate_errors(tmp_path):
+    """Every combinational timing group must get its sigmas; a missing one is an error naming it."""
+    from epric.liberty import lvf as lvf_lib
+    lib = ROOT / "samples" / "sg13g2_epric_tt.lib"
+    text = lib.read_text()
+    with pytest.raises(EpricError, match="no sigma for timing group"):
+        lvf_lib.annotate(text, {}, 1e-9, "sample")
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice: the draws, a shifted library, sensitivity tables
+def test_draws_differ_and_repeat(tmp_path):
+    """README 'Variation': each `reset` in a .control loop draws anew, `setseed N` before it makes
+    sample N reproducible; mismatch draws per device, the global section once per sample, and the
+    same seed gives the same global draw in a different deck."""
+    from epric.char import lvf
+    c = Corner.get("tt")
+    mm = lvf.draws(c, "mos_tt_mismatch", [1, 2, 1, 3], tmp_path)
+    st = lvf.draws(c, "mos_tt_stat", [1, 2, 1], tmp_path)
+    other = lvf.draws(c, "mos_tt_stat", [1, 2, 1], tmp_path, extra=True)
+    y = np.array([r[1:] for r in mm])
+    assert abs(y[0, 0] - y[1, 0]) > 1e-3 and abs(y[1, 0] - y[3, 0]) > 1e-3     # seeds draw anew
+    assert np.array_equal(y[0], y[2])                                           # same seed, same sample
+    assert abs(y[0, 0] - y[0, 1]) > 1e-3                                        # two inverters, two draws
+    s = np.array([r[1:] for r in st])
+    assert np.allclose(s[:, 0], s[:, 1]) and abs(s[0, 0] - s[1, 0]) > 1e-3 and np.array_equal(s[0], s[2])
+    assert np.array_equal(s, np.array([r[1:] for r in other]))
+
+
+@pytest.fixture(scope="module")
+def shifted(build):
+    run_epric("char", "--cells", INV, "--corner", "tt", "--shift", "30,0,0", "--out", str(build / "lib"),
+              "--work", str(build))
+    return build / "lib"
+
+
+def test_shifted_library_own_label_and_physics(shifted):
+    from epric.liberty import read
+    from epric.liberty.write import read_key
+    f0, f1 = shifted / "tt" / f"{INV}.lib", shifted / "tt_dvp30mV" / f"{INV}.lib"
+    assert "library (sg13g2_epric_tt_dvp30mV)" in f1.read_text()
+    assert read_key(f0) != read_key(f1)
+    a = read.read(f0)["arcs"][(INV, "Y", "A", "")]
+    b = read.read(f1)["arcs"][(INV, "Y", "A", "")]
+    # +30 mV on |Vthp|: the PMOS pulls the output up more slowly at every point
+    assert (b["cell_rise"][2] > a["cell_rise"][2]).all() and (b["rise_transition"][2] > a["rise_transition"][2]).all()
+    r = b["cell_rise"][2] / a["cell_rise"][2] - 1
+    assert 0.03 < np.median(r) < 0.12
+    # the falling output hardly: less contention from a weaker PMOS, never slower by > 0.5 %
+    assert (b["cell_fall"][2] / a["cell_fall"][2] - 1 < 0.005).all()
+    # a rerun with the same shift skips the cell (its own cache key)
+    p = run_epric("char", "--cells", INV, "--corner", "tt", "--shift", "30,0,0", "--out", str(shifted),
+                  "--work", str(shifted.parent))
+    assert "1 skipped" in p.stdout
+
+
+@pytest.fixture(scope="module")
+def sens(build, tmp_path_factory):
+    md = tmp_path_factory.mktemp("sens") / "sens_tt.md"
+    run_epric("sens-lib", "--cells", INV, "--corner", "tt", "--out", str(build / "lib"), "--work", str(build),
+              "--check", "30,3", "--md", str(md))
+    import json
+    return json.loads(md.with_suffix(".json").read_text()), build / "lib"
+
+
+def test_sens_lib_files_and_signs(sens):
+    import csv
+    data, lib = sens
+    rows = list(csv.DictReader(open(lib / "tt" / f"{INV}.sens.csv")))
+    assert len(rows) == 4 * 49 and {r["table"] for r in rows} == {"cell_rise", "cell_fall", "rise_transition",
+                                                                  "fall_transition"}
+    big = lambda t: [r for r in rows if r["table"] == t and float(r["index_2"]) >= 0.0234]
+    # the rising output follows the PMOS, the falling one the NMOS; a longer L slows both
+    assert all(float(r["kp"]) > 0.005 for r in big("cell_rise"))
+    assert all(float(r["kn"]) > 0.005 for r in big("cell_fall"))
+    assert all(float(r["kl"]) > 0 for r in big("cell_rise") + big("cell_fall"))
+    assert all(abs(float(r["kn"])) < 0.3 * float(r["kp"]) for r in big("cell_rise"))
+
+
+def test_sens_lib_first_order_against_direct_shifts(sens):
+    """First order from +-10 mV / +-1 nm against libraries characterised at +-30 mV / +-3 nm:
+    measured on the eight cells (reports/sens_tt.md) worst 2.1 % (slow input, light load, where the
+    delay is small), median <= 0.3 %; bound 3 % / 0.5 %."""
+    data, _ = sens
+    assert len(data["check"]) == 6 * 2
+    for r in data["check"]:
+        assert r["worst"] <= 0.03 and r["median"] <= 0.005, r
+
+
+def test_sens_check_catches_a_wrong_sensitivity(sens):
+    """A planted fault: kP of the rising delay with its sign flipped is caught as a first-order
+    error of several % on that cell's delays at +-30 mV dVthp, and nowhere else."""
+    from epric.char import variation
+    from epric.liberty import read
+    import json
+    data, lib = sens
+    base = read.read(lib / "tt" / f"{INV}.lib")["arcs"]
+    s = json.loads((lib / "tt" / f"{INV}.sens.json").read_text())
+    sens_ = {(INV, g["pin"], g["related_pin"], g["when"]): g["tables"] for g in s["groups"]}
+    for tabs in sens_.values():
+        tabs["cell_rise"]["sp"] = (-np.array(tabs["cell_rise"]["sp"])).tolist()
+    direct = {c.shift: read.read(lib / c.name / f"{INV}.lib")["arcs"]
+              for c in (Corner.get("tt_dvp30mV"), Corner.get("tt_dvn30mV"))}
+    rows = {(r["kind"], r["shift_mV_mV_nm"][0]): r for r in variation.check(sens_, base, direct)}
+    assert rows[("delay", 30.0)]["worst"] > 0.05
+    assert rows[("transition", 30.0)]["worst"] <= 0.03 and rows[("delay", 0.0)]["worst"] <= 0.03
