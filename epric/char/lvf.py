@@ -216,7 +216,8 @@ LVF_VERSION = "1"     # bump when the Monte Carlo decks or their reading change:
 
 def _mc_cached(plans, points: dict, seeds, workers, cache: Path) -> dict:
     """{cell: {state tag: {(i, j): {table: samples}}}} for every plan, from the cache where the
-    cell's key, points and seeds are unchanged, else from one ngspice pool."""
+    cell's key, points and seeds are unchanged, else from ngspice (one cell after the other on the
+    pool, heaviest first, each cell's samples cached as soon as they are in)."""
     import json
     from epric.kit import atomic_write, sha
     from epric.spice.run import run_jobs
@@ -231,17 +232,13 @@ def _mc_cached(plans, points: dict, seeds, workers, cache: Path) -> dict:
                                     for pt, tabs in per.items()} for tag, per in raw.items()}
         else:
             todo.append((plan, f, mc_jobs(plan, pts, seeds)))
-    if todo:
-        jobs = [j for _, _, js in todo for j in js]
-        res = run_jobs(jobs, workers, f"LVF Monte Carlo ({sum(len(j.expect) for j in jobs)} runs)")
-        k = 0
-        for plan, f, js in todo:
-            r = res[k:k + len(js)]
-            k += len(js)
-            d = collect(r, plan.corner.vdd, plan.cell)
-            out[plan.cell] = {st.tag(): per for st, per in d.items()}
-            atomic_write(f, json.dumps({tag: {f"{a}_{b}": {t: v.tolist() for t, v in tabs.items()}
-                                              for (a, b), tabs in per.items()} for tag, per in out[plan.cell].items()}))
+    todo.sort(key=lambda x: -sum(j.weight for j in x[2]))
+    for plan, f, js in todo:      # one cell at a time, each cached when done (a long run can resume)
+        r = run_jobs(js, workers, f"LVF Monte Carlo {plan.cell} ({sum(len(j.expect) for j in js)} runs)")
+        d = collect(r, plan.corner.vdd, plan.cell)
+        out[plan.cell] = {st.tag(): per for st, per in d.items()}
+        atomic_write(f, json.dumps({tag: {f"{a}_{b}": {t: v.tolist() for t, v in tabs.items()}
+                                          for (a, b), tabs in per.items()} for tag, per in out[plan.cell].items()}))
     return out
 
 
@@ -327,9 +324,12 @@ def run(cells, corner: str, out: Path, work: Path, jobs=None, n: int = N_SAMPLES
                 sig[key][t] = tab
                 y0 = nominal[key][t][2]
                 mid = (len(p.i1) // 2, len(p.i2) // 2)
+                eff = None
+                if tab.get("coef") is not None:      # a in (s / library unit)^2 per D0^2 -> mV, mV, nm
+                    eff = [float(np.sqrt(a) / tu * d0) for a, d0 in zip(tab["coef"], (10.0, 10.0, 1.0))]
                 rows.append({"group": f"{key[2]}{'|' + key[3] if key[3] else ''}", "table": t,
                              "rel_mid": float(tab["std"][mid] / (y0[mid] * tu)), "method": tab["method"],
-                             "coef": tab.get("coef")})
+                             "eff_sigma_mV_mV_nm": eff})
             if len(sts) == 1 and p.cell in hcells:
                 for h in points[p.cell]:
                     if h in [(a, b) for a in pos for b in pos]:
@@ -347,13 +347,32 @@ def run(cells, corner: str, out: Path, work: Path, jobs=None, n: int = N_SAMPLES
         files.append(dst)
         mean_shift = [float(stats_[tag][pt][t]["mean"] / (nominal_at(nominal, p, tag, t, pt) * tu) - 1)
                       for tag in stats_ for pt in stats_[tag] for t in comb.TABLES]
-        data["cells"][p.cell] = {"groups": rows, "mean_shift_median": float(np.median(mean_shift)),
+        data["cells"][p.cell] = {"groups": rows, "kit_sigmas": kit_sigmas(p.sub),
+                                 "mean_shift_median": float(np.median(mean_shift)),
                                  "mean_shift_worst": float(max(mean_shift, key=abs)), "points": len(points[p.cell])}
     merged = Path(out) / f"{libname(base.name)}_lvf.lib"
     liberty.merge(files, merged, f"{libname(base.name)}_lvf", info)
     data["lib"] = str(merged)
     print(f"[lvf] wrote {merged} ({len(files)} cells)", file=sys.stderr)
     return data
+
+
+def kit_sigmas(sub) -> dict:
+    """The kit's one-sigma mismatch of the cell's devices (models/sg13g2_moslv_mismatch.lib and the
+    agauss terms of sg13g2_moslv_mod_mismatch.lib): delvto / sqrt(m w l [um^2]) per device in mV,
+    dl in nm; {'n': [mV per device], 'p': [...], 'dl_nm': {'n': x, 'p': y}}."""
+    import re as _re
+    from epric import kit
+    from epric.units import spice_number
+    f = kit.kit_dir() / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    par = dict((m.group(1), float(m.group(2))) for m in
+               _re.finditer(r"^\.param\s+sg13g2_lv_(\w+)_mm\s*=\s*([-0-9.eE+]+)", f.read_text(), _re.M))
+    out = {"n": [], "p": [], "dl_nm": {k: par[f"{k}mos_dl"] * 1e9 for k in ("n", "p")}}
+    for m in sub.devices:
+        w, l = spice_number(m.params["w"]), spice_number(m.params["l"])
+        mult = spice_number(m.params.get("m", "1"))
+        out[m.kind].append(float(par[f"{m.kind}mos_delvto"] / np.sqrt(mult * w * l * 1e12) * 1e3))
+    return out
 
 
 def nominal_at(nominal: dict, plan, tag: str, table: str, pt) -> float:

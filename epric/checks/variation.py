@@ -171,42 +171,60 @@ RING_MARGIN = 2.0       # run length: (K2 + 2) periods of this many times the no
 def ring_mc(rings: dict, periods: dict, vdd: float, section: str, seeds, workdir: Path, workers=None) -> dict:
     """{load: array of frequencies (Hz)} of the monitor's rings (epric.monitor, nominal hooks)
     at the kit's `section`, one sample per seed: the monitor deck with its `.lib` line set to
-    `section` and `setseed <seed>` before each point's reset.  periods: {load: nominal period s}."""
+    `section` and `setseed <seed>` before each point's reset.  periods: {load: nominal period s}.
+    A sample whose crossings lie beyond its run is re-run twice as long (at most three times, as
+    the monitor does: one global draw made the npass ring 4x slower than nominal)."""
     from epric.monitor.freq import Point, _point_block
     from epric.monitor.rings import K1, K2
-    jobs, seeds = [], list(seeds)
+    seeds = list(seeds)
+    heads = {}
     for ld, ring in rings.items():
-        old = None
-        for ln in ring.deck_head.splitlines():
-            if ln.startswith(".lib cornerMOSlv.lib "):
-                old = ln
-        if old is None:
-            raise EpricError(f"monitor ring {ring.design}: no '.lib cornerMOSlv.lib' line in its deck")
-        head = ring.deck_head.replace(old, f".lib cornerMOSlv.lib {section}", 1)
-        per = RING_MARGIN * periods[ld]
-        for c in range(0, len(seeds), RING_CHUNK):
-            part = seeds[c:c + RING_CHUNK]
-            blocks = []
-            for s in part:
-                b = _point_block(f"s{s}", Point(vdd), ring, per)
-                if b.count("\nreset\n") != 1:
-                    raise EpricError("templates/monitor_point.sp: expected one 'reset' per point")
-                blocks.append(b.replace("\nreset\n", f"\nsetseed {s}\nreset\n"))
-            jobs.append(Job(head.replace("%%POINTS%%", "\n".join(blocks)),
-                            Path(workdir) / ld / f"{ring.design}_{section}_{part[0]}.sp",
-                            f"monitor ring {ring.design} ({section}) seeds {part[0]}..{part[-1]}",
-                            [f"s{s}" for s in part], 4))
-            jobs[-1].meta = (ld, part)
-    res = run_jobs(jobs, workers, f"rings Monte Carlo ({section})")
+        old = [ln for ln in ring.deck_head.splitlines() if ln.startswith(".lib cornerMOSlv.lib ")]
+        if len(old) != 1:
+            raise EpricError(f"monitor ring {ring.design}: expected one '.lib cornerMOSlv.lib' line in its deck")
+        heads[ld] = ring.deck_head.replace(old[0], f".lib cornerMOSlv.lib {section}", 1)
     out = {ld: {} for ld in rings}
-    for r in res:
-        ld, part = r.job.meta
-        for s in part:
-            t1, t2, vmin, vmax = r.rows[f"s{s}"]
-            if vmax - vmin < 0.8 * vdd:
-                raise EpricError(f"monitor ring {ld} seed {s}: swing {vmax - vmin:.3f} V < 80 % of VDD; deck {r.job.path}")
-            out[ld][s] = (K2 - K1) / (t2 - t1)
-    return {ld: np.array([v[s] for s in seeds]) for ld, v in out.items()}
+    todo = {ld: list(seeds) for ld in rings}
+    for attempt in range(4):
+        jobs = []
+        for ld, ss in todo.items():
+            ring = rings[ld]
+            per = RING_MARGIN * periods[ld] * 2 ** attempt
+            for c in range(0, len(ss), RING_CHUNK):
+                part = ss[c:c + RING_CHUNK]
+                blocks = []
+                for sd in part:
+                    b = _point_block(f"s{sd}", Point(vdd), ring, per)
+                    if b.count("\nreset\n") != 1:
+                        raise EpricError("templates/monitor_point.sp: expected one 'reset' per point")
+                    blocks.append(b.replace("\nreset\n", f"\nsetseed {sd}\nreset\n"))
+                j = Job(heads[ld].replace("%%POINTS%%", "\n".join(blocks)),
+                        Path(workdir) / ld / f"{ring.design}_{section}_{attempt}_{part[0]}.sp",
+                        f"monitor ring {ring.design} ({section}) seeds {part[0]}..{part[-1]}", [], 4)
+                j.meta = (ld, part)
+                jobs.append(j)
+        if not jobs:
+            break
+        res = run_jobs(jobs, workers, f"rings Monte Carlo ({section}, run length x{2 ** attempt})")
+        todo = {}
+        for r in res:
+            ld, part = r.job.meta
+            for sd in part:
+                vals = r.rows.get(f"s{sd}")
+                if vals is None or len(vals) != 4:
+                    raise EpricError(f"monitor ring {ld} seed {sd}: no result; deck {r.job.path}")
+                t1, t2, vmin, vmax = vals
+                if t1 == -1 or t2 == -1:
+                    if attempt == 3:
+                        raise EpricError(f"monitor ring {ld} seed {sd}: fewer than {K2} periods after 8x the "
+                                         f"run; deck {r.job.path}")
+                    todo.setdefault(ld, []).append(sd)
+                    continue
+                if vmin == -1 or vmax == -1 or vmax - vmin < 0.8 * vdd:
+                    raise EpricError(f"monitor ring {ld} seed {sd}: swing {vmax - vmin:.3f} V < 80 % of VDD; "
+                                     f"deck {r.job.path}")
+                out[ld][sd] = (K2 - K1) / (t2 - t1)
+    return {ld: np.array([v[sd] for sd in seeds]) for ld, v in out.items()}
 
 
 def path_sens(libs: dict, vfile, inp, out, slew, load, one=(), zero=()) -> dict:

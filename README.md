@@ -519,6 +519,52 @@ becomes `l+dl`; pass devices and the enable NAND included. The deck
 - The paper's Tables 1 and 2 are copied into `tests/fixtures/paper000_tables.txt` by
   `scripts/paper_tables.sh` (`make fixtures`); a test recomputes Table 2 from Table 1 and prints both.
 
+## Process variation per arc (`epric char --shift`, `epric sens-lib`, `epric lvf`, `make sens-lib | lvf | variation-report`)
+
+    epric char --cells ... --corner tt --shift 30,-20,3          # mV, mV, nm -> build/lib/tt_dvp30mV_dvnm20mV_dl3nm/
+    epric sens-lib --cells ... --check 30,3 [--step-study 2.5,5,20] --md reports/sens_tt.md
+    epric lvf --cells ... [--samples 200]                        # -> build/lib/sg13g2_epric_tt_lvf.lib
+    epric variation-report                                       # -> reports/variation_tt.md + .png + .json
+
+- **Shifted libraries** (`epric/char/shift.py`): the monitor's hooks (a gate source of `dvn`/`dvp`
+  in series with every NMOS/PMOS gate, every drawn `l` → `l+dl`, `monitor.rings.shift_subckt`)
+  on every device of the cell, written as a netlist of its own with `.param dvp dvn dl` at its
+  top; the arc and pin-capacitance decks are unchanged and include it instead of the kit's
+  netlist. The shift is part of the PVT label (`tt_dvp30mV`, `tt_1p50V_25C_dvnm20mV_dl3nm`:
+  `m` minus, `p` decimal point, zero components left out), so files, decks, library name and
+  cache key never mix with the unshifted ones. The input edges are the unshifted PVT's (a table's
+  index is the input transition; the cell alone is shifted). Cells without MOS devices (antenna,
+  fill) are unchanged; a netlist with other elements (extracted C) is refused.
+- **Sensitivity tables** (`epric/char/variation.py`): the monitor's central differences per timing
+  group, table and point, `k = D0 (y(+h) − y(−h)) / (2 h y0)` (D0 = 10 mV, 10 mV, 1 nm) and the
+  absolute `s = k y0` (library units per D0, meaningful where a delay is near zero), written as
+  `<cell>.sens.csv`/`.json` beside each per-cell Liberty. Half step 10 mV / 1 nm: measured on inv_1 and nand2_1, k at 5 mV / 0.5 nm and 20 mV / 2 nm differs from k at 10 mV / 1 nm by 0.0001 (median; 95th percentile 0.0007) in units of k, at 2.5 mV / 0.25 nm by 0.0002 (0.0016: the delays' own numerical noise).
+  Checked against libraries shifted directly by ±30 mV / ±3 nm: on inv_1 and nand2_1 the first order is within 2.1 % of the direct value at every point (worst where the delay is small: slow input, 1 fF), median 0.05–0.26 %; the curvature is 4–10 % of the change (`reports/sens_tt.md` for the eight cells).
+- **How ngspice draws samples in a `.control` loop** (measured on ngspice 45, `tests/test_variation.py`):
+  `reset` re-reads the stored netlist and evaluates every `agauss()`/`gauss()` of the kit's
+  statistical sections again, so each `reset` is a new sample; `setseed N` just before it makes
+  sample N reproducible (the same N gives the same draws in any deck of the same devices; N = 0
+  is not reproducible). `mos_tt_mismatch` draws per device (`delvto = agauss(0, delvto_mm /
+  sqrt(m w l), 1)`, `factuo`, `dl`, `dw`, one-sigma values in `sg13g2_moslv_mismatch.lib`);
+  `mos_tt_stat` draws the corner parameters once per sample (`gauss(norm, rel, 1)`), the same for
+  every device and, for the same seed, in every deck. The arc decks already `reset` before every
+  transient, so a Monte Carlo deck is the arc deck at `mos_<corner>_mismatch` with each point's
+  block repeated per sample and `setseed` put before its `reset`.
+- **LVF** (`epric/char/lvf.py`, `epric/liberty/lvf.py`): Monte Carlo (200 samples, seeds 1..200,
+  the same seeds at every point) of every arc state at index positions {0, 1, 3, 6} of both axes;
+  over the whole grid `sigma^2 = a_p s_p^2 + a_n s_n^2 + a_l s_l^2` (the sens-lib tables, `a`
+  fitted non-negative to the 16 points) times the Monte Carlo/fit ratio interpolated bilinearly.
+  Early/late: the semi-deviations below/above the mean. A default group takes the sigma of the
+  state that sets its value. Written as `ocv_sigma_cell_rise/fall` and
+  `ocv_sigma_rise/fall_transition`, `sigma_type` early and late, in every combinational timing
+  group; OpenSTA 3.1.0 reads the library with no warning. Measured on inv_1 with Monte Carlo at all 49 points: the subset {0, 3, 6} left sigma errors up to 20 % (rise_transition at slow input and light load), {0, 1, 3, 6} up to 8.7 %; at the held-out points (2,4), (4,2), (5,5) within 5.1 % (std, early, late). The fitted a's reproduce the kit's per-device sigmas: for inv_1's rising delay 5.4 mV (the kit's PMOS delvto 5.8 mV), for the falling one 14.9 mV (NMOS 12.6 mV plus its factuo), L 2.1 nm (kit dl 2 nm).
+- **POCV check**: OpenSTA 3.1.0 has no `sta_pocv_enabled` (setting it only makes a Tcl variable);
+  `set sta_pocv_mode normal` switches POCV on, and each arrival is reported at mean +
+  `sta_pocv_quantile` × sigma (so quantiles 0 and 1 give mean and sigma; switching the mode after a
+  report in the same process left later reports empty). The path sigma does not change when every
+  `ocv_sigma_*_transition` is zeroed: OpenSTA adds the stages' delay sigmas as independent. On ten inv_1 in a row (`tests/cases/chain10_inv.v`, 80 ps input, 20 fF load, 200 samples): OpenSTA 3.26 ps against 3.88 ps (rise launch, −15.9 %) and 3.11 against 3.20 ps (fall, −2.7 %); the independent sum of the chain's own stage variances is 3.31 ps, so the gap is the correlation of adjacent stages (ρ +0.16 … +0.36): on UNMET.md (`pocv-chain-sigma`).
+- **Global model against the monitor**: per draw of `mos_tt_stat` (the same seed in the path deck and the monitor's ring decks is the same chip) the ten-inverter chain's delay and the std/npass/ppass frequencies; the monitor inverts each draw (eq. 3) and the path's arrival sensitivities from OpenSTA on the ±h libraries predict its delay. 24 draws: chain sigma/mean 5.8 %, predicted 5.2 % (ratio 0.90), correlation 0.998, rms error of the prediction 0.8 %; ring sigma/mean std 6.0 %, npass 42 %, ppass 21 % (one draw made npass 4× slower: the ring runs are re-run longer as the monitor does).
+
 ## CharLib as a peer (`make peer`, `make peer-report` → `reports/peer_tt.md` + `.png`; not in CI)
 
     make peer-install   # build/peer/venv: charlib==1.0.0 pyspice==1.5 from PyPI + peer/patches/*.patch
