@@ -65,7 +65,9 @@ def test_replicate_puts_a_seed_before_each_reset():
     deck = "head\n.control\nset noaskquit\n" + body + "\nquit\n.endc\n.end\n"
     out, ids = lvf.replicate(deck, pts, [3, 4])
     assert ids == ["0_0_3", "0_0_4", "1_1_3", "1_1_4"]
-    assert re.findall(r"setseed (\d+)\nreset", out) == ["3", "4", "3", "4"]
+    # the draw first, then the point's own alters (a reset after them would undo them)
+    assert re.findall(r"point (\w+): .*\nsetseed (\d+)\nreset\nalter ", out) == [
+        ("0_0_3", "3"), ("0_0_4", "4"), ("1_1_3", "3"), ("1_1_4", "4")]
     assert out.count('"EPRIC 1_1_4 ') == 1 and out.rstrip().endswith(".end")
     with pytest.raises(EpricError):
         lvf.replicate(deck, ["0_0"], [1])

@@ -12,10 +12,10 @@ with the one-sigma values in sg13g2_moslv_mismatch.lib.
 How ngspice draws new samples in a .control loop (measured on ngspice 45, tests/test_variation.py):
 `reset` re-reads the stored netlist and evaluates every agauss/gauss again, so each `reset` is a
 new sample; `setseed N` just before it makes that sample reproducible (the same N gives the same
-draws in any deck with the same devices), and N = 0 is not reproducible.  The arc decks already
-`reset` before every transient, so a Monte Carlo deck is the arc deck at section
-mos_<corner>_mismatch with each point's block repeated per sample and `setseed <sample>` before
-its `reset`.  Seeds 1..N are the same for every grid point (common random numbers): sample k is
+draws in any deck with the same devices), and N = 0 is not reproducible.  A Monte Carlo deck is
+the arc deck at section mos_<corner>_mismatch with each point's block repeated per sample and
+opened by `setseed <sample>` + `reset` (the nominal decks set each point's input and load by
+`alter` without a reset; after the reset the block's alters set them again).  Seeds 1..N are the same for every grid point (common random numbers): sample k is
 the same set of devices at every point, so a sigma table is one population's, smooth over the
 grid.
 """
@@ -48,8 +48,9 @@ def mismatch(corner):
 
 
 def replicate(deck: str, ids: list, seeds) -> tuple[str, list]:
-    """An arc deck's point blocks repeated per seed with `setseed` before each `reset`; ids
-    '<i>_<j>' become '<i>_<j>_<seed>'."""
+    """An arc deck's point blocks repeated per seed, each opened by `setseed <seed>` + `reset`
+    (the arc decks set a point's input and load with `alter` and no reset, so the new draw comes
+    first and the point's alters after it); ids '<i>_<j>' become '<i>_<j>_<seed>'."""
     parts = _BLOCK.split(deck)
     head, blocks = parts[0], ["* ---- point " + b for b in parts[1:]]
     if len(blocks) != len(ids):
@@ -61,13 +62,13 @@ def replicate(deck: str, ids: list, seeds) -> tuple[str, list]:
     blocks[-1] = blocks[-1][:tail_at]
     out, new_ids = [], []
     for pid, b in zip(ids, blocks):
-        if b.count("\nreset\n") != 1 or b.count(f'"EPRIC {pid} ') != 1 or not b.startswith(f"* ---- point {pid}:"):
+        if "\nreset\n" in b or b.count(f'"EPRIC {pid} ') != 1 or not b.startswith(f"* ---- point {pid}:"):
             raise EpricError(f"Monte Carlo: point block {pid} of the arc deck is not as templates/arc_point.sp writes it")
+        first, rest = b.split("\n", 1)
         for s in seeds:
             sid = f"{pid}_{s}"
-            out.append(b.replace(f"* ---- point {pid}:", f"* ---- point {sid}:", 1)
-                        .replace("\nreset\n", f"\nsetseed {s}\nreset\n", 1)
-                        .replace(f'"EPRIC {pid} ', f'"EPRIC {sid} ', 1).rstrip("\n"))
+            out.append(first.replace(f"* ---- point {pid}:", f"* ---- point {sid}:", 1) + f"\nsetseed {s}\nreset\n"
+                       + rest.replace(f'"EPRIC {pid} ', f'"EPRIC {sid} ', 1).rstrip("\n"))
             new_ids.append(sid)
     return head + "\n".join(out) + tail, new_ids
 

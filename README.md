@@ -547,9 +547,10 @@ becomes `l+dl`; pass devices and the enable NAND included. The deck
   is not reproducible). `mos_tt_mismatch` draws per device (`delvto = agauss(0, delvto_mm /
   sqrt(m w l), 1)`, `factuo`, `dl`, `dw`, one-sigma values in `sg13g2_moslv_mismatch.lib`);
   `mos_tt_stat` draws the corner parameters once per sample (`gauss(norm, rel, 1)`), the same for
-  every device and, for the same seed, in every deck. The arc decks already `reset` before every
-  transient, so a Monte Carlo deck is the arc deck at `mos_<corner>_mismatch` with each point's
-  block repeated per sample and `setseed` put before its `reset`.
+  every device and, for the same seed, in every deck. A Monte Carlo deck is the arc deck at
+  `mos_<corner>_mismatch` with each point's block repeated per sample and opened by `setseed N` +
+  `reset` (the nominal decks set a point's input and load by `alter` without a reset; the block's
+  alters come after the new draw).
 - **LVF** (`epric/char/lvf.py`, `epric/liberty/lvf.py`): Monte Carlo (200 samples, seeds 1..200,
   the same seeds at every point) of every arc state at index positions {0, 1, 3, 6} of both axes;
   over the whole grid `sigma^2 = a_p s_p^2 + a_n s_n^2 + a_l s_l^2` (the sens-lib tables, `a`
