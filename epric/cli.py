@@ -419,6 +419,12 @@ def cmd_lvf(a):
 
 def cmd_variation_report(a):
     from epric.reports import variation as report
+    if a.from_json:
+        f = Path(a.from_json)
+        if not f.is_file():
+            raise EpricError(f"--from-json: {f} not found")
+        report.write(json.loads(f.read_text()), Path(a.md))
+        return
     report.make(parse_cells(a.cells), a.corner, Path(a.out), Path(a.work), Path(a.md), a.jobs, a.samples,
                 a.draws, a.study_cell)
 
@@ -737,6 +743,7 @@ def build_parser():
     vr.add_argument("--study-cell", default="sg13g2_inv_1", help="cell whose whole grid is run by Monte Carlo to "
                     "choose the subset; '' for none (default: sg13g2_inv_1)")
     vr.add_argument("--md", default="reports/variation_tt.md", help="report (default: reports/variation_tt.md)")
+    vr.add_argument("--from-json", default=None, help="only write the report and PNG again from this data (default: run)")
     _work_jobs(vr)
     vr.set_defaults(func=cmd_variation_report)
     return ap

@@ -127,13 +127,18 @@ def make(cells, corner: str, out: Path, work: Path, md: Path, jobs=None, samples
                                          range(1, draws + 1), wd / "global", libs, one=one, zero=zero, workers=jobs)
         data["global"]["chain"] = Path(vfile).stem
     data["wall_s"] = time.time() - t0
+    atomic_write(md.with_suffix(".json"), json.dumps(data, indent=1, default=str))   # first: hours of runs
+    write(data, md)
+    print(f"[variation-report] wrote {md}, {md.with_suffix('.png').name}, {md.with_suffix('.json').name} "
+          f"({data['wall_s']:.0f} s)", file=sys.stderr)
+    return data
+
+
+def write(data: dict, md: Path):
+    """The markdown and the PNG from the report's data (also `epric variation-report --from-json`)."""
     png = md.with_suffix(".png")
     _plot(png, data)
-    atomic_write(md.with_suffix(".json"), json.dumps(data, indent=1, default=str))
     atomic_write(md, render(data, png.name))
-    print(f"[variation-report] wrote {md}, {png.name}, {md.with_suffix('.json').name} ({data['wall_s']:.0f} s)",
-          file=sys.stderr)
-    return data
 
 
 def _cells_of(vfile) -> set:
@@ -150,8 +155,11 @@ def _plot(png: Path, data: dict):
     for ax, row in zip(axs, r["rows"]):
         x = np.array(r["samples"][row["launch"]])
         ax.hist(x, bins=25, density=True, color="#9ab", label=f"ngspice Monte Carlo ({len(x)})")
-        g = np.linspace(x.min() - 2 * x.std(), x.max() + 2 * x.std(), 200)
+        lo = min(x.min(), row["sta_mean_ps"] - 4 * row["sta_late_ps"])
+        hi = max(x.max(), row["sta_mean_ps"] + 4 * row["sta_late_ps"])
+        g = np.linspace(lo, hi, 300)
         for mu, sg, lab, st in ((row["sta_mean_ps"], row["sta_late_ps"], "OpenSTA POCV (LVF)", "-"),
+                                (row["mc_mean_ps"], row["sta_late_ps"], "OpenSTA's sigma at the MC mean", "--"),
                                 (row["mc_mean_ps"], row["mc_std_ps"], "Gaussian of the samples", ":")):
             ax.plot(g, np.exp(-0.5 * ((g - mu) / sg) ** 2) / (sg * np.sqrt(2 * np.pi)), st, color="k", label=lab)
         ax.set_title(f"{r['chain']}, {row['launch']} launch", fontsize=9)
