@@ -19,8 +19,9 @@ from conftest import CELLS, ROOT
 @pytest.fixture(scope="module")
 def acc(build, merged):
     from epric.checks import accuracy
+    # CI: grid nodes only for the arcs that need the grid reason (`make accuracy` runs them all)
     return accuracy.accuracy(merged, build / "lib" / "tt", "tt", build / "validate",
-                           ROOT / "tests/cases/chain8.v")
+                           ROOT / "tests/cases/chain8.v", nodes="needed")
 
 
 def test_heldout_points_are_off_grid_and_cover_the_low_corner():
@@ -40,8 +41,11 @@ def test_every_group_within_bound_or_grid_explained(acc):
     bad = [(r["cell"], r["related_pin"], r["when"], r["table"], r["detail"]) for r in rows if not r["ok"]]
     assert not bad
     tabs = [r for r in rows if r["table"] != "timing_sense"]
-    # our values vs independent ngspice at the grid nodes: far inside the 1 % table bound
-    assert max(abs(r["worst_table"]) for r in tabs) <= validate.TABLE_BOUND
+    # our values vs independent ngspice at the grid nodes (simulated for every arc with a table past
+    # the 5 % bound): far inside the 1 % table bound
+    at_nodes = [r for r in tabs if r["worst_table"] is not None]
+    assert at_nodes and all(r["worst_table"] is not None for r in tabs if r["grid_explained"])
+    assert max(abs(r["worst_table"]) for r in at_nodes) <= validate.TABLE_BOUND
     # where no grid excuse was needed, the plain 5 % bound holds
     assert all(abs(r["worst"]) <= validate.BOUND for r in tabs if not r["grid_explained"])
 

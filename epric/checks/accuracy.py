@@ -12,15 +12,17 @@ from epric.reports.char import MEDIAN_BOUND, compare_shipped
 PATH_CASES = ((80e-12, 20e-15), (400e-12, 100e-15))   # (input 20-80 % transition, output load)
 
 
-def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: Path, workers=None):
-    """Everything issue 3 asks for, as one dict (also the JSON twin of accuracy.md)."""
+def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: Path, workers=None,
+             nodes="all"):
+    """Everything issue 3 asks for, as one dict (also the JSON twin of accuracy.md).  nodes: as in
+    heldout.check_library ('all' for the reports, 'needed' for CI's sample)."""
     import subprocess
     from epric.checks import faults
     from epric.checks import paths
     from epric.checks import heldout as validate
     from epric.kit import Corner
 
-    rows, sims = validate.check_library(lib, corner, workdir=workdir, workers=workers)
+    rows, sims = validate.check_library(lib, corner, workdir=workdir, workers=workers, nodes=nodes)
     shipped = compare_shipped(lib, corner) if kit.shipped_lib(corner) else {"tables": [], "caps": []}
     info = kit.shipped_info(corner, Path(workdir) / "cache")
     c = Corner.get(corner)
@@ -37,11 +39,11 @@ def accuracy(lib: Path, per_cell_dir: Path, corner: str, workdir: Path, chain: P
             raise RuntimeError(p.stderr[-2000:])
         return Path(out) / corner / f"{cell}.lib"
 
-    fl = faults.run_all(lib, per_cell_dir, rows, sims, Path(workdir) / "faults", char_fn, corner)
+    fl = faults.run_all(lib, per_cell_dir, rows, sims, Path(workdir) / "faults", char_fn, corner, nodes)
     return {"heldout": rows, "shipped": shipped, "paths": prow, "faults": fl,
             "bounds": {"heldout": validate.BOUND, "table_vs_nodes": validate.TABLE_BOUND,
                        "path": paths.BOUND, "shipped_median": MEDIAN_BOUND},
-            "n_points": validate.N_POINTS, "seed": validate.SEED, "corner": corner}
+            "n_points": validate.N_POINTS, "seed": validate.SEED, "corner": corner, "nodes": nodes}
 
 
 

@@ -66,7 +66,8 @@ def length_netlist(cell: str, device: str, factor: float, out: Path) -> Path:
     return out
 
 
-def run_all(clean_lib: Path, per_cell_dir: Path, rows, sims, workdir: Path, char_fn, corner: str = "tt"):
+def run_all(clean_lib: Path, per_cell_dir: Path, rows, sims, workdir: Path, char_fn, corner: str = "tt",
+            nodes: str = "all"):
     """Plant every fault, re-run the checks, return one record per fault.
 
     char_fn(cell, netlist_path, out_dir) -> path of a per-cell Liberty (for the length fault)."""
@@ -75,7 +76,7 @@ def run_all(clean_lib: Path, per_cell_dir: Path, rows, sims, workdir: Path, char
     out = []
 
     def check(path, cells=None):
-        r, _ = validate.check_library(path, corner, sims=sims, cells=cells, workdir=workdir)
+        r, _ = validate.check_library(path, corner, sims=sims, cells=cells, workdir=workdir, nodes=nodes)
         return r
 
     def record(name, target, expected, r, must=None):

@@ -162,7 +162,7 @@ TABLE_BOUND = 0.01   # table values vs independent ngspice at the grid nodes, in
 
 
 def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate"),
-                  netlist=None, workers=None, sims=None, cells=None):
+                  netlist=None, workers=None, sims=None, cells=None, nodes="all"):
     """Compare every timing group of `lib_path` with held-out ngspice points.
 
     Per held-out point, with ref = ngspice there, model = Liberty interpolation of the written
@@ -173,7 +173,14 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
       table error= (model - node)/ref       (our table values)
     A table passes when |error| <= BOUND, or when the excess is the grid's own: |table error|
     <= TABLE_BOUND and |error| <= |grid error| + TABLE_BOUND (the report names each such arc with
-    its measured grid error).  Returns (rows, sims)."""
+    its measured grid error).
+    nodes="all" simulates the grid nodes around every held-out point (the reports: every table's
+    values checked against independent runs at the nodes); nodes="needed" only for the arcs with a
+    table beyond BOUND, where the grid reason has to be measured (CI: 60 % fewer decks; a table
+    within BOUND passes without them, its row carries worst_grid/worst_table None).  Points or nodes
+    missing from a given `sims` are simulated here.  Returns (rows, sims)."""
+    if nodes not in ("all", "needed"):
+        raise EpricError(f"check_library: nodes must be 'all' or 'needed', not {nodes!r}")
     from epric.kit import Corner
     corner = Corner.get(corner_name)
     info = kit.shipped_info(corner_name, Path(workdir) / "cache")
@@ -194,14 +201,29 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
             pts = heldout_points(i1, i2, salt=f"{c}/{a.pin}")
             plan[(c, a.pin)] = (a, pts, maxcap, i1, i2)
     if sims is None:
-        wf = waveform.driver_waveform(corner, info["header"])
-        jobs = []
-        for (c, _), (a, pts, maxcap, i1, i2) in plan.items():
-            allp = {f"h{n}": p for n, p in enumerate(pts)} | node_points(i1, i2, pts)
+        sims = {}      # a caller's dict is extended in place, so later checks reuse the runs
+
+    def simulate(groups, with_nodes):
+        """Run what `sims` lacks: the held-out points (and the nodes) of the (cell, pin) groups."""
+        jobs, wf = [], None
+        for key in groups:
+            c = key[0]
+            a, pts, maxcap, i1, i2 = plan[key]
+            allp = {f"h{n}": p for n, p in enumerate(pts)}
+            if with_nodes:
+                allp |= node_points(i1, i2, pts)
             for st in a.states:
-                jobs += sim_jobs(c, st, allp, corner, info["header"], workdir, netlist, maxcap, wf,
-                                 load_offset=offsets[c])
-        sims = run_sims(jobs, workers, corner.vdd)
+                todo = {t: p for t, p in allp.items() if (c, st, t) not in sims}
+                if todo:
+                    wf = wf or waveform.driver_waveform(corner, info["header"])
+                    jobs += sim_jobs(c, st, todo, corner, info["header"], workdir, netlist, maxcap, wf,
+                                     load_offset=offsets[c])
+        if jobs:
+            sims.update(run_sims(jobs, workers, corner.vdd))
+
+    simulate(list(plan), nodes == "all")
+    if nodes == "needed":        # the grid nodes of the arcs that need the grid reason
+        simulate([k for k in plan if _beyond_bound(lib, k, plan[k], sims, stu, scu, tu, cu)], True)
     rows = []
     for key, tabs in sorted(lib["arcs"].items()):
         c, out, rel, when = key
@@ -230,14 +252,16 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
                 continue
             val = lambda tag: max(sims[(c, s, tag)][edge][k] for s in states)
             simulated = node_points(i1, i2, pts)
-            nodes = np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in simulated else np.nan
-                               for b in range(len(i2))] for a in range(len(i1))])
-            ntab = (np.array(i1), np.array(i2), nodes)
+            have_nodes = all((c, s, t) in sims for s in states for t in simulated)
+            if have_nodes:
+                nodes_v = np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in simulated else np.nan
+                                     for b in range(len(i2))] for a in range(len(i1))])
+                ntab = (np.array(i1), np.array(i2), nodes_v)
             e_tot, e_grid, e_tab, worst = [], [], [], None
             for n, p in enumerate(pts):
                 ref = val(f"h{n}")
                 model = libread.interp(tabs[tn], p.slew * stu / tu, p.load * scu / cu) * tu
-                node = libread.interp(ntab, p.slew, p.load)
+                node = libread.interp(ntab, p.slew, p.load) if have_nodes else np.nan
                 e_tot.append(model / ref - 1)
                 e_grid.append(node / ref - 1)
                 e_tab.append((model - node) / ref)
@@ -245,16 +269,37 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
                     worst = (e_tot[-1], p, model, ref, e_grid[-1])
             e_tot, e_grid, e_tab = map(np.array, (e_tot, e_grid, e_tab))
             plain = bool(np.max(np.abs(e_tot)) <= BOUND)
-            grid_explained = bool(np.max(np.abs(e_tab)) <= TABLE_BOUND and
-                                  np.all(np.abs(e_tot) <= np.abs(e_grid) + TABLE_BOUND))
+            grid_explained = have_nodes and bool(np.max(np.abs(e_tab)) <= TABLE_BOUND and
+                                                 np.all(np.abs(e_tot) <= np.abs(e_grid) + TABLE_BOUND))
             e, p, model, ref, eg = worst
             rows.append({**base, "table": tn, "worst": float(e), "median": float(np.median(np.abs(e_tot))),
-                         "worst_grid": float(e_grid[np.argmax(np.abs(e_grid))]),
-                         "worst_table": float(e_tab[np.argmax(np.abs(e_tab))]),
+                         "worst_grid": float(e_grid[np.argmax(np.abs(e_grid))]) if have_nodes else None,
+                         "worst_table": float(e_tab[np.argmax(np.abs(e_tab))]) if have_nodes else None,
                          "ok": plain or grid_explained, "grid_explained": (not plain) and grid_explained,
                          "detail": f"worst at slew {p.slew:.4g} ns, load {p.load:.4g} pF: liberty "
-                                   f"{model * 1e12:.2f} ps, ngspice {ref * 1e12:.2f} ps, grid error {eg:+.1%}"})
+                                   f"{model * 1e12:.2f} ps, ngspice {ref * 1e12:.2f} ps"
+                                   + (f", grid error {eg:+.1%}" if have_nodes else "")})
     return rows, sims
+
+
+def _beyond_bound(lib, key, planned, sims, stu, scu, tu, cu) -> bool:
+    """Whether any table of the arc (cell, pin) misses BOUND at a held-out point (any when)."""
+    c, pin = key
+    _a, pts, _m, _i1, _i2 = planned
+    for (cc, _out, rel, when), tabs in lib["arcs"].items():
+        if cc != c or rel != pin:
+            continue
+        states = [s for s in _a.states if libread.norm_when(s.when()) == when] if when else _a.states
+        for tn, (edge, k) in (("cell_rise", ("rise", 0)), ("rise_transition", ("rise", 1)),
+                              ("cell_fall", ("fall", 0)), ("fall_transition", ("fall", 1))):
+            if tn not in tabs or not states:
+                continue
+            for n, p in enumerate(pts):
+                ref = max(sims[(c, s, f"h{n}")][edge][k] for s in states)
+                model = libread.interp(tabs[tn], p.slew * stu / tu, p.load * scu / cu) * tu
+                if abs(model / ref - 1) > BOUND:
+                    return True
+    return False
 
 
 def flagged(rows):

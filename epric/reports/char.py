@@ -80,7 +80,8 @@ def accuracy_report(acc: dict, md: Path, js: Path | None):
          f"**Measured reason for a wider bound:** {len(ge)} of {len(rows)} tables exceed "
          f"{b['heldout']:.0%} at some held-out point; in every one the excess is the grid's own "
          "interpolation error (column grid), while our values are within "
-         f"{max(abs(r['worst_table']) for r in rows):.2%} of independent ngspice at the nodes. Such "
+         f"{max((abs(r['worst_table']) for r in rows if r.get('worst_table') is not None), default=0):.2%} "
+         "of independent ngspice at the nodes. Such "
          "a table passes only when |table| <= 1 % and |error| <= |grid| + 1 % at every point.",
          "",
          f"Timing sense: {sum(r['ok'] for r in sense)}/{len(sense)} groups agree with the edge "
@@ -92,7 +93,7 @@ def accuracy_report(acc: dict, md: Path, js: Path | None):
         km = f"{ship[k]['median']:.1%}" if k in ship else "n/a"
         ok = "yes" if r["ok"] and not r.get("grid_explained") else ("grid" if r["ok"] else "**NO**")
         L.append(f"| {r['cell']} | {r['related_pin']} | {r['when'] or '-'} | {r['table']} | {r['worst']:+.1%} | "
-                 f"{r['median']:.1%} | {r.get('worst_grid', 0):+.1%} | {r.get('worst_table', 0):+.2%} | {ok} | {km} |")
+                 f"{r['median']:.1%} | {_pct(r.get('worst_grid'), 1)} | {_pct(r.get('worst_table'), 2)} | {ok} | {km} |")
     L += ["", f"## Whole path (tests/cases/chain8.v, all eight cells), OpenSTA vs ngspice; bound {b['path']:.0%}", "",
           "| launch | input transition | load | OpenSTA | ngspice | error |", "|---|---|---|---|---|---|"]
     for p in acc["paths"]:
@@ -126,3 +127,8 @@ def ring_report(rows, md: Path, corner: str):
           f"pass PMOS w={o.ppass_w * 1e6:g} um l={o.ppass_l * 1e9:g} nm (gate at VSS), rich factor {o.rich}.",
           "", "Regenerate: `make ring-report`."]
     atomic_write(md, "\n".join(L) + "\n")
+
+
+def _pct(x, digits):
+    """A signed percentage, or n/a where the grid nodes were not simulated (check_library nodes='needed')."""
+    return "n/a" if x is None else f"{x:+.{digits}%}"
