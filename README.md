@@ -116,25 +116,36 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
   state, point and deck; no default values exist. Measurement vectors are named `epm_*`: ngspice
   matches vector names without regard to case, and the old `meas … s1` overwrote mux4_1's node
   `S1` (a test checks every deck's vectors against every node of the 84 kit cells).
-- **Time step** (MEAS_VERSION 7; `make step-reference` → `reports/step_reference.md`): the step
+- **Time step** (MEAS_VERSION 9; `make step-reference` → `reports/step_reference.md`): the step
   follows the circuit through ngspice's truncation-error control instead of a fixed fine maximum
   step held over the whole window. The deck sets `chgtol=1e-17` (the default 1e-14 C is more
   than a 1 fF node's whole charge at 1.2 V, so the charge-based error check never bit and a 20 ps
-  step moved small-load transitions by up to 26 %), `trtol=0.7` (default 7), gear, reltol 1e-4,
-  and a 1 ns maximum step that only keeps settled stretches from being crossed in one leap; the
-  input PWL's corners are breakpoints. Against a 0.25 ps maximum step with reltol 1e-5, on 78
-  points of the eight cells (every arc state's smallest-slew × smallest-load point plus two mid or
-  large ones): worst 0.37 %, median 0.05 % (bound 0.5 %, worst point). The old step (slew/12 or
-  1 ps + 20 ps·C/Cmax) was 0.55 % worst on the same points. Studied and not taken (same sample,
-  8 workers): trap with trtol 0.7 (162 ms/point, worst 0.41 %), trtol 1 (140-175 ms, worst
-  0.48-0.55 %), reltol 1e-5 (237 ms, 0.23 %), a B-source input without breakpoints (second edge
-  lost at large loads), fewer PWL levels (−8 % CPU, changes the edge). Measured, in the same run
-  on this machine: **205 ms ngspice CPU per point** for the eight cells (1324 points incl. pin
-  capacitance, 76 decks, pool 35.6 s on 8 workers, efficiency 0.95) against **819 ms** with the
-  previous step (1084.5 s CPU, pool 139.6 s): 4.0× less. Where the old figure of 572 ms was
-  measured this machine now gives 819 ms for the same code, so 150 ms there corresponds to ~215 ms
-  here; the absolute 150 ms is on UNMET.md. Pin capacitance decks use the same error control
-  (one deck per pin, a transient per side-input state): within 0.1 % of the 5 ps step on mux2_1.
+  step moved small-load transitions by up to 26 %), gear, `reltol=1e-3` with `trtol=0.07` (the
+  error bound trtol × reltol of the earlier 0.7 × 1e-4, but Newton stops at SPICE's default
+  reltol: 8 % fewer iterations on the step-reference sample, worst 0.33 % instead of 0.37 %), and a
+  1 ns maximum step that only keeps settled stretches from being crossed in one leap; the input
+  PWL's corners are breakpoints. Each point of a deck sets its input with `alter @vin[pwl] = [ … ]`
+  (literal times and volts) and its load with `alter @cl[capacitance]`, without `reset`: a reset
+  rebuilds every PSP device, measured at ~40 ms a point (25 tiny transients 1.25 s against 0.25 s
+  for one), and `tran` finds a fresh operating point anyway; tables moved by ≤ 0.2 % (median
+  0.01 %) against the alterparam + reset decks. Against a 0.25 ps maximum step with reltol 1e-5, on
+  78 points of the eight cells (every arc state's smallest-slew × smallest-load point plus two mid
+  or large ones): worst 0.35 %, median 0.05 % (bound 0.5 %, worst point). Studied and not taken
+  (Newton iterations on the same 78 points, reference 178k): trap (147k, worst 0.40 %), trap with
+  reltol 1e-3/trtol 0.07 (135k, 0.38 %, too close to the bound), reltol 2e-4…1e-3 with trtol 0.7
+  (145k…89k, worst 0.56…1.6 %), gear maxord 3/4 (no change), the input as a B-source `pwl()` with
+  breakpoints only at the edges' ends (209k: its kinks cost more rejected steps than the
+  breakpoints did). **CPU per point** (`make bench`: the eight cells at tt from scratch, it exits 1
+  above 150 ms), same run conditions (2 workers on two otherwise idle cores, the other six loaded):
+  **125 ms** (1324 points, 165 s ngspice CPU, pool efficiency 0.94) against 157 ms for MEAS_VERSION
+  8; MEAS_VERSION 8 had measured 205 ms against 819 ms for the fixed-step engine on the machine of
+  that day. Pin capacitance decks use the same options (side levels set with `alter
+  @vside_<pin>[dc]`), as do the three-state decks.
+- **Edge tuning** (`templates/driver_waveform.sp`): the coarse sweep that brackets each transition's
+  load capacitance runs under the same truncation-error control (its 20–80 % times agree with the
+  fixed 2 ps step within 0.2 %), the two final runs whose waveform becomes the shape keep the fixed
+  fine step: 92 s → ~20 s ngspice CPU per corner (the largest transition's sweep 34.5 s → 1.0 s);
+  the tuned shapes moved by ≤ 0.0005 of the transition.
 - **Pin capacitance**: charge integration of the source current from the start of each input
   edge to its 80 % point (the upper slew threshold), divided by 0.8·VDD, at mid-grid
   (index_1[3], index_2[3]), over every side-input state of the pin; `rise/fall_capacitance` are

@@ -6,7 +6,6 @@ asserts it. Tests never skip or xfail except by naming a row's id here.
 
 | id | figure | bound | measured | where | measured reason | plan |
 |---|---|---|---|---|---|---|
-| cpu-per-point | ngspice CPU per characterised point, eight cells at tt (`make bench`) | ≤ 150 ms | 205 ms (819 ms with the previous step, same run, same machine: 4.0× less) | `make bench`, README "Time step" | the 150 ms target was a quarter of 572 ms measured on the machine the issue was filed from; the same old code measures 819 ms here, so the 4× reduction gives ~205 ms; what is left is device evaluation on the output and input edges (PSP103, ~10 µs per device per Newton iteration): trap or trtol 1 would reach 140-162 ms but at 0.41-0.55 % worst against the step reference (bound 0.5 %) | issue 13: a machine-independent count (Newton iterations per point) beside the CPU figure |
 | extracted-mux2-s | per-table median vs the kit, Magic-extracted netlists, tt | ≤ 10 % | 4 of 108 tables over: mux2_1 `S` cell_rise 14.6 %, cell_fall 17.5 %, `A0&!A1` 11.8 % / 13.6 % | reports/corners.md | the extracted coupling/ground C on mux2_1's S net (devices alone within −2.2 … +4.5 %) | issue 15 (extracted netlists for the whole library) |
 | inverted-input-cap | pin capacitance of inputs that drive an internal inverter vs the kit (nand2b `A_N`, nor2b `B_N`, ebufn `A`) | ≤ 25 % (the eight cells' bound) | +32 %, +31 %, +33 % | `epric report` on the library; README "Inverted inputs' capacitance" | measured with a kit inv_1 driving the pin (tt): the C that gives the driver the same 50 % delay equals the charge to the 50 % point (nand2b_1 `A_N` 1.98–2.08 fF, to 0.01 fF), the C that gives the same 20–80 % transition ≈ the 20–80 % charge (2.2–3.3 fF, the internal inverter's Miller charge lands after 50 %); the kit (2.27 fF) sits near the first, epric's 80 % window between. On a path through both inverted inputs (inv_1 → nand2_1 → nand2b_1 `A_N` → ebufn_2 `A`, 0/5/20 fF wire) OpenSTA with epric's values is −0.7 … +0.7 % from ngspice, with the kit's values planted into the same library −1.7 … −4.0 % (every launch faster and farther; tests/test_library.py): the kit's value is the less accurate one for timing, so epric keeps its own | the figure compares with a reference that is measured to be off on paths; the lead to decide whether the path figure (met, tested) replaces it |
 | tristate-heldout | held-out (off-grid, independent deck) check of three_state_disable tables | ≤ 5 % | not measured (the enable tables are checked against an independent bus enable, −1.2 … −3.6 %) | tests/test_library.py | a disable has no output edge to measure independently; the held-output current method is the only measurement made | an independent disable check with a bus keeper or a second driver taking the net over |
