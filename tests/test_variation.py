@@ -290,3 +290,18 @@ def test_pocv_catches_a_doubled_sigma(pocv, lvf, tmp_path):
     sta = cv.sta_pocv(bad, CHAIN, "in", "out", PATH_SLEW, PATH_LOAD)
     for r in pocv["rows"]:
         assert sta[r["launch"]]["late"] * 1e12 / r["mc_std_ps"] - 1 > 0.5
+
+
+def test_global_draws_reach_the_monitor_rings(build):
+    """The global section in the monitor's own ring deck (std ring): a seed is one chip (the same
+    seed twice gives the same frequency to the last digit), another seed another chip; the
+    full comparison with the path over 100 draws is `make variation-report`."""
+    from epric import monitor
+    from epric.checks import variation as cv
+    c = Corner.get("tt")
+    setup = monitor.Setup(corner="tt")
+    rings = monitor.build_rings(setup, ["std"], build / "variation" / "rings")
+    per = monitor.calibrate(rings, c.vdd, build / "variation" / "rings_work")
+    f = cv.ring_mc(rings, per, c.vdd, "mos_tt_stat", [1, 2, 1], build / "variation" / "rings_mc")["std"]
+    assert f[0] == f[2] and abs(f[1] / f[0] - 1) > 1e-3
+    assert all(abs(x * per["std"] - 1) < 0.5 for x in f)      # a chip, not a different circuit
