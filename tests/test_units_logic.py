@@ -88,3 +88,41 @@ def test_fight_is_an_error():
         kit.Mos("XN2", "n", "Y", "VDD", "VSS", "VSS")], "")
     with pytest.raises(EpricError, match="fights"):
         logic.truth_table(bad)
+
+
+def test_states_that_agree_share_one_group():
+    """char/combinational.state_groups on mux4_1's S1 arc with planted tables: states whose four
+    tables agree within the decks' accuracy (0.5 %) become one group whose `when` is exactly their
+    side states (a sum of products), a state 2 % apart keeps its own, the default stays beside;
+    an arc whose states all agree is one group without `when`.  The held-out check maps each
+    written group back to the states it covers."""
+    import numpy as np
+    from epric.char import combinational as C
+    from epric.checks.heldout import states_of
+    from epric.liberty import when as W
+    from epric.liberty.read import norm_when
+    cells = kit.read_subckts()
+    s1 = next(a for a in logic.arcs(cells["sg13g2_mux4_1"])[2] if a.pin == "S1")
+    base = {k: np.full((7, 7), 1e-10) for k in C.TABLES}
+    pos = [st for st in s1.states if st.sense == "positive_unate"]
+    odd = pos[0]
+    sts = [C.StateTables(st, {k: v * (1.02 if st == odd else 1 + 0.001 * (i % 3)) for k, v in base.items()})
+           for i, st in enumerate(s1.states)]
+    default = {k: np.max([s.tables[k] for s in sts], axis=0) for k in C.TABLES}
+    groups = C.state_groups(s1, sts, default)
+    assert len(groups) == 4 and groups[-1][1] == ""            # odd one, rest of pos, neg, default
+    side = [p for p, _ in s1.states[0].side]
+    covered = []
+    for sense, when, sdf, tabs in groups[:-1]:
+        node = W.parse(when)
+        mine = [st for st in s1.states if W.evaluate(node, dict(st.side))]
+        assert mine and {st.sense for st in mine} == {sense}
+        assert {st for st in states_of(s1, norm_when(when))} == set(mine)
+        assert sdf.count("==") >= len(side) - 2 and ("||" in sdf) == ("+" in when)
+        covered += mine
+    assert sorted(covered, key=str) == sorted(s1.states, key=str)   # every state once
+    assert [st for st in covered if st == odd] and len([g for g in groups if W.evaluate(
+        W.parse(g[1] or "0"), dict(odd.side))]) == 1
+    same = [C.StateTables(st, base) for st in s1.states if st.sense == "positive_unate"]
+    one = logic.Arc("S1", s1.out, [x.state for x in same])
+    assert C.state_groups(one, same, base) == [("positive_unate", "", "", base)]

@@ -30,7 +30,7 @@ from epric.char import waveform
 from epric.spice.run import Job, fmt, fill, run_jobs, template
 from epric.units import cap_unit, time_unit
 
-MEAS_VERSION = "9"   # bump when the measurement method or the Liberty written changes: invalidates the cache
+MEAS_VERSION = "10"  # bump when the measurement method or the Liberty written changes: invalidates the cache
 CHUNK_MAX = 49       # points per ngspice process at most (one arc state's 7x7 table)
 CHUNK_MIN = 10       # ... and at least, when a small run splits its tables to fill the pool
 SETTLE_TOL = 0.02    # output must be within 2 % of its rail before the next edge and at the end
@@ -57,6 +57,44 @@ class ArcModel:
     arc: logic.Arc
     states: list                      # list[StateTables]
     default: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)   # [(sense, when, sdf_cond, tables)] as written
+
+
+# Side-input states of one arc whose four tables agree within the arc decks' own accuracy (the step
+# reference's bound, README "Time step") cannot be told apart: one `when` group covers them all
+# (mux4_1 A0..A3: eight states each, 0.18 % apart at most; its S0/S1 states differ by up to 40 %).
+SAME_STATE_TOL = 0.005
+
+
+def state_groups(arc: logic.Arc, sts: list, default: dict, tol: float = SAME_STATE_TOL) -> list:
+    """The timing groups of one arc: states of the same sense whose tables agree within `tol` at
+    every point share one group (the point-wise worst of them, `when` the minimal sum of products of
+    their side states); one group for the whole arc has no `when`, several get the default beside."""
+    clusters = []
+    for st in sts:
+        for cl in clusters:
+            ref = cl[0]
+            if ref.state.sense == st.state.sense and all(
+                    np.max(np.abs(st.tables[k] / ref.tables[k] - 1)) <= tol for k in TABLES):
+                cl.append(st)
+                break
+        else:
+            clusters.append([st])
+    if len(clusters) == 1:
+        return [(arc.sense, "", "", default)]
+    side_pins = [p for p, _ in sts[0].state.side]
+    out = []
+    for cl in clusters:
+        tabs = {k: np.max([x.tables[k] for x in cl], axis=0) for k in TABLES}
+        tabs.update({k: np.mean([x.tables[k] for x in cl], axis=0) for k in cl[0].tables if k not in TABLES})
+        if len(cl) == 1:
+            when, sdf = cl[0].state.when(), cl[0].state.sdf_cond()
+        else:
+            ones = {tuple(v for _, v in x.state.side): 1 for x in cl}
+            tt = {b: ones.get(b, 0) for b in __import__("itertools").product((0, 1), repeat=len(side_pins))}
+            when, sdf = logic.sop_when(side_pins, tt)
+        out.append((cl[0].state.sense, when, sdf, tabs))
+    return out + [(arc.sense, "", "", default)]
 
 
 @dataclass
@@ -385,7 +423,7 @@ class Plan:
             # energy is summed, not bounded: the default group holds the mean over the states
             default.update({k: np.mean([s.tables[k] for s in sts], axis=0) for k in POWER_TABLES
                             if k in sts[0].tables})
-            models.append(ArcModel(arc, sts, default))
+            models.append(ArcModel(arc, sts, default, state_groups(arc, sts, default)))
         pincap = {}
         for r in cres:
             for st in r.job.meta:

@@ -160,6 +160,17 @@ def sop(ins: list, tt: dict, dc=()) -> str:
     return "+".join(terms) if len(terms) > 1 else terms[0].strip("()")
 
 
+def sop_when(ins: list, tt: dict) -> tuple:
+    """(`when`, `sdf_cond`) of a set of input vectors: Liberty's minimal sum of products and the
+    same condition in SDF's syntax."""
+    f = sop(ins, tt).replace("+", " + ").replace("*", " * ")
+    terms = [t.strip().strip("()") for t in f.split(" + ")]
+    sdf = " || ".join(("(" if len(terms) > 1 else "") + " && ".join(
+        f"{x.lstrip('!')} == 1'b{0 if x.startswith('!') else 1}" for x in t.split(" * ")) + (")" if len(terms) > 1 else "")
+        for t in terms)
+    return f, sdf
+
+
 @dataclass(frozen=True)
 class ArcState:
     """One sensitising side-input state of an input->output arc."""

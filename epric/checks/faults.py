@@ -37,10 +37,11 @@ def pick_swap_target(rows, sims):
 
 
 def _rise_fall_gap(sims, cell, pin, when):
-    from epric.liberty.read import norm_when
+    from epric.liberty import when as W
+    node = W.parse(when.replace("&", "*")) if when else None
     vals = [(v["rise"][0], v["fall"][0]) for (c, s, tag), v in sims.items()
             if c == cell and s.pin == pin and tag.startswith("h") and
-            (not when or norm_when(s.when()) == when)]
+            (node is None or W.evaluate(node, dict(s.side)))]
     if not vals:
         return None
     a = np.array(vals)

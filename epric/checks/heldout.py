@@ -235,7 +235,7 @@ def check_library(lib_path: Path, corner_name="tt", workdir=Path("build/validate
                          "detail": "arc not derived from the netlist"})
             continue
         arc, pts, _, i1, i2 = plan[(c, rel)]
-        states = [s for s in arc.states if libread.norm_when(s.when()) == when] if when else arc.states
+        states = states_of(arc, when)
         if not states:
             rows.append({**base, "table": "when", "ok": False, "worst": float("inf"), "median": float("inf"),
                          "detail": "no sensitising state matches this when"})
@@ -289,7 +289,7 @@ def _beyond_bound(lib, key, planned, sims, stu, scu, tu, cu) -> bool:
     for (cc, _out, rel, when), tabs in lib["arcs"].items():
         if cc != c or rel != pin:
             continue
-        states = [s for s in _a.states if libread.norm_when(s.when()) == when] if when else _a.states
+        states = states_of(_a, when)
         for tn, (edge, k) in (("cell_rise", ("rise", 0)), ("rise_transition", ("rise", 1)),
                               ("cell_fall", ("fall", 0)), ("fall_transition", ("fall", 1))):
             if tn not in tabs or not states:
@@ -300,6 +300,17 @@ def _beyond_bound(lib, key, planned, sims, stu, scu, tu, cu) -> bool:
                 if abs(model / ref - 1) > BOUND:
                     return True
     return False
+
+
+def states_of(arc, when: str) -> list:
+    """The sensitising states a written group covers: those whose side inputs make its `when` true
+    (a group may cover several states whose tables agree, char/combinational.state_groups); every
+    state for the default group."""
+    if not when:
+        return list(arc.states)
+    from epric.liberty import when as W
+    node = W.parse(when.replace("&", "*"))
+    return [s for s in arc.states if W.evaluate(node, dict(s.side))]
 
 
 def flagged(rows):

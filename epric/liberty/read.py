@@ -19,10 +19,14 @@ POWER_TABLES = ("rise_power", "fall_power")
 
 
 def norm_when(w: str | None) -> str:
+    """A product of literals as sorted 'A&!B'; a sum of such products as its sorted terms joined by
+    '|' (epric writes sums where one group covers several side states)."""
     if not w:
         return ""
-    lits = [x for x in re.split(r"[\s\*&()]+", str(w).strip('"')) if x]
-    return "&".join(sorted(lits, key=lambda x: x.lstrip("!")))
+    terms = [t for t in re.split(r"[+|]", str(w).strip('"')) if t.strip(" ()")]
+    norm = sorted("&".join(sorted((x for x in re.split(r"[\s\*&()]+", t) if x), key=lambda x: x.lstrip("!")))
+                  for t in terms)
+    return "|".join(norm)
 
 
 def related_key(related: str, timing_type) -> str:

@@ -130,14 +130,7 @@ def cell_text(m, info) -> str:
     # the load range the tables cover
     out += [f"{p}min_capacitance : {g(m.index_2[0])};", f"{p}max_capacitance : {g(m.max_capacitance)};"]
     for am in m.arcs:
-        groups = []
-        if am.arc.conditional:
-            for st in am.states:
-                groups.append((st.state.sense, st.state.when(), st.state.sdf_cond(), st.tables))
-            groups.append((am.arc.sense, "", "", am.default))
-        else:
-            groups.append((am.arc.sense, "", "", am.states[0].tables))
-        for sense, when, sdf, tabs in groups:
+        for sense, when, sdf, tabs in am.groups:
             out += _timing(p, am.arc.pin, sense, "combinational", when, sdf, tabs, tmpl, m.index_1, m.index_2, tu)
     for (pin, kind), tabs in sorted(getattr(m, "en_arcs", {}).items()):
         on = m.enable_on[pin]
@@ -146,11 +139,8 @@ def cell_text(m, info) -> str:
     for am in m.arcs:              # internal energy of the output's edges, per `when` like the timing
         if "rise_power" not in am.default:
             continue
-        if am.arc.conditional:
-            for st in am.states:
-                out += _power(p, am.arc.pin, st.state.when(), st.tables, ptmpl, m.index_1, m.index_2, eu)
-        out += _power(p, am.arc.pin, "", am.default if am.arc.conditional else am.states[0].tables, ptmpl,
-                      m.index_1, m.index_2, eu)
+        for _, when, _, tabs in am.groups:
+            out += _power(p, am.arc.pin, when, tabs, ptmpl, m.index_1, m.index_2, eu)
     for pin, tabs in sorted(getattr(m, "en_power", {}).items()):
         out += _power(p, pin, "", tabs, ptmpl, m.index_1, m.index_2, eu)
     out.append(f"{ind}  }}")

@@ -86,7 +86,10 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
 - **Logic** (`epric/char/logic.py`): switch-level evaluation of the transistor netlist gives the truth
   table, a minimal sum-of-products `function`, and for each input the side-input states that
   sensitise it, with their sense. One state → one timing group. Several states → one group per
-  state with `when`/`sdf_cond`, plus a default group (`non_unate` where the senses differ, xor2
+  state with `when`/`sdf_cond` (states of the same sense whose four tables agree within 0.5 %, the
+  decks' own accuracy, share one group whose `when` is the sum of products of their side states:
+  mux4_1 `A0`…`A3` have eight states 0.18 % apart at most and get one group each, `S1` two, so
+  mux4_1 has 24 groups instead of 70; no other cell of the library merges), plus a default group (`non_unate` where the senses differ, xor2
   and mux2 `S`; otherwise the common sense, as for a21oi/o21ai `B1`). A test checks the
   switch-level table against ngspice DC operating points.
 - **Input waveform** (`epric/char/waveform.py`, `templates/driver_waveform.sp`): for every index_1
