@@ -89,7 +89,7 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
   state with `when`/`sdf_cond` (states of the same sense whose four tables agree within 0.5 %, the
   decks' own accuracy, share one group whose `when` is the sum of products of their side states:
   mux4_1 `A0`…`A3` have eight states 0.18 % apart at most and get one group each, `S1` two, so
-  mux4_1 has 24 groups instead of 70; no other cell of the library merges), plus a default group (`non_unate` where the senses differ, xor2
+  mux4_1 has 24 groups instead of 70; a221oi_1 merges one pair, no other cell), plus a default group (`non_unate` where the senses differ, xor2
   and mux2 `S`; otherwise the common sense, as for a21oi/o21ai `B1`). A test checks the
   switch-level table against ngspice DC operating points.
 - **Input waveform** (`epric/char/waveform.py`, `templates/driver_waveform.sp`): for every index_1
