@@ -237,4 +237,15 @@ def report(data: dict, md: Path, js: Path | None = None):
     L += ["", "Regenerate: `make chains` (CORNER=..., after `make library`)."]
     atomic_write(Path(md), "\n".join(L) + "\n")
     if js:
-        atomic_write(Path(js), json.dumps(data, indent=1))
+        atomic_write(Path(js), json.dumps(_rounded(data), separators=(",", ":")) + "\n")
+
+
+def _rounded(x):
+    """Numbers to 4 decimals (ps, fF, fractions): the report's data, not a waveform dump."""
+    if isinstance(x, float):
+        return round(x, 4)
+    if isinstance(x, dict):
+        return {k: _rounded(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_rounded(v) for v in x]
+    return x

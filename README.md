@@ -184,9 +184,18 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
   (all four tables of that cell), a wrong `timing_sense` (sense check against ngspice's edge
   direction), nor2_2 `XN0` length doubled and re-characterised (A arcs only, 5.5×).
 
-## The whole library (`make library`, `make library-corners`, `make chains`)
+## The whole library (`make library`, `make library-corners`, `make chains`, `make library-all`)
 
     epric char --cells all|combinational|three_state|tie|keeper|antenna|physical|<cells> --corner tt --out build/library --merge
+    make library [CORNER=tt]        # every kind but sequential (LIBRARY_CELLS) at one PVT -> build/library
+    make library-extracted          # the same cells from Magic-extracted netlists at tt -> build/library_ext
+    make library-report [CORNER=tt] # reports/library_<pvt>.md + .json (the extracted section at tt)
+    make chains                     # reports/chains_tt.md + .json
+    make sample                     # samples/sg13g2_epric_tt.lib from SAMPLE_CELLS (a list in the Makefile)
+    make library-all                # all of it at every PVT, one step after the other
+
+`make library` at tt (68 cells, 13,108 points, 408 decks): 60 min wall on 3 workers of a machine
+loaded by other jobs (load average ~25 on 8 cores), 3,385 s ngspice CPU (258 ms per point).
 
 **Kinds from the netlist alone** (`epric/char/kinds.py`, no name table): switch-level evaluation
 tells a driven output, a high-impedance one (no conducting-or-undecided path to any source) and
@@ -237,6 +246,43 @@ tables to 0.0 % median; in mux2_1 `S` and mux4_1 `S0`/`S1` it equals one state t
 5–7 % faster than another. epric keeps the point-wise maximum over the sensitising states: the
 kit's rule where the kit is consistent, and never faster than any state it covers (a test reads
 every written default back and checks it against every state).
+
+**Whole paths through the library** (`epric chains`, `epric/checks/chains.py`, `reports/chains_tt.md`):
+20 chains of 10 stages drawn (seed 20261216) from every single-output cell (combinational and
+three-state with the enable on; 56 distinct cells drawn), each stage entered on a random input in a
+random sensitising state (side inputs on ports tied in ngspice, `set_case_analysis` in OpenSTA),
+1–40 fF of wire on every net, a 50 ps launch edge from the characterisation edge, both launch edges.
+Every net is probed in ngspice (50 % time, 20–80 % transition), and OpenSTA's per-stage delays and
+transitions are read from its path report. Result: OpenSTA with epric's library −3.9 … +4.6 % from
+ngspice (median −0.2 %, 0 of 40 launches over the 10 % bound); the kit's Liberty on the same chains
+−0.4 … +6.3 % (median +2.6 %); epric's tables along the path's own slews −4.0 … +1.5 %. Single stages
+are further off in two measured ways, and they largely cancel along a path:
+- OpenSTA keeps one transition per pin and edge, the worst over every arc into it, including the arcs
+  of a `when` state that case analysis turns off, the arcs from a constant side input and the other
+  launch's arcs (`report_slews`; removing the false `when` group from a copy of the library removed
+  it). A stage behind a non-unate or multi-state cell then sees a slower input than the circuit has:
+  buf_2 after o21ai_1 +26 %, a21oi_1 after xnor2_1 +26 %, ebufn_8 after xnor2_1 +25 % (input
+  transition 153/304/293 ps in OpenSTA against 69/149/141 ps in ngspice; the tables along the path
+  give 74/148/143 ps and −0.3/−5/−2 % on those stages). The +35–39 % single stages into buf_8/inv_1
+  of the first survey are this effect.
+- A large receiver (inv_16, inv_8, inv_4, einvn_8) behind a weaker driver: its lightly loaded output
+  switches inside its input edge, so its Miller charge slows the driver's late edge more than the
+  pin capacitance (measured at the receiver's mid-grid load) says: the driver's transition is
+  446 ps in the tables and 593 ps in ngspice (nor2_1 into inv_16), and the receiver's stage is
+  −25 … −40 % in both OpenSTA and the tables. A receiver-load-dependent capacitance (CCS receiver
+  C1/C2) would carry it; NLDM has one value per pin and edge.
+
+**Yosys and OpenSTA on the new families** (tests/test_library.py): `tests/cases/alu_bus.v`, a 4-bit
+ALU slice whose result and an operand share a three-state bus and with a constant field, is mapped
+with `tribuf -merge`, `tests/cases/tbuf_map.v` ($_TBUF_ → sg13g2_ebufn_2 with abc's inverter on the
+enable), `abc -liberty` and `hilomap` (tiehi/tielo) onto the eight cells plus CI's library sample
+(it picks nand2b_1 too); `check -mapped -assert` passes, `stat -liberty` gives the LEF area, and
+OpenSTA times the enable (TE_B) and data (A) paths into the bus with no warning.
+
+**The sample** (`make sample`): samples/sg13g2_epric_tt.lib holds the 16 cells of `SAMPLE_CELLS`
+(inv_1, nand2_1, nor2_2, a21oi_1, o21ai_1, mux2_1, xor2_1, buf_8, mux4_1, a221oi_1, nand2b_1,
+dlygate4sd3_1, ebufn_2, einvn_2, tiehi, fill_1) from build/library; other kinds join by adding to
+the list.
 
 **Inverted inputs' capacitance** (nand2b `A_N`, ebufn `A`: +32/+33 % against the kit): the pin drives an internal
 inverter whose output switches inside the input edge, so its Miller charge lands between 50 % and 80 % of the swing
