@@ -14,3 +14,4 @@ asserts it. Tests never skip or xfail except by naming a row's id here.
 | ring-stage-rise-fall | ring stage delay per edge (rise and fall apart) vs ngspice, awe3 | ≤ 5 % (the branched nets' bound) | over on 13 of 21 rings in reports/dcalc_tt.md (within on tgate at all three wires, std met2:150um and met2:1000um, nrich/prich/moscap met2:1000um), worst npass met2:10um −26.8 % / +14.4 %, ppass met2:10um +24.1 % / −16.8 %, npass met2:150um −9.1 % / +6.0 %; awe3's loop within 10 % on all 21 (rise and fall errors cancel) | reports/dcalc_tt.md, tests/test_dcalc.py | measured split per stage (`epric/dcalc/decompose.py`): npass met2:150um rise = shape −3.5 × receiver −1.2 × driver −1.6 × rest −3.1 %, fall = +3.2 / +3.4 / −0.3 / −0.4 %: the ring's own stage edges are not the characterisation's inverter edges, and a pass-gate input's charge depends on the edge (conducting up to VDD − Vt on a rising pin, off at first on a falling one) so one capacitance per edge (charge to 80 %) is off before the 50 % point; at met2:10um the first-load-interval error adds | characterise ring stage cells with their own stage's output edge as the input waveform, and a receiver capacitance before/after the delay threshold (CCS receiver_capacitance1/2) |
 | sdf-flop-design | a mapped design with flops: OpenSTA annotates every SDF delay and timing check; Icarus with our SDF gives the zero-delay outputs at a period above OpenSTA's minimum (issue 20) | every arc and check annotated; outputs equal | not measured in CI: no sequential Liberty on main yet (`epric char` refuses kind 'sequential'); by hand on the sequential branch's dfrbp_1 Liberty: a mapped 4-bit counter, 115/115 delay arcs and 24/24 checks annotated, read back exact, Icarus equal to zero-delay at 1.2 × OpenSTA's minimum period (1.30 ns) and different at 0.3 × | tests/test_sdf.py::test_flop_design_sdf_in_opensta_and_icarus (skips naming this row until then) | the sequential cells (issue 16) are characterised on another branch | the test runs as soon as `epric char --cells sg13g2_dfrbp_1` works on main (it should then take its flop from the sequential tests' session fixture: dfrbp_1 alone costs ~480 s ngspice CPU on that branch, beyond this test's CI share); then this row leaves |
 | pocv-chain-sigma | OpenSTA POCV (LVF) arrival sigma of a 10-stage chain against a transistor-level Monte Carlo of the same chain (200 samples) | ≤ 15 % | chain10_inv, rise launch −15.9 % (fall −2.7 %) | reports/variation_tt.md, tests/test_variation.py | OpenSTA 3.1.0 adds the stages' delay sigmas as independent (its path sigma does not change when every ocv_sigma_*_transition is zeroed), while adjacent stages of the chain correlate (ρ = +0.16 … +0.36 from the same samples: a slow stage hands the next a slow edge, and the next stage's input capacitance varies with its own devices); the same independent sum of the chain's own stage variances is 3.31 ps against OpenSTA's 3.26 ps (−1.5 %), so the LVF tables are right stage by stage | a covariance-aware path sigma (the next stage's d delay / d input transition times the driver's transition sigma, correlated with the driver's delay), outside OpenSTA or as an OpenSTA change |
+| tristate-vs-kit | per-table median vs the kit of the three-state enable/disable tables (tt) | ≤ 25 % (as every table) | ebufn_2/4/8 `three_state_enable` cell_fall 34 %; `three_state_disable` rise/fall_transition 59–346 % (ebufn), 60–64 % (einvn); every other enable/disable table within 15 %, every data arc within 20 % (a221oi_1 `C1` default 19.8 %) | reports/library_tt.md | enable fall: the kit's own tables disagree with each other: once enabled, ebufn_2 discharges the load through the same NMOS stack as on its data arc, and the kit's data-arc cell_fall rises by 1,248 ps from the first to the last load against 2,111 ps on its enable arc, with equal fall_transition tables (1,669 ps at both); epric's rise by 1,227 and 1,222 ps, and its enable delays agree with an independent bus enable within −1.2 … −3.6 %. Disable transition: a disabled output has no voltage edge; the kit writes transition = delay, epric the driver current's fall from 80 % to 20 % (held output at VDD/2), so the two tables measure different things | the lead to decide whether the enable fall is judged against the independent bus check and the disable transition by its own definition; or adopt the kit's convention for the disable transition (a choice, not a measurement) |
