@@ -340,12 +340,13 @@ class Plan:
         self.cell = cell_name
         self.netlist = Path(netlist).resolve() if netlist else kit.stdcell_spice()
         self.wf = waveform.driver_waveform(corner, info["header"])
-        self.key = cell_key(sub, corner, i1, i2, self.wf, self.extra_templates)
         header = info["header"]
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
         self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
         from epric.char import shift
         self.netlist = shift.deck_netlist(sub, corner, self.netlist, self.workdir)   # a shifted corner
+        self.i2 = i2 = self.feasible_loads(i2)
+        self.key = cell_key(sub, corner, i1, i2, self.wf, self.extra_templates)
         self.split(CHUNK_MAX)
         by_pin = {}
         for st in cap_states(sub):
@@ -358,6 +359,11 @@ class Plan:
     extra_templates = ()
     load_offset = 0.0
     power_jobs = ()          # a subclass building its own decks without make_power_jobs has none
+
+    def feasible_loads(self, i2: list) -> list:
+        """The index_2 loads the tables are measured at (the kit's grid; a three-state cell may
+        raise loads below its own output capacitance)."""
+        return i2
 
     def logic(self, sub):
         """(output pin, function, arcs) of the cell."""

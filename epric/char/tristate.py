@@ -115,6 +115,22 @@ class Plan(comb.Plan):
                 atomic_write(cache, json.dumps(self._hiz))
         return self._hiz
 
+    def feasible_loads(self, i2: list) -> list:
+        """A table load is the net's total, and a net holds at least the output's own capacitance:
+        index_2 values below it (Magic-extracted ebufn/einvn, whose Hi-Z capacitance exceeds the
+        kit's first load) are raised to it, i.e. measured with nothing outside the cell."""
+        import sys
+        cu = cap_unit(self.info["header"]["capacitive_load_unit"])
+        own = -self.load_offset / cu
+        own = float(f"{own * (1 + 5e-6):.6g}")        # written to 6 digits, never below the capacitance
+        out = [x if x > own else own for x in i2]
+        if any(b <= a for a, b in zip(out, out[1:])):
+            raise EpricError(f"cell {self.cell}: its output capacitance {own:.4g} exceeds two of the loads {i2}")
+        if out != list(i2):
+            print(f"[char] {self.cell}: first load {i2[0]} below the output's own capacitance {own:.4g}: "
+                  f"measured at {out[0]} (nothing outside the cell)", file=sys.stderr)
+        return out
+
     @property
     def load_offset(self) -> float:
         """Every table load is the net's total: minus the output's own Hi-Z capacitance, which the
