@@ -249,3 +249,17 @@ def test_inverted_input_capacitance_on_paths(eight_and_sample, tmp_path):
         for e in ("rise", "fall"):
             ea, eb = a[e] / n[e] - 1, b[e] / n[e] - 1
             assert abs(ea) <= paths.BOUND and abs(ea) < abs(eb) and eb < 0, (wire, e, ea, eb)
+
+
+def test_committed_sample_is_the_makefile_list_and_small(tmp_path):
+    """samples/sg13g2_epric_tt.lib (make sample): exactly the Makefile's SAMPLE_CELLS, under 400 KB,
+    read by OpenSTA with no warning."""
+    mk = (ROOT / "Makefile").read_text()
+    block = re.search(r"^SAMPLE_CELLS \?=(.*?)(?<!\\)\n", mk, re.S | re.M).group(1)
+    want = re.findall(r"sg13g2_\w+", block)
+    lib = ROOT / "samples" / "sg13g2_epric_tt.lib"
+    text = lib.read_text()
+    assert sorted(re.findall(r"^\s*cell \((\S+)\)", text, re.M)) == sorted(want)
+    assert lib.stat().st_size < 400_000
+    out = _sta(lib, "report_lib_cell sg13g2_mux4_1\nreport_lib_cell sg13g2_ebufn_2", tmp_path)
+    assert not re.search(r"^(Warning|Error)\b", out, re.M), out[-2000:]

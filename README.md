@@ -683,7 +683,7 @@ holding one side-input state of xor2/mux2 rather than the worst.
 See `reports/char_tt.md` (regenerate with `make report`): largest per-table median |error| against
 the kit's typ 1.20 V tables 7.0 % (8.9 % before MEAS_VERSION 6), median over all points 0.8 %
 (delays) and 1.1 % (transitions) on the default groups (`reports/peer_tt.md`).
-`samples/sg13g2_epric_tt.lib` is the committed merged library (`make sample`);
+`samples/sg13g2_epric_tt.lib` is the committed 16-cell sample of the whole library (`make sample`);
 `samples/sg13g2_charlib_tt.lib` is CharLib's on the same cells (`make peer`, after `fix_lib`).
 
 ## Packages
