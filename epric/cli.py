@@ -182,7 +182,8 @@ def cmd_dcalc_report(a):
 def cmd_library_report(a):
     from epric.reports import library
     library.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None, not a.no_heldout,
-                 Path(a.work), a.jobs, Path(a.extracted_lib) if a.extracted_lib else None)
+                 Path(a.work), a.jobs, Path(a.extracted_lib) if a.extracted_lib else None,
+                 Path(a.reuse_heldout) if a.reuse_heldout else None)
 
 
 def cmd_chains(a):
@@ -583,6 +584,8 @@ def build_parser():
     lr.add_argument("--lib", default="build/library/sg13g2_epric_tt.lib", help="library (default: build/library/sg13g2_epric_tt.lib)")
     lr.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
     lr.add_argument("--no-heldout", action="store_true", help="leave the held-out ngspice points out (default: run them)")
+    lr.add_argument("--reuse-heldout", default=None, help="take the held-out results from an earlier report's "
+                    "JSON of the same library (checked by content hash) instead of simulating (default: none)")
     lr.add_argument("--extracted-lib", default=None, help="the same cells characterised from Magic-extracted "
                     "netlists (make library-extracted), compared with the kit beside (default: none)")
     lr.add_argument("--md", default="reports/library_tt.md", help="report (default: reports/library_tt.md)")

@@ -44,7 +44,9 @@ def extracted(lib: Path, plain: dict, corner: str = "tt") -> dict:
 
 
 def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool = True, workdir=None,
-         workers=None, extracted_lib: Path | None = None) -> dict:
+         workers=None, extracted_lib: Path | None = None, reuse: Path | None = None) -> dict:
+    """reuse: an earlier report's JSON of the same library (same content hash): its held-out results
+    are taken instead of simulating them again (e.g. to add the extracted section)."""
     from epric import kit
     # a PVT the kit ships no file for (sf, fs, other V/T): held-out ngspice only
     p = compare.against_kit(lib, corner) if kit.shipped_lib(corner) else \
@@ -58,7 +60,14 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool
         rows.append({"cell": cell, "timing_type": tt, "tables": len(rs), "median_of_medians": float(np.median(med)),
                      "worst_median": float(max(med)), "worst_point": max((r["worst"] for r in rs), key=abs)})
     ho = {}
-    if heldout:
+    digest = kit.sha(Path(lib).read_text())
+    if reuse:
+        old = json.loads(Path(reuse).read_text())
+        if old.get("lib_sha") != digest:
+            from epric import EpricError
+            raise EpricError(f"{reuse}: its held-out results belong to another library than {lib}")
+        ho = old["heldout"]
+    elif heldout:
         from epric.checks import heldout as H
         hrows, _ = H.check_library(lib, corner, workdir=Path(workdir or "build") / "validate_library", workers=workers)
         for r in hrows:
@@ -71,7 +80,7 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool
             elif not r.get("ok", True):
                 ho.setdefault(r["cell"], {"worst": float("nan"), "ok": False, "grid_explained": 0})["ok"] = False
     caps = [c for c in p["caps"] if c["attr"] == "capacitance"]
-    data = {"lib": str(lib), "corner": corner, "rows": rows, "heldout": ho, "caps": caps,
+    data = {"lib": str(lib), "lib_sha": digest, "corner": corner, "rows": rows, "heldout": ho, "caps": caps,
             "only_epric": p["only_a"], "only_kit": p["only_b"], "notes": p["notes"],
             "median_bound": MEDIAN_BOUND}
     if extracted_lib:
