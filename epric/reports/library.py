@@ -69,7 +69,8 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout: bool
         ho = old["heldout"]
     elif heldout:
         from epric.checks import heldout as H
-        hrows, _ = H.check_library(lib, corner, workdir=Path(workdir or "build") / "validate_library", workers=workers)
+        hrows, _ = H.check_library(lib, corner, workdir=Path(workdir or "build") / "validate_library", workers=workers,
+                                   nodes="needed")
         for r in hrows:
             if r.get("table") in TABLES_HO and np.isfinite(r.get("worst", np.nan)):
                 c = ho.setdefault(r["cell"], {"worst": 0.0, "ok": True, "grid_explained": 0})
