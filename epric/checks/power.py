@@ -198,7 +198,7 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
         base = {"cell": c, "pin": pin, "related_pin": rel, "when": when}
         if rel and (c, pin, rel) in arcs:
             arc, pts = arcs[(c, pin, rel)]
-            states = [s for s in arc.states if libread.norm_when(s.when()) == when] if when else arc.states
+            states = H.states_of(arc, when)      # a group may cover several states (state_groups)
             i1, i2 = plans[c].i1, plans[c].i2
             for tn, edge in (("rise_power", True), ("fall_power", False)):
                 if tn not in tabs:

@@ -20,6 +20,7 @@ def _ttype(related: str) -> str:
 
 
 EXTRACTED_BOUND = 0.10    # the mission's per-table median bound for Magic-extracted netlists
+CAP_BOUND = 0.25          # pin capacitance against the kit (the eight cells' bound, UNMET.md)
 
 
 def by_cell(tables) -> dict:
@@ -37,7 +38,8 @@ def extracted(lib: Path, plain: dict, corner: str = "tt") -> dict:
     ext = by_cell(p["tables"])
     over = [{k: r[k] for k in ("cell", "pin", "related_pin", "when", "table", "median", "bias")}
             for r in p["tables"] if r["median"] > EXTRACTED_BOUND]
-    return {"lib": str(lib), "bound": EXTRACTED_BOUND, "tables": len(p["tables"]),
+    caps = {f"{c['cell']}/{c['pin']}": c["rel"] for c in p["caps"] if c["attr"] == "capacitance"}
+    return {"lib": str(lib), "bound": EXTRACTED_BOUND, "tables": len(p["tables"]), "caps": caps,
             "cells": {c: {"median": m, "worst_median": w, "plain_median": plain.get(c, (None, None))[0],
                           "plain_worst_median": plain.get(c, (None, None))[1]} for c, (m, w) in sorted(ext.items())},
             "over": sorted(over, key=lambda r: -r["median"])}
@@ -153,6 +155,14 @@ def _write(d: dict, md: Path):
         for c, r in ex["cells"].items():
             L.append(f"| {c} | {pct(r['plain_median'])} | {pct(r['plain_worst_median'])} | {pct(r['median'])} | "
                      f"{pct(r['worst_median'])}{' **over**' if r['worst_median'] > ex['bound'] else ''} |")
+    if ex and ex.get("caps"):
+        far = [c for c in d["caps"] if abs(c["rel"]) > CAP_BOUND]
+        L += ["", f"Input pins over ±{CAP_BOUND:.0%} against the kit with the plain netlist, and the same pins "
+              "characterised from the extracted netlist (Magic's wiring capacitance on the input net included):", "",
+              "| cell | pin | plain | extracted |", "|---|---|---|---|"]
+        for c in far:
+            e = ex["caps"].get(f"{c['cell']}/{c['pin']}")
+            L.append(f"| {c['cell']} | {c['pin']} | {c['rel']:+.1%} | {'n/a' if e is None else f'{e:+.1%}'} |")
     L += ["", "## Groups in one file only", ""]
     L += [f"- epric only: {x}" for x in d["only_epric"]] or ["- epric only: none"]
     L += [f"- kit only: {x}" for x in d["only_kit"]] or ["- kit only: none"]
