@@ -17,6 +17,9 @@ def plan_module(kind: str):
     if kind == "three_state":
         from epric.char import tristate
         return tristate
+    if kind == "sequential":
+        from epric.char import sequential
+        return sequential
     raise EpricError(f"cells of kind '{kind}' are not characterised yet")
 
 

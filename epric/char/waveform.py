@@ -230,10 +230,11 @@ def shape(wfs: dict, slew: float) -> dict:
     return out
 
 
-def kparams(shp: dict) -> list:
-    """name=value of every edge time of one shape (for .param / alterparam)."""
+def kparams(shp: dict, prefix: str = "k") -> list:
+    """name=value of every edge time of one shape (for .param / alterparam): <prefix>r0.., <prefix>rend,
+    <prefix>f0.., <prefix>fend (a deck with edges of two transitions uses two prefixes)."""
     out = []
-    for e, tag in (("rise", "kr"), ("fall", "kf")):
+    for e, tag in (("rise", prefix + "r"), ("fall", prefix + "f")):
         k0 = shp[e][0][0]
         for n, (k, _lev) in enumerate(shp[e]):
             out.append(f"{tag}{n}={k - k0:.6g}")
@@ -257,13 +258,19 @@ def pwl_edge_param(shp: dict, edge: str, start: str, slew: str, vdd: str) -> str
     """One edge only (a three-state enable pin's enabling or disabling edge): the level before,
     then the `edge` ('rise' or 'fall') at `start`, its times parameters kr*/kf* as in pwl_param."""
     rising = edge == "rise"
-    tag = "kr" if rising else "kf"
-    pts = [f"0 {0 if rising else vdd}"]
+    return "PWL(" + " ".join([f"0 {0 if rising else vdd}"] + edge_points_param(shp, edge, start, slew, vdd)) + ")"
+
+
+def edge_points_param(shp: dict, edge: str, start: str, slew: str, vdd: str, prefix: str = "k") -> list:
+    """PWL point pairs of one edge starting at `start`, its times the parameters of kparams(prefix)."""
+    rising = edge == "rise"
+    tag = prefix + ("r" if rising else "f")
+    pts = []
     for n, (_k, lev) in enumerate(shp[edge]):
         level = lev if rising else 1 - lev
         pts.append(f"'{start}+{slew}*{tag}{n}' '{vdd}*{level:.6g}'")
     pts.append(f"'{start}+{slew}*{tag}end' '{vdd if rising else 0}'")
-    return "PWL(" + " ".join(pts) + ")"
+    return pts
 
 
 def pwl_numbers(shp: dict, t_rise: float | None, slew: float, vdd: float, t_fall: float | None = None) -> str:

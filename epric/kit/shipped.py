@@ -71,7 +71,7 @@ def _parse_header_and_grids(libpath: Path) -> dict:
             templates[str(g.args[0])] = {a.name: _attr_text(a.value) for a in g.attributes}
         if g.group_name == "power_lut_template":
             power_templates[str(g.args[0])] = {a.name: _attr_text(a.value) for a in g.attributes}
-    grids = {}
+    grids, constraints = {}, {}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         cg = {}
@@ -88,12 +88,23 @@ def _parse_header_and_grids(libpath: Path) -> dict:
                             "index_1": [float(x) for x in g.get_array("index_1")[0]],
                             "index_2": [float(x) for x in g.get_array("index_2")[0]],
                         }
+            for t in pin.get_groups("timing"):           # constraint grids (sequential cells)
+                for tab in ("rise_constraint", "fall_constraint"):
+                    for g in t.get_groups(tab):
+                        i2 = g.get_array("index_2") if g["index_2"] is not None else None
+                        constraints.setdefault(cname, []).append({
+                            "pin": pname, "related_pin": str(t["related_pin"]).strip('"'),
+                            "timing_type": str(t["timing_type"]).strip('"'), "table": tab,
+                            "template": str(g.args[0]),
+                            "index_1": [float(x) for x in g.get_array("index_1")[0]],
+                            "index_2": [float(x) for x in i2[0]] if i2 is not None else None})
             mc = pin["max_capacitance"]
             if mc is not None:
                 cg.setdefault(pname, {})["__max_capacitance"] = float(mc)
         grids[cname] = cg
     return {"library": str(lib.args[0]), "header": header, "operating_conditions": opcond,
             "templates": templates, "power_templates": power_templates, "grids": grids,
+            "constraints": constraints,
             "default_operating_conditions": _attr_text(lib["default_operating_conditions"])}
 
 
@@ -111,7 +122,7 @@ def shipped_info(corner: str, cache_dir: Path | None = None) -> dict:
     if not libpath.is_file():
         raise EpricError(f"shipped Liberty not found: {libpath}")
     st = libpath.stat()
-    key = sha(f"{libpath}|{st.st_size}|{st.st_mtime_ns}|v3")
+    key = sha(f"{libpath}|{st.st_size}|{st.st_mtime_ns}|v4")
     cache_dir = Path(cache_dir or Path("build/cache"))
     cpath = cache_dir / f"shipped_{libpath.stem}_{key}.json"
     if cpath.is_file():

@@ -110,6 +110,9 @@ def _cap_attrs(p, c, cu):
 
 def cell_text(m, info) -> str:
     """Liberty `cell` group for a CellModel (combinational or three-state)."""
+    if getattr(m, "kind", "combinational") == "sequential":
+        from epric.liberty import sequential
+        return sequential.cell_text(m, info)
     if getattr(m, "kind", "combinational") not in ("combinational", "three_state"):
         return special_cell_text(m, info)
     from epric.char.tristate import sense_of
@@ -204,13 +207,14 @@ def header_text(name: str, info) -> str:
         lines.append(f"    {k} : {oc[k]};")
     lines.append("  }")
     lines.append(f"  default_operating_conditions : {oc['name']};")
-    lines.append(f"  lu_table_template ({tmpl}) {{")
-    for k in ("variable_1", "variable_2"):
-        lines.append(f"    {k} : {t[k]};")
-    for k in ("index_1", "index_2"):
-        if k in t:
-            lines.append(f"    {k} {t[k]};")
-    lines.append("  }")
+    # the delay template, then the shipped file's other lu_table_templates (sequential constraints)
+    for name in [tmpl] + sorted(n for n in info["templates"] if n != tmpl):
+        t = info["templates"][name]
+        lines.append(f"  lu_table_template ({name}) {{")
+        for k in ("variable_1", "variable_2", "variable_3", "index_1", "index_2", "index_3"):
+            if k in t:
+                lines.append(f"    {k} : {t[k]};" if k.startswith("variable") else f"    {k} {t[k]};")
+        lines.append("  }")
     for name in _power_templates(info):
         pt = info["power_templates"][name]
         lines.append(f"  power_lut_template ({name}) {{")
