@@ -236,3 +236,24 @@ lvf:
 
 variation-report:
 	$(EPRIC) variation-report --cells $(subst $(space),$(comma),$(CELLS)) --corner tt --out $(OUT) --md reports/variation_tt.md
+
+# ---- sequential cells (issue 16): the 16 flip-flops, latches and clock gates with the eight
+# combinational cells (for Yosys/OpenSTA and the pipeline), one PVT or all eight on one pool
+SEQ_CELLS ?= sequential
+SEQOUT    ?= build/seq
+SEQ_ALL    = $(SEQ_CELLS),$(subst $(space),$(comma),$(CELLS))
+.PHONY: sequential sequential-corners sequential-report sequential-criteria
+sequential:
+	$(EPRIC) char --cells $(SEQ_ALL) --corner $(CORNER) --out $(SEQOUT) --merge
+
+sequential-corners:
+	$(EPRIC) char --cells $(SEQ_ALL) --corner $(subst $(space),$(comma),$(PVTS)) --out $(SEQOUT) --merge
+
+sequential-criteria:
+	$(EPRIC) seq-criteria --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner $(CORNER) \
+	  --json reports/sequential_criteria_$(CORNER).json
+
+sequential-report:
+	$(EPRIC) sequential-report --lib $(SEQOUT)/sg13g2_epric_$(CORNER).lib --corner $(CORNER) --checks \
+	  --criteria reports/sequential_criteria_$(CORNER).json \
+	  --md reports/sequential_$(CORNER).md --json reports/sequential_$(CORNER).json

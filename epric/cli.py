@@ -222,6 +222,27 @@ def cmd_design_energy(a):
         raise EpricError(f"OpenSTA with {a.lib} is {rec['libs']['epric']['error']:+.1%} off ngspice "
                          f"(bound {rec['bound']:.0%})")
 
+def cmd_sequential_report(a):
+    from epric.checks import sequential as seqchk
+    from epric.reports import sequential as report
+    checks = seqchk.run_all(Path(a.lib), a.corner, Path(a.work) / "seqcheck", a.jobs) if a.checks else None
+    crit = None
+    if a.criteria and Path(a.criteria).is_file():
+        crit = json.loads(Path(a.criteria).read_text())
+        crit["lines"] = report.criteria_lines(crit)
+    d = report.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None,
+                    Path(a.per_cell) if a.per_cell else None, checks, crit)
+    print(f"sequential-report: {len(d['functions'])} cells, {len(d['rows'])} rows -> {a.md}")
+
+
+def cmd_seq_criteria(a):
+    from epric.checks import sequential as seqchk
+    d = seqchk.criterion_study(parse_cells(a.cells), a.corner, Path(a.work) / "seqcrit", a.jobs)
+    from epric.kit import atomic_write
+    atomic_write(Path(a.json), json.dumps(d, indent=1))
+    for r in d["rows"]:
+        print(f"pushout {r['pushout']} glitch {r['glitch']:g}: median |ours - kit| {r['median_ps']:.1f} ps")
+
 
 def cmd_corners_report(a):
     from epric.reports import corners
@@ -592,6 +613,28 @@ def build_parser():
     lr.add_argument("--json", default="reports/library_tt.json", help="data (default: reports/library_tt.json)")
     _work_jobs(lr)
     lr.set_defaults(func=cmd_library_report)
+
+    sq = sub.add_parser("sequential-report", help="flip-flops, latches, clock gates vs the kit per timing_type, "
+                        "with --checks the held-out, constraint, Yosys/OpenSTA, pipeline and fault checks "
+                        "(reports/sequential_<pvt>.md)")
+    sq.add_argument("--lib", default="build/seq/sg13g2_epric_tt.lib", help="library (default: build/seq/sg13g2_epric_tt.lib)")
+    sq.add_argument("--corner", default="tt", help="its PVT label (default: tt)")
+    sq.add_argument("--per-cell", default=None, help="folder of the per-cell files and their .search.json "
+                    "(default: LIB's folder / CORNER)")
+    sq.add_argument("--checks", action="store_true", help="run the checks (default: compare only)")
+    sq.add_argument("--criteria", default=None, help="criterion study JSON of `epric seq-criteria` to include (default: none)")
+    sq.add_argument("--md", default="reports/sequential_tt.md", help="report (default: reports/sequential_tt.md)")
+    sq.add_argument("--json", default="reports/sequential_tt.json", help="data (default: reports/sequential_tt.json)")
+    _work_jobs(sq)
+    sq.set_defaults(func=cmd_sequential_report)
+
+    sc = sub.add_parser("seq-criteria", help="constraint tables under several pushout/glitch criteria vs the kit's")
+    sc.add_argument("--cells", default="sg13g2_dfrbp_1,sg13g2_dlhq_1", help="cells (default: sg13g2_dfrbp_1,sg13g2_dlhq_1)")
+    sc.add_argument("--corner", default="tt", help="PVT label (default: tt)")
+    sc.add_argument("--json", default="reports/sequential_criteria_tt.json",
+                    help="results (default: reports/sequential_criteria_tt.json)")
+    _work_jobs(sc)
+    sc.set_defaults(func=cmd_seq_criteria)
 
     ch = sub.add_parser("chains", help="random 10-stage chains of the library's cells: OpenSTA vs ngspice "
                         "(reports/chains_<pvt>.md)")

@@ -47,3 +47,26 @@ def library_sample():
     run_epric("char", "--cells", ",".join(LIB_SAMPLE), "--corner", "tt", "--out", str(b / "libsample"),
               "--work", str(b), "--merge")
     return b / "libsample" / "sg13g2_epric_tt.lib"
+
+
+# ---- sequential cells (issue 16): one flip-flop and one latch at tt
+SEQ_SAMPLE = ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1"]
+
+
+@pytest.fixture(scope="session")
+def seq_sample():
+    b = ROOT / os.environ.get("EPRIC_TEST_BUILD", "build/test")
+    run_epric("char", "--cells", ",".join(SEQ_SAMPLE), "--corner", "tt", "--out", str(b / "seqsample"),
+              "--work", str(b))
+    return b / "seqsample"
+
+
+@pytest.fixture(scope="session")
+def seq_library(build, seq_sample):
+    """The eight combinational cells and the sequential sample in one file (Yosys, OpenSTA)."""
+    from epric import kit
+    from epric.liberty import write
+    files = [build / "lib" / "tt" / f"{c}.lib" for c in CELLS] + [seq_sample / "tt" / f"{c}.lib" for c in SEQ_SAMPLE]
+    dst = seq_sample / "sg13g2_epric_seq_tt.lib"
+    write.merge(files, dst, "sg13g2_epric_tt", kit.shipped_info("tt"))
+    return dst

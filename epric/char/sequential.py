@@ -99,8 +99,10 @@ class Plan(comb.Plan):
 
     extra_templates = ("seq.sp", "seq_point.sp", "seq_search.sp", "seq_try.sp")
 
-    def __init__(self, cell_name, corner, workroot, netlist=None, cache_dir=None, grid_cell=None):
+    def __init__(self, cell_name, corner, workroot, netlist=None, cache_dir=None, grid_cell=None,
+                 pushout=PUSHOUT, glitch=GLITCH):
         self.cache_dir = cache_dir
+        self.pushout, self.glitch = tuple(pushout), glitch
         info = kit.shipped_info(corner.name, cache_dir)
         sub = kit.get_cell(cell_name, netlist)
         self.info, self.sub, self.corner, self.cell = info, sub, corner, cell_name
@@ -125,7 +127,7 @@ class Plan(comb.Plan):
         tag = "" if netlist is None else "_" + Path(netlist).stem[:24]
         self.workdir = Path(workroot) / "work" / corner.name / (cell_name + tag)
         self.key = comb.cell_key(sub, corner, self.i1, self.i2, self.wf, self.extra_templates) + \
-            kit.sha(json.dumps([SEQ_VERSION, PUSHOUT, GLITCH, RESOLUTION, SEARCH_OPTIONS,
+            kit.sha(json.dumps([SEQ_VERSION, self.pushout, self.glitch, RESOLUTION, SEARCH_OPTIONS,
                                 {o: g[:2] for o, g in self.grids.items()}, self.cgrids], sort_keys=True))
         self.split(comb.CHUNK_MAX)
         by_pin = {}
@@ -307,27 +309,12 @@ class Plan(comb.Plan):
 
     def _deck(self, what, method, sc: Scenario, points: list, loads: str, params: str, kp0: list,
               options: str) -> str:
-        srcs = []
-        moving = {m.pin for m in sc.moves}
-        for p in self.ins:
-            ms = [m for m in sc.moves if m.pin == p]
-            if len(ms) == 2 and sc.times.startswith("e1="):
-                # a pulse of any width: each edge its own source, the pin the min (high pulse) or
-                # max (low pulse) of the two, so a pulse narrower than its edges is cut, not folded
-                v0 = sc.vec0[p]
-                srcs += [f"Vp1_{p} p1_{p} 0 {self._pwl(v0, ms[:1])}",
-                         f"Vp2_{p} p2_{p} 0 {self._pwl(1 - v0, ms[1:])}",
-                         f"B{p} {p} 0 V={'max' if v0 else 'min'}(v(p1_{p}), v(p2_{p}))"]
-            elif p in moving:
-                srcs.append(f"V{p} {p} 0 {self._pwl(sc.vec0[p], ms)}")
-            else:
-                srcs.append(f"V{p} {p} 0 {'{vdd}' if sc.vec0[p] else 0}")
         state = ", ".join(f"{p}={sc.vec0[p]}" for p in self.ins) + f", IQ={sc.iq0}"
         return fill(template("seq.sp"), CELL=self.sub.name, WHAT=what, CORNER=self.corner.name,
                     VDD=fmt(self.corner.vdd), TEMP=fmt(self.corner.temp), STATE=state, METHOD=method,
                     PARAMS=params, KPARAMS=" ".join(kp0), TIMES=sc.times or "tdummy=0",
                     SECTION=self.corner.section, NETLIST=self.netlist, OPTIONS=options,
-                    SOURCES="\n".join(srcs), PORTS=" ".join(self.sub.ports), LOADS=loads,
+                    SOURCES=self._sources(sc), PORTS=" ".join(self.sub.ports), LOADS=loads,
                     IC=self._ic(sc.vec0, sc.iq0), POINTS="\n".join(points))
 
     # -- delay tables (7x7)
@@ -345,77 +332,77 @@ class Plan(comb.Plan):
                  Move(p, bool(dv(1 - y1)), "t0+1.5*h", "b")]
         return Scenario(vec0, 1 - y1, moves, self.f.iq_out, 1 - y1, (f.clock, act))
 
-    def _async_scenario(self, a, clk) -> Scenario:
+    def _async_scenario(self, a, clk, dnext=None) -> Scenario:
         b, y = self.f.asyncs[a]
         f = self.f
+        dnext = 1 - y if dnext is None else dnext
         vec0 = {**self._inactive(), f.clock: clk,      # data at the stored value (a transparent latch)
-                **dict(zip(f.data_pins, next(k for k, v in f.next_tt.items() if v == 1 - y)))}
+                **dict(zip(f.data_pins, next(k for k, v in f.next_tt.items() if v == dnext)))}
         return Scenario(vec0, 1 - y, [Move(a, bool(b), "t0", "a")], f.iq_out, y, (a, bool(b)))
 
     def _out_edges(self, o, first_rise: bool):
         return ("rise", "fall") if first_rise else ("fall", "rise")
 
-    def _delay_jobs(self, name, sc: Scenario, related, n_edges: int, chunk: int) -> list:
-        """7x7 decks over (related pin transition, load); both outputs loaded alike."""
+    def _delay_jobs(self, name, sc: Scenario, related, n_edges: int, chunk: int, out: str, points=None) -> list:
+        """7x7 decks over (related pin transition, load of `out`); every other output carries the
+        smallest load of its grid (NLDM: a table depends on its own output's load only)."""
         v = self.corner.vdd
         th = self.th
-        pts = [(a, b) for a in range(len(self.i1)) for b in range(len(self.i2))]
+        pts = points or [(a, b) for a in range(len(self.i1)) for b in range(len(self.i2))]
         ptext = template("seq_point.sp")
         dslew = self.i1[DATA_SLEW_INDEX] * self.tu
         nd = -(-len(pts) // max(1, chunk))
         size = -(-len(pts) // nd)
         jobs = []
-        iq_rises_first = sc.iq0 == 0
+        o = out
+        rises = (sc.iq0 == 0) == (self.f.out_fn[o] == "IQ") if self.f.kind != "clock_gate" else True
+        e1, e2 = ("rise", "fall") if rises else ("fall", "rise")
+        ed = "rise" if sc.trig[1] else "fall"
+        lo, hi = fmt(th["lo_r"] * v), fmt(th["hi_r"] * v)
+        w = {"rise": (lo, hi), "fall": (hi, lo)}
+        mid = fmt(self.vmid)
         for c0 in range(0, len(pts), size):
             part = pts[c0:c0 + size]
             blocks = []
             for a, b in part:
                 slew = self.i1[a] * self.tu
-                cl = {o: self.grids[o][1][b] * self.cu for o in self.outs}
+                cl = {q: self.grids[q][1][b if q == o else 0] * self.cu for q in self.outs}
                 span = slew * waveform.span(waveform.shape(self.wf, slew))
-                h = span + comb.settle_time(max(cl.values()), self.maxcap * self.cu)
+                h = span + comb.settle_time(cl[o], self.maxcap * self.cu)
                 t0 = T_EDGE0 + span
                 tstop = t0 + (2 * n_edges - 1) * h + 100e-12
                 alter = [f"alterparam sa={fmt(slew)}", f"alterparam sb={fmt(dslew)}", f"alterparam t0={fmt(t0)}",
-                         f"alterparam h={fmt(h)}"] + [f"alterparam cl_{o}={fmt(cl[o])}" for o in self.outs] + \
+                         f"alterparam h={fmt(h)}"] + [f"alterparam cl_{q}={fmt(cl[q])}" for q in self.outs] + \
                         [f"alterparam {x}" for x in self._shape_params(slew, "a") + self._shape_params(dslew, "b")]
-                meas, vals = [], []
-                for o in self.outs:
-                    rises = iq_rises_first == (self.f.out_fn[o] == "IQ") if self.f.kind != "clock_gate" else True
-                    e1, e2 = ("rise", "fall") if rises else ("fall", "rise")
-                    ed = "rise" if sc.trig[1] else "fall"
-                    lo, hi = fmt(th["lo_r"] * v), fmt(th["hi_r"] * v)
-                    w = {"rise": (lo, hi), "fall": (hi, lo)}
-                    meas += [f"let epm_d1_{o}=-1", f"let epm_s1_{o}=-1", f"let epm_v1_{o}=-1",
-                             f"meas tran epm_d1_{o} trig v({sc.trig[0]}) val={fmt(self.vmid)} {ed}=1 "
-                             f"targ v({o}) val={fmt(self.vmid)} {e1}=1",
-                             f"meas tran epm_s1_{o} trig v({o}) val={w[e1][0]} {e1}=1 targ v({o}) val={w[e1][1]} {e1}=1",
-                             f"meas tran epm_v1_{o} find v({o}) at={fmt(t0 + h)}"]
-                    vals += [f"$&epm_d1_{o}", f"$&epm_s1_{o}", f"$&epm_v1_{o}"]
-                    if n_edges > 1:
-                        meas += [f"let epm_d2_{o}=-1", f"let epm_s2_{o}=-1", f"let epm_v2_{o}=-1",
-                                 f"meas tran epm_d2_{o} trig v({sc.trig[0]}) val={fmt(self.vmid)} {ed}=2 "
-                                 f"targ v({o}) val={fmt(self.vmid)} td={fmt(t0 + 1.5 * h)} {e2}=1",
-                                 f"meas tran epm_s2_{o} trig v({o}) val={w[e2][0]} td={fmt(t0 + 1.5 * h)} {e2}=1 "
-                                 f"targ v({o}) val={w[e2][1]} td={fmt(t0 + 1.5 * h)} {e2}=1",
-                                 f"meas tran epm_v2_{o} find v({o}) at={fmt(tstop - 50e-12)}"]
-                        vals += [f"$&epm_d2_{o}", f"$&epm_s2_{o}", f"$&epm_v2_{o}"]
+                meas = ["let epm_d1=-1", "let epm_s1=-1", "let epm_v1=-1",
+                        f"meas tran epm_d1 trig v({sc.trig[0]}) val={mid} {ed}=1 targ v({o}) val={mid} {e1}=1",
+                        f"meas tran epm_s1 trig v({o}) val={w[e1][0]} {e1}=1 targ v({o}) val={w[e1][1]} {e1}=1",
+                        f"meas tran epm_v1 find v({o}) at={fmt(t0 + h)}"]
+                vals = ["$&epm_d1", "$&epm_s1", "$&epm_v1"]
+                if n_edges > 1:
+                    td = fmt(t0 + 1.5 * h)
+                    meas += ["let epm_d2=-1", "let epm_s2=-1", "let epm_v2=-1",
+                             f"meas tran epm_d2 trig v({sc.trig[0]}) val={mid} {ed}=2 targ v({o}) val={mid} td={td} {e2}=1",
+                             f"meas tran epm_s2 trig v({o}) val={w[e2][0]} td={td} {e2}=1 "
+                             f"targ v({o}) val={w[e2][1]} td={td} {e2}=1",
+                             f"meas tran epm_v2 find v({o}) at={fmt(tstop - 50e-12)}"]
+                    vals += ["$&epm_d2", "$&epm_s2", "$&epm_v2"]
                 blocks.append(fill(ptext, ID=f"{a}_{b}", WHAT=f"{related} transition {fmt(slew)} s, load "
-                                   + ", ".join(f"{o} {fmt(c)} F" for o, c in cl.items()),
+                                   + ", ".join(f"{q} {fmt(c)} F" for q, c in cl.items()),
                                    ALTER="\n".join(alter), TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tstop),
                                    TMAX=fmt(comb.ARC_TMAX), MEAS="\n".join(meas), VALUES=" ".join(vals)))
             slew0 = self.i1[part[0][0]] * self.tu
             kp0 = self._shape_params(slew0, "a") + self._shape_params(dslew, "b")
-            loads = "\n".join(f"Cl_{o} {o} 0 {{cl_{o}}}" for o in self.outs)
-            params = "sa=100p sb=100p t0=1n h=5n " + " ".join(f"cl_{o}=10f" for o in self.outs)
-            method = ("Delay 50 % of the related pin to 50 % of each output, transition 20 %-80 %; "
-                      "every output loaded with its own grid's load.")
-            deck = self._deck(f"{name}, points {part[0]}..{part[-1]}", method, sc, blocks, loads, params, kp0,
+            loads = "\n".join(f"Cl_{q} {q} 0 {{cl_{q}}}" for q in self.outs)
+            params = "sa=100p sb=100p t0=1n h=5n " + " ".join(f"cl_{q}=10f" for q in self.outs)
+            method = (f"Delay 50 % of {related} to 50 % of {o}, transition 20 %-80 % of {o}; {o} loaded with its "
+                      f"grid's load, every other output with its grid's smallest.")
+            deck = self._deck(f"{name} -> {o}, points {part[0]}..{part[-1]}", method, sc, blocks, loads, params, kp0,
                               comb.ARC_OPTIONS)
-            j = Job(deck, self.workdir / f"{name}_{c0 // size}.sp",
-                    f"cell {self.cell} {name} points {part[0]}..{part[-1]} (index_1 i, index_2 j)",
-                    [f"{a}_{b}" for a, b in part], 3 * len(self.outs) * (2 if n_edges > 1 else 1))
-            j.meta = ("delay", name, part, sc, n_edges)
+            j = Job(deck, self.workdir / f"{name}_{o}_{c0 // size}.sp",
+                    f"cell {self.cell} {name} -> {o} points {part[0]}..{part[-1]} (index_1 i, index_2 j)",
+                    [f"{a}_{b}" for a, b in part], 3 * (2 if n_edges > 1 else 1))
+            j.meta = ("delay", name, part, sc, n_edges, o, (e1, e2))
             j.weight = 2 * n_edges * len(part) * len(self.sub.devices)
             jobs.append(j)
         return jobs
@@ -535,10 +522,10 @@ class Plan(comb.Plan):
         stat = "max" if sc.expect == 0 else "min"
         meas = ["let epm_pk = -1", f"meas tran epm_pk {stat} v({o}) from={fmt(t_from)} to=$epr_t"] + final
         dev = "epm_pk" if sc.expect == 0 else f"({fmt(v)} - epm_pk)"
-        return meas, f"({dev} le {fmt(GLITCH * v)}) and {fin}", f"{dev} - {fmt(GLITCH * v)}", fin
+        return meas, f"({dev} le {fmt(self.glitch * v)}) and {fin}", f"{dev} - {fmt(self.glitch * v)}", fin
 
     def _limit(self) -> str:
-        kind, val = PUSHOUT
+        kind, val = self.pushout
         return f"$epr_ref*{1 + val:.6g}" if kind == "pct" else f"$epr_ref+{fmt(val)}"
 
     def _search_jobs(self, s: CSpec, si: int, side: dict, chunk: int) -> list:
@@ -611,13 +598,87 @@ class Plan(comb.Plan):
             jobs.append(jb)
         return jobs
 
+    def check_job(self, s: CSpec, side: dict, sa: float, sb: float, x: float, tag: str, workdir: Path) -> Job:
+        """One plain transient (templates/seq_check.sp) of constraint `s` in side state `side` at offset
+        or width x: the same stimulus as the search, no .control loop.  Its meta holds what
+        evaluate_check needs."""
+        sc = self._cscenario(s, side)
+        pulse = s.ttype == "min_pulse_width"
+        spans = [y * waveform.span(waveform.shape(self.wf, y)) for y in (sa, sb)]
+        t0 = T_EDGE0 + max(spans)
+        tstop = t0 + abs(x) + SETTLE + max(spans)
+        v = self.corner.vdd
+        o = sc.out
+        if sc.trig:
+            e = ("rise" if self.f.active else "fall") if sc.pulse else ("rise" if sc.expect else "fall")
+            te = "rise" if sc.trig[1] else "fall"
+            meas = [f".meas tran epm_d trig v({sc.trig[0]}) val={fmt(self.vmid)} {te}=1 "
+                    f"targ v({o}) val={fmt(self.vmid)} {e}={'1' if sc.pulse else 'LAST'}"]
+        else:
+            meas = [f".meas tran epm_pk {'max' if sc.expect == 0 else 'min'} v({o}) from={fmt(t0 / 2)} to={fmt(tstop)}"]
+        meas.append(f".meas tran epm_v find v({o}) at={fmt(tstop - 2e-12)}")
+        srcs_sc = sc
+        kp = self._shape_params(sa, "a") + self._shape_params(sb, "b")
+        loads = "\n".join(f"Cl_{q} {q} 0 {fmt(self.grids[q][1][1] * self.cu)}" for q in self.outs)
+        deck = fill(template("seq_check.sp"), CELL=self.sub.name,
+                    WHAT=f"{s.pin} {s.table} vs {s.related} {s.ttype}, {s.pin} transition {fmt(sb)} s, "
+                         f"{s.related} transition {fmt(sa)} s", CORNER=self.corner.name, VDD=fmt(v),
+                    TEMP=fmt(self.corner.temp), X="x", XVAL=fmt(x), CRITERION=self._crit_text(sc),
+                    PARAMS=f"sa={fmt(sa)} sb={fmt(sb)} t0={fmt(t0)} x={fmt(x)}", KPARAMS=" ".join(kp),
+                    TIMES=sc.times, SECTION=self.corner.section, NETLIST=self.netlist, OPTIONS=SEARCH_OPTIONS,
+                    SOURCES=self._sources(srcs_sc), PORTS=" ".join(self.sub.ports), LOADS=loads,
+                    IC=self._ic(sc.vec0, sc.iq0), TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tstop),
+                    TMAX=fmt(comb.ARC_TMAX), MEAS="\n".join(meas))
+        j = Job(deck, Path(workdir) / self.cell / f"chk_{s.ttype}_{s.pin}_{s.table.split('_')[0]}_{tag}.sp",
+                f"cell {self.cell} {s.pin} {s.ttype} {s.table} check {tag} (x = {fmt(x)} s)", [], 0)
+        j.meta = (s, sc, x)
+        return j
+
+    def evaluate_check(self, sc: Scenario, meas: dict, ref: float | None):
+        """(passes, delay or glitch, detail) of one check run, by the search's own criterion."""
+        v = self.corner.vdd
+        if "epm_v" not in meas:
+            raise EpricError(f"cell {self.cell}: the output's final value was not measured")
+        fin = abs(meas["epm_v"] - v * sc.expect) < FINAL_TOL * v
+        if sc.trig:
+            d = meas.get("epm_d")
+            if ref is None:
+                return (d is not None and d > 0 and fin), d, "reference"
+            k, val = self.pushout
+            lim = ref * (1 + val) if k == "pct" else ref + val
+            ok = d is not None and 0 < d <= lim and fin
+            return ok, d, (f"delay {d * 1e12:.1f} ps (limit {lim * 1e12:.1f} ps)" if d else "no output edge") + \
+                ("" if fin else ", wrong final value")
+        pk = meas["epm_pk"]
+        dev = pk if sc.expect == 0 else v - pk
+        return (dev <= self.glitch * v and fin), dev, f"glitch {dev / v:.1%} of VDD" + ("" if fin else ", wrong final value")
+
+    def _sources(self, sc: Scenario) -> str:
+        """Input sources: DC levels, PWL edges; a pulse of any width as two edges, each its own
+        source, the pin the min (high pulse) or max (low pulse) of the two, so a pulse narrower than
+        its edges is cut, not folded."""
+        srcs = []
+        moving = {m.pin for m in sc.moves}
+        for p in self.ins:
+            ms = [m for m in sc.moves if m.pin == p]
+            if len(ms) == 2 and sc.times.startswith("e1="):
+                v0 = sc.vec0[p]
+                srcs += [f"Vp1_{p} p1_{p} 0 {self._pwl(v0, ms[:1])}",
+                         f"Vp2_{p} p2_{p} 0 {self._pwl(1 - v0, ms[1:])}",
+                         f"B{p} {p} 0 V={'max' if v0 else 'min'}(v(p1_{p}), v(p2_{p}))"]
+            elif p in moving:
+                srcs.append(f"V{p} {p} 0 {self._pwl(sc.vec0[p], ms)}")
+            else:
+                srcs.append(f"V{p} {p} 0 {'{vdd}' if sc.vec0[p] else 0}")
+        return "\n".join(srcs)
+
     def _crit_text(self, sc: Scenario) -> str:
         if sc.trig:
-            k, v = PUSHOUT
+            k, v = self.pushout
             lim = f"{v:.0%} over" if k == "pct" else f"{v * 1e12:g} ps over"
             return (f"{sc.out} ends at {sc.expect} and its edge from {sc.trig[0]}'s 50 % is at most {lim} "
                     f"the relaxed reference")
-        return f"{sc.out} stays within {GLITCH:.0%} of VDD of {sc.expect} and ends there"
+        return f"{sc.out} stays within {self.glitch:.0%} of VDD of {sc.expect} and ends there"
 
     def _floor(self, s: CSpec, sb) -> tuple:
         """The smallest x a trial may use.  Setup/hold offsets are free.  A pulse narrower than its
@@ -663,10 +724,15 @@ class Plan(comb.Plan):
         f = self.f
         for k, (p, side, when, _) in enumerate(self.edge_states):
             sc = self._edge_scenario(p, side, 1)
-            self.seq_jobs += self._delay_jobs(f"edge_{p}" + (f"_{k}" if when else ""), sc, f.clock, 2, chunk)
-        for a in f.asyncs:      # with the clock (enable) at either level: the group is the worst
+            for o in self.outs:
+                self.seq_jobs += self._delay_jobs(f"edge_{p}" + (f"_{k}" if when else ""), sc, f.clock, 2, chunk, o)
+        # clear/preset with the clock (enable) at either level: the group is the worst (measured on
+        # dfrbp_1: the clock level moves RESET_B -> Q by up to 23 %, the data level by < 0.1 %)
+        for a in f.asyncs:
             for clk in (0, 1):
-                self.seq_jobs += self._delay_jobs(f"async_{a}_{clk}", self._async_scenario(a, clk), a, 1, chunk)
+                for o in self.outs:
+                    self.seq_jobs += self._delay_jobs(f"async_{a}_{clk}", self._async_scenario(a, clk), a, 1,
+                                                      chunk, o)
         for s in self.cspecs:
             for si, side in enumerate(s.sides):
                 self.seq_jobs += self._search_jobs(s, si, side, max(4, chunk // 3))
@@ -681,12 +747,26 @@ class Plan(comb.Plan):
     @property
     def points(self) -> int:
         n = sum(len(self.grids[st.out][0]) * len(self.grids[st.out][1]) for a in self.arcs for st in a.states)
-        n += (len(self.edge_states) + len(self.f.asyncs)) * len(self.i1) * len(self.i2)
+        n += (len(self.edge_states) + 2 * len(self.f.asyncs)) * len(self.outs) * len(self.i1) * len(self.i2)
         return n + sum(16 * 6 * len(s.sides) for s in self.cspecs)
 
     def write(self, dst, model, libname: str):
+        """The cell's Liberty, and beside it <cell>.search.json: the transients each constraint point
+        took (for the report) and the pulse widths set by the floor."""
         from epric.liberty import write as liberty
+        from epric.kit import atomic_write
         liberty.write_cell_lib(dst, model, self.info, libname)
+        tabs = []
+        for pin, groups in model.constraints.items():
+            for g in groups:
+                for tn, e in g["tables"].items():
+                    tabs.append({"pin": pin, "related_pin": g["related_pin"], "timing_type": g["timing_type"],
+                                 "table": tn, "trials": np.asarray(e["trials"]).tolist()})
+        side = {"cell": self.cell, "corner": self.corner.name, "key": model.key, "pushout": list(self.pushout),
+                "glitch": self.glitch, "resolution": RESOLUTION, "options": SEARCH_OPTIONS, "tables": tabs,
+                "at_floor": [list(x) for x in self.at_floor], "cpu": model.stats.get("cpu"),
+                "points": model.stats.get("points")}
+        atomic_write(Path(dst).with_suffix(".search.json"), json.dumps(side, indent=1))
 
     def finish(self, res):
         na, nc = len(self.arc_jobs), len(self.cap_jobs)
@@ -752,29 +832,23 @@ class Plan(comb.Plan):
         return m
 
     def _collect_delay(self, r, delays):
-        _, name, part, sc, n_edges = r.job.meta
+        _, name, part, sc, n_edges, o, (e1, e2) = r.job.meta
         v = self.corner.vdd
-        for o in self.outs:
-            t = delays.setdefault(name, {}).setdefault(o, {})
-            i1, i2, _ = self.grids[o]
-            iq_rises_first = sc.iq0 == 0
-            rises = iq_rises_first == (self.f.out_fn[o] == "IQ")
-            e1, e2 = ("rise", "fall") if rises else ("fall", "rise")
-            for a, b in part:
-                row = r.rows[f"{a}_{b}"]
-                k = self.outs.index(o) * (6 if n_edges > 1 else 3)
-                vals = row[k:k + (6 if n_edges > 1 else 3)]
-                pairs = [(vals[0], vals[1], vals[2], e1)] + ([(vals[3], vals[4], vals[5], e2)] if n_edges > 1 else [])
-                for d, s, vv, e in pairs:
-                    rail = v if e == "rise" else 0.0
-                    if abs(vv - rail) > comb.SETTLE_TOL * v:
-                        raise EpricError(f"cell {self.cell} {name} output {o} point ({a},{b}): {vv:.4g} V not "
-                                         f"settled at {rail} V after its {e}; deck {r.job.path}")
-                    if s <= 0:
-                        raise EpricError(f"cell {self.cell} {name} output {o} point ({a},{b}): non-positive "
-                                         f"transition; deck {r.job.path}")
-                    for tn, val in ((f"cell_{e}", d), (f"{e}_transition", s)):
-                        t.setdefault(tn, np.full((len(i1), len(i2)), np.nan))[a, b] = val
+        t = delays.setdefault(name, {}).setdefault(o, {})
+        i1, i2, _ = self.grids[o]
+        for a, b in part:
+            row = r.rows[f"{a}_{b}"]
+            pairs = [(row[0], row[1], row[2], e1)] + ([(row[3], row[4], row[5], e2)] if n_edges > 1 else [])
+            for d, s, vv, e in pairs:
+                rail = v if e == "rise" else 0.0
+                if abs(vv - rail) > comb.SETTLE_TOL * v:
+                    raise EpricError(f"cell {self.cell} {name} output {o} point ({a},{b}): {vv:.4g} V not "
+                                     f"settled at {rail} V after its {e}; deck {r.job.path}")
+                if s <= 0:
+                    raise EpricError(f"cell {self.cell} {name} output {o} point ({a},{b}): non-positive "
+                                     f"transition; deck {r.job.path}")
+                for tn, val in ((f"cell_{e}", d), (f"{e}_transition", s)):
+                    t.setdefault(tn, np.full((len(i1), len(i2)), np.nan))[a, b] = val
 
     def _collect_search(self, r, searches, m):
         _, s, si, part, tmpl, g1, g2 = r.job.meta

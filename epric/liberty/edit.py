@@ -78,3 +78,32 @@ def set_pin_capacitance(text: str, cell: str, pin: str, rise: float, fall: float
         b = re.sub(rf"{edge}_capacitance : [^;]+;", f"{edge}_capacitance : {v:.6g};", b, count=1)
         b = re.sub(rf"{edge}_capacitance_range \([^)]*\)", f"{edge}_capacitance_range ({v:.6g}, {v:.6g})", b, count=1)
     return text[:s] + b + text[e:]
+
+def pin_span(text: str, cell: str, pin: str):
+    c0, c1 = cell_span(text, cell)
+    m = re.search(r"^\s*pin \(\s*\"?%s\"?\s*\)" % re.escape(pin), text[c0:c1], re.M)
+    if not m:
+        raise EpricError(f"cell {cell}: no pin {pin}")
+    return c0 + m.start(), _block_end(text, c0 + m.start())
+
+
+def seq_timing_span(text: str, cell: str, pin: str, related_pin: str, timing_type: str, when: str = ""):
+    """A timing group of one pin by related pin, timing_type and when (a sequential cell's pins hold
+    several groups of one related pin)."""
+    p0, p1 = pin_span(text, cell, pin)
+    for m in re.finditer(r"timing \(\s*\)\s*\{", text[p0:p1]):
+        s = p0 + m.start()
+        e = _block_end(text, s)
+        body = text[s:e]
+        rp = re.search(r'related_pin : "([^"]+)"', body).group(1)
+        tt = re.search(r"timing_type : (\w+);", body)
+        w = re.search(r'when : "([^"]+)"', body)
+        if rp == related_pin and (tt.group(1) if tt else "combinational") == timing_type and \
+                norm_when(w.group(1) if w else "") == norm_when(when):
+            return s, e
+    raise EpricError(f"cell {cell} pin {pin}: no {timing_type} group related_pin {related_pin} when '{when}'")
+
+
+def edit_seq_timing(text: str, cell: str, pin: str, related_pin: str, timing_type: str, fn, when: str = "") -> str:
+    s, e = seq_timing_span(text, cell, pin, related_pin, timing_type, when)
+    return text[:s] + fn(text[s:e]) + text[e:]

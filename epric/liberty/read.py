@@ -51,7 +51,7 @@ def read(path: Path, cells=None) -> dict:
     except Exception as e:  # the parser's own errors carry no file name
         raise EpricError(f"{path}: not readable as Liberty ({e})")
     out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}, "power": {}, "leakage": {},
-           "cell_leakage": {}, "three_state": {}, "out_cap": {}}
+           "cell_leakage": {}, "three_state": {}, "out_cap": {}, "constraints": {}, "seq": {}}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         if cells and cname not in cells:
@@ -60,6 +60,9 @@ def read(path: Path, cells=None) -> dict:
             out["cell_leakage"][cname] = float(cell["cell_leakage_power"])
         for lk in cell.get_groups("leakage_power"):
             out["leakage"][(cname, norm_when(lk["when"]))] = float(lk["value"])
+        for kind in ("ff", "latch", "statetable"):          # a sequential cell's state group
+            for g in cell.get_groups(kind):
+                out["seq"][cname] = {"group": kind, **{a.name: str(a.value).strip('"') for a in g.attributes}}
         for pin in cell.get_groups("pin"):
             pname = str(pin.args[0]).strip('"')
             d = str(pin["direction"]).strip('"')
@@ -77,6 +80,7 @@ def read(path: Path, cells=None) -> dict:
                 out["pins"][(cname, pname)] = {k: float(pin[k]) for k in
                                                ("capacitance", "rise_capacitance", "fall_capacitance")
                                                if pin[k] is not None}
+                _constraints(out["constraints"], cname, pname, pin)
                 continue
             if pin["function"] is not None:
                 out["function"][(cname, pname)] = str(pin["function"]).strip('"')
@@ -100,6 +104,23 @@ def read(path: Path, cells=None) -> dict:
                                     np.array(g.get_array("values"), float))
                 out["arcs"][key] = tabs
     return out
+
+
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+
+
+def _constraints(out, cname, pname, pin):
+    """Constraint tables of an input pin: (cell, pin, related:timing_type, table) ->
+    (index_1, index_2 or None, values) in library units (a pulse width's table is 1-D)."""
+    for t in pin.get_groups("timing"):
+        rel = related_key(str(t["related_pin"]).strip('"'), t["timing_type"])
+        for tn in CONSTRAINTS:
+            for g in t.get_groups(tn):
+                i2 = g.get_array("index_2") if g["index_2"] is not None else None
+                v = np.array(g.get_array("values"), float)
+                out[(cname, pname, rel, tn)] = (np.array(g.get_array("index_1")[0], float),
+                                                None if i2 is None else np.array(i2[0], float),
+                                                v[0] if i2 is None else v)
 
 
 def read_header(path: Path) -> dict:
