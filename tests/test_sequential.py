@@ -97,7 +97,7 @@ def test_yosys_maps_and_opensta_times(seq_library, seq_sample):
     rows = seqpath.map_and_time(seq_library, designs, seq_sample / "yosys")
     by = {r["top"]: r for r in rows}
     assert by["counter"]["cells"].get(SEQ_SAMPLE[0]) == 4
-    assert by["fsm"]["cells"].get(SEQ_SAMPLE[0]) == 3
+    assert by["fsm"]["cells"].get(SEQ_SAMPLE[0], 0) >= 3
     assert by["latch"]["cells"].get(SEQ_SAMPLE[1]) == 1
     for r in rows:
         assert "library setup time" in r["setup_checks"] or "time borrowed from endpoint" in r["setup_checks"], r

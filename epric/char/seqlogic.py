@@ -69,6 +69,11 @@ class Net:
                         stack.append(o)
         return srcs
 
+    def driven(self, vec: tuple, nodes: dict) -> set:
+        """Nodes of a settled state with a conducting path to a rail or input (not floating)."""
+        val = {logic.VDD: 1, logic.VSS: 0, **dict(zip(self.ins, vec)), **nodes}
+        return {n for n in self.nodes if self._reach(n, val, True)}
+
     def settle(self, vec: tuple, prev: dict) -> dict:
         """Node values after the inputs become `vec`, starting from node values `prev`."""
         val = {logic.VDD: 1, logic.VSS: 0, **dict(zip(self.ins, vec))}

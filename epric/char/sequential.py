@@ -41,7 +41,7 @@ from epric.char import logic, seqlogic, waveform
 from epric.spice.run import Job, fill, fmt, template
 from epric.units import cap_unit, time_unit
 
-SEQ_VERSION = "1"            # bump when a sequential deck or the method changes (cache key)
+SEQ_VERSION = "2"            # bump when a sequential deck or the method changes (cache key)
 PUSHOUT = ("pct", 0.10)      # ("pct", f): delay <= (1+f) x reference; ("ps", s): <= reference + s
 GLITCH = 0.10                # output excursion allowed where the correct outcome does not move it (x VDD)
 RESOLUTION = 1e-12           # bracket width at which a constraint search stops
@@ -297,15 +297,21 @@ class Plan(comb.Plan):
     def _ic(self, vec0: dict, iq0: int) -> str:
         f = self.f
         nodes = f.state_for(vec0, iq0)
-        comb_nodes = seqlogic.Net(self.sub, self.ins).comb(tuple(vec0[p] for p in self.ins))
+        net = seqlogic.Net(self.sub, self.ins)
+        vec = tuple(vec0[p] for p in self.ins)
+        comb_nodes = net.comb(vec)
+        # only nodes the state drives: a floating node held by .ic would be a source the circuit
+        # does not have (measured on dfrbpq_1: the node between a reset-off NMOS and its stack,
+        # held at 0, let the operating point settle with Q high under reset)
+        driven = net.driven(vec, nodes)
         v = self.corner.vdd
         ic = []
         for n, x in nodes.items():
-            if n in comb_nodes or n in self.ins:
+            if n in comb_nodes or n in self.ins or n not in driven:
                 continue
             name = n if n in self.outs else f"xdut.{n}"
             ic.append(f"v({name})={fmt(v * x)}")
-        return " ".join(ic)
+        return (".ic " + " ".join(ic)) if ic else "* (no .ic: the inputs decide every node of this state)"
 
     def _deck(self, what, method, sc: Scenario, points: list, loads: str, params: str, kp0: list,
               options: str) -> str:
@@ -528,9 +534,13 @@ class Plan(comb.Plan):
         kind, val = self.pushout
         return f"$epr_ref*{1 + val:.6g}" if kind == "pct" else f"$epr_ref+{fmt(val)}"
 
-    def _search_jobs(self, s: CSpec, si: int, side: dict, chunk: int) -> list:
+    def _search_jobs(self, s: CSpec, si: int, side: dict, chunk: int, only=None, grid=None, workdir=None) -> list:
+        """Search decks of one table (or, with grid=(index_1, index_2) in library units, of other
+        points: a check's off-grid points)."""
         sc = self._cscenario(s, side)
         tmpl, g1, g2 = self.cgrid(s)
+        if grid is not None:
+            g1, g2 = grid
         pulse = s.ttype == "min_pulse_width"
         g2 = [None] if pulse else g2
         trig_is_related = (not sc.trig) or sc.trig[0] == s.related or pulse
@@ -539,6 +549,8 @@ class Plan(comb.Plan):
             pts = [(i, j) for j in range(len(g2)) for i in range(len(g1))]
         else:
             pts = [(i, j) for i in range(len(g1)) for j in range(len(g2))]
+        if only is not None:
+            pts = [p for p in pts if p in only]
         v = self.corner.vdd
         name = f"{s.ttype}_{s.pin}_{s.table.split('_')[0]}" + (f"_{si}" if si else "")
         nd = -(-len(pts) // max(1, chunk))
@@ -590,7 +602,7 @@ class Plan(comb.Plan):
                       f"every output loaded with its grid's second load ({fmt(cl)} F on {self.f.iq_out}).")
             deck = self._deck(f"{name}, points {part[0]}..{part[-1]}", method, sc, blocks, loads,
                               "sa=100p sb=100p t0=1n x=0", kp0, SEARCH_OPTIONS)
-            jb = Job(deck, self.workdir / f"c_{name}_{c0 // size}.sp",
+            jb = Job(deck, (Path(workdir) / self.cell if workdir else self.workdir) / f"c_{name}_{c0 // size}.sp",
                      f"cell {self.cell} {s.pin} {s.ttype} {s.table} (state {si}) points {part[0]}..{part[-1]}",
                      [f"{i}_{j}" for i, j in part], 6)
             jb.meta = ("search", s, si, part, tmpl, g1, g2)

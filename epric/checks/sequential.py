@@ -187,6 +187,7 @@ def _is_clear(ls: LibSeq, pin: str) -> bool:
 
 
 _SIMS: dict = {}      # deck text hash -> parsed .meas: a planted fault reruns only decks it changes
+_SEARCHES: dict = {}  # deck text hash -> a search's result row (the constraint at an off-grid point)
 
 
 def run_plain(jobs, workers=None) -> dict:
@@ -389,6 +390,76 @@ def _grid_reason(rows, plan, lib, sims, corner, info, header, wf, netlist, workd
         r["detail"] += f", grid error {r['worst_grid']:+.1%}, table vs node runs {r['worst_table']:+.2%}"
 
 
+def check_transparent(lib_path: Path, corner_name: str, workdir: Path, cells=None, workers=None) -> list:
+    """Held-out points of the combinational groups of sequential cells (a latch's data pin while
+    transparent, a clock gate's clock while enabled), with heldout.py's independent deck, one
+    output at a time (those cells may have two)."""
+    from epric.char.plans import make_plan
+    from epric.kit import Corner
+    corner = Corner.get(corner_name)
+    info = kit.shipped_info(corner_name, Path(workdir) / "cache")
+    header = info["header"]
+    lib = libread.read(lib_path, cells)
+    hdr = libread.read_header(lib_path)
+    tu, cu = time_unit(hdr["time_unit"]), cap_unit(hdr["capacitive_load_unit"])
+    stu, scu = time_unit(header["time_unit"]), cap_unit(header["capacitive_load_unit"])
+    wf = waveform.driver_waveform(corner, header)
+    todo, jobs = [], []
+    for key in sorted(k for k in lib["arcs"] if ":" not in k[2] and k[0] in lib["seq"]):
+        c, o, pin, when = key
+        plan = make_plan(c, corner, Path(workdir), None, Path(workdir) / "cache")
+        st = next((a.states[0] for a in plan.arcs if a.pin == pin and a.states[0].out == o), None)
+        if st is None:
+            todo.append((key, None, None, None))
+            continue
+        i1, i2, maxcap = plan.grids[o]
+        pts = H.heldout_points(i1, i2, salt=f"{c}/{o}/{pin}")
+        allp = {f"h{n}": p for n, p in enumerate(pts)} | H.node_points(i1, i2, pts)
+        jobs += H.sim_jobs(c, st, allp, corner, header, Path(workdir) / "transparent" / o, None, maxcap, wf)
+        todo.append((key, st, pts, (i1, i2)))
+    sims = H.run_sims(jobs, workers, corner.vdd) if jobs else {}
+    rows = []
+    for key, st, pts, grid in todo:
+        c, o, pin, when = key
+        base = {"cell": c, "pin": o, "related_pin": pin, "when": when}
+        if st is None:
+            rows.append({**base, "table": "arc", "ok": False, "worst": float("inf"), "median": float("inf"),
+                         "detail": "arc not derived from the netlist"})
+            continue
+        i1, i2 = grid
+        sense = {sims[(c, st, f"h{n}")]["sense"] for n in range(len(pts))}
+        written = lib["sense"][key]
+        rows.append({**base, "table": "timing_sense", "ok": sense == {written}, "worst": 0.0, "median": 0.0,
+                     "detail": f"written {written}, ngspice {sorted(sense)}"})
+        for tn, (edge, k) in (("cell_rise", ("rise", 0)), ("rise_transition", ("rise", 1)),
+                              ("cell_fall", ("fall", 0)), ("fall_transition", ("fall", 1))):
+            tab = lib["arcs"][key].get(tn)
+            if tab is None:
+                continue
+            val = lambda tag: sims[(c, st, tag)][edge][k]
+            nodes = H.node_points(i1, i2, pts)
+            ntab = (np.array(i1), np.array(i2), np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in nodes else np.nan
+                                                          for b in range(len(i2))] for a in range(len(i1))]))
+            e_tot, e_grid, e_tab = [], [], []
+            for n, p in enumerate(pts):
+                ref = val(f"h{n}")
+                model = libread.interp(tab, p.slew * stu / tu, p.load * scu / cu) * tu
+                node = libread.interp(ntab, p.slew, p.load)
+                e_tot.append(model / ref - 1)
+                e_grid.append(node / ref - 1)
+                e_tab.append((model - node) / ref)
+            e_tot, e_grid, e_tab = map(np.array, (e_tot, e_grid, e_tab))
+            plain = bool(np.max(np.abs(e_tot)) <= H.BOUND)
+            grid_ok = bool(np.max(np.abs(e_tab)) <= H.TABLE_BOUND and np.all(np.abs(e_tot) <= np.abs(e_grid) + H.TABLE_BOUND))
+            w = int(np.argmax(np.abs(e_tot)))
+            rows.append({**base, "table": tn, "worst": float(e_tot[w]), "median": float(np.median(np.abs(e_tot))),
+                         "ok": plain or grid_ok, "grid_explained": (not plain) and grid_ok,
+                         "worst_grid": float(e_grid[w]),
+                         "detail": f"worst at slew {pts[w].slew:.4g} ns, load {pts[w].load:.4g} pF, grid error "
+                                   f"{e_grid[w]:+.1%}, table vs node runs {np.max(np.abs(e_tab)):.2%}"})
+    return rows
+
+
 # ---------------------------------------------------------------------------------------------
 # constraints at off-grid points
 def constraint_points(i1, i2, n, salt):
@@ -435,8 +506,8 @@ def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=Non
             floor = plan._floor(spec, sb)[0]
             for si, side in enumerate(spec.sides):
                 sc = plan._cscenario(spec, side)
-                item = {"key": key, "n": n, "si": si, "sc": sc, "val": val, "sa": sa, "sb": sb,
-                        "at_floor": val <= floor * (1 + 1e-3), "jobs": {}}
+                item = {"key": key, "n": n, "si": si, "sc": sc, "val": val, "sa": sa, "sb": sb, "spec": spec,
+                        "x": (x1, x2), "at_floor": val <= floor * (1 + 1e-3), "jobs": {}}
                 if sc.trig:
                     item["jobs"]["ref"] = plan.check_job(spec, side, sa, sb, plan._relaxed(spec, sa, sb),
                                                          f"{n}_{si}_ref", workdir)
@@ -444,17 +515,11 @@ def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=Non
                 item["jobs"]["outside"] = plan.check_job(spec, side, sa, sb, val + OFFSET, f"{n}_{si}_out", workdir)
                 runs.append(item)
     got = run_plain([j for it in runs for j in it["jobs"].values()], workers)
+    _evaluate(runs, plans, got)
+    _constraint_grid_reason(runs, plans, lib, tu, workdir, workers)
     by = {}
     for it in runs:
-        plan = plans[it["key"][0]]
-        ref = None
-        if "ref" in it["jobs"]:
-            ok, ref, _ = plan.evaluate_check(it["sc"], got[id(it["jobs"]["ref"])], None)
-            if not ok:
-                raise EpricError(f"{it['jobs']['ref'].context}: the relaxed reference does not pass; "
-                                 f"deck {it['jobs']['ref'].path}")
-        res = {k: plan.evaluate_check(it["sc"], got[id(it["jobs"][k])], ref) for k in ("inside", "outside")}
-        by.setdefault((it["key"], it["n"]), []).append((it, res))
+        by.setdefault((it["key"], it["n"]), []).append((it, it["res"]))
     for key in sorted({k for k, _ in by}):
         c, pin, rel, table = key
         pts_rows, ok_all = [], True
@@ -465,19 +530,119 @@ def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=Non
             outside_ok = all(r["outside"][0] for _, r in lst)
             inside_fails = any(not r["inside"][0] for _, r in lst)
             need_inside = not it0["at_floor"]
-            ok = outside_ok and (inside_fails or not need_inside)
-            ok_all &= ok
+            plain = outside_ok and (inside_fails or not need_inside)
+            grid = it0.get("grid")            # measured where the plain check failed
+            explained = (not plain) and grid is not None and grid["explains"]
+            ok_all &= plain or explained
             pts_rows.append({"constrained_slew": it0["sb"], "related_slew": it0["sa"], "value": it0["val"],
                              "outside_passes": outside_ok, "inside_fails": inside_fails, "at_floor": it0["at_floor"],
-                             "ok": ok, "inside": [r["inside"][2] for _, r in lst],
-                             "outside": [r["outside"][2] for _, r in lst]})
+                             "ok": plain or explained, "plain": plain, "grid": grid,
+                             "inside": [r["inside"][2] for _, r in lst], "outside": [r["outside"][2] for _, r in lst]})
         rows.append({"cell": c, "pin": pin, "related_pin": rel, "table": table, "ok": ok_all, "points": pts_rows,
+                     "grid_explained": ok_all and not all(p["plain"] for p in pts_rows),
                      "detail": "; ".join(f"{p['value'] * 1e12:+.1f} ps at ({p['constrained_slew'] * 1e12:.0f}, "
                                          f"{p['related_slew'] * 1e12:.0f}) ps: -5 ps "
                                          f"{'fails' if p['inside_fails'] else 'passes'}"
                                          f"{' (floor)' if p['at_floor'] else ''}, +5 ps "
-                                         f"{'passes' if p['outside_passes'] else 'FAILS'}" for p in pts_rows)})
+                                         f"{'passes' if p['outside_passes'] else 'FAILS'}"
+                                         + (f" [search there {p['grid']['boundary'] * 1e12:+.1f} ps: interpolation "
+                                            f"{p['grid']['error'] * 1e12:+.1f} ps; table at the nodes "
+                                            f"{'holds' if p['grid']['nodes_ok'] else 'DOES NOT hold'} +/-5 ps]"
+                                            if p["grid"] else "") for p in pts_rows)})
     return rows
+
+
+def _evaluate(runs, plans, got):
+    for it in runs:
+        plan = plans[it["key"][0]]
+        ref = None
+        if "ref" in it["jobs"]:
+            ok, ref, _ = plan.evaluate_check(it["sc"], got[id(it["jobs"]["ref"])], None)
+            if not ok:
+                raise EpricError(f"{it['jobs']['ref'].context}: the relaxed reference does not pass; "
+                                 f"deck {it['jobs']['ref'].path}")
+        it["res"] = {k: plan.evaluate_check(it["sc"], got[id(it["jobs"][k])], ref) for k in ("inside", "outside")}
+
+
+def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
+    """Where a point fails the +/-OFFSET check: the constraint found by the search at that very
+    point (its interpolation error), and the same +/-OFFSET check at the table's grid nodes around
+    it (the table values themselves).  The failure is the grid's when the nodes hold and the
+    interpolation is off by at least OFFSET - RESOLUTION in the failing direction."""
+    from epric.char import sequential as S
+    from epric.spice.run import run_jobs
+    pts = {}
+    for it in runs:
+        r = it["res"]
+        plain = r["outside"][0] and (not r["inside"][0] or it["at_floor"])
+        k = (it["key"], it["n"])
+        pts.setdefault(k, []).append((it, plain))
+    failing = {k: v for k, v in pts.items() if not all(p for _, p in v)}
+    if not failing:
+        return
+    sjobs, node_items = [], {}
+    for (key, n), lst in failing.items():
+        c, pin, rel, table = key
+        plan = plans[c]
+        it0 = lst[0][0]
+        spec = it0["spec"]
+        i1, i2, vals = lib["constraints"][key]
+        x1, x2 = it0["x"]
+        for si, side in enumerate(spec.sides):
+            sjobs += [(key, n, j) for j in plan._search_jobs(spec, si, side, 16, grid=([x1], None if i2 is None else [x2]),
+                                                            workdir=Path(workdir) / "gridsearch" / f"{n}")]
+        a = int(np.clip(np.searchsorted(i1, x1) - 1, 0, len(i1) - 2))
+        b = 0 if i2 is None else int(np.clip(np.searchsorted(i2, x2) - 1, 0, len(i2) - 2))
+        for da in (0, 1):
+            for db in ((0,) if i2 is None else (0, 1)):
+                nk = (key, a + da, b + db)
+                if nk in node_items:
+                    continue
+                v = float(vals[a + da] if i2 is None else vals[a + da, b + db]) * tu
+                sb = i1[a + da] * tu
+                sa = sb if i2 is None else i2[b + db] * tu
+                floor = plan._floor(spec, sb)[0]
+                items = []
+                for si, side in enumerate(spec.sides):
+                    sc = plan._cscenario(spec, side)
+                    tag = f"node{a + da}_{b + db}_{si}"
+                    jobs = {"inside": plan.check_job(spec, side, sa, sb, v - OFFSET, tag + "_in", workdir),
+                            "outside": plan.check_job(spec, side, sa, sb, v + OFFSET, tag + "_out", workdir)}
+                    if sc.trig:
+                        jobs["ref"] = plan.check_job(spec, side, sa, sb, plan._relaxed(spec, sa, sb), tag + "_ref", workdir)
+                    items.append({"key": key, "sc": sc, "jobs": jobs, "at_floor": v <= floor * (1 + 1e-3)})
+                node_items[nk] = items
+    todo = [j for _, _, j in sjobs if kit.sha(j.deck) not in _SEARCHES]
+    for j, r in zip(todo, run_jobs(todo, workers, label="constraint grid reason") if todo else []):
+        _SEARCHES[kit.sha(j.deck)] = next(iter(r.rows.values()))
+    bound = {}
+    for key, n, j in sjobs:
+        hi, lo, okhi, oklo, _, _ = _SEARCHES[kit.sha(j.deck)]
+        if okhi != 1:
+            raise EpricError(f"{j.context}: no passing value found; deck {j.path}")
+        if oklo == 1:            # a pulse width at the floor: the floor is the value
+            hi = lo
+        bound[(key, n)] = max(bound.get((key, n), -np.inf), hi)
+    flat = [it for items in node_items.values() for it in items]
+    got = run_plain([j for it in flat for j in it["jobs"].values()], workers)
+    _evaluate(flat, plans, got)
+    node_ok = {nk: all(it["res"]["outside"][0] for it in items) and
+               (any(not it["res"]["inside"][0] for it in items) or items[0]["at_floor"])
+               for nk, items in node_items.items()}
+    for (key, n), lst in failing.items():
+        it0 = lst[0][0]
+        i1, i2, _ = lib["constraints"][key]
+        x1, x2 = it0["x"]
+        a = int(np.clip(np.searchsorted(i1, x1) - 1, 0, len(i1) - 2))
+        b = 0 if i2 is None else int(np.clip(np.searchsorted(i2, x2) - 1, 0, len(i2) - 2))
+        nodes = [(key, a + da, b + db) for da in (0, 1) for db in ((0,) if i2 is None else (0, 1))]
+        err = it0["val"] - bound[(key, n)]
+        outside_ok = all(it["res"]["outside"][0] for it, _ in lst)
+        direction = (err <= -(OFFSET - S.RESOLUTION)) if not outside_ok else (err >= OFFSET - S.RESOLUTION)
+        g = {"boundary": bound[(key, n)], "error": err, "nodes_ok": all(node_ok[k] for k in nodes)}
+        g["explains"] = bool(g["nodes_ok"] and direction)
+        for it, _ in lst:
+            it["grid"] = g
 
 
 def flagged(rows):
@@ -605,7 +770,8 @@ def run_all(lib_path: Path, corner: str, workdir: Path, workers=None, fault_cell
     root = Path(__file__).resolve().parents[2] / "tests" / "cases"
     lib = libread.read(lib_path)
     cells = sorted(lib["seq"])
-    ho = check_heldout(lib_path, corner, workdir, cells, workers)
+    ho = check_heldout(lib_path, corner, workdir, cells, workers) + \
+        check_transparent(lib_path, corner, workdir, cells, workers)
     co = check_constraints(lib_path, corner, workdir, cells, workers)
     designs = [(root / "counter.v", "counter", "clk", ("rst_n",)), (root / "fsm.v", "fsm", "clk", ("rst_n",)),
                (root / "latch.v", "latch", "clk", ("rst_n",))]
@@ -658,3 +824,37 @@ def report_lines(d: dict) -> list:
         for r in d["faults"]:
             L.append(f"| {r['fault']} | {r['caught']} | {'; '.join(' '.join(x for x in f if x) for f in r['flagged'])} |")
     return L
+
+
+def search_step_check(cells, corner_name: str, workdir: Path, workers=None, points=((0, 0), (2, 2), (3, 3)),
+                      options=".option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17") -> dict:
+    """The constraint searches' time-step options (sequential.SEARCH_OPTIONS) against `options`
+    (default: the delay decks' own, validated against a 0.25 ps step): the same search decks at
+    a few points of every constraint table (not pulse widths) of `cells`, both ways; the
+    largest difference of the passing ends in ps."""
+    from epric.char import sequential as S
+    from epric.kit import Corner
+    from epric.spice.run import run_jobs
+    corner = Corner.get(corner_name)
+    jobs, rows = [], []
+    for c in cells:
+        pl = S.Plan(c, corner, Path(workdir) / "stepcheck", None, Path(workdir) / "cache")
+        for s in pl.cspecs:
+            if s.ttype == "min_pulse_width":
+                continue
+            for a in pl._search_jobs(s, 0, s.sides[0], 16, only=points):
+                b = Job(a.deck.replace(S.SEARCH_OPTIONS, options), a.path.with_name("ref_" + a.path.name),
+                        a.context + " (reference options)", a.expect, a.nvalues)
+                b.meta = a.meta
+                jobs += [(c, s, a.meta[3], a, b)]
+    flat = [x for _, _, _, a, b in jobs for x in (a, b)]
+    got = run_jobs(flat, workers, label="search step check")
+    worst = 0.0
+    for k, (c, s, pts, a, b) in enumerate(jobs):
+        ra, rb = got[2 * k], got[2 * k + 1]
+        for i, j in pts:
+            va, vb = ra.rows[f"{i}_{j}"][0], rb.rows[f"{i}_{j}"][0]
+            rows.append({"cell": c, "pin": s.pin, "timing_type": s.ttype, "table": s.table, "point": [i, j],
+                         "search_ps": va * 1e12, "reference_ps": vb * 1e12, "diff_ps": (va - vb) * 1e12})
+            worst = max(worst, abs(va - vb) * 1e12)
+    return {"options": S.SEARCH_OPTIONS, "reference": options, "rows": rows, "worst_ps": worst}

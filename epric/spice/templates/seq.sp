@@ -30,7 +30,7 @@ Vss VSS 0 0
 @SOURCES@
 Xdut @PORTS@ @CELL@
 @LOADS@
-.ic @IC@
+@IC@
 
 .control
 set noaskquit

@@ -21,7 +21,7 @@ Vss VSS 0 0
 @SOURCES@
 Xdut @PORTS@ @CELL@
 @LOADS@
-.ic @IC@
+@IC@
 
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 @MEAS@
