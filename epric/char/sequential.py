@@ -62,6 +62,7 @@ class Move:
     rising: bool
     t50: str          # SPICE expression of the 50 % crossing time
     tag: str          # edge-shape parameter prefix ('a' related / clock, 'b' constrained / data)
+    ramp: bool = False  # an edge nothing is timed from: a linear ramp (two breakpoints, not 18)
 
 
 @dataclass
@@ -290,6 +291,10 @@ class Plan(comb.Plan):
         pts = [f"0 {'{vdd}' if v0 else 0}"]
         for m in moves:
             e = "rise" if m.rising else "fall"
+            if m.ramp:               # 0-100 % in transition / 0.6, centred on its 50 % time
+                pts += [f"'({m.t50})-s{m.tag}/1.2' '{'0' if m.rising else 'vdd'}'",
+                        f"'({m.t50})+s{m.tag}/1.2' '{'vdd' if m.rising else '0'}'"]
+                continue
             start = f"({m.t50})-s{m.tag}*{m.tag}{e[0]}50"
             pts += waveform.edge_points_param(shp, e, start, f"s{m.tag}", "vdd", m.tag)
         return "PWL(" + " ".join(pts) + ")"
@@ -333,9 +338,9 @@ class Plan(comb.Plan):
         if f.kind == "latch":
             vec0[f.clock] = 1 - f.active
         act = bool(f.active)
-        moves = [Move(f.clock, act, "t0", "a"), Move(f.clock, not act, "t0+h", "a"),
+        moves = [Move(f.clock, act, "t0", "a"), Move(f.clock, not act, "t0+h", "a", ramp=True),
                  Move(f.clock, act, "t0+2*h", "a"),
-                 Move(p, bool(dv(1 - y1)), "t0+1.5*h", "b")]
+                 Move(p, bool(dv(1 - y1)), "t0+1.5*h", "b", ramp=True)]
         return Scenario(vec0, 1 - y1, moves, self.f.iq_out, 1 - y1, (f.clock, act))
 
     def _async_scenario(self, a, clk, dnext=None) -> Scenario:
@@ -712,6 +717,10 @@ class Plan(comb.Plan):
         a plane through three neighbours, else a line through two, else one, else a default."""
         have = set(done)
         r = lambda a, b: f"($epr_r_{a}_{b})"
+        if s.ttype == "min_pulse_width" and i > 0:
+            # measured on dfrbp_1, dfrbpq_1, dlhq_1, lgcp_1 at tt: from the grid's second transition on, a pulse width is the
+            # floor (the physical limit lies below it): try the floor first, two trials if it holds
+            return fmt(self._floor(s, sb)[0]), 8e-12, "(the floor: a pulse as short as STA's ramps allow)"
         if (i - 1, j) in have and (i, j - 1) in have and (i - 1, j - 1) in have:
             return f"{r(i - 1, j)} + {r(i, j - 1)} - {r(i - 1, j - 1)}", 4e-12, "(plane through three neighbours)"
         for di, dj in ((1, 0), (0, 1)):

@@ -13,7 +13,7 @@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17
+.option method=gear reltol=1e-3 trtol=0.07 chgtol=1e-17
 
 Vdd VDD 0 @VDD@
 Vss VSS 0 0
@@ -21,6 +21,6 @@ Vss VSS 0 0
 Xdut @PORTS@ @CELL@
 @LOADS@
 
-.tran 10p @TSTOP@ 0 20p
+.tran 10p @TSTOP@ 0 1n
 @MEAS@
 .end

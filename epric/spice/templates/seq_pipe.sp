@@ -9,7 +9,7 @@
 .lib cornerMOSlv.lib @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4 trtol=0.7 chgtol=1e-17
+.option method=gear reltol=1e-3 trtol=0.07 chgtol=1e-17
 
 Vdd VDD 0 @VDD@
 Vss VSS 0 0
