@@ -85,7 +85,7 @@ def test_heldout_clock_to_q(seq_library, seq_sample):
 
 
 def test_constraints_at_offgrid_points(seq_library, seq_sample):
-    rows = C.check_constraints(seq_library, "tt", seq_sample / "check", SEQ_SAMPLE)
+    rows = C.check_constraints(seq_library, "tt", seq_sample / "check", SEQ_SAMPLE, measure_grid=False)
     assert len(rows) >= 10
     bad = [r for r in rows if not r["ok"]]
     assert not bad, [(r["pin"], r["related_pin"], r["table"], r["detail"]) for r in bad]

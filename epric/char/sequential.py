@@ -41,7 +41,7 @@ from epric.char import logic, seqlogic, waveform
 from epric.spice.run import Job, fill, fmt, template
 from epric.units import cap_unit, time_unit
 
-SEQ_VERSION = "2"            # bump when a sequential deck or the method changes (cache key)
+SEQ_VERSION = "3"            # bump when a sequential deck or the method changes (cache key)
 PUSHOUT = ("pct", 0.10)      # ("pct", f): delay <= (1+f) x reference; ("ps", s): <= reference + s
 GLITCH = 0.10                # output excursion allowed where the correct outcome does not move it (x VDD)
 RESOLUTION = 1e-12           # bracket width at which a constraint search stops
@@ -527,9 +527,11 @@ class Plan(comb.Plan):
             # margin in 1/pushout (measured on dfrbp_1: 1/pushout is close to linear in the offset
             # near the limit, the delay itself is strongly convex): 1/allowed - 1/pushout
             lp = f"(({ok_limit}) - $epr_ref)"
-            meas += ["let epm_p = epm_d - $epr_ref", f"let epm_p = epm_p*(epm_p gt 0.01*{lp}) + 0.01*{lp}*(epm_p le 0.01*{lp})"]
+            # a pushout under 1 % of the allowed one is no measure of the distance to the limit
+            meas += ["let epm_p = epm_d - $epr_ref", f"let epm_q = epm_p gt 0.01*{lp}",
+                     f"let epm_p = epm_p*(epm_p gt 0.01*{lp}) + 0.01*{lp}*(epm_p le 0.01*{lp})"]
             return (meas, f"(epm_d gt 0) and (epm_d le {ok_limit}) and {fin}", f"1/{lp} - 1/epm_p",
-                    f"(epm_d gt 0) and {fin}")
+                    f"(epm_d gt 0) and {fin} and epm_q")
         stat = "max" if sc.expect == 0 else "min"
         meas = ["let epm_pk = -1", f"meas tran epm_pk {stat} v({o}) from={fmt(t_from)} to=$epr_t"] + final
         dev = "epm_pk" if sc.expect == 0 else f"({fmt(v)} - epm_pk)"
@@ -547,7 +549,8 @@ class Plan(comb.Plan):
         if grid is not None:
             g1, g2 = grid
         pulse = s.ttype == "min_pulse_width"
-        g2 = [None] if pulse else g2
+        g2 = [None] if pulse or g2 is None else g2
+        self._cur_grid = (g1, g2)
         trig_is_related = (not sc.trig) or sc.trig[0] == s.related or pulse
         # points ordered with the pin that times the output (the reference's transition) outermost
         if trig_is_related:
@@ -721,17 +724,23 @@ class Plan(comb.Plan):
             # measured on dfrbp_1, dfrbpq_1, dlhq_1, lgcp_1 at tt: from the grid's second transition on, a pulse width is the
             # floor (the physical limit lies below it): try the floor first, two trials if it holds
             return fmt(self._floor(s, sb)[0]), 8e-12, "(the floor: a pulse as short as STA's ramps allow)"
+        # the first step scales with the transitions between this point and the neighbours used
+        # (a constraint moves by a good part of a transition step: measured 100-200 ps between the
+        # grid's first two transitions, 18.6 and 516 ps, on dfrbp_1)
+        g1, g2 = self._cur_grid
+        ds = lambda a, b: abs(g1[a[0]] - g1[b[0]]) * self.tu + (0 if g2[0] is None else abs(g2[a[1]] - g2[b[1]]) * self.tu)
         if (i - 1, j) in have and (i, j - 1) in have and (i - 1, j - 1) in have:
             return f"{r(i - 1, j)} + {r(i, j - 1)} - {r(i - 1, j - 1)}", 4e-12, "(plane through three neighbours)"
         for di, dj in ((1, 0), (0, 1)):
             a, b = (i - di, j - dj), (i - 2 * di, j - 2 * dj)
             if a in have and b in have:
-                return f"2*{r(*a)} - {r(*b)}", 8e-12, "(line through two neighbours)"
+                return (f"2*{r(*a)} - {r(*b)}", max(8e-12, 0.04 * ds((i, j), a)),
+                        "(line through two neighbours)")
         for di, dj in ((1, 0), (0, 1), (-1, 0), (0, -1)):
             if (i - di, j - dj) in have:
-                return r(i - di, j - dj), 16e-12, "(the neighbour)"
+                return r(i - di, j - dj), max(16e-12, 0.1 * ds((i, j), (i - di, j - dj))), "(the neighbour)"
         default = 0.5 * sb if s.ttype == "min_pulse_width" else 0.0
-        return fmt(default), 32e-12, "(no neighbour solved yet)"
+        return fmt(default), max(32e-12, 0.1 * max(sa, sb)), "(no neighbour solved yet)"
 
     # ---- Plan interface -------------------------------------------------------------------------
     def split(self, chunk: int):

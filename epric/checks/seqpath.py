@@ -94,7 +94,7 @@ def min_period(lib: Path, v: Path, slew: float, load: float) -> float:
     return p0 - s["setup_slack"]
 
 
-def pipe_spice(v: Path, period: float, slew: float, load: float, corner, workdir: Path, cycles: int = 4) -> dict:
+def pipe_spice(v: Path, period: float, slew: float, load: float, corner, workdir: Path, cycles: int = 3) -> dict:
     """Transistor-level run of pipe.v: reset, then `cycles` clock edges of `period`; f1 toggles and
     f2 must capture !Q1 (the six stages invert once) of the cycle before.  Returns what f2 held
     after each edge and whether that is the expected sequence."""

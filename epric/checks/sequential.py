@@ -476,9 +476,11 @@ def constraint_points(i1, i2, n, salt):
 
 
 def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=None, workers=None, netlist=None,
-                      n_points: int = N_CONSTRAINT_POINTS):
+                      n_points: int = N_CONSTRAINT_POINTS, measure_grid: bool = True):
     """Rows per constraint table: at n off-grid points, OFFSET inside the written value must fail,
-    OFFSET outside must pass (every side state; inside: at least one)."""
+    OFFSET outside must pass (every side state; inside: at least one).  A point failing that is
+    the grid's when the same check holds at its surrounding grid nodes (the table values); with
+    measure_grid the constraint at the point itself is searched too (the interpolation error)."""
     from epric.char.plans import make_plan
     from epric.kit import Corner
     corner = Corner.get(corner_name)
@@ -516,7 +518,7 @@ def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=Non
                 runs.append(item)
     got = run_plain([j for it in runs for j in it["jobs"].values()], workers)
     _evaluate(runs, plans, got)
-    _constraint_grid_reason(runs, plans, lib, tu, workdir, workers)
+    _constraint_grid_reason(runs, plans, lib, tu, workdir, workers, measure_grid)
     by = {}
     for it in runs:
         by.setdefault((it["key"], it["n"]), []).append((it, it["res"]))
@@ -545,10 +547,11 @@ def check_constraints(lib_path: Path, corner_name: str, workdir: Path, cells=Non
                                          f"{'fails' if p['inside_fails'] else 'passes'}"
                                          f"{' (floor)' if p['at_floor'] else ''}, +5 ps "
                                          f"{'passes' if p['outside_passes'] else 'FAILS'}"
-                                         + (f" [search there {p['grid']['boundary'] * 1e12:+.1f} ps: interpolation "
-                                            f"{p['grid']['error'] * 1e12:+.1f} ps; table at the nodes "
-                                            f"{'holds' if p['grid']['nodes_ok'] else 'DOES NOT hold'} +/-5 ps]"
-                                            if p["grid"] else "") for p in pts_rows)})
+                                         + (" [" + (f"search there {p['grid']['boundary'] * 1e12:+.1f} ps: interpolation "
+                                                   f"{p['grid']['error'] * 1e12:+.1f} ps; "
+                                                   if p["grid"]["boundary"] is not None else "")
+                                            + f"table at the nodes {'holds' if p['grid']['nodes_ok'] else 'DOES NOT hold'}"
+                                            " +/-5 ps]" if p["grid"] else "") for p in pts_rows)})
     return rows
 
 
@@ -564,7 +567,7 @@ def _evaluate(runs, plans, got):
         it["res"] = {k: plan.evaluate_check(it["sc"], got[id(it["jobs"][k])], ref) for k in ("inside", "outside")}
 
 
-def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
+def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers, measure=True):
     """Where a point fails the +/-OFFSET check: the constraint found by the search at that very
     point (its interpolation error), and the same +/-OFFSET check at the table's grid nodes around
     it (the table values themselves).  The failure is the grid's when the nodes hold and the
@@ -580,7 +583,7 @@ def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
     failing = {k: v for k, v in pts.items() if not all(p for _, p in v)}
     if not failing:
         return
-    sjobs, node_items = [], {}
+    node_items = {}
     for (key, n), lst in failing.items():
         c, pin, rel, table = key
         plan = plans[c]
@@ -588,9 +591,6 @@ def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
         spec = it0["spec"]
         i1, i2, vals = lib["constraints"][key]
         x1, x2 = it0["x"]
-        for si, side in enumerate(spec.sides):
-            sjobs += [(key, n, j) for j in plan._search_jobs(spec, si, side, 16, grid=([x1], None if i2 is None else [x2]),
-                                                            workdir=Path(workdir) / "gridsearch" / f"{n}")]
         a = int(np.clip(np.searchsorted(i1, x1) - 1, 0, len(i1) - 2))
         b = 0 if i2 is None else int(np.clip(np.searchsorted(i2, x2) - 1, 0, len(i2) - 2))
         for da in (0, 1):
@@ -612,6 +612,23 @@ def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
                         jobs["ref"] = plan.check_job(spec, side, sa, sb, plan._relaxed(spec, sa, sb), tag + "_ref", workdir)
                     items.append({"key": key, "sc": sc, "jobs": jobs, "at_floor": v <= floor * (1 + 1e-3)})
                 node_items[nk] = items
+    flat = [it for items in node_items.values() for it in items]
+    got = run_plain([j for it in flat for j in it["jobs"].values()], workers)
+    _evaluate(flat, plans, got)
+    node_ok = {nk: all(it["res"]["outside"][0] for it in items) and
+               (any(not it["res"]["inside"][0] for it in items) or items[0]["at_floor"])
+               for nk, items in node_items.items()}
+    sjobs = []
+    for (key, n), lst in failing.items() if measure else ():
+        it0 = lst[0][0]
+        i1, i2, _ = lib["constraints"][key]
+        x1, x2 = it0["x"]
+        if not all(node_ok[k] for k in _nodes(key, i1, i2, x1, x2)):
+            continue            # the table itself is wrong there: no interpolation to measure
+        for si, side in enumerate(it0["spec"].sides):
+            sjobs += [(key, n, j) for j in plans[key[0]]._search_jobs(
+                it0["spec"], si, side, 16, grid=([x1], None if i2 is None else [x2]),
+                workdir=Path(workdir) / "gridsearch" / f"{n}")]
     todo = [j for _, _, j in sjobs if kit.sha(j.deck) not in _SEARCHES]
     for j, r in zip(todo, run_jobs(todo, workers, label="constraint grid reason") if todo else []):
         _SEARCHES[kit.sha(j.deck)] = next(iter(r.rows.values()))
@@ -623,26 +640,25 @@ def _constraint_grid_reason(runs, plans, lib, tu, workdir, workers):
         if oklo == 1:            # a pulse width at the floor: the floor is the value
             hi = lo
         bound[(key, n)] = max(bound.get((key, n), -np.inf), hi)
-    flat = [it for items in node_items.values() for it in items]
-    got = run_plain([j for it in flat for j in it["jobs"].values()], workers)
-    _evaluate(flat, plans, got)
-    node_ok = {nk: all(it["res"]["outside"][0] for it in items) and
-               (any(not it["res"]["inside"][0] for it in items) or items[0]["at_floor"])
-               for nk, items in node_items.items()}
     for (key, n), lst in failing.items():
         it0 = lst[0][0]
         i1, i2, _ = lib["constraints"][key]
         x1, x2 = it0["x"]
-        a = int(np.clip(np.searchsorted(i1, x1) - 1, 0, len(i1) - 2))
-        b = 0 if i2 is None else int(np.clip(np.searchsorted(i2, x2) - 1, 0, len(i2) - 2))
-        nodes = [(key, a + da, b + db) for da in (0, 1) for db in ((0,) if i2 is None else (0, 1))]
-        err = it0["val"] - bound[(key, n)]
-        outside_ok = all(it["res"]["outside"][0] for it, _ in lst)
-        direction = (err <= -(OFFSET - S.RESOLUTION)) if not outside_ok else (err >= OFFSET - S.RESOLUTION)
-        g = {"boundary": bound[(key, n)], "error": err, "nodes_ok": all(node_ok[k] for k in nodes)}
-        g["explains"] = bool(g["nodes_ok"] and direction)
+        g = {"nodes_ok": all(node_ok[k] for k in _nodes(key, i1, i2, x1, x2)), "boundary": None, "error": None}
+        g["explains"] = g["nodes_ok"]
+        if (key, n) in bound:
+            err = it0["val"] - bound[(key, n)]
+            outside_ok = all(it["res"]["outside"][0] for it, _ in lst)
+            direction = (err <= -(OFFSET - S.RESOLUTION)) if not outside_ok else (err >= OFFSET - S.RESOLUTION)
+            g.update(boundary=bound[(key, n)], error=err, explains=bool(g["nodes_ok"] and direction))
         for it, _ in lst:
             it["grid"] = g
+
+
+def _nodes(key, i1, i2, x1, x2):
+    a = int(np.clip(np.searchsorted(i1, x1) - 1, 0, len(i1) - 2))
+    b = 0 if i2 is None else int(np.clip(np.searchsorted(i2, x2) - 1, 0, len(i2) - 2))
+    return [(key, a + da, b + db) for da in (0, 1) for db in ((0,) if i2 is None else (0, 1))]
 
 
 def flagged(rows):
@@ -670,7 +686,7 @@ def faults(lib_path: Path, corner: str, workdir: Path, cell: str, workers=None) 
 
     def record(name, path, expected):
         rows = check_heldout(path, corner, workdir, [cell], workers) + \
-            check_constraints(path, corner, workdir, [cell], workers)
+            check_constraints(path, corner, workdir, [cell], workers, measure_grid=False)
         fl = set(flagged(rows))
         exp = set(expected)
         out.append({"fault": name, "expected": sorted(map(list, exp)), "flagged": sorted(map(list, fl)),

@@ -126,6 +126,7 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, per_cell: Pat
             "only": only + [x for x in p["only_a"] + p["only_b"] if x.split()[0] in cells or
                             any(x.startswith(c) for c in cells)],
             "checks": checks or {}, "criteria": criteria or {}}
+    data["png"] = _plot(ours, theirs, tu, ktu, cells, Path(md).with_suffix(".png"))
     _write(data, Path(md))
     if js:
         atomic_write(Path(js), json.dumps(data, indent=1, default=float))
@@ -158,6 +159,8 @@ def _write(d: dict, md: Path):
         npts = sum(r["points"] for r in s)
         L += ["", f"All cells: {npts} constraint points, {tot} transients, {tot / max(npts, 1):.2f} per point "
                   "(the relaxed references included).", ""]
+    if d.get("png"):
+        L += [f"![constraints, epric against the kit]({d['png']})", ""]
     L += ["## Per cell and timing_type", "",
           "| cell | timing_type | tables | median | worst table median | worst point |", "|---|---|---|---|---|---|"]
     for r in d["rows"]:
@@ -187,6 +190,35 @@ def _write(d: dict, md: Path):
     L += ["", "## Groups in one file only", ""] + ([f"- {x}" for x in d["only"]] or ["- none"])
     L += ["", "Regenerate: `make sequential-report` (CORNER=...)."]
     atomic_write(md, "\n".join(L) + "\n")
+
+
+def _plot(ours, theirs, tu, ktu, cells, png: Path) -> str:
+    """Every constraint point, ours against the kit's (ps), one colour per timing type."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.2, 4.6), dpi=90)
+    by = defaultdict(lambda: ([], []))
+    for key, a in ours["constraints"].items():
+        b = theirs["constraints"].get(key)
+        if key[0] not in cells or b is None or a[2].shape != b[2].shape:
+            continue
+        tt = _ttype(key[2]).replace("_rising", "").replace("_falling", "")
+        by[tt][0].extend(np.ravel(b[2] * ktu * 1e12))
+        by[tt][1].extend(np.ravel(a[2] * tu * 1e12))
+    lo = min((min(x + y) for x, y in by.values()), default=0)
+    hi = max((max(x + y) for x, y in by.values()), default=1)
+    for tt, (x, y) in sorted(by.items()):
+        ax.plot(x, y, ".", ms=3, label=tt)
+    ax.plot([lo, hi], [lo, hi], "k-", lw=0.6)
+    ax.set_xlabel("kit (ps)")
+    ax.set_ylabel("epric (ps)")
+    ax.set_title("constraints and pulse widths, every table point", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+    return png.name
 
 
 def _crit(pushout) -> str:

@@ -78,12 +78,16 @@ while ($epr_w gt @RES@) and ($epr_okhi eq 1) and ($epr_oklo eq 0)
   if ($epr_fhi eq 1) and ($epr_flo eq 1) and ($epr_w gt 2*@RES@)
     let epr_v = ($epr_hi) - ($epr_ghi)*(($epr_hi) - ($epr_lo))/(($epr_ghi) - ($epr_glo))
     set epr_x = "$&epr_v"
-    if $epr_x gt ($epr_hi) - 0.99*@RES@
-      let epr_v = ($epr_hi) - 0.99*@RES@
+    * keep an eighth of the bracket (at least 0.99 resolution) from either end: every step
+    * takes a share of a wide bracket, and a narrow one is closed from the predicted side
+    let epr_v = 0.99*@RES@ + ($epr_w gt 8*@RES@)*(($epr_w)/8 - 0.99*@RES@)
+    set epr_m = "$&epr_v"
+    if $epr_x gt ($epr_hi) - ($epr_m)
+      let epr_v = ($epr_hi) - ($epr_m)
       set epr_x = "$&epr_v"
     end
-    if $epr_x lt ($epr_lo) + 0.99*@RES@
-      let epr_v = ($epr_lo) + 0.99*@RES@
+    if $epr_x lt ($epr_lo) + ($epr_m)
+      let epr_v = ($epr_lo) + ($epr_m)
       set epr_x = "$&epr_v"
     end
   end
