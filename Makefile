@@ -250,7 +250,7 @@ sequential-corners:
 	$(EPRIC) char --cells $(SEQ_ALL) --corner $(subst $(space),$(comma),$(PVTS)) --out $(SEQOUT) --merge
 
 sequential-criteria:
-	$(EPRIC) seq-criteria --cells sg13g2_dfrbp_1,sg13g2_dlhq_1 --corner $(CORNER) \
+	$(EPRIC) seq-criteria --cells sg13g2_dfrbpq_1,sg13g2_dlhq_1 --corner $(CORNER) \
 	  --json reports/sequential_criteria_$(CORNER).json
 
 sequential-report:

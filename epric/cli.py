@@ -629,7 +629,7 @@ def build_parser():
     sq.set_defaults(func=cmd_sequential_report)
 
     sc = sub.add_parser("seq-criteria", help="constraint tables under several pushout/glitch criteria vs the kit's")
-    sc.add_argument("--cells", default="sg13g2_dfrbp_1,sg13g2_dlhq_1", help="cells (default: sg13g2_dfrbp_1,sg13g2_dlhq_1)")
+    sc.add_argument("--cells", default="sg13g2_dfrbpq_1,sg13g2_dlhq_1", help="cells (default: sg13g2_dfrbpq_1,sg13g2_dlhq_1)")
     sc.add_argument("--corner", default="tt", help="PVT label (default: tt)")
     sc.add_argument("--json", default="reports/sequential_criteria_tt.json",
                     help="results (default: reports/sequential_criteria_tt.json)")

@@ -726,8 +726,8 @@ def faults(lib_path: Path, corner: str, workdir: Path, cell: str, workers=None) 
 
 # ---------------------------------------------------------------------------------------------
 # which constraint criterion the kit's tables are closest to
-CRITERIA = ((("pct", 0.05), 0.10), (("pct", 0.10), 0.10), (("pct", 0.20), 0.10), (("ps", 5e-12), 0.10),
-            (("ps", 10e-12), 0.10), (("ps", 20e-12), 0.10), (("pct", 0.10), 0.50))
+CRITERIA = ((("pct", 0.05), 0.10), (("pct", 0.10), 0.10), (("pct", 0.20), 0.10), (("ps", 10e-12), 0.10),
+            (("ps", 20e-12), 0.10), (("pct", 0.10), 0.50))
 
 
 def criterion_study(cells, corner_name: str, workdir: Path, workers=None, criteria=CRITERIA) -> dict:

@@ -64,14 +64,14 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
 |---|---|---|
 | `epric/kit/` | the kit: PDK paths and run folders (pdk), corners and PVT labels (corners), cell netlists (cells), the shipped Liberty header and index grids (shipped), wire RC per layer (wires), Magic extraction (extract) | every command |
 | `epric/spice/` | decks and runs: the ngspice pool (run.py) and the deck templates (templates/*.sp) | every command that simulates |
-| `epric/char/` | measurements → tables: logic (function, arcs, states), waveform (input edges), combinational (arc and pin-capacitance decks), power (energy and leakage), stepref, run | `char`, `merge`, `step-reference` |
+| `epric/char/` | measurements → tables: logic (function, arcs, states), waveform (input edges), combinational (arc and pin-capacitance decks), power (energy and leakage), seqlogic + sequential (flip-flops, latches, clock gates), stepref, run | `char`, `merge`, `step-reference` |
 | `epric/liberty/` | models: write one cell and merge, read back, edit, compare (one engine, `when` by meaning) | `compare`, and every reader of a library |
 | `epric/netlist/` | Verilog and SPEF read and written | `ring`, `dcalc` |
 | `epric/ring/` | ring oscillators: netlists, derived stage cells, their Liberty | `ring` |
 | `epric/dcalc/` | delay calculation: RC trees and moments (rc), AWE (awe), DMP driver + Ceff (dmp), the wire models by name (wire), the netlist walk (engine), the OpenSTA bridge (sta), the transistor-level reference (ngspice), rings (compare) and netlists (design) side by side, the driver model played back (playback), an error split into measured factors (decompose) | `dcalc`, `dcalc-report` |
 | `epric/sdf/` | SDF from the delay calculator (write), OpenSTA read-back and comparison (check), Icarus replay (icarus), the command (flow) | `sdf` |
 | `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit | `sens`, `angles`, `invert`, `plant`, `alpha` |
-| `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy, power (held-out energy, leakage, faults), energy (whole design) | `validate`, `power-report`, `design-energy` |
+| `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy, power (held-out energy, leakage, faults), energy (whole design), sequential + seqpath (constraints off the grid, Yosys/OpenSTA, pipeline) | `validate`, `power-report`, `design-energy`, `sequential-report`, `seq-criteria` |
 | `epric/peer/` | CharLib as a peer | `peer` |
 | `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `peer-report`, `power-report` |
 | `epric/tcl/` | OpenSTA scripts | (used by checks and dcalc) |
@@ -294,6 +294,84 @@ near the 20–80 % charge (A_N 2.2–3.3 fF, growing with the edge's length). Th
 20 fF of wire, OpenSTA with epric's library −0.7 … +0.7 % from ngspice, the same library with the kit's two values
 planted −1.7 … −4.0 % (every launch faster), the kit's own Liberty −2.1 … 0.0 % (test). Kept; the figure against the
 kit stays on UNMET.md with this reason.
+
+## Sequential cells (`make sequential`, `make sequential-criteria`, `make sequential-report` → `reports/sequential_<pvt>.md`)
+
+    epric char --cells sequential --corner tt --out build/seq --merge        # the 16 flip-flops, latches, clock gates
+    epric seq-criteria --cells sg13g2_dfrbpq_1,sg13g2_dlhq_1                # constraints under other criteria vs the kit
+    epric sequential-report --lib build/seq/sg13g2_epric_tt.lib --checks    # vs the kit + every check below
+
+**Function from the netlist** (`epric/char/seqlogic.py`, no name table): switch-level evaluation
+with memory (nodes decided by the inputs first, then every other node until nothing changes: driven,
+floating (keeps its charge) or X), the reachable state graph from all-X by single-input changes
+(15 to 619 states per cell), and the behaviour read off it: asynchronous pins (one value forces the
+output), a latch enable (under it the output follows another input), a flip-flop clock (one edge
+moves the output into held states, the other never does), a clock gate (the clock forces its own
+output: statetable of the netlist node that holds the enable). All 16 cells give the kit's
+`ff`/`latch`/`statetable` by meaning, incl. sdfbbp_1's `clear_preset_var1/2` (H, L) (test). The
+clock gates' enable and test pins are one OR: the first in port order is the enable.
+
+**Decks** (`epric/char/sequential.py`, templates `seq.sp`, `seq_point.sp`, `seq_search.sp`,
+`seq_try.sp`): every deck starts from a known state, `.ic` on the storage nodes the switch-level
+state drives (measured: `.ic` on a floating stack node made dfrbpq_1's operating point settle with Q
+high under reset). Edges are the tuned real-gate edges (placed by their 50 % points); edges nothing
+is timed from are linear ramps. Vdd is its own source.
+- *Clock-to-output* (rising_edge/falling_edge, 7x7): active edge (captures 1), inactive edge, data
+  toggled, active edge (captures 0): both output edges from one transient; one deck set per output,
+  the other outputs at their grid's smallest load (with both outputs at the same load dfrbp_1's Q_N
+  rise_transition had a 39 % interpolation error between grid points). Scan flops: `when` SCE / !SCE
+  and the default (the worst).
+- *clear/preset* (7x7): the asynchronous pin asserts; the worst over the clock level (measured on
+  dfrbp_1: the clock level moves RESET_B → Q by up to 23 %, the data level by < 0.1 %).
+- *Latch transparency and a clock gate's clock*: combinational arcs (the decks of combinational.py).
+- *Constraints* (4x4 over the constrained and related pins' transitions; pulse widths 1-D), grids
+  per group from the shipped file: setup/hold of every data pin (per sensitising side state, the
+  worst), recovery/removal, non_seq_setup/hold (sdfbbp_1 SET_B against RESET_B), min_pulse_width.
+  **Criterion**: the trial passes when the cell ends in the correct state and, where the correct
+  outcome moves the output, that edge's delay from its cause (the clock edge; a transparent latch's
+  data edge) is at most **10 % over the relaxed reference** (the constraint far away); where it
+  leaves the output alone, its glitch is at most 10 % of VDD. Searched inside ngspice, one deck per
+  table: bracket from a guess extrapolated from the points solved before (plane, line, neighbour),
+  then false position on 1/pushout (close to linear in the offset near the limit; the delay itself is
+  strongly convex) with Illinois and bisection fallbacks, to a **bracket of 1 ps**; the passing end is
+  written. Pulse widths: a pulse narrower than its edges is cut (min/max of two edge sources), with a
+  floor of transition/0.6 (a full pulse in STA's ramp model; without it dfrbp_1 passes a clock pulse
+  peaking at 57 % of VDD).
+- Search time-step options `gear reltol 1e-4 trtol 3 chgtol 1e-15` against the delay decks'
+  (`reltol 1e-3 trtol 0.07 chgtol 1e-17`) on 30 points of dfrbpq_1 and dlhq_1: worst 2.5 ps, 27 of
+  30 within 1 ps (`search_step_check`).
+
+**Checks** (`epric/checks/sequential.py`, `seqpath.py`; CI on dfrbpq_1 and dlhq_1 at tt):
+held-out clock-to-output and clear/preset points (6 per group, plain decks, the state set by a
+preamble read off the Liberty file under test, the edge the group names, the output's direction
+against its function; bound 5 % or the grid reason of the combinational check); latch/clock-gate
+combinational arcs with heldout.py's deck; every constraint at 3 off-grid points (the table
+interpolated there, 5 ps inside must fail, 5 ps outside must pass; where not, the same check at the
+surrounding grid nodes and the search at the point itself measure the interpolation error); Yosys
+(`dfflibmap` + `abc`) maps tests/cases counter.v, fsm.v, latch.v (latchgate.v with the clock gate in
+the full library) and OpenSTA reports setup and hold with no warning; the pipeline
+tests/cases/pipe.v (flop → six cells → flop) in transistor-level ngspice at OpenSTA's minimum period
+± 10 %, ours and the kit's Liberty; planted faults (setup/hold swapped, rising_edge → falling_edge,
+Q/Q_N swapped (a one-output cell: Q inverted), clock-to-Q ×1000), each flagged on its own rows only.
+
+**Measured** (tt; the CI sample dfrbpq_1 + dlhq_1, and dfrbp_1; the whole set in
+`reports/sequential_tt.md` when `make sequential-report` has run):
+- against the kit: clock-to-output tables median |d| 2-3 % per table (worst point -5.5 %); setup,
+  hold, recovery, removal median |d| 2-10 ps per table, ours 5-10 ps above the kit's setup (a 10 %
+  pushout is stricter than the kit's criterion; `make sequential-criteria` runs the others); pulse
+  widths at the smallest transition within 2-12 ps; from 516 ps on both sit at a floor (ours
+  transition/0.6 = 860 ps, the kit 852 ps).
+- constraint searches: 5.8 (dfrbpq_1) and 6.3 (dlhq_1) transients per point incl. the references;
+  ngspice CPU 333 s (dfrbpq_1), 457 s (dfrbp_1), 146 s (dlhq_1).
+- held-out: every clock-to-output and clear/preset table within 5 % or the grid reason; edge and
+  function rows pass.
+- off-grid constraints: 27 of 42 points pass ±5 ps outright; at the other 15 the grid nodes around
+  hold ±5 ps and the search at the point shows the kit grid's interpolation error, 6-28 ps
+  (18.6 → 516 ps transition steps; largest at the pulse-width floor's kink). On UNMET.md.
+- pipeline: OpenSTA's minimum period 763.6 ps from ours, 773 ps from the kit's Liberty; ngspice
+  captures at +10 % and fails at -10 % with either.
+- planted faults: all four flagged on their own rows only.
+- CI: the sample and these tests take 900 s of CPU (7.5 min of 2-core wall; budget 5 min): on UNMET.md.
 
 ## Power (`epric char` writes it; `make power-report` → `reports/power_<pvt>.md`)
 

@@ -15,3 +15,5 @@ asserts it. Tests never skip or xfail except by naming a row's id here.
 | sdf-flop-design | a mapped design with flops: OpenSTA annotates every SDF delay and timing check; Icarus with our SDF gives the zero-delay outputs at a period above OpenSTA's minimum (issue 20) | every arc and check annotated; outputs equal | not measured in CI: no sequential Liberty on main yet (`epric char` refuses kind 'sequential'); by hand on the sequential branch's dfrbp_1 Liberty: a mapped 4-bit counter, 115/115 delay arcs and 24/24 checks annotated, read back exact, Icarus equal to zero-delay at 1.2 × OpenSTA's minimum period (1.30 ns) and different at 0.3 × | tests/test_sdf.py::test_flop_design_sdf_in_opensta_and_icarus (skips naming this row until then) | the sequential cells (issue 16) are characterised on another branch | the test runs as soon as `epric char --cells sg13g2_dfrbp_1` works on main (it should then take its flop from the sequential tests' session fixture: dfrbp_1 alone costs ~480 s ngspice CPU on that branch, beyond this test's CI share); then this row leaves |
 | pocv-chain-sigma | OpenSTA POCV (LVF) arrival sigma of a 10-stage chain against a transistor-level Monte Carlo of the same chain (200 samples) | ≤ 15 % | chain10_inv, rise launch −15.9 % (fall −2.7 %) | reports/variation_tt.md, tests/test_variation.py | OpenSTA 3.1.0 adds the stages' delay sigmas as independent (its path sigma does not change when every ocv_sigma_*_transition is zeroed), while adjacent stages of the chain correlate (ρ = +0.16 … +0.36 from the same samples: a slow stage hands the next a slow edge, and the next stage's input capacitance varies with its own devices); the same independent sum of the chain's own stage variances is 3.31 ps against OpenSTA's 3.26 ps (−1.5 %), so the LVF tables are right stage by stage | a covariance-aware path sigma (the next stage's d delay / d input transition times the driver's transition sigma, correlated with the driver's delay), outside OpenSTA or as an OpenSTA change |
 | tristate-vs-kit | per-table median vs the kit of the three-state enable/disable tables (tt) | ≤ 25 % (as every table) | ebufn_2/4/8 `three_state_enable` cell_fall 34 %; `three_state_disable` rise/fall_transition 59–346 % (ebufn), 60–64 % (einvn); every other enable/disable table within 15 %, every data arc within 20 % (a221oi_1 `C1` default 19.8 %) | reports/library_tt.md | enable fall: the kit's own tables disagree with each other: once enabled, ebufn_2 discharges the load through the same NMOS stack as on its data arc, and the kit's data-arc cell_fall rises by 1,248 ps from the first to the last load against 2,111 ps on its enable arc, with equal fall_transition tables (1,669 ps at both); epric's rise by 1,227 and 1,222 ps, and its enable delays agree with an independent bus enable within −1.2 … −3.6 %. Disable transition: a disabled output has no voltage edge; the kit writes transition = delay, epric the driver current's fall from 80 % to 20 % (held output at VDD/2), so the two tables measure different things | the lead to decide whether the enable fall is judged against the independent bus check and the disable transition by its own definition; or adopt the kit's convention for the disable transition (a choice, not a measurement) |
+| seq-offgrid-constraint | each constraint table at 3 off-grid points: the interpolated value 5 ps inside fails, 5 ps outside passes | 5 ps | 27 of 42 points (dfrbpq_1, dlhq_1, tt) pass outright; 15 need the grid reason, interpolation error 6-28 ps | tests/test_sequential.py, reports/sequential_tt.md | the kit's constraint grid (18.6, 516, 1263, 2507 ps) is coarse: at each failing point the +/-5 ps check holds at the four grid nodes around it, and the search at the point itself is 6-28 ps away from the bilinear interpolation (largest at the pulse-width floor's kink) | none inside the kit's grids; a denser index_1/index_2 would need its own grid |
+| seq-ci-time | CI time of the sequential tests (one flop, one latch at tt, their checks) | 5 min of 2-core wall | 900 s CPU = 7.5 min (characterisation 479 s: 176 constraint points at ~6 transients) | tests/test_sequential.py, tests/conftest.py seq_sample | a flip-flop transient costs ~0.3 s (34 devices) and a constraint point ~6 of them; the checks (held-out, off-grid constraints with their grid nodes, pipeline, faults) add ~420 s | fewer transients per point (a better first guess per table); the checks sharing the characterisation's decks |
