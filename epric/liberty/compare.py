@@ -321,6 +321,7 @@ def pair_power(A: dict, B: dict, name_a: str, name_b: str, add_own_cap: bool = F
                 va = ta["rise_power"][2] + ta["fall_power"][2]
                 vb = sum(np.array([[libread.interp(tb[t], x1, x2) for x2 in i2] for x1 in i1])
                          for t in libread.POWER_TABLES)
+                va0, vb0 = va, vb
                 extra = _input_default(PB, g[0], g[2], i1)
                 if extra is not None:
                     vb = vb + extra[:, None]
@@ -329,6 +330,7 @@ def pair_power(A: dict, B: dict, name_a: str, name_b: str, add_own_cap: bool = F
                     va = va + own * A["vdd"] ** 2
                 r = _prow(g, w_a, w_b, rel, "cycle", va, vb, True, name_a, name_b)
                 r["a_own_cap_added"] = own or 0.0
+                r["median_as_written"] = float(np.median(np.abs(power_diff(va0, vb0))))   # neither added
                 r["b_input_booked"] = extra is not None
                 ts = A.get("three_state", {}).get(g[:2], "")
                 r["enable"] = bool(ts) and g[2] in re.findall(r"\w+", ts)     # a three-state enable arc
