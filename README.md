@@ -449,7 +449,31 @@ is added for what the timing already simulates.
   library so glitches happen where the gates make them); the kit's Liberty on the same netlist and
   VCD beside ours. Bound 15 %.
 
-Results: see `reports/power_tt.md` (and the other PVTs').
+Results at tt (`reports/power_tt.md`; the combinational, three-state and special cells, 68 of 84):
+- *against the kit* (targets of ours: per combinational family the median of per-arc |rise+fall|
+  difference ≤ 25 %, per family the median leakage-state difference ≤ 10 %): met by every family;
+  cycle medians 2.0–14.3 % (nand4 the largest), leakage medians 0.0–6.5 % with a bias of −4.5 %
+  (ours lower in nearly every state, Magic-extracted netlists identical to the schematic, so not
+  parasitics). Measured reasons where the tables differ more: the kit books an inverted input's or a
+  select's own stage on an input-pin group without `when` and leaves it out of the arc (45 arcs:
+  78.5 % as written, 6.6 % with that group added to the kit's side); the kit's three-state arcs
+  charge the output's own capacitance, which it also declares as Z's (68.4 % → 15.3 % with
+  C_Z·vdd² added to ours; ebufn's family stays at 26 %); the kit's enable-arc fall_power grows with
+  the load (ebufn_2 TE_B: 2.0 fJ at 1 fF to 156 fJ at 0.6 pF); its default groups are one state's
+  tables (ours the mean); its einvn cell_leakage_power averages the two driven states only; its
+  antennanp writes the A-low value for A high (ours 106 pW, the pin-fed diode to VSS). How a
+  cycle's energy splits between the rise and the fall table differs from the kit's for stacked
+  inputs (nand2_1 `B`: ours 3.4/3.3 fJ, the kit's 1.9/4.1 fJ; the sum within 11 %), hence larger
+  per-table medians than cycle medians.
+- *held-out*: 142 tables of 16 cells (every event kind) at 4 off-grid points each: 0 failures,
+  15 passing by the grid reason (worst einvn_2 Z<-A −20.4 % with a grid error of −20.5 %); leakage:
+  522 states and cell sums against `.dc` points, worst 0.00 %; faults caught on their group only
+  (swap 29× the bound, leakage ×1000 19,980×).
+- *whole design*: adder4 mapped onto the library (23 cells), 49 vectors: ngspice 6.700 pJ,
+  OpenSTA with our Liberty 6.418 pJ (−4.2 %), with the kit's 6.981 pJ (+4.2 %).
+- Cost: the whole library at tt, 17,514 points in 596 decks, 4,644 s ngspice CPU (power included);
+  on the eight cells power adds 61 s CPU to 200 s (26 s of it the input-energy and leakage decks),
+  measured on a loaded machine (CPU times ±15 %).
 
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
