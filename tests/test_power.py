@@ -121,7 +121,7 @@ HELDOUT = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 @pytest.fixture(scope="module")
 def heldout(merged, tmp_path_factory):
     w = tmp_path_factory.mktemp("power_heldout")
-    rows, sims = CP.check_power(merged, TT, w, cells=HELDOUT, n=2)
+    rows, sims = CP.check_power(merged, TT, w, cells=HELDOUT, n=2, nodes="needed")
     lrows, lsims = CP.check_leakage(merged, TT, w, cells=HELDOUT)
     return rows, sims, lrows, lsims, w
 

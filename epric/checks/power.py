@@ -134,9 +134,12 @@ def _input_points(i1, n, salt):
 
 
 def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power"), cells=None, sims=None,
-                workers=None, n=N_POINTS):
+                workers=None, n=N_POINTS, nodes="all"):
     """Every internal_power group of `lib_path` (optionally only `cells`) against held-out
-    independent runs.  Returns (rows, sims); sims can be handed back to check a planted copy."""
+    independent runs.  Returns (rows, sims); sims can be handed back to check a planted copy.
+    nodes: 'all' simulates the grid nodes around every point; 'needed' only for the groups whose
+    points miss the plain bound (the grid reason needs them); nodes a judgement needs and sims lacks
+    are simulated on demand either way."""
     corner = kit.Corner.get(corner_name)
     n = sims["n"] if sims else n                      # a planted copy is judged at the same points
     lib = compare.load(lib_path, cells)
@@ -148,6 +151,7 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
     plans = _plans(lib_path, corner, workdir, names)
     arcs, ins, enables = {}, {}, {}   # (cell, out, related) -> (arc, points); (cell, pin, when) -> (InState, slews)
     specs = {}            # (cell, tag) -> arguments of one independent deck
+    node_keys = {}        # a group's (cell, pin, related[, when]) -> the spec keys of its grid nodes
     for c, plan in plans.items():
         i1, i2 = plan.i1, plan.i2
         tu_, cu_ = plan_tu(plan), plan_cu(plan)
@@ -158,6 +162,8 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
                 for st in arc.states:
                     specs[(c, f"{st.tag()}_{t}")] = (plan, st.pin, st.side, arc.out, pt.slew * tu_,
                                                      pt.load * cu_ + plan.load_offset, None, -plan.load_offset, None)
+                    if not t.startswith("h"):
+                        node_keys.setdefault((c, arc.out, arc.pin), []).append((c, f"{st.tag()}_{t}"))
             arcs[(c, arc.out, arc.pin)] = (arc, pts)
         from epric.char.combinational import CAP_POINT
         cl_in = i2[CAP_POINT[1]] * cu_ + plan.load_offset       # the input decks' load
@@ -171,6 +177,9 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
             for t, x in at.items():
                 specs[(c, f"in_{st.tag()}_{t}")] = (plan, st.pin, st.side, plan.out, x * tu_, cl_in,
                                                     (st.level or 0) if floating else None, 0.0, P.INP_SETTLE)
+                if not t.startswith("h"):
+                    node_keys.setdefault((c, st.pin, "", libread.norm_when(st.when())), []).append(
+                        (c, f"in_{st.tag()}_{t}"))
             ins[(c, st.pin, libread.norm_when(st.when()))] = (st, xs)
         for en in sorted({st.pin for st in getattr(plan, "en_states", [])}):     # three-state enabling
             pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{en}/enable_power")
@@ -180,16 +189,40 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
                 for st in sts:
                     specs[(c, f"en_{st.tag('power')}_{t}")] = ("enable", plan, st, pt.slew * tu_,
                                                                pt.load * cu_ + plan.load_offset)
+                    if not t.startswith("h"):
+                        node_keys.setdefault((c, plan.out, en), []).append((c, f"en_{st.tag('power')}_{t}"))
             enables[(c, plan.out, en)] = (sts, pts)
-    if sims is None:
-        js = {key: (_enable_job(*a[1:], workdir, key[1]) if a[0] == "enable" else
-                    _job(a[0], a[1], a[2], a[3], a[4], a[5], a[0].wf, workdir, key[1], *a[6:]))
-              for key, a in specs.items()}
+
+    def simulate(keys):
+        keys = [k for k in keys if k not in sims["charges"]]
+        if not keys:
+            return
+        js = {key: (_enable_job(*specs[key][1:], workdir, key[1]) if specs[key][0] == "enable" else
+                    _job(*specs[key][:6], specs[key][0].wf, workdir, key[1], *specs[key][6:]))
+              for key in keys}
         run_jobs(list(js.values()), workers, label="power held-out")
-        states = {(k[0], w) for k, j in js.items() for w in j.meta["states"]}
-        sims = {"n": n, "charges": {k: _charges(j) for k, j in js.items()},
-                "leak": dc_leakage(states, corner, workdir, workers)}
+        sims["charges"].update({k: _charges(j) for k, j in js.items()})
+        states = {(k[0], w) for k, j in js.items() for w in j.meta["states"]} - set(sims["leak"])
+        if states:
+            sims["leak"].update(dc_leakage(states, corner, workdir, workers))
         print(f"[power] {len(js)} held-out decks, {len(states)} DC leakage points", file=sys.stderr)
+
+    if sims is None:
+        sims = {"n": n, "charges": {}, "leak": {}}
+        nodeset = {k for ks in node_keys.values() for k in ks}
+        simulate([k for k in specs if nodes == "all" or k not in nodeset])
+    rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables)
+    need = [k for r in rows if r["ok"] is False
+            for g in ((r["cell"], r["pin"], r["related_pin"]), (r["cell"], r["pin"], r["related_pin"], r["when"]))
+            for k in node_keys.get(g, []) if k not in sims["charges"]]
+    if need:                                  # the grid reason needs the nodes around these points
+        simulate(need)
+        rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables)
+    return rows, sims
+
+
+def _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables):
+    """Rows of check_power from the simulated charges (nodes missing: the grid reason cannot hold)."""
     sims_e = {k: _energies(s, k[0], sims["leak"]) for k, s in sims["charges"].items()}
     e_res = corner.vdd * CHGTOL / H.TABLE_BOUND
     rows = []
@@ -244,13 +277,13 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
                 for x in xs:
                     k = int(np.searchsorted(i1, x)) - 1
                     u = (x - i1[k]) / (i1[k + 1] - i1[k])
-                    node.append((1 - u) * sims_e[(c, f"in_{st.tag()}_n{k}")][w]
-                                + u * sims_e[(c, f"in_{st.tag()}_n{k + 1}")][w])
+                    ends = [sims_e.get((c, f"in_{st.tag()}_n{j}")) for j in (k, k + 1)]
+                    node.append(np.nan if None in ends else (1 - u) * ends[0][w] + u * ends[1][w])
                 rows.append(_row(base, tn, model, ref, node, v, [(x, None) for x in xs], e_res))
         else:
             rows.append({**base, "table": "arc", "ok": False, "worst": float("inf"), "median": float("inf"),
                          "detail": "no arc of the netlist has this related pin"})
-    return rows, sims
+    return rows
 
 
 def plan_tu(plan):
