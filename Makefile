@@ -131,6 +131,12 @@ sdf-report: lib
 monitor-report:
 	$(EPRIC) monitor-report --md reports/monitor_tt.md
 
+# the cornerMOSlv corner named from ring frequencies (issue 18); uses the nine-ring sensitivity file
+# of monitor-report (build/monitor/sens_tt.json), computing it if missing
+.PHONY: corner-report
+corner-report:
+	$(EPRIC) corner-report --md reports/corner_estimate.md
+
 # the paper's Tables 1 and 2, copied (never retyped) into tests/fixtures
 fixtures:
 	bash scripts/paper_tables.sh

@@ -304,6 +304,7 @@ def cmd_sens(a):
         extra["step_study"] = monitor.step_study(setup, rings, steps, Path(a.work) / "monitor", a.jobs)
     monitor.save_sens(out, setup, sens, extra)
     print(monitor.table(sens, setup))
+    print("\n" + monitor.paper.table1_text(sens, setup.d0))
     if a.step_study:
         print("\nstep study (half step Vth mV / L nm: kP kN kL per ring)")
         for r in extra["step_study"]:
@@ -322,6 +323,8 @@ def cmd_angles(a):
     v = [[sens[ld][f"k{p}"] for p in monitor.PARAMS] for ld in loads]
     print("angle between sensitivity vectors (kP, kN, kL) [degrees]")
     print(monitor.angle_table(loads, monitor.angle_matrix(v)))
+    if sum(x in monitor.paper.T2_NAMES for x in loads) > 1:
+        print("\n" + monitor.paper.table2_text({x: sens[x] for x in loads}))
 
 
 def cmd_invert(a):
@@ -351,7 +354,11 @@ def cmd_alpha(a):
           f"{'kP fit':>8} {'kP sim':>8} {'kN fit':>8} {'kN sim':>8}")
     for ld, r in res.items():
         print(f"{ld:6} {r['alpha']:6.3f} {r['vtp']:6.3f} {r['vtn']:6.3f} {r['r']:6.3f} {r['rms'] * 100:6.2f} "
-              f"{r['max'] * 100:6.2f} {r['kp_fit']:+8.4f} {r['kp_sim']:+8.4f} {r['kn_fit']:+8.4f} {r['kn_sim']:+8.4f}")
+              f"{r['max'] * 100:6.2f} {r['kp_fit']:+8.4f} {r['kp_sim']:+8.4f} {r['kn_fit']:+8.4f} {r['kn_sim']:+8.4f}"
+              f"  held-out max {r['heldout_max'] * 100:.2f} %")
+    for ld, r in res.items():
+        for w in r["warnings"]:
+            print(f"epric: warning: {w}", file=sys.stderr)
 
 
 def cmd_plant(a):
@@ -366,10 +373,46 @@ def cmd_plant(a):
     except (ValueError, AssertionError):
         raise EpricError(f"--shift '{a.shift}': expected dVthp_mV,dVthn_mV,dL_nm")
     shift = (x[0] * 1e-3, x[1] * 1e-3, x[2] * 1e-9)
-    fr = monitor.plant(setup, sens, loads, [shift], Path(a.work) / "monitor" / "plant", a.jobs)[0]
-    monitor.write_freqs(Path(a.out), fr, f"epric plant: dVthp {x[0]:g} mV, dVthn {x[1]:g} mV, dL {x[2]:g} nm")
+    from epric.monitor import corner
+    section, seed = corner.section_seed(a.process, a.seed)
+    fr = monitor.plant(setup, sens, loads, [shift], Path(a.work) / "monitor" / "plant", a.jobs,
+                       None if section == "mos_tt" else section, seed)[0]
+    monitor.write_freqs(Path(a.out), fr, f"epric plant: {section}" + (f" seed {seed}" if seed is not None else "")
+                        + f", dVthp {x[0]:g} mV, dVthn {x[1]:g} mV, dL {x[2]:g} nm")
     for ld, f in fr.items():
         print(f"{ld:6} {f / 1e6:.4f} MHz")
+
+
+def cmd_corner(a):
+    from epric import monitor
+    from epric.monitor import corner
+    setup, sens, _ = monitor.load_sens(Path(a.sens))
+    meas = monitor.read_freqs(Path(a.freqs))
+    loads = _rings(a.rings)
+    if a.iter < 1:
+        raise EpricError("--iter must be >= 1")
+    res = corner.run_corner(setup, sens, meas, loads, a.iter, Path(a.work) / "monitor" / "corner", a.jobs,
+                            log=lambda s: print(s, file=sys.stderr))
+    sc = res["scales"]
+    print(f"{'corner':6} {'dVthp mV':>9} {'dVthn mV':>9} {'dL nm':>7}   (device positions vs tt; axis scales "
+          f"{sc[0] * 1e3:.1f} mV, {sc[1] * 1e3:.1f} mV, {sc[2] * 1e9:.2f} nm)   distance")
+    for c, p in res["positions"].items():
+        x = p["x"]
+        print(f"{c:6} {x[0] * 1e3:+9.2f} {x[1] * 1e3:+9.2f} {x[2] * 1e9:+7.2f}   {res['naming']['distances'][c]:.3f}")
+    x, n = res["rounds"][-1]["x"], res["naming"]
+    print(f"estimate ({', '.join(loads)}, {a.iter} rounds): dVthp {x[0] * 1e3:+.2f} mV, dVthn {x[1] * 1e3:+.2f} mV, "
+          f"dL {x[2] * 1e9:+.2f} nm")
+    print(f"nearest corner: {n['corner']} (distance {n['distance']:.3f}); second {n['second']} "
+          f"({n['second_distance']:.3f}), margin {n['margin']:.3f}")
+    if a.json:
+        from epric.kit import atomic_write
+        atomic_write(Path(a.json), json.dumps(res, indent=1))
+
+
+def cmd_corner_report(a):
+    from epric.reports import corner as corner_report
+    chips = tuple(range(1, a.chips + 1))
+    corner_report.make(Path(a.md), Path(a.sens), Path(a.work) / "monitor" / "corner_report", a.jobs, chips, a.draws)
 
 
 def cmd_monitor_report(a):
@@ -684,7 +727,7 @@ def build_parser():
     cr.set_defaults(func=cmd_corners_report)
 
     se = sub.add_parser("sens", help="ring-oscillator sensitivities kP, kN, kL (refs/000 eq. 2)")
-    _monitor_opts(se, "std,npass,ppass,nrich,prich")
+    _monitor_opts(se, "paper")
     se.add_argument("--corner", default="tt", help="corner or PVT label (default: tt)")
     se.add_argument("--stages", type=int, default=11, help="ring stages (default: 11)")
     se.add_argument("--cell", default="sg13g2_inv_1", help="stage cell (default: sg13g2_inv_1)")
@@ -712,7 +755,8 @@ def build_parser():
     iv.add_argument("--json", default=None, help="write every round's estimate and residual (default: none)")
     iv.set_defaults(func=cmd_invert)
 
-    al = sub.add_parser("alpha", help="alpha-power law (eq. 1) fitted per ring, vs the sensitivities")
+    al = sub.add_parser("alpha", help="alpha-power law (eq. 1) fitted per ring, vs the sensitivities and at "
+                        "held-out points; warns at a bound or rms > 1 %")
     _monitor_opts(al, None)
     al.add_argument("--sens", default="build/monitor/sens_tt.json", help="sensitivity file (default: build/monitor/sens_tt.json)")
     al.set_defaults(func=cmd_alpha)
@@ -720,9 +764,31 @@ def build_parser():
     pl = sub.add_parser("plant", help="simulate the rings with planted shifts (ring,freq_hz CSV)")
     _monitor_opts(pl, "std,npass,ppass")
     pl.add_argument("--sens", default="build/monitor/sens_tt.json", help="sensitivity file (default: build/monitor/sens_tt.json)")
-    pl.add_argument("--shift", required=True, help="dVthp_mV,dVthn_mV,dL_nm, e.g. 30,-20,4 (required)")
+    pl.add_argument("--shift", default="0,0,0", help="dVthp_mV,dVthn_mV,dL_nm, e.g. 30,-20,4 (default: 0,0,0)")
     pl.add_argument("--out", required=True, help="CSV to write; its folder must exist (required)")
+    pl.add_argument("--process", default="tt", choices=("tt", "ss", "ff", "sf", "fs", "stat"),
+                    help="model section at the sensitivity file's V/T: a cornerMOSlv corner, or stat "
+                    "(mos_tt_stat, one chip per --seed) (default: tt)")
+    pl.add_argument("--seed", type=int, default=None, help="ngspice seed of the --process stat chip (default: none)")
     pl.set_defaults(func=cmd_plant)
+
+    co = sub.add_parser("corner", help="nearest cornerMOSlv corner (tt ss ff sf fs) from ring frequencies alone")
+    _monitor_opts(co, "std,npass,ppass")
+    co.add_argument("--freqs", required=True, help="CSV with header ring,freq_hz (required)")
+    co.add_argument("--sens", default="build/monitor/sens_tt.json", help="sensitivity file (default: build/monitor/sens_tt.json)")
+    co.add_argument("--iter", type=int, default=3, help="Newton rounds of the inversion, >= 1 (default: 3)")
+    co.add_argument("--json", default=None, help="write estimate, positions and distances (default: none)")
+    co.set_defaults(func=cmd_corner)
+
+    cq = sub.add_parser("corner-report", help="the five corners and statistical chips named from ring "
+                        "frequencies, noise, held-out rings (reports/corner_estimate.md)")
+    cq.add_argument("--sens", default="build/monitor/sens_tt.json", help="nine-ring sensitivity file, computed "
+                    "if missing (default: build/monitor/sens_tt.json)")
+    cq.add_argument("--chips", type=int, default=12, help="mos_tt_stat chips, seeds 1..N (default: 12)")
+    cq.add_argument("--draws", type=int, default=200, help="1 %% noise draws per corner and set (default: 200)")
+    cq.add_argument("--md", default="reports/corner_estimate.md", help="report (default: reports/corner_estimate.md)")
+    _work_jobs(cq)
+    cq.set_defaults(func=cmd_corner_report)
 
     mr = sub.add_parser("monitor-report", help="sensitivities, angles, recovery, alpha fit (reports/monitor_tt.md)")
     mr.add_argument("--md", default="reports/monitor_tt.md", help="report (default: reports/monitor_tt.md)")

@@ -21,27 +21,7 @@ T2_TO_T1 = {"NMOS RICH": "NMOS RICH(4 倍)", "PMOS RICH": "PMOS RICH(4 倍)", "�
 
 
 def paper_tables():
-    t1, t2, hdr, sec = {}, {}, None, None
-    for ln in FIXTURE.read_text().splitlines():
-        if ln.startswith("# [table1]"):
-            sec = 1
-            continue
-        if ln.startswith("# [table2]"):
-            sec = 2
-            continue
-        if ln.startswith("#") or not ln.strip():
-            continue
-        tok = ln.split("\t")
-        if sec == 1:
-            if tok[0] and tok[1:4] == ["kp", "kn", "kl"]:
-                continue
-            t1[tok[0]] = [float(v) for v in tok[1:4]]
-        elif sec == 2:
-            if tok[0] == "":
-                hdr = tok[1:]
-                continue
-            t2[tok[0]] = dict(zip(hdr, (float(v) for v in tok[1:])))
-    return t1, t2
+    return M.paper.read_tables(FIXTURE)
 
 
 def test_paper_angle_table_recomputed_from_its_sensitivity_table(capsys):
@@ -133,7 +113,7 @@ def test_invert_cli_errors(tmp_path):
 
 # ---------------------------------------------------------------------------------------------
 # ngspice
-ALL = ["std", "npass", "ppass", "nrich", "prich"]
+ALL = ["std", "npass", "ppass", "nrich", "prich", "moscap", "tgate"]
 
 
 @pytest.fixture(scope="module")
@@ -187,12 +167,13 @@ def test_angles_and_error_inflation(sens):
 
 
 PLANT = (30.0, -20.0, 4.0)   # mV, mV, nm
+HELDOUT_ALPHA = 0.02         # eq. (1) on std outside its sweep (reports/monitor_playback.md)
 
 
 def test_recovery_of_planted_shift(sens, build, tmp_path):
     path, setup, s = sens
     meas = tmp_path / "meas.csv"
-    run_epric("plant", "--sens", str(path), "--rings", "std,npass,ppass",
+    run_epric("plant", "--sens", str(path), "--rings", ",".join(ALL),
               "--shift", ",".join(f"{x:g}" for x in PLANT), "--out", str(meas), "--work", str(build))
     js = tmp_path / "inv.json"
     p = run_epric("invert", "--freqs", str(meas), "--sens", str(path), "--rings", "std,npass,ppass",
@@ -206,11 +187,17 @@ def test_recovery_of_planted_shift(sens, build, tmp_path):
     # re-linearisation removes the curvature error of round 1
     assert np.linalg.norm(e1 / [1e-3, 1e-3, 1e-9]) > 10 * np.linalg.norm(e3 / [1e-3, 1e-3, 1e-9])
     assert max(abs(r) for r in rounds[-1]["resid"].values()) < 1e-4
+    # issue 21 playback: every ring (not only the three solved from) at the estimate against its
+    # planted ngspice frequency
+    f = M.read_freqs(meas)
+    pb = M.playback.estimate_playback(setup, s, [x for x in ALL if x not in ("std", "npass", "ppass")],
+                                      rounds[-1]["x"], f, build / "monitor" / "playback")
+    for ld, v in pb.items():
+        assert abs(v["err"]) < 1e-4, (ld, v)
 
     # planted fault: the npass and ppass frequencies swapped (mislabelled rings) -> the estimate
     # lands far outside the tolerance (not a simulator error)
     bad = tmp_path / "swapped.csv"
-    f = M.read_freqs(meas)
     M.write_freqs(bad, {"std": f["std"], "npass": f["ppass"], "ppass": f["npass"]})
     p = run_epric("invert", "--freqs", str(bad), "--sens", str(path), "--rings", "std,npass,ppass",
                   "--iter", "1", "--json", str(js), "--work", str(build))
@@ -223,7 +210,163 @@ def test_alpha_power_fit_cross_checks_std_ring(sens, build):
     rings = M.rings_for(setup, s, ["std"], build / "monitor" / "rings")
     a = M.run_alpha(setup, rings, s, build / "monitor", None)["std"]
     assert 1.0 < a["alpha"] < 2.0
-    assert a["rms"] < 0.01
+    assert a["rms"] < 0.01 and a["warnings"] == []
+    # issue 21 playback: eq. (1) with the fitted parameters against ngspice outside its own sweep
+    # (VDD 0.9 / 1.5 V, Vth +-60 mV)
+    assert len(a["heldout"]) == 6 and a["heldout_max"] < HELDOUT_ALPHA, a["heldout"]
     # eq. (1)'s sensitivities agree with the central differences on the inverter ring
     assert a["kp_fit"] == pytest.approx(s["std"]["kp"], rel=0.10)
     assert a["kn_fit"] == pytest.approx(s["std"]["kn"], rel=0.10)
+
+
+# ---------------------------------------------------------------------------------------------
+# issue 18: the paper's layout, corner naming, alpha warnings (no simulation)
+from epric.monitor import corner as C  # noqa: E402
+from epric.ring.build import PAPER_RINGS  # noqa: E402
+
+
+def _synthetic_sens():
+    rng = np.random.default_rng(7)
+    return {ld: {"f0": 1e9, "kp": float(rng.uniform(-0.1, 0.02)), "kn": float(rng.uniform(-0.1, 0.02)),
+                 "kl": float(rng.uniform(-0.02, 0.01)), "tmax": 1e-12} for ld in PAPER_RINGS}
+
+
+def test_paper_layout_tables_put_the_papers_numbers_beside_ours(tmp_path):
+    sens = _synthetic_sens()
+    t1, t2 = paper_tables()
+    rows = M.paper.table1_rows(sens)
+    assert [r[0] for r in rows] == list(PAPER_RINGS)          # our nine rings in the paper's row order
+    assert [r[1] for r in rows] == list(t1)                     # under its row names
+    for ring, row, ours, pp in rows:
+        assert ours == [sens[ring][f"k{p}"] for p in M.PARAMS] and pp == t1[row]
+    line = next(ln for ln in M.paper.table1_text(sens, M.Setup().d0).splitlines() if ln.startswith("npass "))
+    assert f"{sens['npass']['kn']:+.4f}" in line and f"{t1['NMOS Passgate'][1]:+.3f}" in line
+    rings, a, paper = M.paper.table2_cells(sens)
+    assert [M.paper.T2_NAMES[r] for r in rings] == list(t2)     # the paper's seven, in its order
+    ours = M.angle_matrix([[sens[r][f"k{p}"] for p in M.PARAMS] for r in rings])
+    assert np.allclose(a, ours)
+    assert paper[rings.index("std"), rings.index("npass")] == t2["標準"]["NMOS Gate"]
+    # the CLI prints the layout from a sensitivity file
+    f = tmp_path / "sens.json"
+    M.save_sens(f, M.Setup(), sens)
+    p = run_epric("angles", "--sens", str(f))
+    assert "paper's Table 2 layout" in p.stdout
+    row = next(ln for ln in p.stdout.splitlines() if ln.startswith("npass ") and "/" in ln)
+    assert f"{ours[rings.index('npass'), rings.index('ppass')]:6.1f} / {t2['NMOS Gate']['PMOS Gate']:5.1f}" in row
+
+
+POS = {"tt": {"x": [0.0, 0.0, 0.0]}, "ss": {"x": [0.073, 0.080, 8.4e-9]}, "ff": {"x": [-0.063, -0.075, -11e-9]},
+       "sf": {"x": [-0.035, 0.034, -0.6e-9]}, "fs": {"x": [0.039, -0.033, -1.1e-9]}}
+
+
+def test_corner_naming_by_normalised_distance():
+    assert np.allclose(C.scales(POS), [0.073, 0.080, 11e-9])
+    for c, p in POS.items():
+        n = C.name(p["x"], POS)
+        assert n["corner"] == c and n["distance"] == 0 and n["second_distance"] > 0.5
+    # normalised per axis: 3 nm of L alone (0.27 of the L excursion) stays tt, not ss
+    n = C.name([0.0, 0.0, 3e-9], POS)
+    assert n["corner"] == "tt" and n["distance"] == pytest.approx(3 / 11)
+    # midway between tt and sf: both at the same distance, margin ~ 0 (no confidence)
+    mid = [v / 2 for v in POS["sf"]["x"]]
+    n = C.name(mid, POS)
+    assert {n["corner"], n["second"]} == {"tt", "sf"} and n["margin"] < 1e-9
+    with pytest.raises(EpricError, match="no range"):
+        C.scales({"tt": {"x": [0, 0, 0]}, "ss": {"x": [0.1, 0.1, 0.0]}})
+    with pytest.raises(EpricError, match="unknown corner"):
+        C.section_of("xx")
+    assert C.section_seed("stat", 3) == ("mos_tt_stat", 3) and C.section_seed("sf", None) == ("mos_sf", None)
+    with pytest.raises(EpricError, match="needs --seed"):
+        C.section_seed("stat", None)
+
+
+def test_alpha_fit_warnings():
+    vdd = 1.2
+    pts = M.alpha_points(vdd)
+    true = dict(amp=2.5e9, r=1.1, vtp=0.5, vtn=0.45, alpha=1.5)
+    f = {p: float(M.alpha_model(p.vdd, p.dvp, p.dvn, **true)) for p in pts}
+    fit = M.alpha_fit(f, vdd, f[pts[2]])
+    assert fit["rms"] < 1e-4 and fit["alpha"] == pytest.approx(1.5, rel=1e-3)
+    assert M.fit_warnings(fit, "x", {"kp": -0.01, "kn": -0.01}) == []
+    # a ring that speeds up with |Vthp| (as the NMOS pass-gate ring does): eq. (1) cannot follow it
+    g = {p: 2e8 * (p.vdd / vdd) ** 2 * (1 + 1.7 * p.dvp - 11.0 * p.dvn) for p in pts}
+    bad = M.alpha_fit(g, vdd, g[pts[2]])
+    w = M.fit_warnings(bad, "npass", {"kp": 0.017, "kn": -0.116})
+    assert any("at its bound" in x or "exceeds" in x for x in w), (bad, w)
+    assert any("kP = +0.0170 > 0" in x and "cannot" in x for x in w)
+
+
+# ---------------------------------------------------------------------------------------------
+# issue 18/21 with ngspice: the new rings, eq. (2) played back, the corner named
+def test_moscap_and_tgate_rings(sens):
+    _, setup, s = sens
+    std = s["std"]
+    for ld in ("moscap", "tgate"):
+        assert s[ld]["kp"] < 0 and s[ld]["kn"] < 0 and s[ld]["kl"] < 0, (ld, s[ld])
+        assert s[ld]["f0"] < std["f0"] / 1.5, ld
+    # the MOS capacitor is a fixed share of every stage's load: it dilutes the devices' share
+    assert abs(s["moscap"]["kp"]) < abs(std["kp"]) and abs(s["moscap"]["kn"]) < abs(std["kn"])
+    # both stay CMOS inverter rings: their vectors point along the standard ring's
+    a = M.angle_matrix([[s[x][f"k{p}"] for p in M.PARAMS] for x in ("std", "moscap", "tgate")])
+    assert a[0, 1] < 10 and a[0, 2] < 10, a
+
+
+LINEAR_SMALL = 0.005      # eq. (2) at 10 mV / 1 nm: within 0.5 % of ngspice on every ring
+
+
+def test_linear_model_played_back(sens, build):
+    """eq. (2) at planted 10, 30, 60 mV / 1, 3, 6 nm against ngspice: small at 10 mV / 1 nm, and
+    what it misses is the curvature (the second difference stored with k predicts it)."""
+    _, setup, s = sens
+    res = M.playback.linear_playback(setup, s, ["std", "npass"], build / "monitor" / "linear", signs=(1,))
+    for ld, rows in res.items():
+        for r in rows:
+            small = r["shift"] in (0.010, 1e-9)
+            if small:
+                assert abs(r["err"]) < LINEAR_SMALL, (ld, r)
+            if r["shift"] in (0.010, 0.030, 1e-9, 3e-9) and abs(r["err"]) > 5e-4:
+                assert r["err"] == pytest.approx(r["err_quad"], rel=0.3), (ld, r)
+    # the largest curvature: npass against dVthn grows as the square of the shift
+    e = {r["shift"]: r["err"] for r in res["npass"] if r["par"] == "n"}
+    assert abs(e[0.030]) > 5 * abs(e[0.010]) and abs(e[0.060]) > 2.5 * abs(e[0.030]), e
+
+
+HELD = ["nrich", "prich", "moscap", "tgate"]
+PREDICT_BOUND = 0.01      # the paper's Table 6 check: held-out rings within 1 % at the estimate
+
+
+def test_corner_named_from_frequencies_alone(sens, build, tmp_path):
+    path, setup, s = sens
+    meas = tmp_path / "sf.csv"
+    run_epric("plant", "--sens", str(path), "--rings", ",".join(["std", "npass", "ppass"] + HELD),
+              "--process", "sf", "--out", str(meas), "--work", str(build))
+    js = tmp_path / "corner.json"
+    p = run_epric("corner", "--freqs", str(meas), "--sens", str(path), "--rings", "std,npass,ppass",
+                  "--iter", "2", "--json", str(js), "--work", str(build))
+    r = json.loads(js.read_text())
+    n = r["naming"]
+    assert "nearest corner: sf" in p.stdout and n["corner"] == "sf", p.stdout
+    assert n["second_distance"] > 2 * n["distance"], n
+    # the device-level corner positions (PCM-like) have the corners' physics
+    pos = {c: np.array(v["x"]) for c, v in r["positions"].items()}
+    assert np.all(pos["tt"] == 0)
+    assert np.all(pos["ss"][:2] > 0.03) and np.all(pos["ff"][:2] < -0.03)
+    assert pos["sf"][0] < -0.02 and pos["sf"][1] > 0.02 and pos["fs"][0] > 0.02 and pos["fs"][1] < -0.02
+    assert max(abs(v) for c in r["positions"] for v in r["positions"][c]["fit_resid"]) < 1e-4
+    # the estimate's thresholds land near the device-level ones (the paper's PCM comparison)
+    x = np.array(r["rounds"][-1]["x"])
+    assert np.all(np.abs(x[:2] - pos["sf"][:2]) < 0.010), (x, pos["sf"])
+    # 1 % noise on every ring (one Newton step from the estimate, 100 draws): the wide set stays right
+    f = M.read_freqs(meas)
+    nz = C.noise_names(r["rounds"], f, r["rings"], s, setup.d0, r["positions"], 0.01, 100, 1)
+    assert nz["names"].count("sf") >= 95, nz["names"]
+    # the paper's Table 6 check: the held-out rings played back at the estimate
+    pb = M.playback.estimate_playback(setup, s, HELD, list(x), f, build / "monitor" / "corner_pb")
+    over = {ld: v["err"] for ld, v in pb.items() if abs(v["err"]) > PREDICT_BOUND}
+    assert not over, over
+    # planted fault: npass and ppass swapped (mislabelled) -> the named corner is no longer sf
+    bad = tmp_path / "swapped.csv"
+    M.write_freqs(bad, {"std": f["std"], "npass": f["ppass"], "ppass": f["npass"]})
+    p = run_epric("corner", "--freqs", str(bad), "--sens", str(path), "--rings", "std,npass,ppass",
+                  "--iter", "1", "--json", str(js), "--work", str(build))
+    assert json.loads(js.read_text())["naming"]["corner"] != "sf"

@@ -168,3 +168,14 @@ def test_ring_verilog_comment_counts_its_stages(rings):
     assert int(m.group(1)) == len(insts) == 11
     assert int(m.group(2)) == sum(c == m.group(3) for c, _ in insts) == 10
     assert dict((i, c) for c, i in insts)["u0"] == m.group(4)
+
+
+@pytest.mark.parametrize("load", ["moscap", "tgate"])
+def test_moscap_and_tgate_rings_in_dcalc(rings, load):
+    """epric's own calculator and OpenSTA's read the same files of the new rings and agree on the
+    loop (ngspice: awe2 +3.1 % / +0.8 %, dmp_ceff_two_pole +1.1 % / +0.1 %, README)."""
+    p = run_epric("dcalc", str(rings / f"ring_{load}_met2_150um.v"), "--no-spice", "--json")
+    import json
+    r = json.loads(p.stdout)["results"]
+    assert r["awe2"]["loop"] == pytest.approx(r["sta_dmp_ceff_two_pole"]["loop"], rel=0.03), r
+    assert r["elmore"]["loop"] >= r["awe2"]["loop"] * 0.999

@@ -20,5 +20,7 @@ the current estimate, solve for the remaining correction.
 from epric.monitor.rings import PARAMS, PNAMES, K1, K2, D0_VTH, D0_L, H_VTH, H_L, Setup, shift_subckt, MonRing, build_rings, rings_for  # noqa: F401
 from epric.monitor.freq import Point, TEN, STEPS_PER_STAGE, frequencies, calibrate, nominal_guess, read_freqs, write_freqs  # noqa: F401
 from epric.monitor.sens import stencil, sens_from, sensitivities, run_sens, step_study, kmatrix, angle_matrix, save_sens, load_sens, table, angle_table  # noqa: F401
-from epric.monitor.invert import solve, invert, inflation, plant  # noqa: F401
-from epric.monitor.alpha import alpha_model, alpha_points, alpha_fit, run_alpha  # noqa: F401
+from epric.monitor.invert import solve, invert, invert_batch, inflation, plant  # noqa: F401
+from epric.monitor.alpha import alpha_model, alpha_points, heldout_points, alpha_fit, fit_warnings, run_alpha, RMS_LIMIT, WHY_PASS  # noqa: F401
+from epric.monitor import paper  # noqa: F401,E402
+from epric.monitor import playback  # noqa: F401,E402

@@ -38,7 +38,8 @@ def _point_block(pid, p: Point, ring: MonRing, period_guess: float):
 
 
 def frequencies(rings: dict, todo: dict, guess: dict, workdir: Path, workers=None, label="monitor"):
-    """todo: {load: [Point]} -> {load: {Point: f_Hz}}.  guess: {load: period guess s}.
+    """todo: {load: [Point]} -> {load: {Point: f_Hz}}.  guess: {load: period guess s, or a function
+    of the Point giving it}.
     A point whose 13th crossing lies beyond its run is re-run with a run twice as long (at most
     three times); a failed run, a missing measure or a swing under 80 % VDD is an error."""
     workers = workers or default_jobs()
@@ -58,8 +59,8 @@ def frequencies(rings: dict, todo: dict, guess: dict, workdir: Path, workers=Non
                 blocks, ids = [], []
                 for k, p in enumerate(chunk):
                     pid = f"p{k}"
-                    blocks.append(_point_block(pid, p, ring, guess[ld] * stretch[ld][p] *
-                                               max(1.0, (1.2 / p.vdd) ** 3)))
+                    g = guess[ld](p) if callable(guess[ld]) else guess[ld]
+                    blocks.append(_point_block(pid, p, ring, g * stretch[ld][p] * max(1.0, (1.2 / p.vdd) ** 3)))
                     ids.append(pid)
                 deck = ring.deck_head.replace("%%POINTS%%", "\n".join(blocks))
                 path = Path(workdir) / ld / f"{label}_{attempt}_{len(jobs)}.sp"
@@ -144,3 +145,11 @@ def write_freqs(path: Path, freqs: dict, comment: str = ""):
     lines = ["ring,freq_hz"] + ([f"# {comment}"] if comment else []) + \
             [f"{ld},{f:.10g}" for ld, f in freqs.items()]
     atomic_write(Path(path), "\n".join(lines) + "\n")
+
+
+def expected_period(row: dict, x, d0: dict, margin: float = 1.25) -> float:
+    """A period guess at shift x = (dVthp, dVthn, dL) from a sensitivity row: eq. (2) in exponential
+    form (f0 exp(sum k x / D0), which stays positive for large shifts), times a margin."""
+    import numpy as np
+    e = sum(row[f"k{p}"] * x[j] / d0[p] for j, p in enumerate(("p", "n", "l")))
+    return margin / (row["f0"] * float(np.exp(np.clip(e, -3, 3))))

@@ -80,8 +80,10 @@ class MonRing:
     tmax: float | None = None   # fixed per ring (calibrate()), the same for every point
 
 
-def build_rings(setup: Setup, loads, out: Path) -> dict:
-    """Build each ring with `epric ring` (files in out/<load>/) and its shifted-cell netlist."""
+def build_rings(setup: Setup, loads, out: Path, section: str | None = None, seed: int | None = None) -> dict:
+    """Build each ring with `epric ring` (files in out/<load>/) and its shifted-cell netlist.
+    section: another section of cornerMOSlv.lib at the setup's V/T (a process corner, mos_ss, or
+    the global statistical model mos_tt_stat, one chip per `seed`); default: the setup corner's."""
     from epric.ring import build as ring
     from epric.kit import Corner
     corner = Corner.get(setup.corner)
@@ -102,15 +104,18 @@ def build_rings(setup: Setup, loads, out: Path) -> dict:
                      + "\n".join(shift_subckt(subs[c]) for c in r.cells))
         head = fill(template("monitor.sp"), DESIGN=r.design, STAGES=setup.stages, LOAD=load,
                     WIRE=setup.wire, CORNER=corner.name, TEMP=fmt(corner.temp), VDD=fmt(corner.vdd),
-                    SECTION=corner.section, SHIFTNET=shifted.resolve(), INSTANCES=r.instances, RC=r.rc,
+                    SECTION=section or corner.section, SHIFTNET=shifted.resolve(), INSTANCES=r.instances, RC=r.rc,
+                    SEED=(f".option seed={int(seed)}" if seed is not None else "* (no statistical draw)"),
                     K1=K1, K2=K2, POINTS="%%POINTS%%")
         rings[load] = MonRing(load, r.design, folder, head, r.probe, setup.stages)
     return rings
 
 
-def rings_for(setup: Setup, sens: dict, loads, out: Path) -> dict:
-    """The rings of a sensitivity file, rebuilt with the time step stored in it."""
-    rings = build_rings(setup, loads, out)
+def rings_for(setup: Setup, sens: dict, loads, out: Path, section: str | None = None,
+              seed: int | None = None) -> dict:
+    """The rings of a sensitivity file, rebuilt with the time step stored in it (also for another
+    model section: measured and model frequencies share the deck and the step)."""
+    rings = build_rings(setup, loads, out, section, seed)
     for ld in loads:
         rings[ld].tmax = float(sens[ld]["tmax"])
     return rings

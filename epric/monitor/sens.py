@@ -133,10 +133,10 @@ def load_sens(path: Path):
 
 def table(sens: dict, setup: Setup) -> str:
     d0 = setup.d0
-    lines = [f"{'ring':6} {'f0 [MHz]':>10} {'kP':>9} {'kN':>9} {'kL':>9}   "
+    lines = [f"{'ring':8} {'f0 [MHz]':>10} {'kP':>9} {'kN':>9} {'kL':>9}   "
              f"(D0Vthp {d0['p'] * 1e3:g} mV, D0Vthn {d0['n'] * 1e3:g} mV, D0L {d0['l'] * 1e9:g} nm)"]
     for ld, s in sens.items():
-        lines.append(f"{ld:6} {s['f0'] / 1e6:10.3f} {s['kp']:+9.5f} {s['kn']:+9.5f} {s['kl']:+9.5f}")
+        lines.append(f"{ld:8} {s['f0'] / 1e6:10.3f} {s['kp']:+9.5f} {s['kn']:+9.5f} {s['kl']:+9.5f}")
     return "\n".join(lines)
 
 

@@ -11,14 +11,16 @@ import numpy as np
 from epric import monitor as M
 from epric.kit import atomic_write
 
-LOADS = ["std", "npass", "ppass", "nrich", "prich"]
+from epric.ring.build import PAPER_RINGS
+
+LOADS = list(PAPER_RINGS)
 WIDE = ["std", "npass", "ppass"]
 SMALL = ["std", "nrich", "prich"]
 # planted (dVthp, dVthn, dL): mixed signs, up to +-40 mV and +-6 nm
 PLANTED = [(0.030, -0.020, 4e-9), (-0.040, 0.035, -5e-9), (0.015, 0.040, -6e-9),
            (-0.025, -0.030, 3e-9), (0.040, -0.040, 6e-9)]
 STEPS = [(0.0025, 0.25e-9), (0.005, 0.5e-9), (0.010, 1e-9), (0.020, 2e-9), (0.040, 4e-9)]
-PAPER_TABLE1 = "tests/fixtures/paper000_tables.txt"
+PLAYBACK_BOUND = 1e-4     # every ring at the round-3 estimate vs its planted frequency
 
 
 def _mv(x):
@@ -36,50 +38,43 @@ def make(md: Path, work: Path, workers=None):
     M.save_sens(work / "sens_tt.json", setup, sens)
     steps = M.step_study(setup, rings, STEPS, work, workers)
     alpha = M.run_alpha(setup, rings, sens, work, workers)
+    for ld, a in alpha.items():
+        for w in a["warnings"]:
+            print(f"epric: warning: {w}", file=sys.stderr)
     meas = M.plant(setup, sens, LOADS, PLANTED, work / "plant", workers)
-    rec = {}
-    for name, loads in (("wide", WIDE), ("small", SMALL)):
-        rec[name] = []
-        for x, m in zip(PLANTED, meas):
-            rounds = M.invert(setup, sens, {ld: m[ld] for ld in loads}, loads, 3,
-                              work / f"invert_{name}", workers,
-                              log=lambda s: print(f"[{name} {x}] {s}", file=sys.stderr))
-            rec[name].append({"planted": x, "rounds": rounds})
+    cases = {f"{name}/{k}": ({ld: m[ld] for ld in loads}, loads)
+             for name, loads in (("wide", WIDE), ("small", SMALL)) for k, m in enumerate(meas)}
+    rounds = M.invert_batch(setup, sens, cases, 3, work / "invert", workers,
+                            log=lambda s: print(s, file=sys.stderr))
+    rec = {"wide": [], "small": []}
+    for c, r in rounds.items():
+        name, k = c.split("/")
+        rec[name].append({"planted": PLANTED[int(k)], "rounds": [{q: v for q, v in x.items() if q != "sens"} for x in r]})
+    # playback: every ring at each round-3 estimate against its planted frequency
+    from epric.monitor import corner
+    est = {c: r[-1]["x"] for c, r in rounds.items()}
+    pb = corner.predict(setup, sens, LOADS, est, work / "playback", workers)
+    for c, r in rounds.items():
+        name, k = c.split("/")
+        rec[name][int(k)]["playback"] = {ld: pb[c][ld] / meas[int(k)][ld] - 1 for ld in LOADS}
+    lin = M.playback.linear_playback(setup, sens, LOADS, work / "linear", workers)
     infl = {name: M.inflation(sens, loads, setup.d0) for name, loads in (("wide", WIDE), ("small", SMALL))}
     data = {"setup": setup.__dict__, "sens": sens, "steps": steps, "alpha": alpha, "recovery": rec,
-            "inflation": infl, "wall_s": time.time() - t0}
+            "inflation": infl, "linear": lin, "wall_s": time.time() - t0}
     atomic_write(md.with_suffix(".json"), json.dumps(data, indent=1, default=str))
     png = md.with_name("monitor_tt.png")
     _plot(png, rec, sens, setup)
     atomic_write(md, render(data, png.name))
-    print(f"[monitor-report] wrote {md} ({time.time() - t0:.0f} s)", file=sys.stderr)
-
-
-def _paper_table1():
-    """The paper's Table 1 rows as copied into the fixture (context only, never a pass mark)."""
-    p = Path(PAPER_TABLE1)
-    if not p.is_file():
-        return {}
-    rows, on = {}, False
-    for ln in p.read_text().splitlines():
-        if ln.startswith("# [table1]"):
-            on = True
-            continue
-        if ln.startswith("# ["):
-            on = False
-        if on and "\t" in ln:
-            tok = ln.split("\t")
-            try:
-                rows[tok[0]] = [float(v) for v in tok[1:4]]
-            except ValueError:
-                pass
-    return rows
+    pmd = md.with_name("monitor_playback.md")
+    atomic_write(pmd, render_playback(data))
+    print(f"[monitor-report] wrote {md}, {pmd} ({time.time() - t0:.0f} s)", file=sys.stderr)
 
 
 def rerender(md: Path):
     """Rewrite the markdown from the JSON twin (no simulation)."""
     d = json.loads(md.with_suffix(".json").read_text())
     atomic_write(md, render(d, "monitor_tt.png"))
+    atomic_write(md.with_name("monitor_playback.md"), render_playback(d))
 
 
 def render(d: dict, png: str) -> str:
@@ -89,39 +84,42 @@ def render(d: dict, png: str) -> str:
     L = []
     L.append("# Ring-oscillator process monitor at tt (refs/000, eq. 1-3)\n")
     L.append(f"Rings: `epric ring` with {s['stages']} stages of {s['cell']} (one enable NAND stage), "
-             f"wire {s['wire']} per stage net, corner {s['corner']} 1.20 V 25 C.  Every transistor of "
-             "a ring (pass devices and the NAND included) has a series gate source of dvn (NMOS) or "
-             "dvp (PMOS) and length l + dl.  Normalisation: "
+             f"wire {s['wire']} per stage net, corner {s['corner']} 1.20 V 25 C: the paper's nine "
+             f"({', '.join(sens)}).  Every transistor of "
+             "a ring (pass and capacitor devices and the NAND included) has a series gate source of dvn "
+             "(NMOS) or dvp (PMOS) and length l + dl.  Normalisation: "
              f"D0Vthp = D0Vthn = {d0['p'] * 1e3:g} mV, D0L = {d0['l'] * 1e9:g} nm; central-difference "
              f"half steps {h['p'] * 1e3:g} mV / {h['l'] * 1e9:g} nm.  A positive dVth is a larger "
              f"|Vth|.  Frequency = 5 periods between rising crossings {M.K1} and {M.K2} of the NAND "
              f"output; maximum time step = period / (2 N x {M.STEPS_PER_STAGE}), fixed per ring by a "
              "nominal calibration run.  Regenerate: `make monitor-report` "
-             f"({d['wall_s'] / 60:.1f} min on this machine).\n")
+             f"({d['wall_s'] / 60:.1f} min on this machine, shared with other jobs).  The models' ngspice "
+             "playback is in [monitor_playback.md](monitor_playback.md); the corner named from the "
+             "frequencies in [corner_estimate.md](corner_estimate.md).\n")
     L.append("## Sensitivities (eq. 2)\n")
     L.append("| ring | f0 [MHz] | kP | kN | kL | second-difference / first-difference (p, n, l) |")
     L.append("|---|---|---|---|---|---|")
     for ld, r in sens.items():
         L.append(f"| {ld} | {r['f0'] / 1e6:.2f} | {r['kp']:+.5f} | {r['kn']:+.5f} | {r['kl']:+.5f} | "
                  f"{r['cp']:+.4f}, {r['cn']:+.4f}, {r['cl']:+.4f} |")
-    pt = _paper_table1()
-    if pt:
-        L.append("\nThe paper's Table 1 (65 nm, its own normalisation, not given in the text), copied "
-                 "by `scripts/paper_tables.sh`, for the pattern only:\n")
-        L.append("| paper ring | kp | kn | kl |")
-        L.append("|---|---|---|---|")
-        for k, v in pt.items():
-            L.append(f"| {k} | {v[0]:+.3f} | {v[1]:+.3f} | {v[2]:+.3f} |")
-        std = sens["std"]
-        L.append(f"\nRatios pass/std: ours npass kN {sens['npass']['kn'] / std['kn']:.1f}x, ppass kP "
-                 f"{sens['ppass']['kp'] / std['kp']:.1f}x; the paper's 12.8x and 5.8x.  The signs of the "
-                 "cross terms agree (npass kP > 0, ppass kN > 0).  One sign differs: our npass kL is "
-                 "positive (longer L, faster ring) where the paper's is negative.  Measured reason "
-                 "(`scripts/vth_vs_l.sp`, constant current 100 nA x W/L): the kit's NMOS Vth falls "
-                 "with drawn L at 130 nm, 455.2 -> 453.5 mV from 130 to 131 nm (Vds 50 mV; 382.1 -> "
-                 "380.7 mV at 1.2 V), about -1.6 mV/nm (reverse short-channel effect); the pass NMOS "
-                 "passes a high level of VDD - Vthn, so its lower Vth outweighs its lower drive.  "
-                 "Left as measured.\n")
+    t1 = M.paper.table1_md(sens)
+    L.append("\n### In the paper's Table 1 layout, the paper's numbers beside ours\n")
+    L.append("The paper's values (65 nm, its own normalisation, which the text does not give) are read from "
+             "`tests/fixtures/paper000_tables.txt` (copied by `make fixtures`); context, never a pass mark.\n")
+    L += t1
+    std = sens["std"]
+    L.append(f"\nRatios pass/std: ours npass kN {sens['npass']['kn'] / std['kn']:.1f}x, ppass kP "
+             f"{sens['ppass']['kp'] / std['kp']:.1f}x; the paper's 12.8x and 5.8x.  The signs of the "
+             "cross terms agree (npass kP > 0, ppass kN > 0).  MOS-capacitor ring against std: kP "
+             f"{sens['moscap']['kp'] / std['kp']:.2f}x, kN {sens['moscap']['kn'] / std['kn']:.2f}x, kL "
+             f"{sens['moscap']['kl'] / std['kl']:.2f}x (the paper's 0.81x, 0.94x, 0.90x: the fixed capacitor "
+             "dilutes the devices' share of the delay).  One sign differs: our npass kL is "
+             "positive (longer L, faster ring) where the paper's is negative.  Measured reason "
+             "(`scripts/vth_vs_l.sp`, constant current 100 nA x W/L): the kit's NMOS Vth falls "
+             "with drawn L at 130 nm, 455.2 -> 453.5 mV from 130 to 131 nm (Vds 50 mV; 382.1 -> "
+             "380.7 mV at 1.2 V), about -1.6 mV/nm (reverse short-channel effect); the pass NMOS "
+             "passes a high level of VDD - Vthn, so its lower Vth outweighs its lower drive.  "
+             "Left as measured.\n")
     L.append("## Step-size study (central difference has converged)\n")
     L.append("| half step Vth / L | " + " | ".join(f"{ld} kP, kN, kL" for ld in sens) + " |")
     L.append("|---|" + "---|" * len(sens))
@@ -133,20 +131,27 @@ def render(d: dict, png: str) -> str:
     for row in d["steps"]:
         w = max(abs(row["rings"][ld][f"k{p}"] / ref[ld][f"k{p}"] - 1) for ld in sens for p in M.PARAMS)
         worst[row["h_vth"]] = w
+    upto10 = max(v for k, v in worst.items() if k <= 0.010 + 1e-12)
     L.append("\nLargest relative change of any k against the 2.5 mV / 0.25 nm step: " + ", ".join(
-        f"{k * 1e3:g} mV: {v:.2%}" for k, v in worst.items()) + ".  The default (5 mV / 0.5 nm) is "
-        "inside the converged range with 2x margin on either side: up to 10 mV / 1 nm every "
-        "k stays within 0.13 % of the smallest step, at 40 mV the curvature shows (1.6 %).\n")
+        f"{k * 1e3:g} mV: {v:.2%}" for k, v in worst.items()) + f".  The default ({h['p'] * 1e3:g} mV / "
+        f"{h['l'] * 1e9:g} nm) is inside the converged range with 2x margin on either side: up to 10 mV / 1 nm "
+        f"every k stays within {upto10:.2%} of the smallest step; at 40 mV the curvature shows "
+        f"({worst[max(worst)]:.1%}).\n")
     names = list(sens)
     A = M.angle_matrix([[sens[ld][f"k{p}"] for p in M.PARAMS] for ld in names])
-    L.append("## Angles between sensitivity vectors [degrees] (cf. the paper's Table 2)\n")
+    L.append("## Angles between sensitivity vectors [degrees]\n")
     L.append("| | " + " | ".join(names) + " |")
     L.append("|---|" + "---|" * len(names))
     for n, row in zip(names, A):
         L.append(f"| {n} | " + " | ".join(f"{x:.1f}" for x in row) + " |")
+    L.append("\n### In the paper's Table 2 layout (its seven rings; RICH = 4x): ours / the paper's\n")
+    L += M.paper.table2_md(sens)
+    ix = {n: i for i, n in enumerate(names)}
+    ang = lambda a, b: A[ix[a], ix[b]]
     L.append("\nWide-angle set (std, npass, ppass): "
-             f"{A[0, 1]:.1f}, {A[0, 2]:.1f}, {A[1, 2]:.1f} (paper 60.8, 43.0, 103.1).  Small-angle set "
-             f"(std, nrich, prich): {A[0, 3]:.1f}, {A[0, 4]:.1f}, {A[3, 4]:.1f} (paper 4.9, 10.3, 13.9).\n")
+             f"{ang('std', 'npass'):.1f}, {ang('std', 'ppass'):.1f}, {ang('npass', 'ppass'):.1f} (paper 60.8, 43.0, "
+             f"103.1).  Small-angle set (std, nrich, prich): {ang('std', 'nrich'):.1f}, {ang('std', 'prich'):.1f}, "
+             f"{ang('nrich', 'prich'):.1f} (paper 4.9, 10.3, 13.9).\n")
     L.append("## A 1 % error on one ring's frequency (linear, eq. 3 at the nominal point)\n")
     L.append("| set | ring with +1 % | dVthp error [mV] | dVthn error [mV] | dL error [nm] |")
     L.append("|---|---|---|---|---|")
@@ -162,10 +167,12 @@ def render(d: dict, png: str) -> str:
     L.append("## Recovery of planted shifts (`epric invert --iter 3`)\n")
     L.append("Planted shifts simulated in ngspice (`epric plant`, same decks) are the measured "
              "frequencies.  Round 1 uses the nominal sensitivities; rounds 2 and 3 re-simulate f and "
-             "the sensitivities at the estimate.  Errors = estimate - planted.\n")
-    L.append("| set | planted dVthp, dVthn, dL | round 1 error | round 3 error | round 3 max abs f residual |")
-    L.append("|---|---|---|---|---|")
-    worst3 = {}
+             "the sensitivities at the estimate.  Errors = estimate - planted.  Last column: all nine "
+             "rings simulated at the round-3 estimate against their planted frequency.\n")
+    L.append("| set | planted dVthp, dVthn, dL | round 1 error | round 3 error | round 3 max abs f residual | "
+             "nine rings played back, worst |")
+    L.append("|---|---|---|---|---|---|")
+    worst3, wpb = {}, 0.0
     for name in ("wide", "small"):
         w = np.zeros(3)
         for r in d["recovery"][name]:
@@ -174,29 +181,93 @@ def render(d: dict, png: str) -> str:
             e3 = np.array(r["rounds"][-1]["x"]) - x
             w = np.maximum(w, np.abs(e3))
             res = max(abs(v) for v in r["rounds"][-1]["resid"].values())
+            pb = max(r["playback"].items(), key=lambda kv: abs(kv[1]))
+            wpb = max(wpb, abs(pb[1]))
             L.append(f"| {name} | {x[0] * 1e3:+g} mV, {x[1] * 1e3:+g} mV, {x[2] * 1e9:+g} nm | "
                      f"{_mv(e1[0])} mV, {_mv(e1[1])} mV, {_nm(e1[2])} nm | "
-                     f"{_mv(e3[0])} mV, {_mv(e3[1])} mV, {_nm(e3[2])} nm | {res:.1e} |")
+                     f"{_mv(e3[0])} mV, {_mv(e3[1])} mV, {_nm(e3[2])} nm | {res:.1e} | {pb[0]} {pb[1]:+.1e} |")
         worst3[name] = w
     L.append("\nWorst round-3 error: " + "; ".join(
         f"{n} set {w[0] * 1e3:.3f} mV, {w[1] * 1e3:.3f} mV, {w[2] * 1e9:.3f} nm" for n, w in worst3.items())
         + " (target 2 mV, 0.5 nm).  Round 1 carries the curvature error of the linear model; the "
-        "re-linearisation removes it.\n")
+        f"re-linearisation removes it.  Every ring played back at the estimates: worst {wpb:.1e} "
+        f"(bound {PLAYBACK_BOUND:.0e}).\n")
     L.append(f"![planted vs estimated]({png})\n")
-    L.append("## Alpha-power law (eq. 1) fitted per ring (lmfit)\n")
+    L += _alpha_md(d)
+    return "\n".join(L) + "\n"
+
+
+def _alpha_md(d: dict) -> list:
+    L = ["## Alpha-power law (eq. 1) fitted per ring (lmfit)\n"]
     L.append("Data per ring: VDD 1.0-1.4 V (5 points) and dVthp, dVthn of -40, -20, +20, +40 mV; "
              "weights 1/f; Vtp, Vtn bounded to 0.05-0.7 V, alpha to 0.8-2 (strongly correlated).  "
-             "kP, kN of the fitted expression beside the central-difference ones.\n")
-    L.append("| ring | alpha | Vtp [V] | Vtn [V] | r = Wp-strength/Wn | rms resid | max resid | kP fit / sim | kN fit / sim |")
-    L.append("|---|---|---|---|---|---|---|---|---|")
+             "kP, kN of the fitted expression beside the central-difference ones.  Held-out: eq. (1) with "
+             "the fitted parameters against ngspice outside the sweep (VDD 0.9 and 1.5 V; dVthp, dVthn "
+             f"+-60 mV).  `epric alpha` warns (stderr) when a parameter ends at its bound or the rms error "
+             f"exceeds {M.RMS_LIMIT:.0%}.\n")
+    L.append("| ring | alpha | Vtp [V] | Vtn [V] | r | rms resid | max resid | held-out max | kP fit / sim | "
+             "kN fit / sim | warnings |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|---|")
+    warned = []
     for ld, a in d["alpha"].items():
+        ws = a.get("warnings", [])
+        if ws:
+            warned.append(ld)
+        flags = "; ".join(w.split(": ", 1)[1].split(";")[0] for w in ws) or "-"
+        ho = a.get("heldout_max")
         L.append(f"| {ld} | {a['alpha']:.3f} | {a['vtp']:.3f} | {a['vtn']:.3f} | {a['r']:.3f} | "
-                 f"{a['rms']:.2%} | {a['max']:.2%} | {a['kp_fit']:+.4f} / {a['kp_sim']:+.4f} | "
-                 f"{a['kn_fit']:+.4f} / {a['kn_sim']:+.4f} |")
-    L.append("\nEq. (1) describes the inverter rings (std, nrich, prich) and cross-checks their "
-             "sensitivities; the pass-gate rings are outside its form (the pass device is not in "
-             "eq. 1): their fits end at the bounds of Vt and alpha with residuals of 16-27 % rms, "
-             "and their fitted kP, kN do not even share the signs of the simulated ones.\n")
+                 f"{a['rms']:.2%} | {a['max']:.2%} | {'-' if ho is None else f'{ho:.2%}'} | "
+                 f"{a['kp_fit']:+.4f} / {a['kp_sim']:+.4f} | {a['kn_fit']:+.4f} / {a['kn_sim']:+.4f} | {flags} |")
+    ok = [ld for ld in d["alpha"] if ld not in warned]
+    L.append(f"\nEq. (1) describes {', '.join(ok)} (rms within {M.RMS_LIMIT:.0%}, no parameter at a bound) and "
+             f"cross-checks their sensitivities.  Warned: {', '.join(warned) or 'none'}.  Why the pass-gate "
+             f"rings do not follow eq. (1): {M.WHY_PASS}\n")
+    return L
+
+
+def render_playback(d: dict) -> str:
+    """reports/monitor_playback.md: the monitor's models played back in ngspice (issue 21)."""
+    sens, s = d["sens"], d["setup"]
+    L = ["# The monitor's models played back in ngspice (tt)\n",
+         "Neither OpenSTA nor Yosys reads these models, so each is checked against ngspice on the "
+         "monitor's own decks (same rings, wire, time step).  Regenerate: `make monitor-report` (data in "
+         "monitor_tt.json).  Tests with bounds: tests/test_monitor.py.\n"]
+    L.append("## eq. (2), the linear model, at planted single-parameter shifts\n")
+    L.append("f_lin = f0 (1 + k x / D0) against the ngspice frequency at the shift; error = f_lin / f_sim - 1.  "
+             "In brackets: the error the stored second difference predicts (-f'' x^2 / 2 f), i.e. the "
+             "curvature that `invert`'s re-linearisation removes.\n")
+    lin = d.get("linear", {})
+    if lin:
+        shifts = sorted({(r["par"], r["shift"]) for rows in lin.values() for r in rows},
+                        key=lambda t: ("pnl".index(t[0]), t[1]))
+        unit = {"p": ("dVthp", 1e3, "mV"), "n": ("dVthn", 1e3, "mV"), "l": ("dL", 1e9, "nm")}
+        L.append("| ring | " + " | ".join(f"{unit[p][0]} {x * unit[p][1]:+g} {unit[p][2]}" for p, x in shifts) + " |")
+        L.append("|---|" + "---|" * len(shifts))
+        worst = {}
+        for ld, rows in lin.items():
+            by = {(r["par"], r["shift"]): r for r in rows}
+            L.append(f"| {ld} | " + " | ".join(f"{by[k]['err']:+.3%} ({by[k]['err_quad']:+.3%})" for k in shifts) + " |")
+            for r in rows:
+                mag = round(abs(r["shift"]) * unit[r["par"]][1])
+                key = (r["par"], mag)
+                worst[key] = max(worst.get(key, 0.0), abs(r["err"]))
+        L.append("\nWorst |error| over the nine rings and both signs: " + "; ".join(
+            f"{unit[p][0]} {m} {unit[p][2]} {v:.2%}" for (p, m), v in sorted(worst.items(), key=lambda t: ("pnl".index(t[0][0]), t[0][1])))
+            + ".\n")
+    L.append("## The inverted estimate played back on every ring\n")
+    rec = d["recovery"]
+    wpb = {n: max(abs(v) for r in rec[n] for v in r["playback"].values()) for n in rec}
+    L.append("Five planted shifts (monitor_tt.md), estimated from three rings (3 rounds), then all nine rings "
+             "simulated at the estimate against their planted frequency: worst |f/f_planted - 1| "
+             + ", ".join(f"{n} set {v:.1e}" for n, v in wpb.items()) + f" (bound {PLAYBACK_BOUND:.0e}).  The "
+             "corners and the statistical chips, where the model is not exact, are in corner_estimate.md.\n")
+    L.append("## eq. (1), the alpha-power fit, over its sweep and outside it\n")
+    L.append("| ring | rms over the sweep | max over the sweep | held-out max (VDD 0.9/1.5 V, Vth +-60 mV) | warned |")
+    L.append("|---|---|---|---|---|")
+    for ld, a in d["alpha"].items():
+        ho = a.get("heldout_max")
+        L.append(f"| {ld} | {a['rms']:.2%} | {a['max']:.2%} | {'-' if ho is None else f'{ho:.2%}'} | "
+                 f"{'yes' if a.get('warnings') else 'no'} |")
     return "\n".join(L) + "\n"
 
 

@@ -16,6 +16,10 @@
 * (with the kit's .spiceinit copied beside it).
 
 .param vdd=@VDD@ dvp=0 dvn=0 dl=0 ten=50p
+* Model section: mos_tt for the monitor's model runs; mos_ss ... mos_fs for the process corners,
+* mos_tt_stat for one chip of the kit's global statistical model (ngspice's seed below; the same
+* seed gives the same chip in every deck and at every point of the loop).
+@SEED@
 .lib cornerMOSlv.lib @SECTION@
 .include @SHIFTNET@
 .temp @TEMP@
