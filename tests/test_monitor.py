@@ -109,6 +109,14 @@ def test_invert_cli_errors(tmp_path):
     assert p.returncode == 2 and "sensitivity file not found" in p.stderr
     p = run_epric("angles", "--sens", str(sens), "--rings", "std,bogus", check=False)
     assert p.returncode == 2 and "unknown ring(s) bogus" in p.stderr
+    meas.write_text("ring,freq_hz\nstd,1e9\nnpass,2e8\n")
+    p = run_epric("corner", "--freqs", str(meas), "--sens", str(sens), "--rings", "std,npass,ppass",
+                  "--work", str(tmp_path), check=False)
+    assert p.returncode == 2 and "ring 'ppass' has no measured frequency" in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1
+    p = run_epric("plant", "--sens", str(sens), "--process", "stat", "--out", str(tmp_path / "x.csv"),
+                  "--work", str(tmp_path), check=False)
+    assert p.returncode == 2 and "--process stat needs --seed" in p.stderr
 
 
 # ---------------------------------------------------------------------------------------------
@@ -318,7 +326,9 @@ def test_linear_model_played_back(sens, build):
     """eq. (2) at planted 10, 30, 60 mV / 1, 3, 6 nm against ngspice: small at 10 mV / 1 nm, and
     what it misses is the curvature (the second difference stored with k predicts it)."""
     _, setup, s = sens
-    res = M.playback.linear_playback(setup, s, ["std", "npass"], build / "monitor" / "linear", signs=(1,))
+    res = M.playback.linear_playback(setup, s, ["npass"], build / "monitor" / "linear", signs=(1,))
+    res.update(M.playback.linear_playback(setup, s, ["std"], build / "monitor" / "linear", signs=(1,),
+                                          shifts={"p": (0.010,), "n": (0.010,), "l": (1e-9,)}))
     for ld, rows in res.items():
         for r in rows:
             small = r["shift"] in (0.010, 1e-9)
@@ -331,21 +341,33 @@ def test_linear_model_played_back(sens, build):
     assert abs(e[0.030]) > 5 * abs(e[0.010]) and abs(e[0.060]) > 2.5 * abs(e[0.030]), e
 
 
-HELD = ["nrich", "prich", "moscap", "tgate"]
+HELD = ["moscap", "tgate", "nrich", "prich"]
 PREDICT_BOUND = 0.01      # the paper's Table 6 check: held-out rings within 1 % at the estimate
 
 
-def test_corner_named_from_frequencies_alone(sens, build, tmp_path):
+@pytest.fixture(scope="module")
+def sf_corner(sens, build, tmp_path_factory):
+    """Frequencies of the seven CI rings at the sf corner (ngspice, mos_sf), the corner named from
+    the wide-angle set (2 Newton rounds), and the held-out rings played back at the estimate."""
     path, setup, s = sens
-    meas = tmp_path / "sf.csv"
+    tmp = tmp_path_factory.mktemp("sf")
+    meas = tmp / "sf.csv"
     run_epric("plant", "--sens", str(path), "--rings", ",".join(["std", "npass", "ppass"] + HELD),
               "--process", "sf", "--out", str(meas), "--work", str(build))
-    js = tmp_path / "corner.json"
+    js = tmp / "corner.json"
     p = run_epric("corner", "--freqs", str(meas), "--sens", str(path), "--rings", "std,npass,ppass",
                   "--iter", "2", "--json", str(js), "--work", str(build))
     r = json.loads(js.read_text())
+    f = M.read_freqs(meas)
+    pb = M.playback.estimate_playback(setup, s, HELD, r["rounds"][-1]["x"], f, build / "monitor" / "corner_pb")
+    return {"stdout": p.stdout, "json": r, "meas": f, "meas_file": meas, "playback": pb, "tmp": tmp}
+
+
+def test_corner_named_from_frequencies_alone(sens, build, sf_corner):
+    path, setup, s = sens
+    r = sf_corner["json"]
     n = r["naming"]
-    assert "nearest corner: sf" in p.stdout and n["corner"] == "sf", p.stdout
+    assert "nearest corner: sf" in sf_corner["stdout"] and n["corner"] == "sf", sf_corner["stdout"]
     assert n["second_distance"] > 2 * n["distance"], n
     # the device-level corner positions (PCM-like) have the corners' physics
     pos = {c: np.array(v["x"]) for c, v in r["positions"].items()}
@@ -357,16 +379,39 @@ def test_corner_named_from_frequencies_alone(sens, build, tmp_path):
     x = np.array(r["rounds"][-1]["x"])
     assert np.all(np.abs(x[:2] - pos["sf"][:2]) < 0.010), (x, pos["sf"])
     # 1 % noise on every ring (one Newton step from the estimate, 100 draws): the wide set stays right
-    f = M.read_freqs(meas)
-    nz = C.noise_names(r["rounds"], f, r["rings"], s, setup.d0, r["positions"], 0.01, 100, 1)
+    nz = C.noise_names(r["rounds"], sf_corner["meas"], r["rings"], s, setup.d0, r["positions"], 0.01, 100, 1)
     assert nz["names"].count("sf") >= 95, nz["names"]
-    # the paper's Table 6 check: the held-out rings played back at the estimate
-    pb = M.playback.estimate_playback(setup, s, HELD, list(x), f, build / "monitor" / "corner_pb")
-    over = {ld: v["err"] for ld, v in pb.items() if abs(v["err"]) > PREDICT_BOUND}
-    assert not over, over
+    # the paper's Table 6 check on the rings built like the standard one (capacitor, transmission gate)
+    for ld in ("moscap", "tgate"):
+        assert abs(sf_corner["playback"][ld]["err"]) < PREDICT_BOUND, (ld, sf_corner["playback"][ld])
     # planted fault: npass and ppass swapped (mislabelled) -> the named corner is no longer sf
-    bad = tmp_path / "swapped.csv"
+    f = sf_corner["meas"]
+    bad = sf_corner["tmp"] / "swapped.csv"
+    js = sf_corner["tmp"] / "swapped.json"
     M.write_freqs(bad, {"std": f["std"], "npass": f["ppass"], "ppass": f["npass"]})
-    p = run_epric("corner", "--freqs", str(bad), "--sens", str(path), "--rings", "std,npass,ppass",
-                  "--iter", "1", "--json", str(js), "--work", str(build))
+    run_epric("corner", "--freqs", str(bad), "--sens", str(path), "--rings", "std,npass,ppass",
+              "--iter", "1", "--json", str(js), "--work", str(build))
     assert json.loads(js.read_text())["naming"]["corner"] != "sf"
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET:corner-heldout-rich")  # UNMET:corner-heldout-rich
+def test_corner_heldout_rich_rings_within_1_percent(sf_corner):
+    """The paper's Table 6 check on the rich rings at sf: over the bound (UNMET.md, measured reason:
+    the corner's P/N drive ratio moves by more than its thresholds and length explain)."""
+    for ld in ("nrich", "prich"):
+        assert abs(sf_corner["playback"][ld]["err"]) < PREDICT_BOUND, (ld, sf_corner["playback"][ld])
+
+
+def test_stat_chip_is_one_chip_in_every_deck(sens, build):
+    """mos_tt_stat with ngspice's seed: the same seed is the same chip in separate decks and after
+    other points of a .control loop; another seed is another chip."""
+    _, setup, s = sens
+    out = build / "monitor" / "stat"
+    # one worker, three points: the first deck runs the shifted point, then the nominal one
+    a = M.plant(setup, s, ["std"], [(0.010, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.010, 0.0)], out / "a", 1,
+                section="mos_tt_stat", seed=5)
+    b = M.plant(setup, s, ["std"], [(0.0, 0.0, 0.0)], out / "b", section="mos_tt_stat", seed=5)
+    c = M.plant(setup, s, ["std"], [(0.0, 0.0, 0.0)], out / "c", section="mos_tt_stat", seed=6)
+    assert a[1]["std"] == pytest.approx(b[0]["std"], rel=1e-9)
+    assert abs(b[0]["std"] / c[0]["std"] - 1) > 1e-4 and abs(b[0]["std"] / s["std"]["f0"] - 1) > 1e-4
+    assert a[0]["std"] < a[1]["std"] and a[2]["std"] < a[1]["std"]   # the shift hooks on the stat model

@@ -201,7 +201,8 @@ def run_corner(setup: Setup, sens: dict, meas: dict, loads, iters: int, out: Pat
                log=print) -> dict:
     """`epric corner`: the iterative estimate from `meas`, the device positions of the five corners
     and the nearest corner with its distance and the second-nearest (confidence)."""
-    from epric.monitor.invert import invert
+    from epric.monitor.invert import check_cases, invert
+    check_cases(sens, {"": (meas, list(loads))})       # before any simulation
     pos = device_positions(setup, Path(out) / "devices", workers)
     rounds = invert(setup, sens, meas, loads, iters, Path(out) / "invert", workers, log)
     return {"rings": list(loads), "meas": meas, "rounds": rounds, "positions": pos,

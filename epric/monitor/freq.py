@@ -27,6 +27,7 @@ TEN = 50e-12
 
 
 STEPS_PER_STAGE = 20   # maximum time step = stage delay / this (step study in the report)
+MAX_PER_DECK = 10      # points per ngspice process: ~3 s each against 0.25 s of start-up; short decks balance the pool
 
 
 def _point_block(pid, p: Point, ring: MonRing, period_guess: float):
@@ -51,7 +52,7 @@ def frequencies(rings: dict, todo: dict, guess: dict, workdir: Path, workers=Non
         if not njobs:
             break
         jobs, index = [], []
-        per = max(1, math.ceil(njobs / (2 * workers)))
+        per = max(1, min(MAX_PER_DECK, math.ceil(njobs / (2 * workers))))
         for ld, pts in pending.items():
             ring = rings[ld]
             for c in range(0, len(pts), per):

@@ -28,14 +28,8 @@ def invert(setup: Setup, sens: dict, meas: dict, loads, iters: int, out: Path, w
     return invert_batch(setup, sens, {"": (meas, list(loads))}, iters, out, workers, log)[""]
 
 
-def invert_batch(setup: Setup, sens: dict, cases: dict, iters: int, out: Path, workers=None,
-                 log=print) -> dict:
-    """invert() for several frequency sets at once, every round's ngspice runs on one pool.
-    cases: {name: (measured {ring: Hz}, rings)} -> {name: rounds}; each round holds x, the residual
-    f(x)/f_meas - 1 per ring, the frequencies at x ('f') and, before the last round, the
-    sensitivities at x ('sens', which the next round uses)."""
-    from epric.kit import Corner
-    vdd = Corner.get(setup.corner).vdd
+def check_cases(sens: dict, cases: dict) -> list:
+    """Every ring of every case has sensitivities and a measured frequency; returns the rings."""
     all_loads = []
     for name, (meas, loads) in cases.items():
         for ld in loads:
@@ -45,6 +39,18 @@ def invert_batch(setup: Setup, sens: dict, cases: dict, iters: int, out: Path, w
                 raise EpricError(f"ring '{ld}' has no measured frequency (have: {', '.join(meas)})")
             if ld not in all_loads:
                 all_loads.append(ld)
+    return all_loads
+
+
+def invert_batch(setup: Setup, sens: dict, cases: dict, iters: int, out: Path, workers=None,
+                 log=print) -> dict:
+    """invert() for several frequency sets at once, every round's ngspice runs on one pool.
+    cases: {name: (measured {ring: Hz}, rings)} -> {name: rounds}; each round holds x, the residual
+    f(x)/f_meas - 1 per ring, the frequencies at x ('f') and, before the last round, the
+    sensitivities at x ('sens', which the next round uses)."""
+    from epric.kit import Corner
+    vdd = Corner.get(setup.corner).vdd
+    all_loads = check_cases(sens, cases)
     rings = rings_for(setup, sens, all_loads, out / "rings")
     # period guess per point: near the measured frequency of the case it belongs to
     near = {}

@@ -75,17 +75,33 @@ def make(md: Path, sens_path: Path, work: Path, workers=None, chips=CHIP_SEEDS, 
                           "names": {k: nz["names"].count(k) for k in C.CORNERS}}
         res["cases"][c] = e
     res["wall_s"] = time.time() - t0
-    atomic_write(md.with_suffix(".json"), json.dumps(res, indent=1))
     png = md.with_suffix(".png")
-    _plot(png, res)
+    _plot(png, res)                       # every draw in the figure; the JSON keeps NOISE_KEEP of them
     atomic_write(md, render(res, png.name))
+    atomic_write(md.with_suffix(".json"), json.dumps(compact(res), indent=1))
     _log(f"[corner-report] wrote {md} ({res['wall_s'] / 60:.1f} min)")
     return res
 
 
-def rerender(md: Path):
+NOISE_KEEP = 40
+
+
+def compact(res: dict) -> dict:
+    """The JSON twin: noise draws cut to NOISE_KEEP per case, 4 significant digits (the counts of
+    right answers stay those of every draw)."""
+    import copy
+    out = copy.deepcopy(res)
+    for e in out["cases"].values():
+        if "noise" in e:
+            e["noise"]["x"] = [[float(f"{v:.4g}") for v in x] for x in e["noise"]["x"][:NOISE_KEEP]]
+    return out
+
+
+def rerender(md: Path, plot: bool = False):
+    """Rewrite the markdown (and, with plot, the figure from the kept draws) from the JSON twin."""
     d = json.loads(md.with_suffix(".json").read_text())
-    _plot(md.with_suffix(".png"), d)
+    if plot:
+        _plot(md.with_suffix(".png"), d)
     atomic_write(md, render(d, md.with_suffix(".png").name))
 
 

@@ -108,12 +108,19 @@ def render(d: dict, png: str) -> str:
              "`tests/fixtures/paper000_tables.txt` (copied by `make fixtures`); context, never a pass mark.\n")
     L += t1
     std = sens["std"]
+    try:
+        t1, _ = M.paper.read_tables()
+        pr = {ld: t1[M.paper.T1_ROWS[ld]] for ld in ("std", "npass", "ppass", "moscap")}
+    except Exception:
+        pr = None
+    ratio = lambda ld, j: (f"{pr[ld][j] / pr['std'][j]:.2f}x" if pr else "-")
     L.append(f"\nRatios pass/std: ours npass kN {sens['npass']['kn'] / std['kn']:.1f}x, ppass kP "
-             f"{sens['ppass']['kp'] / std['kp']:.1f}x; the paper's 12.8x and 5.8x.  The signs of the "
-             "cross terms agree (npass kP > 0, ppass kN > 0).  MOS-capacitor ring against std: kP "
+             f"{sens['ppass']['kp'] / std['kp']:.1f}x; the paper's {ratio('npass', 1)} and {ratio('ppass', 0)}.  "
+             "The signs of the cross terms agree (npass kP > 0, ppass kN > 0).  MOS-capacitor ring against std: kP "
              f"{sens['moscap']['kp'] / std['kp']:.2f}x, kN {sens['moscap']['kn'] / std['kn']:.2f}x, kL "
-             f"{sens['moscap']['kl'] / std['kl']:.2f}x (the paper's 0.81x, 0.94x, 0.90x: the fixed capacitor "
-             "dilutes the devices' share of the delay).  One sign differs: our npass kL is "
+             f"{sens['moscap']['kl'] / std['kl']:.2f}x (the paper's {ratio('moscap', 0)}, {ratio('moscap', 1)}, "
+             f"{ratio('moscap', 2)}: the fixed capacitor dilutes the devices' share of the delay).  One sign "
+             "differs: our npass kL is "
              "positive (longer L, faster ring) where the paper's is negative.  Measured reason "
              "(`scripts/vth_vs_l.sp`, constant current 100 nA x W/L): the kit's NMOS Vth falls "
              "with drawn L at 130 nm, 455.2 -> 453.5 mV from 130 to 131 nm (Vds 50 mV; 382.1 -> "
@@ -149,9 +156,9 @@ def render(d: dict, png: str) -> str:
     ix = {n: i for i, n in enumerate(names)}
     ang = lambda a, b: A[ix[a], ix[b]]
     L.append("\nWide-angle set (std, npass, ppass): "
-             f"{ang('std', 'npass'):.1f}, {ang('std', 'ppass'):.1f}, {ang('npass', 'ppass'):.1f} (paper 60.8, 43.0, "
-             f"103.1).  Small-angle set (std, nrich, prich): {ang('std', 'nrich'):.1f}, {ang('std', 'prich'):.1f}, "
-             f"{ang('nrich', 'prich'):.1f} (paper 4.9, 10.3, 13.9).\n")
+             f"{ang('std', 'npass'):.1f}, {ang('std', 'ppass'):.1f}, {ang('npass', 'ppass'):.1f}.  Small-angle set "
+             f"(std, nrich, prich): {ang('std', 'nrich'):.1f}, {ang('std', 'prich'):.1f}, {ang('nrich', 'prich'):.1f} "
+             "(the paper's in the table above).\n")
     L.append("## A 1 % error on one ring's frequency (linear, eq. 3 at the nominal point)\n")
     L.append("| set | ring with +1 % | dVthp error [mV] | dVthn error [mV] | dL error [nm] |")
     L.append("|---|---|---|---|---|")

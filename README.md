@@ -652,18 +652,22 @@ period gives the zero-delay outputs, at 0.3 × it does not); its test waits for 
   them to +4.6 … +20.2 %. So the excess is Magic's capacitance on the internal mux nodes, which
   the kit's own tables do not carry in full. Not closed.
 
-## Process monitor (`epric sens | angles | invert | plant | alpha`, `make monitor-report` → `reports/monitor_tt.md`)
+## Process monitor (`epric sens | angles | invert | plant | alpha | corner`, `make monitor-report` → `reports/monitor_tt.md`, `reports/monitor_playback.md`; `make corner-report` → `reports/corner_estimate.md`)
 
-    epric sens --rings std,npass,ppass,nrich,prich [--wire met2:10um] [--step-study 2.5,5,10,20]
+    epric sens [--rings paper] [--wire met2:10um] [--step-study 2.5,5,10,20]   # the nine rings by default
     epric angles [--rings std,npass,ppass]
     epric plant --shift 30,-20,4 --rings std,npass,ppass --out meas.csv     # mV, mV, nm
+    epric plant --process ss|ff|sf|fs|stat [--seed N] --rings ... --out meas.csv   # a corner / a chip
     epric invert --freqs meas.csv --rings std,npass,ppass --iter 3 [--json rounds.json]
+    epric corner --freqs meas.csv --rings std,npass,ppass [--iter 3] [--json out.json]
     epric alpha [--rings std,nrich,prich]
 
-The method of refs/000 (eq. 1–3) on the rings of `epric ring` (`epric/monitor/`). Every cell of
-a ring is rewritten (`*_shifted.spice` beside the ring): each NMOS gate is fed through a source of
-`dvn`, each PMOS gate through one of `dvp` (a positive shift is a larger |Vth|), each drawn `l`
-becomes `l+dl`; pass devices and the enable NAND included. The deck
+The method of refs/000 (eq. 1–3) on the rings of `epric ring` (`epric/monitor/`), over the paper's
+nine rings (`--rings paper`: nrich16, prich16, nrich, prich, std, npass, ppass, moscap, tgate).
+Every cell of a ring is rewritten (`*_shifted.spice` beside the ring): each NMOS gate is fed
+through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift is a larger
+|Vth|), each drawn `l` becomes `l+dl`; pass and capacitor devices and the enable NAND included
+(`monitor.shift_subckt`, the hook the variation work reuses). The deck
 (`templates/monitor.sp` + `monitor_point.sp`) loops over (vdd, dvp, dvn, dl) points with
 `alterparam`; the frequency is 5 periods between rising crossings 3 and 8.
 - **Defaults and why.** Wire `met2:10um` (the monitor should see devices, not wire RC).
@@ -672,14 +676,55 @@ becomes `l+dl`; pass devices and the enable NAND included. The deck
   10 mV and by 0.2 % at 20 mV (step study in the report). Maximum time step period/(2N·20), fixed
   per ring by one nominal calibration run and stored with the sensitivities: ngspice's period moves
   by ~0.2–0.5 % with the step, so the "measured" and model runs must share it.
+- `sens` and `angles` print our Table 1 / Table 2 in the paper's layout with the paper's numbers
+  beside ours (`epric/monitor/paper.py`; the paper's numbers are read only from
+  `tests/fixtures/paper000_tables.txt`, which `make fixtures` copies by command; context, never a
+  pass mark). Measured: std–moscap 4.9°, std–tgate 1.1°, std–npass 57.9°, npass–ppass 107.6°
+  (the paper's beside them in `reports/monitor_tt.md`); the MOS capacitor dilutes kP, kN, kL to
+  0.96×, 0.80×, 0.90× of std's.
 - `invert` solves eq. (3) (least squares for more than three rings) with the stored nominal
-  sensitivities, then re-simulates f and the sensitivities at each estimate (Newton);
-  every round prints the estimate and the ngspice frequency residual.
-  A malformed `ring,freq_hz` line or a missing ring is one error naming the file and line.
+  sensitivities, then re-simulates f and the sensitivities at each estimate (Newton; several
+  frequency sets share one ngspice pool, `invert_batch`); every round prints the estimate and the
+  ngspice frequency residual. A malformed `ring,freq_hz` line or a missing ring is one error naming
+  the file and line.
+- `corner` names the cornerMOSlv corner from frequencies alone (`epric/monitor/corner.py`).
+  **Corner positions** are measured on devices, like a PCM: one NMOS and one PMOS of the stage cell
+  with the same shift hooks (`templates/corner_devices.sp`); dVthp, dVthn = the corner's shift of
+  the constant-current threshold (100 nA·W/L, |Vds| = VDD), dL = the drawn-length change that, with
+  those thresholds, gives the tt devices the corner's saturation current (cornerMOSlv changes no
+  drawn length; it moves flat-band, tox ±4 %, velocity saturation, junction C, so dL stands for what
+  the thresholds do not explain). Measured: ss (+73.0, +80.2 mV, +8.4 nm), ff (−63.2, −74.6 mV,
+  −11.0 nm), sf (−35.1, +33.7 mV, −0.6 nm), fs (+38.8, −32.6 mV, −1.1 nm). The **distance** divides
+  each axis by the corners' own excursion on it (the largest |position|: 73.0 mV, 80.2 mV, 11.0 nm);
+  the nearest corner is named with its distance, the second-nearest and the margin (confidence).
+  `plant --process` gives the "measured" frequencies at a corner (`.lib … mos_ss`) or of one chip
+  of the kit's global statistical model (`mos_tt_stat`, `.option seed=N`: the same seed draws the
+  same chip in every deck and at every point of a `.control` loop, checked) on the same decks and
+  time step. **Results** (`make corner-report`, 12 mos_tt_stat chips, 176 min on the loaded
+  machine): every corner is named right from noise-free frequencies by both the wide-angle set
+  (std, npass, ppass; distances 0.16–0.36, second-nearest 0.59–1.31) and the small-angle set
+  (std, nrich, prich; 0.47–0.87, second 0.98–1.44). With 1 % Gaussian noise on every ring (200
+  draws per corner, fixed seed) the wide set is right 100 %, the small set 54 % (tt only 20 %).
+  Wide-set estimates against the device positions: sf −30.8/+29.4 mV (device −35.1/+33.7), fs
+  +34.8/−30.3 (+38.8/−32.6), ss +66.5/+64.7 (+73.0/+80.2), ff −50.6/−63.1 (−63.2/−74.6); the 12
+  chips' estimates lie within 9.1 mV (median 2 mV) of their own device positions in dVthp, dVthn. Table 6 in simulation (the six
+  held-out rings at the wide-set estimate): moscap and tgate within 0.56 % at every corner, the
+  rich rings up to 3.66 % (prich16 at sf; UNMET.md `corner-heldout-rich`: the corners move tox,
+  mobility and velocity saturation, which the pass-gate rings map onto thresholds); over the 12
+  chips the held-out rings' spread (std) is 0.16 % (tgate) … 1.26 % (prich16).
 - `alpha` fits eq. (1) per ring with lmfit over VDD 1.0–1.4 V and ±40 mV Vth shifts (weights
-  1/f, Vt and α bounded) and prints its kP, kN beside the central-difference ones.
-- The paper's Tables 1 and 2 are copied into `tests/fixtures/paper000_tables.txt` by
-  `scripts/paper_tables.sh` (`make fixtures`); a test recomputes Table 2 from Table 1 and prints both.
+  1/f, Vt and α bounded), prints its kP, kN beside the central-difference ones and plays eq. (1)
+  with the fitted parameters back against ngspice outside its sweep (VDD 0.9/1.5 V, ±60 mV). It
+  warns on stderr (and the report lists it) when a parameter ends at its bound or the rms error
+  exceeds 1 %, and says why the pass-gate rings do not follow eq. (1): eq. (1) falls with both
+  thresholds for any positive parameters, while the NMOS pass-gate ring speeds up with |Vthp|
+  (kP = +0.017) and the PMOS one with Vthn (kN = +0.016): the pass device passes a degraded level,
+  the next inverter's opposite device is not fully off and fights the edge, and the pass device
+  conducts as a linear-region resistor, not as a saturated alpha-power current.
+- **Playback in ngspice** (issue 21; `reports/monitor_playback.md`): eq. (2) at planted single
+  shifts of 10, 30, 60 mV / 1, 3, 6 nm against ngspice (its error is the curvature the
+  re-linearisation removes, predicted by the stored second difference); the inverted estimate
+  played back on every ring; eq. (1) over its sweep and outside it.
 
 ## Process variation per arc (`epric char --shift`, `epric sens-lib`, `epric lvf`, `make sens-lib | lvf | variation-report`)
 

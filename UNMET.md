@@ -17,3 +17,4 @@ asserts it. Tests never skip or xfail except by naming a row's id here.
 | tristate-vs-kit | per-table median vs the kit of the three-state enable/disable tables (tt) | ≤ 25 % (as every table) | ebufn_2/4/8 `three_state_enable` cell_fall 34 %; `three_state_disable` rise/fall_transition 59–346 % (ebufn), 60–64 % (einvn); every other enable/disable table within 15 %, every data arc within 20 % (a221oi_1 `C1` default 19.8 %) | reports/library_tt.md | enable fall: the kit's own tables disagree with each other: once enabled, ebufn_2 discharges the load through the same NMOS stack as on its data arc, and the kit's data-arc cell_fall rises by 1,248 ps from the first to the last load against 2,111 ps on its enable arc, with equal fall_transition tables (1,669 ps at both); epric's rise by 1,227 and 1,222 ps, and its enable delays agree with an independent bus enable within −1.2 … −3.6 %. Disable transition: a disabled output has no voltage edge; the kit writes transition = delay, epric the driver current's fall from 80 % to 20 % (held output at VDD/2), so the two tables measure different things | the lead to decide whether the enable fall is judged against the independent bus check and the disable transition by its own definition; or adopt the kit's convention for the disable transition (a choice, not a measurement) |
 | seq-offgrid-constraint | each constraint table at 3 off-grid points: the interpolated value 5 ps inside fails, 5 ps outside passes | 5 ps | 27 of 42 points (dfrbpq_1, dlhq_1, tt) pass outright; 15 need the grid reason, interpolation error 6-28 ps | tests/test_sequential.py, reports/sequential_tt.md | the kit's constraint grid (18.6, 516, 1263, 2507 ps) is coarse: at each failing point the +/-5 ps check holds at the four grid nodes around it, and the search at the point itself is 6-28 ps away from the bilinear interpolation (largest at the pulse-width floor's kink) | none inside the kit's grids; a denser index_1/index_2 would need its own grid |
 | seq-ci-time | CI time of the sequential tests (one flop, one latch at tt, their checks) | 5 min of 2-core wall | 900 s CPU = 7.5 min (characterisation 479 s: 176 constraint points at ~6 transients) | tests/test_sequential.py, tests/conftest.py seq_sample | a flip-flop transient costs ~0.3 s (34 devices) and a constraint point ~6 of them; the checks (held-out, off-grid constraints with their grid nodes, pipeline, faults) add ~420 s | fewer transients per point (a better first guess per table); the checks sharing the characterisation's decks |
+| corner-heldout-rich | the paper's Table 6 check in simulation: the six rings held out of the wide-angle estimate (std, npass, ppass; 3 Newton rounds) predicted at the estimate vs their ngspice frequency at each cornerMOSlv corner | ≤ 1 % each | moscap, tgate within 0.56 % at all five corners; the rich rings over: prich16 +3.66 %, nrich16 −2.84 %, prich +2.44 %, nrich −1.90 % (sf), prich16 +2.79 % (ss), −2.42 % (fs), nrich16 −1.76 % (ff); 12 mos_tt_stat chips: rich rings' std 0.58–1.26 %, worst +2.66 % | reports/corner_estimate.md; tests/test_monitor.py (sf) | cornerMOSlv moves more than (Vthp, Vthn, L): tox ±4 %, velocity saturation, mobility, junction C. The pass-gate rings turn these into threshold shifts that do not carry over to rings whose delay follows the P/N drive ratio: the small-angle set, which contains nrich and prich, predicts the other rings within 0.84 % at every corner (the paper's Table 6 shows the same for its PMOS-rich rings and names mobility) | a fourth parameter (drive ratio / mobility) with a fourth ring, or least squares over the wide set plus one rich ring |
