@@ -70,10 +70,10 @@ Each command of `epric` (cli.py: parse, call one function, print) enters at one 
 | `epric/ring/` | ring oscillators: netlists, derived stage cells, their Liberty | `ring` |
 | `epric/dcalc/` | delay calculation: RC trees and moments (rc), AWE (awe), DMP driver + Ceff (dmp), the wire models by name (wire), the netlist walk (engine), the OpenSTA bridge (sta), the transistor-level reference (ngspice), rings (compare) and netlists (design) side by side, the driver model played back (playback), an error split into measured factors (decompose) | `dcalc`, `dcalc-report` |
 | `epric/sdf/` | SDF from the delay calculator (write), OpenSTA read-back and comparison (check), Icarus replay (icarus), the command (flow) | `sdf` |
-| `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit | `sens`, `angles`, `invert`, `plant`, `alpha` |
+| `epric/monitor/` | the process monitor: rings with shift hooks, frequencies, sensitivities, inversion, alpha fit, the paper's table layout, corner naming, playback | `sens`, `angles`, `invert`, `plant`, `alpha`, `corner` |
 | `epric/checks/` | checks: held-out points, whole paths (OpenSTA vs ngspice), planted faults, the arbiter, PVT ordering, accuracy, power (held-out energy, leakage, faults), energy (whole design), sequential + seqpath (constraints off the grid, Yosys/OpenSTA, pipeline) | `validate`, `power-report`, `design-energy`, `sequential-report`, `seq-criteria` |
 | `epric/peer/` | CharLib as a peer | `peer` |
-| `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `peer-report`, `power-report` |
+| `epric/reports/` | markdown/JSON/PNG writers of reports/ | `report`, `corners-report`, `monitor-report`, `corner-report`, `peer-report`, `power-report` |
 | `epric/tcl/` | OpenSTA scripts | (used by checks and dcalc) |
 
 ## How the numbers are made
@@ -701,17 +701,18 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
   of the kit's global statistical model (`mos_tt_stat`, `.option seed=N`: the same seed draws the
   same chip in every deck and at every point of a `.control` loop, checked) on the same decks and
   time step. **Results** (`make corner-report`, 12 mos_tt_stat chips, 176 min on the loaded
-  machine): every corner is named right from noise-free frequencies by both the wide-angle set
-  (std, npass, ppass; distances 0.16–0.36, second-nearest 0.59–1.31) and the small-angle set
-  (std, nrich, prich; 0.47–0.87, second 0.98–1.44). With 1 % Gaussian noise on every ring (200
-  draws per corner, fixed seed) the wide set is right 100 %, the small set 54 % (tt only 20 %).
-  Wide-set estimates against the device positions: sf −30.8/+29.4 mV (device −35.1/+33.7), fs
-  +34.8/−30.3 (+38.8/−32.6), ss +66.5/+64.7 (+73.0/+80.2), ff −50.6/−63.1 (−63.2/−74.6); the 12
-  chips' estimates lie within 9.1 mV (median 2 mV) of their own device positions in dVthp, dVthn. Table 6 in simulation (the six
-  held-out rings at the wide-set estimate): moscap and tgate within 0.56 % at every corner, the
-  rich rings up to 3.66 % (prich16 at sf; UNMET.md `corner-heldout-rich`: the corners move tox,
-  mobility and velocity saturation, which the pass-gate rings map onto thresholds); over the 12
-  chips the held-out rings' spread (std) is 0.16 % (tgate) … 1.26 % (prich16).
+  machine): every corner is named right from noise-free frequencies by both the wide-angle set (std,
+  npass, ppass; distances 0.16–0.36, second-nearest 0.59–1.31) and the small-angle set (std, nrich,
+  prich; 0.47–0.87, second 0.98–1.44). With 1 % Gaussian noise on every ring (200 draws per corner,
+  fixed seed) the wide set is right 100 %, the small set 54 % (tt only 20 %). Wide-set estimates
+  against the device positions: sf −30.8/+29.4 mV (device −35.1/+33.7), fs +34.8/−30.3
+  (+38.8/−32.6), ss +66.5/+64.7 (+73.0/+80.2), ff −50.6/−63.1 (−63.2/−74.6); the 12 chips' estimates
+  lie within 9.1 mV (median 2 mV) of their own device positions in dVthp, dVthn. Table 6 in
+  simulation (the six held-out rings at the wide-set estimate): moscap and tgate within 0.56 % at
+  every corner, the rich rings up to 3.66 % (prich16 at sf; UNMET.md `corner-heldout-rich`: the
+  corners move tox, mobility and velocity saturation, which the pass-gate rings map onto
+  thresholds); over the 12 chips the held-out rings' spread (std) is 0.16 % (tgate) … 1.26 %
+  (prich16).
 - `alpha` fits eq. (1) per ring with lmfit over VDD 1.0–1.4 V and ±40 mV Vth shifts (weights
   1/f, Vt and α bounded), prints its kP, kN beside the central-difference ones and plays eq. (1)
   with the fitted parameters back against ngspice outside its sweep (VDD 0.9/1.5 V, ±60 mV). It
