@@ -110,23 +110,15 @@ def test_icarus_replays_the_ring_to_a_picosecond_per_stage(sdf_rings, build, loa
     print(f"{n}: Icarus {r['icarus_period'] * 1e12:.3f} ps, SDF {r['sdf_period'] * 1e12:.3f} ps")
 
 
-FLOP = "sg13g2_dfrbp_1"
+FLOP = "sg13g2_dfrbpq_1"     # the sequential tests' flop (conftest SEQ_SAMPLE): characterised once a session
 
 
 @pytest.fixture(scope="module")
-def flop_lib(build, merged):
-    """The eight cells and a flip-flop in one Liberty (build/sdf/sg13g2_epric_flop_tt.lib).  The flop's
-    file is shared with the sequential tests (same --out and --work): characterised once a session."""
-    from conftest import CELLS
-    p = run_epric("char", "--cells", FLOP, "--corner", "tt", "--out", str(build / "lib"), "--work", str(build),
-                  check=False)
-    if p.returncode != 0 and "not characterised yet" in p.stderr:
-        pytest.skip("UNMET:sdf-flop-design: no sequential Liberty on this branch (issue 16)")
-    assert p.returncode == 0, p.stderr[-2000:]
-    dest = build / "sdf" / "sg13g2_epric_flop_tt.lib"
-    run_epric("merge", "--cells", ",".join(CELLS + [FLOP]), "--corner", "tt", "--out", str(build / "lib"),
-              "--dest", str(dest), "--work", str(build))
-    return dest
+def flop_lib(seq_library):
+    """The eight cells and the sequential sample (dfrbpq_1, dlhq_1) in one Liberty."""
+    from conftest import SEQ_SAMPLE
+    assert FLOP in SEQ_SAMPLE
+    return seq_library
 
 
 def test_flop_design_sdf_in_opensta_and_icarus(flop_lib, build, tmp_path):
