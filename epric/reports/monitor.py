@@ -197,8 +197,7 @@ def render(d: dict, png: str) -> str:
     L.append("\nWorst round-3 error: " + "; ".join(
         f"{n} set {w[0] * 1e3:.3f} mV, {w[1] * 1e3:.3f} mV, {w[2] * 1e9:.3f} nm" for n, w in worst3.items())
         + " (target 2 mV, 0.5 nm).  Round 1 carries the curvature error of the linear model; the "
-        f"re-linearisation removes it.  Every ring played back at the estimates: worst {wpb:.1e} "
-        f"(bound {PLAYBACK_BOUND:.0e}).\n")
+        "re-linearisation removes it.  Every ring played back at the estimates: " + _playback_summary(d) + "\n")
     L.append(f"![planted vs estimated]({png})\n")
     L += _alpha_md(d)
     return "\n".join(L) + "\n"
@@ -232,6 +231,20 @@ def _alpha_md(d: dict) -> list:
     return L
 
 
+def _playback_summary(d: dict) -> str:
+    rec = d["recovery"]
+    w = {n: max(rec[n], key=lambda r: max(abs(v) for v in r["playback"].values())) for n in rec}
+    top = {n: max(r["playback"].items(), key=lambda kv: abs(kv[1])) for n, r in w.items()}
+    err = {n: max(float(np.max(np.abs(np.array(r["rounds"][-1]["x"][:2]) - np.array(r["planted"][:2])))) * 1e3
+                  for r in rec[n]) for n in rec}
+    res = {n: max(abs(v) for r in rec[n] for v in r["rounds"][-1]["resid"].values()) for n in rec}
+    return (f"worst |f/f_planted - 1| wide set {abs(top['wide'][1]):.1e} ({top['wide'][0]}; bound "
+            f"{PLAYBACK_BOUND:.0e}, tested), small set {abs(top['small'][1]):.1e} ({top['small'][0]}).  The small "
+            f"set's own rings end within {res['small']:.0e} of their frequencies, but its narrow angles turn that "
+            f"into up to {err['small']:.3f} mV of threshold error (wide set {err['wide']:.4f} mV), which the "
+            "pass-gate rings, ten times as sensitive as std, show.")
+
+
 def render_playback(d: dict) -> str:
     """reports/monitor_playback.md: the monitor's models played back in ngspice (issue 21)."""
     sens, s = d["sens"], d["setup"]
@@ -262,11 +275,8 @@ def render_playback(d: dict) -> str:
             f"{unit[p][0]} {m} {unit[p][2]} {v:.2%}" for (p, m), v in sorted(worst.items(), key=lambda t: ("pnl".index(t[0][0]), t[0][1])))
             + ".\n")
     L.append("## The inverted estimate played back on every ring\n")
-    rec = d["recovery"]
-    wpb = {n: max(abs(v) for r in rec[n] for v in r["playback"].values()) for n in rec}
     L.append("Five planted shifts (monitor_tt.md), estimated from three rings (3 rounds), then all nine rings "
-             "simulated at the estimate against their planted frequency: worst |f/f_planted - 1| "
-             + ", ".join(f"{n} set {v:.1e}" for n, v in wpb.items()) + f" (bound {PLAYBACK_BOUND:.0e}).  The "
+             "simulated at the estimate against their planted frequency: " + _playback_summary(d) + "  The "
              "corners and the statistical chips, where the model is not exact, are in corner_estimate.md.\n")
     L.append("## eq. (1), the alpha-power fit, over its sweep and outside it\n")
     L.append("| ring | rms over the sweep | max over the sweep | held-out max (VDD 0.9/1.5 V, Vth +-60 mV) | warned |")

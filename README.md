@@ -672,8 +672,8 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
 `alterparam`; the frequency is 5 periods between rising crossings 3 and 8.
 - **Defaults and why.** Wire `met2:10um` (the monitor should see devices, not wire RC).
   Normalisation D0Vthp = D0Vthn = 10 mV, D0L = 1 nm (k = fractional change per 10 mV / 1 nm).
-  Central-difference half step 5 mV / 0.5 nm: measured, k changes by < 0.1 % between 2.5 and
-  10 mV and by 0.2 % at 20 mV (step study in the report). Maximum time step period/(2N·20), fixed
+  Central-difference half step 5 mV / 0.5 nm: measured on the nine rings, k changes by ≤ 0.19 %
+  between 2.5 and 10 mV and by 0.3 % at 20 mV (step study in the report). Maximum time step period/(2N·20), fixed
   per ring by one nominal calibration run and stored with the sensitivities: ngspice's period moves
   by ~0.2–0.5 % with the step, so the "measured" and model runs must share it.
 - `sens` and `angles` print our Table 1 / Table 2 in the paper's layout with the paper's numbers
@@ -722,10 +722,20 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
   (kP = +0.017) and the PMOS one with Vthn (kN = +0.016): the pass device passes a degraded level,
   the next inverter's opposite device is not fully off and fights the edge, and the pass device
   conducts as a linear-region resistor, not as a saturated alpha-power current.
-- **Playback in ngspice** (issue 21; `reports/monitor_playback.md`): eq. (2) at planted single
-  shifts of 10, 30, 60 mV / 1, 3, 6 nm against ngspice (its error is the curvature the
-  re-linearisation removes, predicted by the stored second difference); the inverted estimate
-  played back on every ring; eq. (1) over its sweep and outside it.
+- **Playback in ngspice** (issue 21; `reports/monitor_playback.md`, `make monitor-report`, 170 min
+  on the loaded machine). eq. (2) at planted single shifts against ngspice, worst over the nine
+  rings and both signs: 0.14 / 1.85 / 13.9 % at dVthp 10 / 30 / 60 mV, 0.25 / 3.10 / 23.0 % at dVthn
+  (npass), 0.03 / 0.28 / 1.15 % at dL 1 / 3 / 6 nm; the stored second difference predicts it
+  (npass dVthn +30 mV: −3.10 % measured, −2.89 % predicted): the curvature the re-linearisation
+  removes (round-3 errors ≤ 0.001 mV wide set). The inverted estimate played back on all nine rings:
+  ≤ 6.8e-6 (wide set, bound 1e-4); the small set 2.6e-4, its narrow angles turning a 4e-6 residual
+  into 0.03 mV. eq. (1) with the fitted parameters: rms 0.07–0.36 % over its sweep on the seven
+  inverter-like rings, 1.4–2.6 % at the held-out points (std 1.65 %, CI bound 2 %); npass/ppass
+  27 % / 16 % rms, warned.
+- CI (`tests/test_monitor.py`, `tests/test_ring.py`) keeps a sample: seven rings' sensitivities,
+  moscap/tgate STA/dcalc, the sf corner named from std/npass/ppass (2 rounds) with 1 % noise and
+  the held-out moscap/tgate within 1 % (nrich/prich: xfail naming `UNMET:corner-heldout-rich`),
+  eq. (2) on npass/std, every-ring playback, a stat chip identical across decks.
 
 ## Process variation per arc (`epric char --shift`, `epric sens-lib`, `epric lvf`, `make sens-lib | lvf | variation-report`)
 
