@@ -724,8 +724,9 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
   conducts as a linear-region resistor, not as a saturated alpha-power current.
 - **Playback in ngspice** (issue 21; `reports/monitor_playback.md`, `make monitor-report`, 170 min
   on the loaded machine). eq. (2) at planted single shifts against ngspice, worst over the nine
-  rings and both signs: 0.14 / 1.85 / 13.9 % at dVthp 10 / 30 / 60 mV, 0.25 / 3.10 / 23.0 % at dVthn
-  (npass), 0.03 / 0.28 / 1.15 % at dL 1 / 3 / 6 nm; the stored second difference predicts it
+  rings and both signs: 0.14 / 1.85 / 13.9 % at dVthp 10 / 30 / 60 mV, 0.25 / 3.10 / 23.0 % at dVthn,
+  0.03 / 0.28 / 1.15 % at dL 1 / 3 / 6 nm, all on the pass-gate rings (the seven others: ≤ 0.26 % at
+  ±60 mV, ≤ 0.69 % at ±6 nm); the stored second difference predicts it
   (npass dVthn +30 mV: −3.10 % measured, −2.89 % predicted): the curvature the re-linearisation
   removes (round-3 errors ≤ 0.001 mV wide set). The inverted estimate played back on all nine rings:
   ≤ 6.8e-6 (wide set, bound 1e-4); the small set 2.6e-4, its narrow angles turning a 4e-6 residual
