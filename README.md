@@ -783,6 +783,7 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
   `sta_pocv_quantile` × sigma (so quantiles 0 and 1 give mean and sigma; switching the mode after a
   report in the same process left later reports empty). The path sigma does not change when every
   `ocv_sigma_*_transition` is zeroed: OpenSTA adds the stages' delay sigmas as independent. On ten inv_1 in a row (`tests/cases/chain10_inv.v`, 80 ps input, 20 fF load, 200 samples): OpenSTA 3.26 ps against 3.88 ps (rise launch, −15.9 %) and 3.11 against 3.20 ps (fall, −2.7 %); the independent sum of the chain's own stage variances is 3.31 ps, so the gap is the correlation of adjacent stages (ρ +0.16 … +0.36): on UNMET.md (`pocv-chain-sigma`).
+- **CI** (`tests/test_variation.py`, 19 tests): inv_1 shifted, its sensitivity tables against ±30 mV / ±3 nm (with a planted sign fault), the draws, inv_1's LVF (200 samples), the ten-inverter chain's 200-sample Monte Carlo against OpenSTA (with a planted doubled sigma) and two global draws of the std ring: 406 s CPU measured (user+sys, the eight-cell fixture already built), ≈ 3.4 min on 2 cores.
 - **Global model against the monitor**: per draw of `mos_tt_stat` (the same seed in the path deck and the monitor's ring decks is the same chip) the ten-inverter chain's delay and the std/npass/ppass frequencies; the monitor inverts each draw (eq. 3) and the path's arrival sensitivities from OpenSTA on the ±h libraries predict its delay. 24 draws: chain sigma/mean 5.8 %, predicted 5.2 % (ratio 0.90), correlation 0.998, rms error of the prediction 0.8 %; ring sigma/mean std 6.0 %, npass 42 %, ppass 21 % (one draw made npass 4× slower: the ring runs are re-run longer as the monitor does).
 
 ## CharLib as a peer (`make peer`, `make peer-report` → `reports/peer_tt.md` + `.png`; not in CI)
