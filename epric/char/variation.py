@@ -94,18 +94,24 @@ def predict(sens_row: dict, shift) -> np.ndarray:
 
 def check(sens: dict, base, direct: dict) -> list:
     """First-order prediction vs libraries shifted directly ({shift tuple: arcs}).  Per cell,
-    direction and table kind (delay, transition): the worst and median |error| as a fraction of
-    the direct value, and the median curvature share |error| / |direct - base|."""
+    direction, table kind (delay, transition) and group kind: the worst and median |error| as a
+    fraction of the direct value, and the median curvature share |error| / |direct - base|.
+    Group kinds: 'state' (one sensitising state: a single-state arc or a `when` group) and
+    'default' (a state-dependent arc's default group, the point-wise worst of its states: where
+    two states cross, the worst changes state and the table has a kink the differences straddle)."""
+    conditional = {k[:3] for k in sens if k[3]}
     rows = []
     for shift, arcs in direct.items():
         per = {}
         for key, tabs in sens.items():
+            gk = "default" if (not key[3] and key[:3] in conditional) else "state"
             for t, r in tabs.items():
                 yd = arcs[key][t][2]
                 y0 = np.array(r["value"])
                 e = predict(r, shift) - yd
                 kind = "delay" if t.startswith("cell_") else "transition"
-                d = per.setdefault((key[0], kind), {"rel": [], "share": [], "where": []})
+                d = per.setdefault((key[0], kind, gk), {"rel": [], "share": [], "where": [], "abs": []})
+                d["abs"] += np.abs(e).ravel().tolist()
                 rel = np.abs(e) / np.abs(yd)
                 d["rel"] += rel.ravel().tolist()
                 moved = np.abs(yd - y0)
@@ -113,10 +119,12 @@ def check(sens: dict, base, direct: dict) -> list:
                 d["share"] += (np.abs(e)[ok] / moved[ok]).tolist()
                 i, j = np.unravel_index(np.argmax(rel), rel.shape)
                 d["where"].append((float(rel[i, j]), f"{key[2]}{'|' + key[3] if key[3] else ''} {t} ({i},{j})"))
-        for (cell, kind), d in sorted(per.items()):
+        for (cell, kind, gk), d in sorted(per.items()):
             rel = np.array(d["rel"])
-            rows.append({"cell": cell, "kind": kind, "shift_mV_mV_nm": [shift[0] * 1e3, shift[1] * 1e3, shift[2] * 1e9],
+            rows.append({"cell": cell, "kind": kind, "groups": gk,
+                         "shift_mV_mV_nm": [shift[0] * 1e3, shift[1] * 1e3, shift[2] * 1e9],
                          "worst": float(rel.max()), "median": float(np.median(rel)),
+                         "worst_abs": float(max(d["abs"])),
                          "share_median": float(np.median(d["share"])) if d["share"] else float("nan"),
                          "worst_at": max(d["where"])[1]})
     return rows

@@ -34,10 +34,14 @@ def sens_summary(data: dict) -> str:
         lines.append(f"  {r['cell']:16} {r['table']:16} " + "  ".join(
             f"{NAMES[p]} {r['k' + p][1]:+.4f} [{r['k' + p][0]:+.4f}, {r['k' + p][2]:+.4f}]" for p in "pnl"))
     if "check" in data:
-        w = max(data["check"], key=lambda r: r["worst"])
-        lines.append(f"  first order vs direct +-{data['check_at']['dVthp'] * 1e3:g} mV / "
-                     f"+-{data['check_at']['dL'] * 1e9:g} nm: worst {w['worst']:.2%} ({w['cell']} {w['worst_at']}), "
-                     f"median of medians {np.median([r['median'] for r in data['check']]):.3%}")
+        for gk in ("state", "default"):
+            rs = [r for r in data["check"] if r.get("groups", "state") == gk]
+            if not rs:
+                continue
+            w = max(rs, key=lambda r: r["worst"])
+            lines.append(f"  first order vs direct +-{data['check_at']['dVthp'] * 1e3:g} mV / "
+                         f"+-{data['check_at']['dL'] * 1e9:g} nm, {gk} groups: worst {w['worst']:.2%} "
+                         f"({w['cell']} {w['worst_at']}), median of medians {np.median([r['median'] for r in rs]):.3%}")
     return "\n".join(lines)
 
 
@@ -63,17 +67,32 @@ def sens_report(data: dict, md: Path):
         L += ["", f"## First order against libraries shifted directly by +-{c['dVthp'] * 1e3:g} mV / "
               f"+-{c['dL'] * 1e9:g} nm", "",
               "Prediction y0 + s dx / D0 per point against the library characterised at the shift. "
-              "`worst`/`median`: |prediction - direct| / |direct| over every point of the cell; "
-              "`curvature share`: median of |prediction - direct| / |direct - y0| (the part of the change the "
-              "first order misses).", "",
-              "| cell | kind | shift (mV, mV, nm) | worst | median | curvature share | worst at |",
-              "|---|---|---|---|---|---|---|"]
-        for r in data["check"]:
-            s = ", ".join(f"{x:+g}" for x in r["shift_mV_mV_nm"])
-            L.append(f"| {r['cell']} | {r['kind']} | {s} | {r['worst']:.2%} | {r['median']:.3%} | "
-                     f"{r['share_median']:.1%} | {r['worst_at']} |")
+              "`worst`/`median`: |prediction - direct| / |direct| over every point of the cell's groups; "
+              "`worst ps`: the largest absolute difference; `curvature share`: median of |prediction - direct| / "
+              "|direct - y0| (the part of the change the first order misses). `state` groups hold one sensitising "
+              "state (a single-state arc or a `when` group); `default` groups of state-dependent arcs are the "
+              "point-wise worst of their states, and where two states cross (xor2, mux2 S at slow input and "
+              "light load) the worst changes state inside the +-h step: the table has a kink there and its "
+              "first order is only as good as the kink allows.", ""]
+        for gk in ("state", "default"):
+            rs = [r for r in data["check"] if r.get("groups", "state") == gk]
+            if not rs:
+                continue
+            w = max(rs, key=lambda r: r["worst"])
+            L += [f"**{gk} groups**: worst {w['worst']:.2%} ({w['cell']} {w['worst_at']}, shift "
+                  f"{', '.join(f'{x:+g}' for x in w['shift_mV_mV_nm'])}), median over rows "
+                  f"{np.median([r['median'] for r in rs]):.3%}, curvature share median "
+                  f"{np.median([r['share_median'] for r in rs]):.1%}.", "",
+                  "| cell | kind | shift (mV, mV, nm) | worst | worst ps | median | curvature share | worst at |",
+                  "|---|---|---|---|---|---|---|---|"]
+            for r in rs:
+                s = ", ".join(f"{x:+g}" for x in r["shift_mV_mV_nm"])
+                L.append(f"| {r['cell']} | {r['kind']} | {s} | {r['worst']:.2%} | {r['worst_abs'] * 1e3:.2f} | "
+                         f"{r['median']:.3%} | {r['share_median']:.1%} | {r['worst_at']} |")
+            L.append("")
     if "step_study" in data:
         L += ["", "## Step study (the monitor's, repeated for cells)", "",
+              f"On {', '.join(c.replace('sg13g2_', '') for c in data.get('step_cells', data['cells']))}: "
               "|k(h) - k(default h)| over every point at >= 10 % of its table's largest value, in units of k "
               "(0.001 = 0.1 % of the value per 10 mV or 1 nm):", "",
               "| half step Vth / L | kP median | kP 95 % | kN median | kN 95 % | kL median | kL 95 % |",

@@ -757,8 +757,8 @@ through a source of `dvn`, each PMOS gate through one of `dvp` (a positive shift
 - **Sensitivity tables** (`epric/char/variation.py`): the monitor's central differences per timing
   group, table and point, `k = D0 (y(+h) − y(−h)) / (2 h y0)` (D0 = 10 mV, 10 mV, 1 nm) and the
   absolute `s = k y0` (library units per D0, meaningful where a delay is near zero), written as
-  `<cell>.sens.csv`/`.json` beside each per-cell Liberty. Half step 10 mV / 1 nm: measured on inv_1 and nand2_1, k at 5 mV / 0.5 nm and 20 mV / 2 nm differs from k at 10 mV / 1 nm by 0.0001 (median; 95th percentile 0.0007) in units of k, at 2.5 mV / 0.25 nm by 0.0002 (0.0016: the delays' own numerical noise).
-  Checked against libraries shifted directly by ±30 mV / ±3 nm: on inv_1 and nand2_1 the first order is within 2.1 % of the direct value at every point (worst where the delay is small: slow input, 1 fF), median 0.05–0.26 %; the curvature is 4–10 % of the change (`reports/sens_tt.md` for the eight cells).
+  `<cell>.sens.csv`/`.json` beside each per-cell Liberty. Half step 10 mV / 1 nm: measured on inv_1, nand2_1, xor2_1 (`reports/sens_tt.md`), k at 5 mV / 0.5 nm and 20 mV / 2 nm differs from k at 10 mV / 1 nm by 0.00004 / 0.00003 (median; 95th percentile 0.0006 / 0.0003) in units of k, at 2.5 mV / 0.25 nm by 0.00008 (0.0011: the delays' own numerical noise shows).
+  Checked against libraries shifted directly by ±30 mV / ±3 nm: on the eight cells (12 libraries, 19,916 points) the first order is within 3.7 % of the direct value at every point of every single-state group (worst at slow input and 1 fF: mux2_1 A1 rise_transition), median 0.11 %, the curvature 5.8 % (median) of the change; the default groups of state-dependent arcs (the worst of their states) reach 19 % where two states cross inside the step (xor2_1 B cell_fall at 2.5 ns / 1 fF: the default switches state at −10 mV, a kink), median 0.09 %.
 - **How ngspice draws samples in a `.control` loop** (measured on ngspice 45, `tests/test_variation.py`):
   `reset` re-reads the stored netlist and evaluates every `agauss()`/`gauss()` of the kit's
   statistical sections again, so each `reset` is a new sample; `setseed N` just before it makes
