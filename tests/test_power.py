@@ -195,3 +195,32 @@ def test_against_the_kit_where_it_books_energy_elsewhere(library_sample):
     assert cyc[("sg13g2_ebufn_2", "TE_B", "")]["enable"] and not cyc[("sg13g2_ebufn_2", "A", "")]["enable"]
     leak = [x for x in p["leakage"] if x["cell"] in ("sg13g2_nand2b_1", "sg13g2_ebufn_2", "sg13g2_tiehi")]
     assert leak and all(abs(x["rel"]) <= 0.15 for x in leak), leak
+
+
+def test_sequential_power_and_leakage_over_the_stored_value(seq_sample, tmp_path):
+    """dfrbpq_1 and dlhq_1: leakage per (inputs, stored value) and against independent DC points
+    (the state picked by a .nodeset of its switch-level nodes); clock-to-output and clear energy;
+    the clock pin's energy only where D holds the stored value; held-out energies of the
+    flip-flop against plain decks replaying the same events."""
+    ff = seq_sample / "tt" / "sg13g2_dfrbpq_1.lib"
+    lib = libread.read(ff)
+    states = {w for c, w in lib["leakage"] if c == "sg13g2_dfrbpq_1"}
+    assert "CLK&D&Q&RESET_B" in states and "CLK&D&!Q&RESET_B" in states
+    assert not any("Q" in w.split("&") and "!RESET_B" in w.split("&") for w in states)   # reset forces !Q
+    keys = {k[1:] for k in lib["power"] if k[0] == "sg13g2_dfrbpq_1"}
+    assert ("Q", "CLK", "") in keys and ("Q", "RESET_B", "") in keys
+    for pin, rel, when in keys:
+        if pin == "CLK":           # the clock toggles only where D is the stored value
+            lits = set(when.split("&"))
+            assert ("D" in lits) == ("Q" in lits), when
+    q = lib["power"][("sg13g2_dfrbpq_1", "Q", "CLK", "")]
+    assert all(np.all(q[t][2] > 0) for t in ("rise_power", "fall_power"))
+    latch = libread.read(seq_sample / "tt" / "sg13g2_dlhq_1.lib")
+    assert {k[2] for k in latch["power"] if k[1] == "Q"} == {"D", "GATE"}
+    for f in (ff, seq_sample / "tt" / "sg13g2_dlhq_1.lib"):
+        rows, _ = CP.check_leakage(f, TT, tmp_path)
+        assert rows and all(r["ok"] for r in rows), [r for r in rows if not r["ok"]]
+    rows, _ = CP.check_power(ff, TT, tmp_path, n=1, nodes="needed")
+    assert {(r["pin"], r["related_pin"]) for r in rows} >= {("Q", "CLK"), ("Q", "RESET_B"), ("CLK", "")}
+    bad = [r for r in rows if not r["ok"]]
+    assert not bad, [r["detail"] for r in bad]

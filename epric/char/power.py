@@ -73,7 +73,7 @@ def leakage_job(sub, corner, pins, workdir: Path, netlist, includes: str = "") -
                 VDD=fmt(corner.vdd), TEMP=fmt(corner.temp), SECTION=corner.section, NETLIST=netlist,
                 PINPARAMS=(".param " + " ".join(f"vs_{p}=0" for p in pins)) if pins else "",
                 PINSOURCES="\n".join(f"Vpin_{p} {p} 0 {{vs_{p}}}" for p in pins) or "* (no pins)",
-                PORTS=" ".join(sub.ports), STATES="\n".join(blocks),
+                PORTS=" ".join(sub.ports), STATES="\n".join(blocks), NODESET="* (no stored state)",
                 INCLUDES=includes or "* (no other models)")
     j = Job(deck, Path(workdir) / "leakage.sp", f"cell {sub.name} leakage, {len(vecs)} states",
             [("s" + "".join(map(str, v))) if pins else "s" for v in vecs], 3)
@@ -239,4 +239,225 @@ def inpower_from(results, v, leak, ins, cell, n1) -> dict:
                 rise[a] = edge_energy(v, qd1, qs1, ql1, 0.0, window_leak(leak[lo][1], leak[hi][1], 0.0, ts1, t2))
                 fall[a] = edge_energy(v, qd2, qs2, ql2, 0.0, window_leak(leak[hi][1], leak[lo][1], t2, ts2, tend))
             out.setdefault(st.pin, []).append((st, {"rise_power": rise, "fall_power": fall}))
+    return out
+
+
+# ---- sequential cells (char/sequential.py) ---------------------------------------------------
+# Leakage per input vector and stored value; the clock-to-output and clear/preset decks' own
+# transients for their arcs' energy (a window per input edge); one deck per input pin for the edges
+# the stored value and the outputs do not follow (a flip-flop's clock with D at the stored value,
+# D while the clock is steady, a clear already applied).
+
+def seq_states(f) -> dict:
+    """{(input vector, IQ): switch-level node values} of every reachable, fully known state."""
+    out = {}
+    for vec in product((0, 1), repeat=len(f.inputs)):
+        for iq in (0, 1):
+            try:
+                out[(vec, iq)] = f.state_for(dict(zip(f.inputs, vec)), iq)
+            except EpricError:
+                continue
+    return out
+
+
+def seq_when(f, vec, iq) -> str:
+    """`when` over the inputs and the output that shows the stored value."""
+    return when_of(list(f.inputs) + [f.iq_out], tuple(vec) + (iq,))
+
+
+def seq_leakage_job(plan) -> Job:
+    """One deck: an operating point per reachable (inputs, stored value), the state picked by a
+    .nodeset of every node of the switch-level state (one parameter per node)."""
+    f, corner, v = plan.f, plan.corner, plan.corner.vdd
+    states = seq_states(f)
+    nodes = sorted({n for st in states.values() for n in st})
+    ns = {n: f"ns{k}" for k, n in enumerate(nodes)}
+    name = lambda n: n if n in f.outputs else f"xdut.{n}"
+    pins = list(f.inputs)
+    tag = lambda vec, iq: "s" + "".join(map(str, vec)) + f"q{iq}"
+    blocks = []
+    for (vec, iq), nd in sorted(states.items()):
+        alter = [f"alterparam vs_{p}={fmt(v) if x else 0}" for p, x in zip(pins, vec)]
+        alter += [f"alterparam {ns[n]}={fmt(v * nd[n])}" for n in nodes if nd.get(n) is not None]
+        blocks.append(fill(template("leakage_state.sp"), ID=tag(vec, iq), STATE=seq_when(f, vec, iq),
+                           SALTER="\n".join(alter),
+                           PINPOWER=" ".join(f"-{fmt(v)}*i(Vpin_{p})" for p, x in zip(pins, vec) if x) or "0"))
+    deck = fill(template("leakage.sp"), CELL=plan.sub.name, PINS=", ".join(pins) + f", stored {f.iq_out}",
+                CORNER=corner.name, VDD=fmt(v), TEMP=fmt(corner.temp), SECTION=corner.section,
+                NETLIST=plan.netlist,
+                PINPARAMS=".param " + " ".join([f"vs_{p}=0" for p in pins] + [f"{ns[n]}=0" for n in nodes]),
+                PINSOURCES="\n".join(f"Vpin_{p} {p} 0 {{vs_{p}}}" for p in pins), PORTS=" ".join(plan.sub.ports),
+                STATES="\n".join(blocks), INCLUDES="* (no other models)",
+                NODESET=".nodeset " + " ".join(f"v({name(n)})={{{ns[n]}}}" for n in nodes))
+    j = Job(deck, Path(plan.workdir) / "leakage.sp", f"cell {plan.cell} leakage, {len(states)} states",
+            [tag(*k) for k in sorted(states)], 3)
+    j.meta = ("seq_leakage", sorted(states))
+    j.weight = len(states)
+    return j
+
+
+def seq_leakage_from(res, plan) -> dict:
+    """{(vec, iq): (power the sources deliver, rail-mean power)} in W; the stored value checked on
+    the operating point's output."""
+    f, v = plan.f, plan.corner.vdd
+    out = {}
+    for vec, iq in res.job.meta[1]:
+        idd, iss, ppin = res.rows["s" + "".join(map(str, vec)) + f"q{iq}"]
+        out[(vec, iq)] = (-v * idd + ppin, v * (iss - idd) / 2)
+    return out
+
+
+def seq_leakage_groups(f, leak) -> tuple:
+    groups = [(seq_when(f, vec, iq), p[0]) for (vec, iq), p in sorted(leak.items())]
+    return groups, float(np.mean([p for _, p in groups]))
+
+
+def seq_segments(plan, sc, times: dict) -> list:
+    """[(t_from, (vec, iq))]: the cell's state from each move's 50 % crossing on (switch level)."""
+    from epric.char import seqlogic
+    f = plan.f
+    net = seqlogic.Net(plan.sub, f.inputs)
+    vec = dict(sc.vec0)
+    nodes = f.state_for(vec, sc.iq0)
+    segs = [(0.0, (tuple(vec[p] for p in f.inputs), sc.iq0))]
+    for m in sorted(sc.moves, key=lambda m: times[m.t50]):
+        vec[m.pin] = int(m.rising)
+        nodes = net.settle(tuple(vec[p] for p in f.inputs), nodes)
+        segs.append((times[m.t50], (tuple(vec[p] for p in f.inputs), f.stored(nodes))))
+    return segs
+
+
+def seq_window_leak(segs, leak, t_from, t_to) -> float:
+    """Leakage energy (rail mean) between t_from and t_to over the state segments."""
+    e = 0.0
+    for k, (t, st) in enumerate(segs):
+        t_end = segs[k + 1][0] if k + 1 < len(segs) else float("inf")
+        lo, hi = max(t, t_from), min(t_end, t_to)
+        if hi > lo:
+            if st not in leak:
+                raise EpricError(f"no leakage for state {st} (not a reachable switch-level state)")
+            e += leak[st][1] * (hi - lo)
+    return e
+
+
+def seq_meas(outs, bounds) -> tuple:
+    """meas lines and echo values integrating i(Vdd), i(Vss), i(Vload_<out>) over each window."""
+    lines, vals = [], []
+    for w in range(len(bounds) - 1):
+        a, b = fmt(bounds[w]), fmt(bounds[w + 1])
+        for src, tag in [("Vdd", "qd"), ("Vss", "qs")] + [(f"Vload_{o}", f"ql{k}") for k, o in enumerate(outs)]:
+            n = f"epm_{tag}w{w}"
+            lines += [f"let {n}=-1", f"meas tran {n} integ i({src}) from={a} to={b}"]
+            vals.append(f"$&{n}")
+    return lines, vals
+
+
+def seq_energies(row, v, outs, bounds, segs, leak) -> list:
+    """Internal energy of each window (J) from the charges at the end of an EPRIC row."""
+    k = 2 + len(outs)
+    nw = len(bounds) - 1
+    q = row[len(row) - k * nw:]
+    out = []
+    for w in range(nw):
+        qd, qs, *ql = q[w * k:(w + 1) * k]
+        out.append(edge_energy(v, qd, qs, sum(abs(x) for x in ql), 0.0,
+                               seq_window_leak(segs, leak, bounds[w], bounds[w + 1])))
+    return out
+
+
+def seq_masked(plan) -> list:
+    """[(pin, vec, iq)]: every reachable state (pin low) whose pin toggles 0 -> 1 -> 0 leave the
+    stored value and every output where they were (switch level)."""
+    from epric.char import seqlogic
+    f = plan.f
+    net = seqlogic.Net(plan.sub, f.inputs)
+    states = seq_states(f)
+    out = []
+    for (vec, iq), nodes in sorted(states.items()):
+        for i, p in enumerate(f.inputs):
+            if vec[i]:
+                continue
+            up = tuple(1 if k == i else x for k, x in enumerate(vec))
+            n1 = net.settle(up, nodes)
+            n2 = net.settle(vec, n1)
+            same = lambda n: f.stored(n) == iq and all(n.get(o) == nodes.get(o) for o in f.outputs)
+            if same(n1) and same(n2):
+                out.append((p, vec, iq))
+    return out
+
+
+def seq_inpower_jobs(plan) -> list:
+    """One deck per masked (pin, state): the pin rises at t0 and falls at t0+h, every index_1
+    transition; every output at its grid's mid load through its Vload; windows split at the start
+    of the falling edge."""
+    from epric.char import combinational as comb
+    from epric.char.sequential import Move, Scenario, T_EDGE0
+    f, v = plan.f, plan.corner.vdd
+    jobs = []
+    for pin, vec, iq in seq_masked(plan):
+        vec0 = dict(zip(f.inputs, vec))
+        sc = Scenario(vec0, iq, [Move(pin, True, "t0", "a"), Move(pin, False, "t0+h", "a")], f.iq_out, iq)
+        cl = {q: plan.grids[q][1][comb.CAP_POINT[1]] * plan.cu for q in f.outputs}
+        blocks, meta = [], {}
+        for a, x in enumerate(plan.i1):
+            slew = x * plan.tu
+            shp = waveform.shape(plan.wf, slew)
+            span = slew * waveform.span(shp)
+            t0 = T_EDGE0 + span
+            h = span + INP_SETTLE
+            tend = t0 + 2 * h
+            b1 = t0 + h - slew * waveform.offsets(shp, "fall", 0.5)
+            bounds = [0.0, b1, tend]
+            lines, vals = seq_meas(f.outputs, bounds)
+            lines += ["let epm_v1=-1", "let epm_v2=-1", f"meas tran epm_v1 find v({f.iq_out}) at={fmt(b1)}",
+                      f"meas tran epm_v2 find v({f.iq_out}) at={fmt(tend)}"]
+            alter = [f"alterparam sa={fmt(slew)}", f"alterparam sb={fmt(slew)}", f"alterparam t0={fmt(t0)}",
+                     f"alterparam h={fmt(h)}"] + [f"alterparam cl_{q}={fmt(cl[q])}" for q in f.outputs] + \
+                    [f"alterparam {k}" for k in plan._shape_params(slew, "a") + plan._shape_params(slew, "b")]
+            blocks.append(fill(template("seq_point.sp"), ID=f"{a}", WHAT=f"{pin} transition {fmt(slew)} s",
+                               ALTER="\n".join(alter), TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tend + 100e-12),
+                               TMAX=fmt(comb.ARC_TMAX), MEAS="\n".join(lines),
+                               VALUES=" ".join(["$&epm_v1", "$&epm_v2"] + vals)))
+            meta[f"{a}"] = (bounds, seq_segments(plan, sc, {"t0": t0, "t0+h": t0 + h}))
+        kp0 = plan._shape_params(plan.i1[0] * plan.tu, "a") + plan._shape_params(plan.i1[0] * plan.tu, "b")
+        deck = plan._deck(f"input energy of {pin} (outputs held)",
+                          f"{pin} rises then falls with every other input steady; the stored value and the "
+                          f"outputs stay; energy per window as in arc.sp (README \"Power\")", sc, blocks,
+                          seq_loads(f.outputs), "sa=100p sb=100p t0=1n h=5n " + " ".join(f"cl_{q}=10f" for q in f.outputs),
+                          kp0, comb.ARC_OPTIONS)
+        st = "".join(map(str, vec)) + f"q{iq}"
+        j = Job(deck, plan.workdir / f"inpower_{pin}_{st}.sp",
+                f"cell {plan.cell} pin {pin} input energy, state {seq_when(f, vec, iq)}",
+                [f"{a}" for a in range(len(plan.i1))], 2 + 2 * (2 + len(f.outputs)))
+        j.meta = ("seq_inpower", pin, vec, iq, meta)
+        j.weight = len(plan.i1) * len(plan.sub.devices)
+        jobs.append(j)
+    return jobs
+
+
+def seq_loads(outs) -> str:
+    """Each output's load behind a 0 V source whose current is the load's charge."""
+    return "\n".join(f"Vload_{q} {q} epric_load_{q} 0\nCl_{q} epric_load_{q} 0 {{cl_{q}}}" for q in outs)
+
+
+def seq_inpower_from(results, plan, leak) -> dict:
+    """{pin: [(when, {rise_power, fall_power: J per index_1})]} from the masked-input decks; the
+    stored value must be where it was after each edge."""
+    from epric.char import combinational as comb
+    f, v = plan.f, plan.corner.vdd
+    out = {}
+    for r in results:
+        _, pin, vec, iq, meta = r.job.meta
+        rise, fall = np.full(len(plan.i1), np.nan), np.full(len(plan.i1), np.nan)
+        for a in range(len(plan.i1)):
+            row = r.rows[f"{a}"]
+            for val in row[:2]:
+                if abs(val - v * iq) > comb.SETTLE_TOL * v:
+                    raise EpricError(f"cell {plan.cell} pin {pin} state {seq_when(f, vec, iq)} transition {a}: "
+                                     f"{f.iq_out} at {val:.4g} V, not held at {v * iq} V; deck {r.job.path}")
+            bounds, segs = meta[f"{a}"]
+            rise[a], fall[a] = seq_energies(row, v, f.outputs, bounds, segs, leak)
+        side = [(p, x) for p, x in zip(f.inputs, vec) if p != pin] + [(f.iq_out, iq)]
+        when = " * ".join(p if x else f"!{p}" for p, x in side)
+        out.setdefault(pin, []).append((when, {"rise_power": rise, "fall_power": fall}))
     return out

@@ -37,11 +37,11 @@ import numpy as np
 
 from epric import EpricError, kit
 from epric.char import combinational as comb
-from epric.char import logic, seqlogic, waveform
+from epric.char import logic, power, seqlogic, waveform
 from epric.spice.run import Job, fill, fmt, template
 from epric.units import cap_unit, time_unit
 
-SEQ_VERSION = "3"            # bump when a sequential deck or the method changes (cache key)
+SEQ_VERSION = "4"            # bump when a sequential deck or the method changes (cache key)
 PUSHOUT = ("pct", 0.10)      # ("pct", f): delay <= (1+f) x reference; ("ps", s): <= reference + s
 GLITCH = 0.10                # output excursion allowed where the correct outcome does not move it (x VDD)
 RESOLUTION = 1e-12           # bracket width at which a constraint search stops
@@ -136,6 +136,8 @@ class Plan(comb.Plan):
             by_pin.setdefault(st.pin, []).append(st)
         self.cap_jobs = [comb.cap_jobs(sub, corner, h, sts, self.i1, self.i2, self.workdir, self.netlist, self.wf)
                          for sts in by_pin.values()]
+        # power (char/power.py): leakage per (inputs, stored value), edges the outputs do not follow
+        self.power_jobs = [power.seq_leakage_job(self)] + power.seq_inpower_jobs(self)
         self.extra_jobs = self.more_jobs()
 
     # ---- what is measured ---------------------------------------------------------------------
@@ -366,6 +368,7 @@ class Plan(comb.Plan):
         size = -(-len(pts) // nd)
         jobs = []
         o = out
+        energy = {}           # per point: window bounds and state segments (power)
         rises = (sc.iq0 == 0) == (self.f.out_fn[o] == "IQ") if self.f.kind != "clock_gate" else True
         e1, e2 = ("rise", "fall") if rises else ("fall", "rise")
         ed = "rise" if sc.trig[1] else "fall"
@@ -398,13 +401,19 @@ class Plan(comb.Plan):
                              f"targ v({o}) val={w[e2][1]} td={td} {e2}=1",
                              f"meas tran epm_v2 find v({o}) at={fmt(tstop - 50e-12)}"]
                     vals += ["$&epm_d2", "$&epm_s2", "$&epm_v2"]
+                # energy of each input edge's window (arc.sp's convention, char/power.py)
+                bounds, segs = self._energy_windows(sc, slew, dslew, t0, h, tstop - 50e-12)
+                em, ev = power.seq_meas(self.outs, bounds)
+                meas += em
+                vals += ev
+                energy[f"{a}_{b}"] = (bounds, segs)
                 blocks.append(fill(ptext, ID=f"{a}_{b}", WHAT=f"{related} transition {fmt(slew)} s, load "
                                    + ", ".join(f"{q} {fmt(c)} F" for q, c in cl.items()),
                                    ALTER="\n".join(alter), TSTEP=fmt(comb.ARC_TSTEP), TSTOP=fmt(tstop),
                                    TMAX=fmt(comb.ARC_TMAX), MEAS="\n".join(meas), VALUES=" ".join(vals)))
             slew0 = self.i1[part[0][0]] * self.tu
             kp0 = self._shape_params(slew0, "a") + self._shape_params(dslew, "b")
-            loads = "\n".join(f"Cl_{q} {q} 0 {{cl_{q}}}" for q in self.outs)
+            loads = power.seq_loads(self.outs)
             params = "sa=100p sb=100p t0=1n h=5n " + " ".join(f"cl_{q}=10f" for q in self.outs)
             method = (f"Delay 50 % of {related} to 50 % of {o}, transition 20 %-80 % of {o}; {o} loaded with its "
                       f"grid's load, every other output with its grid's smallest.")
@@ -412,11 +421,27 @@ class Plan(comb.Plan):
                               comb.ARC_OPTIONS)
             j = Job(deck, self.workdir / f"{name}_{o}_{c0 // size}.sp",
                     f"cell {self.cell} {name} -> {o} points {part[0]}..{part[-1]} (index_1 i, index_2 j)",
-                    [f"{a}_{b}" for a, b in part], 3 * (2 if n_edges > 1 else 1))
+                    [f"{a}_{b}" for a, b in part], 3 * (2 if n_edges > 1 else 1)
+                    + len(sc.moves) * (2 + len(self.outs)))
             j.meta = ("delay", name, part, sc, n_edges, o, (e1, e2))
+            j.energy = {k: energy[k] for k in j.expect}
             j.weight = 2 * n_edges * len(part) * len(self.sub.devices)
             jobs.append(j)
         return jobs
+
+    def _energy_windows(self, sc: Scenario, sa, sb, t0, h, tend):
+        """Window bounds (each input edge's start; 0 and tend at the ends) and the state segments
+        (from each edge's 50 % crossing) of a delay deck point, for its energies."""
+        times = {}
+        starts = []
+        for m in sc.moves:
+            t50 = float(eval(m.t50, {"__builtins__": {}}, {"t0": t0, "h": h}))
+            times[m.t50] = t50
+            s = sa if m.tag == "a" else sb
+            e = "rise" if m.rising else "fall"
+            starts.append(t50 - (s / 1.2 if m.ramp else s * waveform.offsets(waveform.shape(self.wf, s), e, 0.5)))
+        bounds = [0.0] + sorted(starts)[1:] + [tend]
+        return bounds, power.seq_segments(self, sc, times)
 
     # -- constraint searches
     def _cscenario(self, s: CSpec, side: dict) -> Scenario:
@@ -772,7 +797,7 @@ class Plan(comb.Plan):
 
     @property
     def jobs(self):
-        return self.arc_jobs + self.cap_jobs + self.seq_jobs
+        return self.arc_jobs + self.cap_jobs + list(self.power_jobs) + self.seq_jobs
 
     @property
     def points(self) -> int:
@@ -799,10 +824,13 @@ class Plan(comb.Plan):
         atomic_write(Path(dst).with_suffix(".search.json"), json.dumps(side, indent=1))
 
     def finish(self, res):
-        na, nc = len(self.arc_jobs), len(self.cap_jobs)
+        na, nc, npw = len(self.arc_jobs), len(self.cap_jobs), len(self.power_jobs)
         self.at_floor = []
-        ares, cres, sres = res[:na], res[na:na + nc], res[na + nc:]
+        ares, cres, pres, sres = res[:na], res[na:na + nc], res[na + nc:na + nc + npw], res[na + nc + npw:]
         m = SeqModel(self.cell, self.f, self.key)
+        leak = power.seq_leakage_from(pres[0], self)
+        m.leakage, m.cell_leakage = power.seq_leakage_groups(self.f, leak)
+        m.inpower = power.seq_inpower_from(pres[1:], self, leak)
         # combinational arcs (latch transparency, gate clock)
         per_state = comb._collect_arc(ares, self.i1, self.i2, self.corner, self.cell)
         for arc in self.arcs:
@@ -823,13 +851,15 @@ class Plan(comb.Plan):
             m.pincap[p] = {"rise": float(a[:, 0].mean()), "fall": float(a[:, 1].mean()),
                            "rise_range": (float(a[:, 0].min()), float(a[:, 0].max())),
                            "fall_range": (float(a[:, 1].min()), float(a[:, 1].max()))}
-        delays, searches = {}, {}
+        delays, searches, energies = {}, {}, {}
         for r in sres:
             kind = r.job.meta[0]
             if kind == "delay":
                 self._collect_delay(r, delays)
+                self._collect_energy(r, energies, leak)
             else:
                 self._collect_search(r, searches, m)
+        self._power_groups(m, ares, energies, leak)
         f = self.f
         edge_tt = ("rising_edge" if f.active else "falling_edge")
         for name, per_out in delays.items():
@@ -880,6 +910,50 @@ class Plan(comb.Plan):
                 for tn, val in ((f"cell_{e}", d), (f"{e}_transition", s)):
                     t.setdefault(tn, np.full((len(i1), len(i2)), np.nan))[a, b] = val
 
+    def _collect_energy(self, r, energies, leak):
+        """Internal energy of the output edges of a delay deck (first and last window), shared
+        evenly by the outputs that switch with the stored value (OpenSTA counts each output's
+        toggles with its own group)."""
+        _, name, part, sc, n_edges, o, (e1, e2) = r.job.meta
+        v = self.corner.vdd
+        share = sum(1 for q in self.outs if self.f.out_fn.get(q) in ("IQ", "IQN")) or 1
+        t = energies.setdefault(name, {}).setdefault(o, {})
+        i1, i2, _ = self.grids[o]
+        for a, b in part:
+            bounds, segs = r.job.energy[f"{a}_{b}"]
+            ws = power.seq_energies(r.rows[f"{a}_{b}"], v, self.outs, bounds, segs, leak)
+            for e, w in ((e1, ws[0]),) + (((e2, ws[-1]),) if n_edges > 1 else ()):
+                t.setdefault(f"{e}_power", np.full((len(i1), len(i2)), np.nan))[a, b] = w / share
+
+    def _power_groups(self, m, ares, energies, leak):
+        """internal_power of the outputs: per clock-to-output `when` (the default the mean), per
+        clear/preset pin (the mean over the clock level), the combinational arcs' from their decks."""
+        f = self.f
+        by_vec = {}
+        for (vec, iq), pw in leak.items():
+            by_vec.setdefault(vec, []).append(pw)
+        lv = {vec: tuple(np.mean(x, axis=0)) for vec, x in by_vec.items()}
+        share = sum(1 for q in self.outs if f.out_fn.get(q) in ("IQ", "IQN")) or 1
+        for st, tabs in comb._collect_energy(ares, self.i1, self.i2, self.corner.vdd, lv, list(self.ins),
+                                             0.0).items():
+            m.power_groups.setdefault(st.out, []).append((st.pin, "", {t: x / share for t, x in tabs.items()}))
+        for o in self.outs:
+            clk = []
+            for k, (p, side, when, _) in enumerate(self.edge_states):
+                tabs = energies.get(f"edge_{p}" + (f"_{k}" if when else ""), {}).get(o)
+                if tabs:
+                    clk.append((when, tabs))
+            for when, tabs in clk:
+                m.power_groups.setdefault(o, []).append((f.clock, when, tabs))
+            if len(clk) > 1 and all(w for w, _ in clk):
+                m.power_groups[o].append((f.clock, "", {t: np.mean([x[t] for _, x in clk], axis=0)
+                                                        for t in clk[0][1]}))
+            for a in f.asyncs:
+                lvl = [energies[f"async_{a}_{c}"][o] for c in (0, 1) if o in energies.get(f"async_{a}_{c}", {})]
+                if lvl:
+                    m.power_groups.setdefault(o, []).append(
+                        (a, "", {t: np.mean([x[t] for x in lvl], axis=0) for t in lvl[0]}))
+
     def _collect_search(self, r, searches, m):
         _, s, si, part, tmpl, g1, g2 = r.job.meta
         key = (s.pin, s.related, s.ttype)
@@ -916,6 +990,10 @@ class SeqModel:
     stats: dict = field(default_factory=dict)
     search_stats: list = field(default_factory=list)
     grids: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)       # [(when, W)] per (inputs, stored value)
+    cell_leakage: float | None = None
+    inpower: dict = field(default_factory=dict)       # input pin -> [(when, {rise_power, fall_power})]
+    power_groups: dict = field(default_factory=dict)  # output -> [(related_pin, when, {rise_power, fall_power})]
 
     def add_arc(self, out, related, ttype, sense, when, sdf, tabs, grid):
         self.groups.setdefault(out, []).append({"related_pin": related, "timing_type": ttype,

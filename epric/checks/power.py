@@ -150,11 +150,15 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
     names = sorted({k[0] for k in lib["power"]})
     plans = _plans(lib_path, corner, workdir, names)
     arcs, ins, enables = {}, {}, {}   # (cell, out, related) -> (arc, points); (cell, pin, when) -> (InState, slews)
+    seqg = {}                         # a sequential cell's group key -> (kind, [(spec key stem, ...)], points)
     specs = {}            # (cell, tag) -> arguments of one independent deck
     node_keys = {}        # a group's (cell, pin, related[, when]) -> the spec keys of its grid nodes
     for c, plan in plans.items():
         i1, i2 = plan.i1, plan.i2
         tu_, cu_ = plan_tu(plan), plan_cu(plan)
+        if hasattr(plan, "edge_states"):
+            _seq_specs(plan, c, n, specs, node_keys, seqg)
+            continue
         for arc in plan.arcs:
             pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{arc.pin}/power")
             at = {f"h{k}": pt for k, pt in enumerate(pts)} | H.node_points(i1, i2, pts)
@@ -198,10 +202,11 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
         if not keys:
             return
         js = {key: (_enable_job(*specs[key][1:], workdir, key[1]) if specs[key][0] == "enable" else
+                    _seq_job(*specs[key][1:], workdir, key[1]) if specs[key][0] == "seq" else
                     _job(*specs[key][:6], specs[key][0].wf, workdir, key[1], *specs[key][6:]))
               for key in keys}
         run_jobs(list(js.values()), workers, label="power held-out")
-        sims["charges"].update({k: _charges(j) for k, j in js.items()})
+        sims["charges"].update({k: (_seq_charges(j) if j.meta.get("seq") else _charges(j)) for k, j in js.items()})
         states = {(k[0], w) for k, j in js.items() for w in j.meta["states"]} - set(sims["leak"])
         if states:
             sims["leak"].update(dc_leakage(states, corner, workdir, workers))
@@ -211,25 +216,28 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
         sims = {"n": n, "charges": {}, "leak": {}}
         nodeset = {k for ks in node_keys.values() for k in ks}
         simulate([k for k in specs if nodes == "all" or k not in nodeset])
-    rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables)
+    rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables, seqg)
     need = [k for r in rows if r["ok"] is False
             for g in ((r["cell"], r["pin"], r["related_pin"]), (r["cell"], r["pin"], r["related_pin"], r["when"]))
             for k in node_keys.get(g, []) if k not in sims["charges"]]
     if need:                                  # the grid reason needs the nodes around these points
         simulate(need)
-        rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables)
+        rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables, seqg)
     return rows, sims
 
 
-def _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables):
+def _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables, seqg):
     """Rows of check_power from the simulated charges (nodes missing: the grid reason cannot hold)."""
-    sims_e = {k: _energies(s, k[0], sims["leak"]) for k, s in sims["charges"].items()}
+    sims_e = {k: (_seq_energies(s, k[0], sims["leak"], plans[k[0]].f) if s.get("seq") else
+                  _energies(s, k[0], sims["leak"])) for k, s in sims["charges"].items()}
     e_res = corner.vdd * CHGTOL / H.TABLE_BOUND
     rows = []
     for key, tabs in sorted(lib["power"].items()):
         c, pin, rel, when = key
         base = {"cell": c, "pin": pin, "related_pin": rel, "when": when}
-        if rel and (c, pin, rel) in arcs:
+        if key in seqg:
+            rows += _judge_seq(base, tabs, seqg[key], sims_e, plans[c], tu, cu, eu, e_res)
+        elif rel and (c, pin, rel) in arcs:
             arc, pts = arcs[(c, pin, rel)]
             states = H.states_of(arc, when)      # a group may cover several states (state_groups)
             i1, i2 = plans[c].i1, plans[c].i2
@@ -326,10 +334,21 @@ def dc_leakage(states, corner, workdir, workers=None) -> dict:
     """{(cell, normalised when): (power the sources deliver, rail mean vdd*(I_VDD+I_VSS)/2)} in W
     from one plain DC deck per state (templates/leakage_check.sp)."""
     jobs = {}
+    seqf = {}
     for c, w in sorted(states):
         sub = kit.get_cell(c)
         lits = [x for x in w.split("&") if x]
         side = [(x.lstrip("!"), 0 if x.startswith("!") else 1) for x in lits]
+        nodeset = "* (no stored state)"
+        if kinds.classify(sub).kind == "sequential":      # the stored value is the output's literal
+            from epric.char import seqlogic
+            f = seqf.setdefault(c, seqlogic.analyse(sub))
+            d = dict(side)
+            iq = d.pop(f.iq_out)
+            side = [(p, d[p]) for p in f.inputs]
+            nd = f.state_for(d, iq)
+            nodeset = ".nodeset " + " ".join(f"v({n if n in f.outputs else 'xdut.' + n})={fmt(corner.vdd * x)}"
+                                             for n, x in sorted(nd.items()) if x is not None)
         hi = [p for p, v in side if v]
         deck = fill(template("leakage_check.sp"), CELL=c, STATE=w or "-", CORNER=corner.name,
                     VDD=fmt(corner.vdd), TEMP=fmt(corner.temp), SECTION=corner.section,
@@ -338,7 +357,7 @@ def dc_leakage(states, corner, workdir, workers=None) -> dict:
                     PINSOURCES="\n".join(f"Vpin_{p} {p} 0 {fmt(corner.vdd) if v else 0}" for p, v in side)
                     or "* (no pins)", PORTS=" ".join(sub.ports),
                     PINMEAS="\n".join(f".meas dc ip_{p.lower()} find i(Vpin_{p}) at=0"
-                                      for p in hi) or "* (no pin held high)")
+                                      for p in hi) or "* (no pin held high)", NODESET=nodeset)
         j = Job(deck, Path(workdir) / c / f"lk_{w.replace('&', '_').replace('!', 'n') or 'all'}.sp",
                 f"leakage check of cell {c} state '{w or '-'}'", [], 0)
         j.meta = (c, w, hi)
@@ -468,3 +487,229 @@ def _record(name, target, expected, rows):
             "exceeds_bound_x": max((abs(x["worst"]) / BOUND for x in bad), default=None),
             "details": [f"{x['cell']} {x['pin']} {x['related_pin'] or '-'} {x['when'] or '-'} {x['table']}: {x['detail']}"
                         for x in bad][:6]}
+
+
+# ---- sequential cells: held-out energies (plain decks replaying the characterisation's scenarios) ----
+
+def _seq_job(plan, kind, sc, sa, sb, loads, workdir, tag):
+    """A plain deck of one scenario of a sequential cell (char/sequential.py's Scenario): `sa` the
+    measured transition (moves tagged 'a'), `sb` the others'; the windows and their lengths as the
+    characterisation's: kind 'edge' (clock-to-output, sequential._delay_jobs), 'async' (clear or
+    preset), 'toggle' (a pin rising then falling: an output following it, char/power.py's input
+    decks otherwise)."""
+    from epric.char import combinational as comb
+    from epric.char.sequential import T_EDGE0
+    corner, v, f = plan.corner, plan.corner.vdd, plan.f
+    shp = lambda s: waveform.shape(plan.wf, s)
+    span = sa * waveform.span(shp(sa))
+    t0 = T_EDGE0 + span
+    o = sc.out
+    settle = comb.settle_time(loads[o], plan.grids[o][2] * plan.cu)
+    if kind == "masked":
+        h, tend = span + P.INP_SETTLE, t0 + 2 * (span + P.INP_SETTLE)
+    elif kind == "toggle":
+        h = span + settle
+        tend = t0 + 2 * h
+    else:
+        h = span + settle
+        tend = t0 + (3 * h if kind == "edge" else h) + 50e-12
+    times = {m.t50: float(eval(m.t50, {"__builtins__": {}}, {"t0": t0, "h": h})) for m in sc.moves}
+    srcs = []
+    for p in f.inputs:
+        ms = sorted([m for m in sc.moves if m.pin == p], key=lambda m: times[m.t50])
+        lv = sc.vec0[p]
+        pts = [f"0 {fmt(v * lv)}"]
+        for m in ms:
+            s = sa if m.tag == "a" else sb
+            e = "rise" if m.rising else "fall"
+            if m.ramp:
+                pts += [f"{fmt(times[m.t50] - s / 1.2)} {fmt(v * (1 - m.rising))}",
+                        f"{fmt(times[m.t50] + s / 1.2)} {fmt(v * m.rising)}"]
+            else:
+                start = times[m.t50] - s * waveform.offsets(shp(s), e, 0.5)
+                pts += waveform.edge_points(shp(s), e, fmt(start), fmt(s), fmt(v))
+        srcs.append(f"V{p} {p} 0 PWL({' '.join(pts)})")
+    bounds, segs = plan._energy_windows(sc, sa, sb, t0, h, tend)
+    meas = []
+    for w in range(len(bounds) - 1):
+        a, b = fmt(bounds[w]), fmt(bounds[w + 1])
+        meas += [f".meas tran qd{w} integ i(Vdd) from={a} to={b}", f".meas tran qs{w} integ i(Vss) from={a} to={b}"]
+        meas += [f".meas tran ql{w}_{k} integ i(Vload_{q}) from={a} to={b}" for k, q in enumerate(f.outputs)]
+    meas += [f".meas tran vend find v({o}) at={fmt(tend)}"]
+    deck = fill(template("power_seq_check.sp"), CELL=plan.cell, WHAT=tag, CORNER=corner.name, SLEW=fmt(sa),
+                SECTION=corner.section, NETLIST=plan.netlist, TEMP=fmt(corner.temp), VDD=fmt(v),
+                SOURCES="\n".join(srcs), PORTS=" ".join(plan.sub.ports),
+                LOADS="\n".join(f"Vload_{q} {q} epric_load_{q} 0\nCl_{q} epric_load_{q} 0 {fmt(loads[q])}"
+                                for q in f.outputs),
+                IC=plan._ic(sc.vec0, sc.iq0), TSTOP=fmt(tend + 50e-12), TMAX=fmt(min(sa / 12, H.TMAX)),
+                MEAS="\n".join(meas))
+    j = Job(deck, Path(workdir) / plan.cell / f"pws_{tag}.sp", f"power held-out {tag} of cell {plan.cell}", [], 0)
+    last = f.state_for(dict(zip(f.inputs, segs[-1][1][0])), segs[-1][1][1])     # the output's final level
+    j.meta = {"seq": True, "bounds": bounds, "vdd": v, "outs": list(f.outputs), "expect": v * (last.get(o) or 0),
+              "segs": segs, "states": sorted({libread.norm_when(P.seq_when(f, vec, iq)) for _, (vec, iq) in segs})}
+    return j
+
+
+def _seq_charges(j):
+    m = H.parse_meas(j.path.with_suffix(".log").read_text())
+    nw = len(j.meta["bounds"]) - 1
+    need = [f"q{x}{w}" for w in range(nw) for x in "ds"] + \
+           [f"ql{w}_{k}" for w in range(nw) for k in range(len(j.meta["outs"]))] + ["vend"]
+    miss = [k for k in need if k not in m]
+    if miss:
+        raise EpricError(f"{j.context}: measure(s) {miss[:4]} failed; deck {j.path}")
+    return {**{k: m[k] for k in need}, **j.meta}
+
+
+def _seq_energies(s, cell, leak, f):
+    """Energy of each window (J); leakage per state from the independent DC points."""
+    v, b = s["vdd"], s["bounds"]
+    lk = {st: leak[(cell, libread.norm_when(P.seq_when(f, *st)))] for _, st in s["segs"]}
+    out = []
+    for w in range(len(b) - 1):
+        ql = sum(abs(s[f"ql{w}_{k}"]) for k in range(len(s["outs"])))
+        out.append(P.edge_energy(v, s[f"qd{w}"], s[f"qs{w}"], ql, 0.0, P.seq_window_leak(s["segs"], lk, b[w], b[w + 1])))
+    if abs(s["vend"] - s["expect"]) > 0.02 * v:
+        raise EpricError(f"held-out energy of {cell}: output at {s['vend']:.3f} V at the end, expected {s['expect']:.3f} V")
+    return out
+
+
+def _seq_specs(plan, c, n, specs, node_keys, seqg):
+    """Held-out specs of a sequential cell's power groups: clock-to-output per `when` (and the
+    default, their mean), clear/preset (mean over the clock level), combinational arcs (a latch's
+    data, a gate's clock), and the input edges the outputs do not follow."""
+    from dataclasses import replace
+    from epric.char.sequential import DATA_SLEW_INDEX, Move, Scenario
+    f, tu, cu = plan.f, plan.tu, plan.cu
+    dslew = plan.i1[DATA_SLEW_INDEX] * tu
+    share = sum(1 for q in plan.outs if f.out_fn.get(q) in ("IQ", "IQN")) or 1
+
+    def loads(o, load):
+        return {q: (load * cu if q == o else plan.grids[q][1][0] * cu) for q in plan.outs}
+
+    def add(gkey, kind, stems_scs, o, pts_at, rel_pin):
+        """stems_scs: [(stem, scenario, spec kind)] averaged into one group."""
+        for stem, sc, sk in stems_scs:
+            for t, (slew, load) in pts_at.items():
+                key = (c, f"{stem}_{t}")
+                specs[key] = ("seq", plan, sk, replace(sc, out=o), slew * tu, dslew, loads(o, load))
+                if not t.startswith("h"):
+                    node_keys.setdefault(gkey[:3], []).append(key)
+                    node_keys.setdefault(gkey, []).append(key)
+        seqg[gkey] = (kind, [(stem, sc) for stem, sc, _ in stems_scs], o, pts_at, share)
+
+    edge = []
+    for k, (p, side, when, _) in enumerate(plan.edge_states):
+        edge.append((f"seqe{k}", plan._edge_scenario(p, side, 1), "edge", when))
+    for o in plan.outs:
+        i1, i2, _ = plan.grids[o]
+        pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{f.clock}/{o}/power")
+        at = {f"h{k}": (pt.slew, pt.load) for k, pt in enumerate(pts)} | \
+             {t: (pt.slew, pt.load) for t, pt in H.node_points(i1, i2, pts).items()}
+        for stem, sc, sk, when in edge:
+            add((c, o, f.clock, libread.norm_when(when)), "edge", [(f"{stem}_{o}", sc, sk)], o, at, f.clock)
+        if len(edge) > 1:
+            seqg[(c, o, f.clock, "")] = ("edge", [(f"{stem}_{o}", sc) for stem, sc, _, _ in edge], o, at, share)
+        for a in f.asyncs:
+            pts_a = H.heldout_points(i1, i2, n=n, salt=f"{c}/{a}/{o}/power")
+            at_a = {f"h{k}": (pt.slew, pt.load) for k, pt in enumerate(pts_a)} | \
+                   {t: (pt.slew, pt.load) for t, pt in H.node_points(i1, i2, pts_a).items()}
+            add((c, o, a, ""), "async", [(f"seqa_{a}{clk}_{o}", plan._async_scenario(a, clk), "async")
+                                         for clk in (0, 1)], o, at_a, a)
+    for arc in plan.arcs:                                   # combinational arcs of the cell
+        st = arc.states[0]
+        vec0 = {**dict(st.side), st.pin: 0}
+        iq0 = next(x for x in (0, 1) if _reachable(f, vec0, x))
+        sc = Scenario(vec0, iq0, [Move(st.pin, True, "t0", "a"), Move(st.pin, False, "t0+h", "a")], st.out, iq0)
+        i1, i2, _ = plan.grids[st.out]
+        pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{st.pin}/{st.out}/power")
+        at = {f"h{k}": (pt.slew, pt.load) for k, pt in enumerate(pts)} | \
+             {t: (pt.slew, pt.load) for t, pt in H.node_points(i1, i2, pts).items()}
+        add((c, st.out, st.pin, ""), "toggle", [(f"seqc_{st.pin}_{st.out}", sc, "toggle")], st.out, at, st.pin)
+    from epric.char.combinational import CAP_POINT
+    for pin, vec, iq in P.seq_masked(plan):
+        vec0 = dict(zip(f.inputs, vec))
+        sc = Scenario(vec0, iq, [Move(pin, True, "t0", "a"), Move(pin, False, "t0+h", "a")], f.iq_out, iq)
+        xs = _input_points(plan.i1, n, f"{c}/{pin}/{vec}{iq}/power")
+        at = {f"h{k}": (x, None) for k, x in enumerate(xs)}
+        for x in xs:
+            k = int(np.searchsorted(plan.i1, x)) - 1
+            at |= {f"n{k}": (plan.i1[k], None), f"n{k + 1}": (plan.i1[k + 1], None)}
+        mid = {q: plan.grids[q][1][CAP_POINT[1]] for q in plan.outs}
+        when = " * ".join(p if x else f"!{p}" for p, x in zip(f.inputs, vec) if p != pin) + \
+            (" * " if len(f.inputs) > 1 else "") + (f.iq_out if iq else f"!{f.iq_out}")
+        gkey = (c, pin, "", libread.norm_when(when))
+        stem = f"seqm_{pin}_{''.join(map(str, vec))}q{iq}"
+        for t, (x, _) in at.items():
+            key = (c, f"{stem}_{t}")
+            specs[key] = ("seq", plan, "masked", sc, x * tu, dslew, {q: mid[q] * cu for q in plan.outs})
+            if not t.startswith("h"):
+                node_keys.setdefault(gkey, []).append(key)
+        seqg[gkey] = ("masked", [(stem, sc)], f.iq_out, at, 1)
+
+
+def _reachable(f, vec, iq) -> bool:
+    try:
+        f.state_for(vec, iq)
+        return True
+    except EpricError:
+        return False
+
+
+def _judge_seq(base, tabs, g, sims_e, plan, tu, cu, eu, e_res) -> list:
+    """Rows of one sequential-cell group (see _seq_specs)."""
+    kind, stems, o, at, share = g
+    f = plan.f
+    c = base["cell"]
+    held = sorted(t for t in at if t.startswith("h"))
+
+    def energy(stem, sc, t, table):
+        w = sims_e.get((c, f"{stem}_{t}"))
+        if w is None:
+            return np.nan
+        if kind == "masked":
+            return w[0] if table == "rise_power" else w[-1]
+        if kind == "async":
+            return w[0] / share
+        if kind == "toggle":                     # the output's own edge in window 1 or 2
+            rises_first = _out_rises_first(plan, sc)
+            return (w[0] if (table == "rise_power") == rises_first else w[-1]) / share
+        rises = (sc.iq0 == 0) == (f.out_fn[o] == "IQ")     # an edge group: e1 in window 1, e2 last
+        return (w[0] if (table == "rise_power") == rises else w[-1]) / share
+
+    rows = []
+    for tn in ("rise_power", "fall_power"):
+        if tn not in tabs:
+            continue
+        val = lambda t: float(np.mean([energy(stem, sc, t, tn) for stem, sc in stems]))
+        ref = [val(t) for t in held]
+        if kind == "masked":
+            i1t, _, v = tabs[tn]
+            xs = [at[t][0] for t in held]
+            model = [float(np.interp(x, i1t / tu, v.reshape(-1))) for x in xs]
+            node = []
+            for x in xs:
+                k = int(np.searchsorted(plan.i1, x)) - 1
+                u = (x - plan.i1[k]) / (plan.i1[k + 1] - plan.i1[k])
+                node.append((1 - u) * val(f"n{k}") + u * val(f"n{k + 1}"))
+            rows.append(_row(base, tn, model, ref, node, v, [(x, None) for x in xs], e_res))
+            continue
+        i1, i2, _ = plan.grids[o]
+        nodes = np.array([[val(f"n{a}_{b}") if f"n{a}_{b}" in at else np.nan for b in range(len(i2))]
+                          for a in range(len(i1))])
+        pts = [at[t] for t in held]
+        model = [libread.interp((tabs[tn][0] / tu, tabs[tn][1] / cu, tabs[tn][2] / eu), s, l) * eu for s, l in pts]
+        node = [libread.interp((np.array(i1), np.array(i2), nodes), s, l) for s, l in pts]
+        rows.append(_row(base, tn, model, ref, node, tabs[tn][2], pts, e_res))
+    return rows
+
+
+def _out_rises_first(plan, sc) -> bool:
+    """A combinational arc of a sequential cell: does its output rise on the pin's rising edge?"""
+    from epric.char import seqlogic
+    net = seqlogic.Net(plan.sub, plan.f.inputs)
+    n0 = plan.f.state_for(sc.vec0, sc.iq0)
+    up = dict(sc.vec0)
+    up[sc.moves[0].pin] = 1
+    n1 = net.settle(tuple(up[p] for p in plan.f.inputs), n0)
+    return (n1.get(sc.out) or 0) > (n0.get(sc.out) or 0)

@@ -48,6 +48,7 @@ def load(path: Path, cells=None) -> dict:
         out["leakage"] = {k: v * pu for k, v in lib["leakage"].items()}
         out["cell_leakage"] = {k: v * pu for k, v in lib["cell_leakage"].items()}
         out["three_state"] = lib["three_state"]
+        out["clock_pins"] = lib["clock_pins"]
         out["out_cap"] = {k: c * cu for k, c in lib["out_cap"].items()}
         out["vdd"] = float(hdr["nom_voltage"]) * voltage_unit(hdr["voltage_unit"]) if "nom_voltage" in hdr else None
     return out
@@ -322,7 +323,9 @@ def pair_power(A: dict, B: dict, name_a: str, name_b: str, add_own_cap: bool = F
                 vb = sum(np.array([[libread.interp(tb[t], x1, x2) for x2 in i2] for x1 in i1])
                          for t in libread.POWER_TABLES)
                 va0, vb0 = va, vb
-                extra = _input_default(PB, g[0], g[2], i1)
+                # a clock's input group is its own events' energy (the kit's flip-flop arcs carry the
+                # whole clock-to-output event: dfrbpq_1 CLK->Q within 5 % of epric's as written)
+                extra = None if g[::2] in B.get("clock_pins", set()) else _input_default(PB, g[0], g[2], i1)
                 if extra is not None:
                     vb = vb + extra[:, None]
                 own = A.get("out_cap", {}).get(g[:2]) if add_own_cap else None

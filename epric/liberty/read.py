@@ -51,7 +51,8 @@ def read(path: Path, cells=None) -> dict:
     except Exception as e:  # the parser's own errors carry no file name
         raise EpricError(f"{path}: not readable as Liberty ({e})")
     out = {"arcs": {}, "pins": {}, "sense": {}, "function": {}, "sdf_cond": {}, "power": {}, "leakage": {},
-           "cell_leakage": {}, "three_state": {}, "out_cap": {}, "constraints": {}, "seq": {}}
+           "cell_leakage": {}, "three_state": {}, "out_cap": {}, "constraints": {}, "seq": {},
+           "clock_pins": set()}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
         if cells and cname not in cells:
@@ -81,6 +82,8 @@ def read(path: Path, cells=None) -> dict:
                                                ("capacitance", "rise_capacitance", "fall_capacitance")
                                                if pin[k] is not None}
                 _constraints(out["constraints"], cname, pname, pin)
+                if str(pin["clock"]).strip('"') == "true":
+                    out["clock_pins"].add((cname, pname))
                 continue
             if pin["function"] is not None:
                 out["function"][(cname, pname)] = str(pin["function"]).strip('"')

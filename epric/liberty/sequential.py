@@ -8,7 +8,7 @@ from itertools import product
 import numpy as np
 
 from epric.liberty import write as W
-from epric.units import cap_unit, time_unit
+from epric.units import cap_unit, energy_unit, time_unit
 
 
 def _values_1d(name, template, i1, arr, scale, ind):
@@ -57,9 +57,11 @@ def cell_text(m, info) -> str:
     h = info["header"]
     tu, cu = time_unit(h["time_unit"]), cap_unit(h["capacitive_load_unit"])
     tmpl = W._template_name(info)
+    ptmpl, itmpl = W._power_templates(info)
+    eu = energy_unit(h)
     f = m.f
     ind, p = "  ", "      "
-    out = W._cell_head(m, ind)
+    out = W._cell_head(m, ind, info)
     if f.kind == "clock_gate":
         out.append(f'{ind}  clock_gating_integrated_cell : "{gate_kind(f)}";')
     out += state_group(f, ind + "  ")
@@ -74,6 +76,8 @@ def cell_text(m, info) -> str:
         for g in m.groups.get(o, []):
             out += W._timing(p, g["related_pin"], g["timing_sense"], g["timing_type"], g["when"], g["sdf_cond"],
                              g["tables"], tmpl, g["index_1"], g["index_2"], tu)
+        for related, when, tabs in getattr(m, "power_groups", {}).get(o, []):
+            out += W._power(p, related, when, tabs, ptmpl, i1, i2, eu)
         out.append(f"{ind}  }}")
     enable_pin = f.data_pins[0] if f.kind == "clock_gate" else None
     for pin in f.inputs:
@@ -98,6 +102,8 @@ def cell_text(m, info) -> str:
                 else:
                     out.append(W._table(tn, t["template"], t["index_1"], t["index_2"], t["values"], tu, p + "  "))
             out.append(f"{p}}}")
+        for when, tabs in getattr(m, "inpower", {}).get(pin, []):        # edges the outputs do not follow
+            out += W._power(p, "", when, tabs, itmpl, m.grids[f.outputs[0]][0], None, eu)
         out.append(f"{ind}  }}")
     out.append(f"{ind}}}")
     return "\n".join(out) + "\n"

@@ -74,6 +74,8 @@ def _power(p, related, when, tabs, tmpl, i1, i2, eu):
     if when:
         out.append(f'{q}when : "{when}";')
     for t in ("rise_power", "fall_power"):
+        if t not in tabs:             # an edge the event never makes (a clear's rise)
+            continue
         if i2 is None:
             out += [f"{q}{t} ({tmpl}) {{", f'{q}  index_1 ("{_row(i1)}");',
                     f'{q}  values ("{_row(np.asarray(tabs[t]) / eu)}");', f"{q}}}"]
