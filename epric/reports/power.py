@@ -124,7 +124,7 @@ def _write(d: dict, md: Path):
         over_l = [n for n, f in fams.items() if f["leak"] and f["leak"]["median"] > d["leak_target"]
                   and n != "antennanp"]
         L += ["## Against the kit", "",
-              f"Targets: per family of single-output combinational cells, the median over its arcs and state groups of "
+              f"Targets: per family of combinational and sequential cells, the median over its arcs and state groups of "
               f"the per-arc median |difference| of rise+fall (the energy of one output cycle; how it splits between the "
               f"two edges is a convention) ≤ {d['cycle_target']:.0%}; per family, the median |difference| over its "
               f"leakage states ≤ {d['leak_target']:.0%} (antennanp apart: the kit writes one value for both states, "
@@ -134,7 +134,7 @@ def _write(d: dict, md: Path):
               "group is added to the kit's side of the cycle (column 'kit input booked'); a three-state output's own "
               "capacitance, which the kit's arcs charge and epric leaves to the switching term, is added to epric's side "
               "(C_Z·vdd² per cycle). Enable arcs (three-state, Hi-Z → driven) are shown apart: not in the target.", "",
-              f"- combinational families over the cycle target: {len(over_c)}" + (f" ({', '.join(over_c)})" if over_c else ""),
+              f"- families over the cycle target: {len(over_c)}" + (f" ({', '.join(over_c)})" if over_c else ""),
               f"- families over the leakage target: {len(over_l)}" + (f" ({', '.join(over_l)})" if over_l else ""),
               "", "| family | cells | cycle: arcs and states median (min–max) | cycle: default groups | cycle: enable arcs | "
               "rise/fall tables median (min–max) | input tables median | leakage median (bias, worst) | kit input booked |",

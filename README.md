@@ -420,6 +420,20 @@ is added for what the timing already simulates.
   `cell_leakage_power` is the mean over the states (as the kit's: inv_1 63.00 = (82.47 + 43.54)/2).
   The transient windows subtract the states' vdd·(I_VDD + I_VSS)/2 before and after the input's 50 %
   crossing. A fill cell has no device line: 0.
+- **Sequential cells** (`char/sequential.py` decks, `char/power.py`): leakage per reachable
+  (inputs, stored value), the state picked by a `.nodeset` of every node of its switch-level state,
+  `when` over the inputs and the output showing the stored value (`CLK * D * RESET_B * Q`). The
+  clock-to-output and clear/preset decks give their arcs' energy from their own transients, a
+  window per input edge (active clock edge, inactive edge, data toggle, active edge): windows 1 and
+  4 are the output's two edges, shared evenly by the outputs that switch together (Q and Q_N each
+  carry half: OpenSTA charges each output's toggles with its own groups); clear/preset is the mean
+  over the clock level. Input edges the stored value and the outputs do not follow are found at
+  switch level (a pin rising and falling leaves IQ and every output): the clock with D at the
+  stored value, D while the clock is steady, a clear toggled while it is already applied; one deck
+  per such state, 7 transitions. dfrbpq_1 against the kit: Q<-CLK rise/fall within 3.6/4.8 %, its
+  cycle 4.1 %; CLK with D steady 3.8–10.5 % (one kit table, `D&Q&RESET_B` fall, 54 %); leakage
+  −7 % in every state; held-out against plain decks replaying the same events (`power_seq_check.sp`):
+  31 tables within 3 %.
 - **OpenSTA 3.1.0 adds every input-pin group of a pin**, one without `when` too (measured: nand2b_1
   `A_N` toggling with `B`=0 costs 6.37 fJ per toggle with the kit's Liberty, its `!B` group plus its
   identical default group, against (4.07 + 2.31)/2 = 3.19 fJ in the tables; 2.97 fJ with ours, as
