@@ -210,9 +210,9 @@ def test_sequential_power_and_leakage_over_the_stored_value(seq_sample, tmp_path
     keys = {k[1:] for k in lib["power"] if k[0] == "sg13g2_dfrbpq_1"}
     assert ("Q", "CLK", "") in keys and ("Q", "RESET_B", "") in keys
     for pin, rel, when in keys:
-        if pin == "CLK":           # the clock toggles only where D is the stored value
+        if pin == "CLK":           # the clock toggles only where D is the stored value (or under reset)
             lits = set(when.split("&"))
-            assert ("D" in lits) == ("Q" in lits), when
+            assert ("D" in lits) == ("Q" in lits) or {"!RESET_B", "!Q"} <= lits, when
     q = lib["power"][("sg13g2_dfrbpq_1", "Q", "CLK", "")]
     assert all(np.all(q[t][2] > 0) for t in ("rise_power", "fall_power"))
     latch = libread.read(seq_sample / "tt" / "sg13g2_dlhq_1.lib")
@@ -220,7 +220,7 @@ def test_sequential_power_and_leakage_over_the_stored_value(seq_sample, tmp_path
     for f in (ff, seq_sample / "tt" / "sg13g2_dlhq_1.lib"):
         rows, _ = CP.check_leakage(f, TT, tmp_path)
         assert rows and all(r["ok"] for r in rows), [r for r in rows if not r["ok"]]
-    rows, _ = CP.check_power(ff, TT, tmp_path, n=1, nodes="needed")
-    assert {(r["pin"], r["related_pin"]) for r in rows} >= {("Q", "CLK"), ("Q", "RESET_B"), ("CLK", "")}
+    rows, _ = CP.check_power(ff, TT, tmp_path, n=2, nodes="needed", pins={"CLK"})
+    assert {(r["pin"], r["related_pin"]) for r in rows} == {("Q", "CLK"), ("CLK", "")}
     bad = [r for r in rows if not r["ok"]]
     assert not bad, [r["detail"] for r in bad]

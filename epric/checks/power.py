@@ -134,17 +134,20 @@ def _input_points(i1, n, salt):
 
 
 def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power"), cells=None, sims=None,
-                workers=None, n=N_POINTS, nodes="all"):
+                workers=None, n=N_POINTS, nodes="all", pins=None):
     """Every internal_power group of `lib_path` (optionally only `cells`) against held-out
     independent runs.  Returns (rows, sims); sims can be handed back to check a planted copy.
     nodes: 'all' simulates the grid nodes around every point; 'needed' only for the groups whose
     points miss the plain bound (the grid reason needs them); nodes a judgement needs and sims lacks
-    are simulated on demand either way."""
+    are simulated on demand either way.  pins: only the groups of these pins (an input pin's own
+    groups, an output's groups related to them), e.g. CI's flip-flop sample: the clock's."""
     corner = kit.Corner.get(corner_name)
-    n = sims["n"] if sims else n                      # a planted copy is judged at the same points
+    n = sims["n"] if sims else max(2, n)              # a planted copy is judged at the same points
     lib = compare.load(lib_path, cells)
     if "power" not in lib:
         raise EpricError(f"{lib_path}: no voltage_unit/leakage_power_unit in the header: no power to check")
+    if pins:
+        lib["power"] = {k: v for k, v in lib["power"].items() if (k[2] or k[1]) in pins}
     hdr = libread.read_header(lib_path)
     tu, cu, eu = time_unit(hdr["time_unit"]), cap_unit(hdr["capacitive_load_unit"]), energy_unit(hdr)
     names = sorted({k[0] for k in lib["power"]})
@@ -157,7 +160,7 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
         i1, i2 = plan.i1, plan.i2
         tu_, cu_ = plan_tu(plan), plan_cu(plan)
         if hasattr(plan, "edge_states"):
-            _seq_specs(plan, c, n, specs, node_keys, seqg)
+            _seq_specs(plan, c, n, specs, node_keys, seqg, pins)
             continue
         for arc in plan.arcs:
             pts = H.heldout_points(i1, i2, n=n, salt=f"{c}/{arc.pin}/power")
@@ -205,7 +208,7 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
                     _seq_job(*specs[key][1:], workdir, key[1]) if specs[key][0] == "seq" else
                     _job(*specs[key][:6], specs[key][0].wf, workdir, key[1], *specs[key][6:]))
               for key in keys}
-        run_jobs(list(js.values()), workers, label="power held-out")
+        _run_retrying(list(js.values()), workers)
         sims["charges"].update({k: (_seq_charges(j) if j.meta.get("seq") else _charges(j)) for k, j in js.items()})
         states = {(k[0], w) for k, j in js.items() for w in j.meta["states"]} - set(sims["leak"])
         if states:
@@ -215,7 +218,8 @@ def check_power(lib_path, corner_name="tt", workdir=Path("build/validate_power")
     if sims is None:
         sims = {"n": n, "charges": {}, "leak": {}}
         nodeset = {k for ks in node_keys.values() for k in ks}
-        simulate([k for k in specs if nodes == "all" or k not in nodeset])
+        simulate([k for k in specs if (nodes == "all" or k not in nodeset) and
+                  (not pins or _spec_pin(specs[k]) in pins)])
     rows = _judge(lib, sims, corner, tu, cu, eu, plans, arcs, ins, enables, seqg)
     need = [k for r in rows if r["ok"] is False
             for g in ((r["cell"], r["pin"], r["related_pin"]), (r["cell"], r["pin"], r["related_pin"], r["when"]))
@@ -550,6 +554,31 @@ def _seq_job(plan, kind, sc, sa, sb, loads, workdir, tag):
     return j
 
 
+def _run_retrying(jobs, workers=None):
+    """Run plain decks; one that stops on ngspice's "Timestep too small" at a PWL corner (where the
+    steps fall decides it) is run once more with a 0.77x maximum step, as checks/heldout.py does."""
+    import re as _re
+    from concurrent.futures import ThreadPoolExecutor
+    from epric.spice.run import _run, default_jobs, prepare_rundir
+    for d in {j.path.parent for j in jobs}:
+        prepare_rundir(d)
+
+    def one(j):
+        try:
+            _run(j)
+        except EpricError:
+            if "Timestep too small" not in j.path.with_suffix(".log").read_text():
+                raise
+            tran = _re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", j.deck, _re.M)
+            j.deck = j.deck.replace(tran.group(0), f".tran {tran.group(1)} {tran.group(2)} 0 "
+                                    f"{fmt(float(tran.group(3)) * 0.77)}")
+            _run(j)
+
+    with ThreadPoolExecutor(max_workers=workers or default_jobs()) as ex:
+        list(ex.map(one, jobs))
+    print(f"[power] {len(jobs)} held-out decks", file=sys.stderr)
+
+
 def _seq_charges(j):
     m = H.parse_meas(j.path.with_suffix(".log").read_text())
     nw = len(j.meta["bounds"]) - 1
@@ -574,7 +603,16 @@ def _seq_energies(s, cell, leak, f):
     return out
 
 
-def _seq_specs(plan, c, n, specs, node_keys, seqg):
+def _spec_pin(spec) -> str:
+    """The pin whose edges a spec's deck measures (for check_power's pins filter)."""
+    if spec[0] == "seq":
+        return next(m.pin for m in spec[3].moves if m.tag == "a")
+    if spec[0] == "enable":
+        return spec[2].pin
+    return spec[1]
+
+
+def _seq_specs(plan, c, n, specs, node_keys, seqg, pins=None):
     """Held-out specs of a sequential cell's power groups: clock-to-output per `when` (and the
     default, their mean), clear/preset (mean over the clock level), combinational arcs (a latch's
     data, a gate's clock), and the input edges the outputs do not follow."""
