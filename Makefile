@@ -207,7 +207,7 @@ release: release-check
 #   make power-report CORNER=tt                 the whole library (make library first)
 #   make power-sample; make power-reports       the power sample at every PVT of PVTS
 # POWER_LIB: folder of sg13g2_epric_<pvt>.lib; POWER_HELDOUT: cells given held-out points.
-POWER_CELLS := $(subst $(space),$(comma),$(CELLS)),sg13g2_ebufn_2,sg13g2_nand2b_1,sg13g2_einvn_2,sg13g2_tiehi,sg13g2_sighold,sg13g2_antennanp,sg13g2_decap_4,sg13g2_fill_1
+POWER_CELLS := $(subst $(space),$(comma),$(CELLS)),sg13g2_ebufn_2,sg13g2_nand2b_1,sg13g2_einvn_2,sg13g2_tiehi,sg13g2_sighold,sg13g2_antennanp,sg13g2_decap_4,sg13g2_fill_1,sg13g2_dfrbpq_1,sg13g2_dlhq_1
 POWER_LIB ?= $(LIBOUT)
 POWER_HELDOUT ?= $(POWER_CELLS)
 .PHONY: power-report power-reports power-sample design-energy

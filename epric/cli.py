@@ -199,7 +199,7 @@ def cmd_power_report(a):
     from epric.reports import power
     cells = parse_cells(a.heldout_cells) if a.heldout_cells else None
     d = power.make(Path(a.lib), a.corner, Path(a.md), Path(a.json) if a.json else None, cells, Path(a.work),
-                   a.jobs, Path(a.design_json) if a.design_json else None, not a.no_faults)
+                   a.jobs, Path(a.design_json) if a.design_json else None, not a.no_faults, a.nodes)
     bad = [r for r in d["heldout"] + d["leakage_check"] if r["ok"] is False]
     missed = [f["fault"] for f in d.get("faults", []) if not f["caught"]]
     print(f"power-report {a.corner}: {len(d['heldout'])} held-out tables, {len(d['leakage_check'])} leakage rows, "
@@ -699,6 +699,9 @@ def build_parser():
                     "(same syntax as --cells of char; default: every cell of the library)")
     pw.add_argument("--design-json", default=None, help="record of `epric design-energy` to include (default: none)")
     pw.add_argument("--no-faults", action="store_true", help="leave the planted faults out (default: plant them)")
+    pw.add_argument("--nodes", choices=("needed", "all"), default="needed",
+                    help="grid-node runs: only for groups whose held-out points miss 5 %% (needed), or every "
+                         "group (all) (default: needed)")
     pw.add_argument("--md", default="reports/power_tt.md", help="report (default: reports/power_tt.md)")
     pw.add_argument("--json", default=None, help="data (default: none)")
     _work_jobs(pw)

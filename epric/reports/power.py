@@ -25,7 +25,7 @@ def family(cell: str) -> str:
 
 
 def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout_cells=None, workdir=None,
-         workers=None, design_json: Path | None = None, faults: bool = True) -> dict:
+         workers=None, design_json: Path | None = None, faults: bool = True, nodes: str = "needed") -> dict:
     from epric.checks import power as CP
     workdir = Path(workdir or "build") / f"validate_power_{corner}"
     data = {"lib": str(lib), "corner": corner, "cycle_target": CYCLE_TARGET, "leak_target": LEAK_TARGET,
@@ -36,7 +36,7 @@ def make(lib: Path, corner: str, md: Path, js: Path | None = None, heldout_cells
         data["kit_only"], data["epric_only"], data["kit_notes"] = p["only_b"], p["only_a"], p["notes"]
     else:
         data["kit"] = None
-    rows, sims = CP.check_power(lib, corner, workdir, cells=heldout_cells, workers=workers)
+    rows, sims = CP.check_power(lib, corner, workdir, cells=heldout_cells, workers=workers, nodes=nodes)
     lrows, lsims = CP.check_leakage(lib, corner, workdir, workers=workers)
     data["heldout"] = rows
     data["leakage_check"] = lrows
