@@ -46,7 +46,7 @@ report: lib
 	$(EPRIC) report --lib $(MERGED) --corner $(CORNER)
 
 bench:
-	python3 scripts/bench_char.py --max-ms 150
+	python3 scripts/bench_char.py --max-ms 150 --report reports/bench_tt.md
 
 # the arc decks' time step against a 0.25 ps / reltol 1e-5 reference, 78 points of the eight cells
 .PHONY: step-reference bench-library
@@ -98,7 +98,7 @@ chains:
 
 # the whole combinational set (52 cells incl. mux4_1 and the delay cells) from scratch at one PVT
 bench-library:
-	python3 scripts/bench_char.py --cells combinational --corner $(CORNER)
+	python3 scripts/bench_char.py --cells combinational --corner $(CORNER) --report reports/bench_library_$(CORNER).md
 
 test:
 	python3 -m pytest -q tests

@@ -24,11 +24,13 @@ from committed samples; CharLib itself is not run in CI):
 jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (36 min 39 s for the
 115 tests before issue 7; a first run of the tuned input edges without the shared waveform cache
 took 49 min 40 s).
-`epric char` for the eight cells: 1324 points in 76 ngspice decks, 36 s pool wall on 8 cores
-(205 ms ngspice CPU per point), plus ~50 s once per corner to tune the input edges (cached);
-the whole combinational set (52 cells, 12,096 points): 508 s wall on 8 cores, 327 ms per point
-(mux4_1 alone is 3,328 points). `make bench` / `make bench-library` print wall, points, ngspice CPU,
-CPU per point and the pool's efficiency.
+`epric char` for the eight cells (MEAS_VERSION 10): 1532 points in 64 ngspice decks, 16-20 s pool
+wall on 8 cores (82-101 ms ngspice CPU per point), plus ~6 s wall once per corner to tune the input
+edges (cached); the whole combinational set (52 cells, 16,344 points, mux4_1 alone 3,328):
+303-335 s wall on 8 cores, 141-160 ms per point, pool efficiency 0.99 (two runs, 2026-12-17;
+`reports/bench_library_tt.md`). `make bench` / `make bench-library` print wall, points, ngspice
+CPU, CPU per point and the pool's efficiency and write `reports/bench_tt.md` /
+`reports/bench_library_tt.md`.
 
 ## Commands
 
