@@ -20,10 +20,9 @@ on PATH, and Python 3.11.
 The tests regenerate everything from ngspice (eight cells at tt, a corner sample at ss/ff/sf/1.5 V,
 an extracted cell, validation, five rings, dcalc, the process monitor, the CharLib comparison
 from committed samples; CharLib itself is not run in CI):
-`taskset -c 0,1 bash .ci/run` on a clean clone took 40 min 01 s here (134 tests, all passed; other
-jobs ran on the remaining six cores), inside CI's 60-minute budget on 2 cores (36 min 39 s for the
-115 tests before issue 7; a first run of the tuned input edges without the shared waveform cache
-took 49 min 40 s).
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 27 min 25 s here on
+2026-12-17 (259 passed, 2 xfailed, each by naming an UNMET.md row), inside CI's 60-minute budget
+on 2 cores.
 `epric char` for the eight cells (MEAS_VERSION 10): 1532 points in 64 ngspice decks, 16-20 s pool
 wall on 8 cores (82-101 ms ngspice CPU per point), plus ~6 s wall once per corner to tune the input
 edges (cached); the whole combinational set (52 cells, 16,344 points, mux4_1 alone 3,328):
