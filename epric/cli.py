@@ -513,6 +513,13 @@ def build_parser():
     ap = argparse.ArgumentParser(prog="epric", description=__doc__.split("\n")[0],
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True, metavar="COMMAND")
+    _add = sub.add_parser
+
+    def add_parser(name, help, **kw):
+        # `epric COMMAND --help` opens with the same line `epric --help` gives for it: what it makes
+        kw.setdefault("description", help.replace("%%", "%"))
+        return _add(name, help=help, **kw)
+    sub.add_parser = add_parser
 
     c = sub.add_parser("char", help="NLDM Liberty per cell from ngspice (build/lib/<pvt>/<cell>.lib)")
     c.add_argument("--cells", default=",".join(DEFAULT_CELLS), help=CELLS_HELP)
@@ -759,7 +766,7 @@ def build_parser():
     iv.set_defaults(func=cmd_invert)
 
     al = sub.add_parser("alpha", help="alpha-power law (eq. 1) fitted per ring, vs the sensitivities and at "
-                        "held-out points; warns at a bound or rms > 1 %")
+                        "held-out points; warns at a bound or rms > 1 %%")
     _monitor_opts(al, None)
     al.add_argument("--sens", default="build/monitor/sens_tt.json", help="sensitivity file (default: build/monitor/sens_tt.json)")
     al.set_defaults(func=cmd_alpha)

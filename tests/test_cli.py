@@ -92,6 +92,25 @@ def test_every_option_says_what_it_does_and_its_default():
     assert missing == []
 
 
+def test_help_prints_for_epric_and_every_command():
+    """Issue 14: `epric --help` ended in a traceback (a bare % in one command's help) and no
+    command's own --help said what it makes."""
+    import argparse
+    from epric.cli import build_parser
+    ap = build_parser()
+    top = ap.format_help()
+    sub = next(a for a in ap._actions if isinstance(a, argparse._SubParsersAction))
+    for c in sub._choices_actions:
+        assert c.dest in top
+        text = sub.choices[c.dest].format_help()       # raises on a bad % in any option's help
+        first = c.help.replace("%%", "%").split()[:4]
+        assert sub.choices[c.dest].description and " ".join(first) in " ".join(text.split()), c.dest
+    p = run_epric("--help")
+    assert p.returncode == 0 and "usage: epric" in p.stdout and "Traceback" not in p.stderr
+    p = run_epric("alpha", "-h")
+    assert p.returncode == 0 and "rms > 1 %" in " ".join(p.stdout.split())
+
+
 def test_empty_cells_and_missing_plant_folder_are_errors(tmp_path):
     p = run_epric("char", "--cells", "", "--out", str(tmp_path), "--work", str(tmp_path), check=False)
     assert "--cells" in _one_error(p)
