@@ -1,7 +1,7 @@
 """Our sensitivities and angles laid out as the paper's Tables 1 and 2 (refs/000), with the paper's
 numbers beside ours.  The paper's numbers are read only from tests/fixtures/paper000_tables.txt,
 which `make fixtures` (scripts/paper_tables.sh) copies from the reference by command; they are
-context, never a pass mark (65 nm, the paper's own normalisation, which its text does not give).
+context, never a pass mark (the paper's process and its own normalisation, which its text does not give).
 """
 from __future__ import annotations
 
@@ -89,7 +89,7 @@ def table1_text(sens: dict, d0: dict) -> str:
     rows = table1_rows(sens)
     have_paper = any(r[3] for r in rows)
     L = [f"paper's Table 1 layout: kP, kN, kL ours (D0Vthp {d0['p'] * 1e3:g} mV, D0Vthn {d0['n'] * 1e3:g} mV, "
-         f"D0L {d0['l'] * 1e9:g} nm)" + (" / the paper's (65 nm, its own normalisation; context only)"
+         f"D0L {d0['l'] * 1e9:g} nm)" + (" / the paper's (its process, its own normalisation; context only)"
                                          if have_paper else " (paper's: run `make fixtures`)"),
          f"{'ring':8} {'paper row':18} {'kP':>17} {'kN':>17} {'kL':>17}"]
     for ring, row, ours, pp in rows:

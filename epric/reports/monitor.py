@@ -104,7 +104,7 @@ def render(d: dict, png: str) -> str:
                  f"{r['cp']:+.4f}, {r['cn']:+.4f}, {r['cl']:+.4f} |")
     t1 = M.paper.table1_md(sens)
     L.append("\n### In the paper's Table 1 layout, the paper's numbers beside ours\n")
-    L.append("The paper's values (65 nm, its own normalisation, which the text does not give) are read from "
+    L.append("The paper's values (the paper's process, its own normalisation, which the text does not give) are read from "
              "`tests/fixtures/paper000_tables.txt` (copied by `make fixtures`); context, never a pass mark.\n")
     L += t1
     std = sens["std"]

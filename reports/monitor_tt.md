@@ -18,7 +18,7 @@ Rings: `epric ring` with 11 stages of sg13g2_inv_1 (one enable NAND stage), wire
 
 ### In the paper's Table 1 layout, the paper's numbers beside ours
 
-The paper's values (65 nm, its own normalisation, which the text does not give) are read from `tests/fixtures/paper000_tables.txt` (copied by `make fixtures`); context, never a pass mark.
+The paper's values (the paper's process, its own normalisation, which the text does not give) are read from `tests/fixtures/paper000_tables.txt` (copied by `make fixtures`); context, never a pass mark.
 
 | ring | paper's row | kP ours | kP paper | kN ours | kN paper | kL ours | kL paper |
 |---|---|---|---|---|---|---|---|
