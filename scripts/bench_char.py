@@ -20,6 +20,8 @@ import sys
 import tempfile
 import time
 
+from epric.kit.pdk import atomic_write
+
 ap = argparse.ArgumentParser()
 ap.add_argument("--cells", default=None)
 ap.add_argument("--corner", default="tt")
@@ -61,9 +63,6 @@ if a.report:
            f"- machine: {ncpu} CPUs usable ({model}); load average before the run {load0[0]:.2f}\n"
            f"- {summary}\n"
            f"- epric's own line: `{line}`\n")
-    tmp = a.report + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(txt)
-    os.replace(tmp, a.report)
+    atomic_write(a.report, txt)
 if a.max_ms is not None and cpu / npts * 1000 > a.max_ms:
     sys.exit(f"bench: {cpu / npts * 1000:.0f} ms ngspice CPU per point exceeds {a.max_ms:g} ms")
