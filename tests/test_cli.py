@@ -69,11 +69,16 @@ def test_rerun_skips_and_netlist_change_recomputes(build, tmp_path):
     assert abs(b[k]["rise_transition"][2][:, 3:] / a[k]["rise_transition"][2][:, 3:] - 1).max() < 0.1
 
 
-def test_every_option_says_what_it_does_and_its_default():
+def _commands():
+    """The `epric COMMAND` subparsers action of the CLI's parser."""
     import argparse
     from epric.cli import build_parser
-    ap = build_parser()
-    sub = next(a for a in ap._actions if isinstance(a, argparse._SubParsersAction))
+    return next(a for a in build_parser()._actions if isinstance(a, argparse._SubParsersAction))
+
+
+def test_every_option_says_what_it_does_and_its_default():
+    import argparse
+    sub = _commands()
     assert {c.dest for c in sub._choices_actions} == set(sub.choices)
     for c in sub._choices_actions:                      # one line per command: what it makes
         assert c.help and len(c.help) > 20, c.dest
@@ -95,11 +100,9 @@ def test_every_option_says_what_it_does_and_its_default():
 def test_help_prints_for_epric_and_every_command():
     """Issue 14: `epric --help` ended in a traceback (a bare % in one command's help) and no
     command's own --help said what it makes."""
-    import argparse
     from epric.cli import build_parser
-    ap = build_parser()
-    top = ap.format_help()
-    sub = next(a for a in ap._actions if isinstance(a, argparse._SubParsersAction))
+    top = build_parser().format_help()
+    sub = _commands()
     for c in sub._choices_actions:
         assert c.dest in top
         text = sub.choices[c.dest].format_help()       # raises on a bad % in any option's help
@@ -122,9 +125,8 @@ def test_empty_cells_and_missing_plant_folder_are_errors(tmp_path):
 def test_defaults_a_new_user_asked_about_are_said():
     """Issue 21 (new user): EPRIC_JOBS and the default cell list undocumented; sens and ring default
     to different wires without saying so."""
-    from epric.cli import build_parser
     from epric.char.run import DEFAULT_CELLS
-    sub = next(a for a in build_parser()._actions if hasattr(a, "choices") and a.choices and "char" in a.choices)
+    sub = _commands()
     helps = {n: {x.dest: x.help for x in p._actions} for n, p in sub.choices.items()}
     assert "EPRIC_JOBS" in helps["char"]["jobs"]
     assert all(c.replace("sg13g2_", "") in helps["char"]["cells"] for c in DEFAULT_CELLS)
