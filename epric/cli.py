@@ -89,23 +89,74 @@ def _case(text):
     return out
 
 
+def _ring_file(f: Path, wire_suffix: str | None = None):
+    """`epric ring` names its files ring_<load>_<wire>.*: a missing ring_npass.v (or .spef) is the one
+    ring_npass_<wire>.v beside it (with wire_suffix given, that wire's).  (path, suffix) or (f, None)."""
+    if f.is_file() or not f.name.startswith("ring_"):
+        return f, None
+    if wire_suffix is not None:
+        g = f.with_name(f"{f.stem}_{wire_suffix}{f.suffix}")
+        return (g, wire_suffix) if g.is_file() else (f, None)
+    found = sorted(g for g in f.parent.glob(f"{f.stem}_*{f.suffix}")
+                   if not g.stem.endswith("_cells") and (f.suffix != ".v" or g.with_suffix(".spef").is_file()))
+    if len(found) > 1:
+        raise EpricError(f"file not found: {f}; epric ring wrote {len(found)} wires of it, name one: "
+                         + ", ".join(g.name for g in found))
+    if not found:
+        return f, None
+    print(f"epric: {f.name} -> {found[0].name} (epric ring puts the wire in its file names)", file=sys.stderr)
+    return found[0], found[0].stem[len(f.stem) + 1:]
+
+
+MERGED_LIB = Path("build/lib/sg13g2_epric_tt.lib")     # what `epric char` + `epric merge` write by default
+
+
 def _design_files(a):
-    """(Verilog, SPEF, [Liberty]) of dcalc/sdf: the SPEF and Liberty default to the Verilog's name."""
-    v = Path(a.verilog)
-    spef = Path(a.spef or v.with_suffix(".spef"))
-    libs = [Path(x) for x in (a.lib or [str(v.with_name(v.stem + "_tt.lib"))])]
-    for f in [v, spef, *libs]:
+    """(Verilog, SPEF, [Liberty]) of dcalc/sdf.  The SPEF defaults to the Verilog's name; the Liberty to
+    <design>_tt.lib (what `epric ring` writes), else the merged library of `epric char` + `epric merge`."""
+    v, wire = _ring_file(Path(a.verilog))
+    if a.spef:
+        spef, _ = _ring_file(Path(a.spef), wire)
+    else:
+        spef = v.with_suffix(".spef")
+    for f in (v, spef):
         if not f.is_file():
-            raise EpricError(f"file not found: {f}" + ("  (give --lib)" if f in libs and not a.lib else ""))
+            raise EpricError(f"file not found: {f}")
+    if a.lib:
+        libs = [Path(x) for x in a.lib]
+    else:
+        own = v.with_name(v.stem + "_tt.lib")
+        libs = [own if own.is_file() else MERGED_LIB]
+        if not libs[0].is_file():
+            from epric.netlist import verilog
+            cells = sorted({i.cell.replace("sg13g2_", "") for i in verilog.read_design(v).insts})
+            raise EpricError(f"no Liberty for {v}: neither {own} nor {MERGED_LIB} exists; pass --lib FILE, "
+                             f"or make it with `epric char --cells {','.join(cells)}` then `epric merge --cells "
+                             f"{','.join(cells)}`")
+        if libs[0] == MERGED_LIB:
+            print(f"epric: Liberty {MERGED_LIB} (no {own.name}; --lib to choose)", file=sys.stderr)
+    for f in libs:
+        if not f.is_file():
+            raise EpricError(f"file not found: {f} (--lib)")
     return v, spef, libs
+
+
+def _refuse_on_ring(a, v, options):
+    """Options that select a path or a launch mean nothing to a ring's loop report: refuse them."""
+    given = [o for o, val in options if val not in (None, "")]
+    if given:
+        raise EpricError(f"{v} is a ring: {', '.join(given)} {'does' if len(given) == 1 else 'do'} not apply to "
+                         "its loop report (every stage is listed; the loop sets the input edges)")
 
 
 def cmd_dcalc(a):
     from epric.dcalc import compare, design, engine
     from epric.netlist import spef as spef_mod
     v, spef, libs = _design_files(a)
+    engine.read(v, spef, libs, check=not a.no_check)   # every input checked before any simulation
     nets = spef_mod.read(spef)["nets"]
     if engine.is_ring(v, nets):                      # a ring keeps its loop report
+        _refuse_on_ring(a, v, [("--from", a.from_), ("--to", a.to), ("--case", a.case), ("--slew", a.slew)])
         deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
         if deck and not deck.is_file():
             raise EpricError(f"file not found: {deck}")
@@ -121,7 +172,9 @@ def cmd_dcalc(a):
             print(f"(--wire {a.wire}: loop {r['loop'] * 1e12:.1f} ps" +
                   (f", {r['loop_error']:+.1%} vs ngspice)" if "loop_error" in r else ")"))
         return
-    cmp = design.run(v, spef, libs, _case(a.case), a.from_, a.slew * 1e-12, a.wire, not a.no_sta,
+    if a.deck:
+        raise EpricError(f"--deck is for rings; {v} is not one (its ngspice deck is made from the Verilog and SPEF)")
+    cmp = design.run(v, spef, libs, _case(a.case), a.from_, (a.slew or 100.0) * 1e-12, a.wire, not a.no_sta,
                      not a.no_spice, workdir=Path(a.work) / "dcalc", check=not a.no_check)
     if a.to:
         cmp["path"] = design.path_table(cmp, a.to)
@@ -609,13 +662,14 @@ def build_parser():
     d.add_argument("--spef", default=None, help="parasitics (default: the Verilog's name with .spef)")
     d.add_argument("--wire", default="awe3", choices=("elmore", "awe2", "awe3"),
                    help="wire model whose arcs define the stages and whose path is printed (default: awe3)")
-    d.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib)")
+    d.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib, "
+                   "else build/lib/sg13g2_epric_tt.lib)")
     d.add_argument("--from", dest="from_", default=None,
                    help="launch port (default: every input port not held by --case)")
     d.add_argument("--to", default=None, help="pin (inst:pin or inst/pin) or port whose path is listed (default: none)")
     d.add_argument("--case", default="", help="side inputs held constant, PORT=0|1,... "
                    "(set_case_analysis-style; default: none, i.e. the worst side-input state)")
-    d.add_argument("--slew", type=float, default=100.0, help="launch transition, ps, 20-80 %% (default: 100)")
+    d.add_argument("--slew", type=float, default=None, help="launch transition, ps, 20-80 %%; not for rings (default: 100)")
     d.add_argument("--deck", default=None, help="rings: ngspice deck (default: the Verilog's name with .sp)")
     d.add_argument("--json", action="store_true", help="everything as JSON (default: tables)")
     d.add_argument("--no-sta", action="store_true", help="leave OpenSTA out (default: run it)")
@@ -628,7 +682,8 @@ def build_parser():
     sd.add_argument("verilog", help="structural Verilog of kit cells (as Yosys writes it, or from epric ring)")
     sd.add_argument("--spef", default=None, help="parasitics (default: the Verilog's name with .spef)")
     sd.add_argument("--wire", default="awe3", choices=("awe2", "awe3"), help="wire model (default: awe3)")
-    sd.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib)")
+    sd.add_argument("--lib", action="append", default=None, help="Liberty, repeatable (default: <design>_tt.lib, "
+                    "else build/lib/sg13g2_epric_tt.lib)")
     sd.add_argument("-o", default=None, help="SDF file to write (default: the Verilog's name with .sdf)")
     sd.add_argument("--slew", type=float, default=100.0, help="input ports' transition, ps (default: 100)")
     sd.add_argument("--corner", default="tt", help="PVT label written as VOLTAGE/TEMPERATURE/PROCESS (default: tt)")
@@ -883,6 +938,10 @@ def main(argv=None):
     except EpricError as e:
         print(f"epric: error: {e}", file=sys.stderr)
         return 2
+    except BrokenPipeError:                        # `epric dcalc ... | head`: the reader left; no traceback
+        import os
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 0
     return 0
 
 

@@ -329,10 +329,18 @@ def test_verilog_faults(merged, tmp_path):
 
 def test_ring_then_dcalc_in_the_users_folder(build, tmp_path):
     """The user's two commands in sequence, in a folder of their own: `epric ring` names the folder
-    first and writes ring_<load>_<wire>.*, `epric dcalc ring_std_met2_150um.v` finds them there."""
+    first and writes ring_<load>_<wire>.*; `epric dcalc ring_std.v --spef ring_std.spef` (the names
+    the user types) finds the one wire written, and with two wires asks which.  Options that select
+    a path are refused on a ring, a SPEF of another design and a binary SPEF are one line each."""
     env = {**os.environ, "PYTHONPATH": str(ROOT), "EPRIC_CACHE": str(ROOT / "build" / "cache")}
     run = lambda *a: subprocess.run([sys.executable, "-m", "epric.cli", *a], cwd=tmp_path, env=env,
                                     capture_output=True, text=True)
+
+    def one_line(p, *want):
+        lines = [ln for ln in p.stderr.splitlines() if ln.startswith("epric: error:")]
+        assert p.returncode == 2 and len(lines) == 1 and "Traceback" not in p.stderr, p.stderr[-2000:]
+        assert all(w in lines[0] for w in want), (want, lines[0])
+
     p = run("ring", "--load", "std", "--wire", "met2:150um", "--work", str(build), "--no-sim")
     assert p.returncode == 0, p.stderr[-2000:]
     assert p.stdout.splitlines()[0] == f"epric ring: files in {tmp_path.resolve()}"
@@ -340,3 +348,43 @@ def test_ring_then_dcalc_in_the_users_folder(build, tmp_path):
         assert (tmp_path / f"ring_std_met2_150um{ext}").is_file(), ext
     p = run("dcalc", "ring_std_met2_150um.v", "--no-spice", "--no-sta")
     assert p.returncode == 0 and "ring_std_met2_150um: stage delay" in p.stdout, p.stderr[-2000:]
+    p = run("dcalc", "ring_std.v", "--spef", "ring_std.spef", "--wire", "awe2", "--no-spice", "--no-sta")
+    assert p.returncode == 0 and "ring_std_met2_150um: stage delay" in p.stdout, p.stderr[-2000:]
+    assert "ring_std.v -> ring_std_met2_150um.v" in p.stderr
+    # a path, a launch or a side-input state means nothing on a ring: refused, each named
+    for opt, val in (("--to", "u3:A"), ("--from", "en"), ("--case", "en=1"), ("--slew", "50")):
+        one_line(run("dcalc", "ring_std.v", opt, val, "--no-spice", "--no-sta"), "is a ring", opt)
+    # parasitics of another design; a gzipped SPEF
+    sp = (tmp_path / "ring_std_met2_150um.spef").read_text()
+    (tmp_path / "other.spef").write_text(sp.replace('*DESIGN "ring_std_met2_150um"', '*DESIGN "other"'))
+    line = sp.splitlines().index('*DESIGN "ring_std_met2_150um"') + 1
+    one_line(run("dcalc", "ring_std.v", "--spef", "other.spef", "--no-spice", "--no-sta"),
+             f"other.spef:{line}: *DESIGN \"other\"", "module ring_std_met2_150um")
+    import gzip
+    (tmp_path / "z.spef").write_bytes(gzip.compress(sp.encode()))
+    one_line(run("dcalc", "ring_std.v", "--spef", "z.spef", "--no-spice", "--no-sta"), "z.spef", "not a text SPEF")
+    (tmp_path / "u.spef").write_bytes(sp.encode()[:200] + b"\xff" + sp.encode()[200:])
+    bad_line = sp.encode()[:200].count(b"\n") + 1
+    one_line(run("dcalc", "ring_std.v", "--spef", "u.spef", "--no-spice", "--no-sta"), f"u.spef:{bad_line}:", "not UTF-8")
+    # a second wire: the short name no longer says which
+    p = run("ring", "--load", "std", "--wire", "met2:10um", "--work", str(build), "--no-sim")
+    assert p.returncode == 0, p.stderr[-2000:]
+    one_line(run("dcalc", "ring_std.v", "--no-spice", "--no-sta"), "ring_std_met2_10um.v, ring_std_met2_150um.v")
+
+
+def test_dcalc_without_lib_names_the_library_to_make(tmp_path):
+    """No --lib, no <design>_tt.lib and no merged library in the folder: the error says what to pass
+    and which `epric char` / `epric merge` make it (with the design's own cells), before any run."""
+    for f in (BN_V, BN_SPEF):
+        (tmp_path / f.name).write_text(f.read_text())
+    p = subprocess.run([sys.executable, "-m", "epric.cli", "dcalc", "branch_nets.v"], cwd=tmp_path,
+                       env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert p.returncode == 2 and len(p.stderr.splitlines()) == 1, p.stderr
+    cells = sorted({i.cell.replace("sg13g2_", "") for i in verilog.read_design(BN_V).insts})
+    assert ("no Liberty for branch_nets.v" in p.stderr and "--lib" in p.stderr
+            and f"epric char --cells {','.join(cells)}" in p.stderr), p.stderr
+
+
+def test_cells_accept_the_short_names_help_prints():
+    from epric.char.run import parse_cells
+    assert parse_cells("inv_1,sg13g2_nand2_1,inv_1") == ["sg13g2_inv_1", "sg13g2_nand2_1"]

@@ -20,7 +20,7 @@ def libname(corner: str) -> str:
 
 
 def parse_cells(spec: str) -> list:
-    """A comma list of kit cell names and/or kinds: 'all' (the kit's 84 cells), 'combinational',
+    """A comma list of kit cell names (with or without the sg13g2_ prefix) and/or kinds: 'all' (the kit's 84 cells), 'combinational',
     'three_state', 'sequential', 'tie', 'keeper', 'antenna', 'physical' (char/kinds.py)."""
     from epric.char import kinds
     cells = []
@@ -30,6 +30,8 @@ def parse_cells(spec: str) -> list:
         if c == "all" or c in kinds.KINDS:
             cells += [n for n, sub in sorted(kit.read_subckts().items())
                       if c == "all" or kinds.classify(sub).kind == c]
+        elif not c.startswith("sg13g2_") and f"sg13g2_{c}" in kit.read_subckts():
+            cells.append(f"sg13g2_{c}")             # inv_1: the kit's sg13g2_inv_1 (as --help lists them)
         else:
             cells.append(c)
     cells = list(dict.fromkeys(cells))

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from epric import EpricError
+from epric.netlist import read_text
 
 _C = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6, "F": 1.0}
 _R = {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
@@ -83,7 +84,8 @@ def _unescape(name: str) -> str:
 
 
 def read(path: Path) -> dict:
-    """{'units': {...}, 'nets': {name: Net}, 'ports': {name: dir}} in SI, honouring the units."""
+    """{'units': {...}, 'nets': {name: Net}, 'ports': {name: dir}, 'design': (*DESIGN name, line) or None}
+    in SI, honouring the units."""
     path = Path(path)
     if not path.is_file():
         raise EpricError(f"file not found: {path}")
@@ -118,7 +120,8 @@ def read(path: Path) -> dict:
             err(no, f"net {cur.name}: node {n} is neither a pin in its *CONN nor one of its {cur.name}{delim}k nodes")
         return n
 
-    lines = path.read_text().splitlines()
+    lines = read_text(path, "SPEF").splitlines()
+    design = None
     for no, raw in enumerate(lines, 1):
         ln = raw.split("//")[0].strip()
         if not ln:
@@ -135,6 +138,10 @@ def read(path: Path) -> dict:
             if v <= 0:
                 err(no, f"{key} must be positive")
             units[key[1:]] = v * table[tok[2].upper()]
+        elif key == "*DESIGN":
+            if len(tok) < 2:
+                err(no, "*DESIGN needs the design name")
+            design = (ln.split(None, 1)[1].strip().strip('"'), no)
         elif key == "*DELIMITER" and len(tok) > 1:
             delim = tok[1]
         elif key == "*NAME_MAP":
@@ -213,13 +220,16 @@ def read(path: Path) -> dict:
     for k in ("C_UNIT", "R_UNIT"):
         if k not in units:
             raise EpricError(f"{path}:1: no *{k} line: the SPEF gives no {k[0]} unit")
-    return {"units": units, "nets": nets, "ports": ports}
+    return {"units": units, "nets": nets, "ports": ports, "design": design}
 
 
 def check_design(s: dict, spef_path: Path, design, cell_pins) -> dict:
     """Hold a read SPEF against a Verilog design (verilog.Design).  cell_pins(cell) -> set of its
     pins.  Returns {canonical Verilog net: spef.Net}.  One error naming the file and line."""
     spef_path = Path(spef_path)
+    if s.get("design") and s["design"][0] != design.name:
+        raise EpricError(f"{spef_path}:{s['design'][1]}: *DESIGN \"{s['design'][0]}\" but {design.path} "
+                         f"defines module {design.name}: parasitics of another design?")
     insts = {i.name: i for i in design.insts}
     by_verilog = {}
     for n in s["nets"].values():

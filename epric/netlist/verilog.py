@@ -15,6 +15,7 @@ from pathlib import Path
 from epric import EpricError
 
 from epric import kit
+from epric.netlist import read_text
 
 CONST0, CONST1 = "1'b0", "1'b1"
 _TOKEN = re.compile(r"""
@@ -158,7 +159,7 @@ def read_design(path: Path) -> Design:
     path = Path(path)
     if not path.is_file():
         raise EpricError(f"file not found: {path}")
-    toks = _tokens(path.read_text(), path)
+    toks = _tokens(read_text(path, "Verilog netlist"), path)
     p = _P(toks, path)
     while p.peek()[0] is not None and p.peek()[1] != "module":
         p.take()

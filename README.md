@@ -493,7 +493,7 @@ Results at tt (`reports/power_tt.md`; the combinational, three-state and special
 ## Ring oscillators (`epric ring`, `make ring-report` → `reports/ring_tt.md`)
 
     epric ring --stages 11 --cell sg13g2_inv_1 --load npass --wire met2:150um [--out DIR]
-    epric dcalc ring_npass_met2_150um.v          # in the same folder: the files are found by name
+    epric dcalc ring_npass.v --spef ring_npass.spef   # same folder: the one wire written is found
 
 Writes, in the current folder (or `--out`; the first line printed names it), `ring_<load>_<wire>.v`,
 `.spef`, `.sp`, the derived stage cells (`_cells.spice`, and `_cells.v` with a specify path per
@@ -542,7 +542,10 @@ longer depends on its input is off, the edge pairs follow the sense under the co
 `when` group is used when its pins are all constant and it holds), otherwise the default group
 (epric's point-wise worst over the states); the output says which. Rings (one enable stage, a
 loop) keep their loop report (4 laps, self-consistent slews), now per stage with rise and fall
-errors as columns. Sinks load the tree with `rise_capacitance`/`fall_capacitance` by edge.
+errors as columns (`--from`, `--to`, `--case`, `--slew` are refused there). Without `--lib`,
+`<design>_tt.lib` (what `epric ring` writes), else `build/lib/sg13g2_epric_tt.lib`; the error names
+the `epric char` cells to make it. A SPEF whose `*DESIGN` is not the Verilog's module, or that is
+not text (gzip), is one error naming the file and line. Sinks load the tree with `rise_capacitance`/`fall_capacitance` by edge.
 - `elmore`: gate at the total C, Elmore wire delay, PERI slew.
 - `awe2`: O'Brien–Savarino π, Thevenin ramp source (Dartu–Menezes–Pileggi, `dcalc/dmp.py`) with
   Ceff by charge to 50 %, the driver pin as a ramp of the source's transition into each sink's
