@@ -151,10 +151,8 @@ def _refuse_on_ring(a, v, options):
 
 def cmd_dcalc(a):
     from epric.dcalc import compare, design, engine
-    from epric.netlist import spef as spef_mod
     v, spef, libs = _design_files(a)
-    engine.read(v, spef, libs, check=not a.no_check)   # every input checked before any simulation
-    nets = spef_mod.read(spef)["nets"]
+    nets = engine.read(v, spef, libs, check=not a.no_check)[2]["nets"]   # every input checked first
     if engine.is_ring(v, nets):                      # a ring keeps its loop report
         _refuse_on_ring(a, v, [("--from", a.from_), ("--to", a.to), ("--case", a.case), ("--slew", a.slew)])
         deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))

@@ -20,8 +20,9 @@ def libname(corner: str) -> str:
 
 
 def parse_cells(spec: str) -> list:
-    """A comma list of kit cell names (with or without the sg13g2_ prefix) and/or kinds: 'all' (the kit's 84 cells), 'combinational',
-    'three_state', 'sequential', 'tie', 'keeper', 'antenna', 'physical' (char/kinds.py)."""
+    """A comma list of kit cell names (with or without the sg13g2_ prefix) and/or kinds: 'all' (the
+    kit's 84 cells), 'combinational', 'three_state', 'sequential', 'tie', 'keeper', 'antenna',
+    'physical' (char/kinds.py)."""
     from epric.char import kinds
     cells = []
     for c in (c.strip() for c in spec.split(",")):

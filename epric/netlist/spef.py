@@ -87,8 +87,6 @@ def read(path: Path) -> dict:
     """{'units': {...}, 'nets': {name: Net}, 'ports': {name: dir}, 'design': (*DESIGN name, line) or None}
     in SI, honouring the units."""
     path = Path(path)
-    if not path.is_file():
-        raise EpricError(f"file not found: {path}")
     units, nets, ports, names = {}, {}, {}, {}
     cur, section = None, None
     delim = ":"

@@ -157,8 +157,6 @@ def _expr(p: _P, d: Design, vectors: dict):
 
 def read_design(path: Path) -> Design:
     path = Path(path)
-    if not path.is_file():
-        raise EpricError(f"file not found: {path}")
     toks = _tokens(read_text(path, "Verilog netlist"), path)
     p = _P(toks, path)
     while p.peek()[0] is not None and p.peek()[1] != "module":
