@@ -141,7 +141,7 @@ def _design_files(a):
     return v, spef, libs
 
 
-def _refuse_on_ring(a, v, options):
+def _refuse_on_ring(v, options):
     """Options that select a path or a launch mean nothing to a ring's loop report: refuse them."""
     given = [o for o, val in options if val not in (None, "")]
     if given:
@@ -154,7 +154,7 @@ def cmd_dcalc(a):
     v, spef, libs = _design_files(a)
     nets = engine.read(v, spef, libs, check=not a.no_check)[2]["nets"]   # every input checked first
     if engine.is_ring(v, nets):                      # a ring keeps its loop report
-        _refuse_on_ring(a, v, [("--from", a.from_), ("--to", a.to), ("--case", a.case), ("--slew", a.slew)])
+        _refuse_on_ring(v, [("--from", a.from_), ("--to", a.to), ("--case", a.case), ("--slew", a.slew)])
         deck = None if a.no_spice else Path(a.deck or v.with_suffix(".sp"))
         if deck and not deck.is_file():
             raise EpricError(f"file not found: {deck}")
@@ -172,7 +172,7 @@ def cmd_dcalc(a):
         return
     if a.deck:
         raise EpricError(f"--deck is for rings; {v} is not one (its ngspice deck is made from the Verilog and SPEF)")
-    cmp = design.run(v, spef, libs, _case(a.case), a.from_, (a.slew or 100.0) * 1e-12, a.wire, not a.no_sta,
+    cmp = design.run(v, spef, libs, _case(a.case), a.from_, (100.0 if a.slew is None else a.slew) * 1e-12, a.wire, not a.no_sta,
                      not a.no_spice, workdir=Path(a.work) / "dcalc", check=not a.no_check)
     if a.to:
         cmp["path"] = design.path_table(cmp, a.to)
